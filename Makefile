@@ -1,0 +1,71 @@
+# Lagwear build
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+LAGWEAR := $(PYTHON) -m lagwear.cli
+SPEC := ageing/bti_worst_case.toml
+
+CELLS := sky130_fd_sc_hd__dfrtp_4
+CORNERS := tt_025C_1v80_fresh tt_025C_1v80_1y tt_025C_1v80_10y \
+           tt_125C_1v80_fresh tt_125C_1v80_1y tt_125C_1v80_10y
+
+SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4
+SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
+
+.PHONY: all venv extract lib sample samples sweep check test signoff signoff-sample ci clean
+
+all: lib
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# Extract each kit layout with capacitance
+extract: venv
+	@for cell in $(sort $(CELLS) $(SAMPLE_CELLS)); do \
+	    test -f build/extracted/$$cell.spice || signoff extract signoff/lagwear.toml $$cell || exit 1; \
+	done
+
+# Characterise and merge per corner
+lib: extract
+	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC)
+	@for corner in $(CORNERS); do \
+	    $(LAGWEAR) merge build/liberty/$$corner.lib build/liberty/$$corner/*.lib || exit 1; \
+	done
+
+sample: extract
+	$(LAGWEAR) lib --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --spec $(SPEC)
+	@for corner in $(SAMPLE_CORNERS); do \
+	    $(LAGWEAR) merge build/liberty/$$corner.lib $(foreach cell,$(SAMPLE_CELLS),build/liberty/$$corner/$(cell).lib) || exit 1; \
+	done
+
+# Refresh the committed samples from a sample build
+samples: sample
+	@for corner in $(SAMPLE_CORNERS); do cp build/liberty/$$corner.lib lib/sample/$$corner.lib; done
+
+sweep: venv
+	$(LAGWEAR) sweep --spec $(SPEC) --out build/checks
+
+check: venv
+	$(LAGWEAR) check --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)"
+
+test: venv
+	$(VENV)/bin/pytest -q
+
+signoff: lib
+	signoff run signoff/lagwear.toml
+
+signoff-sample:
+	signoff run signoff/sample.toml
+
+# The README's test command
+ci: sample sweep check signoff-sample test
+	@cat signoff/pending
+
+clean:
+	rm -rf build/liberty build/tables build/runs build/checks

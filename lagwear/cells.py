@@ -1,0 +1,225 @@
+"""Cell catalogue"""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CATALOGUE = Path(__file__).resolve().parent.parent / "cells"
+
+TIMING_TYPES = {
+    "combinational", "rising_edge", "falling_edge", "clear", "preset",
+    "three_state_enable", "three_state_disable",
+}
+CONSTRAINT_TYPES = {
+    "setup_rising", "setup_falling", "hold_rising", "hold_falling",
+    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+}
+TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
+
+
+class CatalogueError(ValueError):
+    pass
+
+
+def parse_vector(text, where):
+    """Read 'A=1 B=0' into an ordered dict of pin levels."""
+    levels = {}
+    for word in text.split():
+        pin, _, level = word.partition("=")
+        if not pin or level not in ("0", "1"):
+            raise CatalogueError(f"{where}: bad pin level {word!r} in {text!r}")
+        if pin in levels:
+            raise CatalogueError(f"{where}: pin {pin} set twice in {text!r}")
+        levels[pin] = int(level)
+    return levels
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    clock: bool = False
+    function: str = ""
+    capacitance_state: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Case:
+    """One output edge of an arc, with the sequences that set each side state."""
+    output: str
+    start: dict
+    steps: tuple
+    sides: tuple
+    edge_pin: str
+    edge_level: int
+
+    def sequences(self):
+        for side in self.sides:
+            yield (self.start,) + self.steps + side
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str
+    cases: tuple
+
+    @property
+    def key(self):
+        return f"{self.pin}.{self.related_pin}.{self.timing_type}"
+
+
+@dataclass(frozen=True)
+class Constraint:
+    pin: str
+    related_pin: str
+    timing_type: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    footprint: str
+    kind: str
+    pins: tuple
+    arcs: tuple
+    constraints: tuple
+    groups: dict
+    path: Path
+
+    @property
+    def inputs(self):
+        return [pin.name for pin in self.pins if pin.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [pin.name for pin in self.pins if pin.direction == "output"]
+
+    def pin(self, name):
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise CatalogueError(f"{self.path}: no pin {name}")
+
+
+def _require(table, key, where):
+    if key not in table:
+        raise CatalogueError(f"{where}: missing key {key!r}")
+    return table[key]
+
+
+def _check_keys(table, allowed, where):
+    unknown = set(table) - set(allowed)
+    if unknown:
+        raise CatalogueError(f"{where}: unknown key {sorted(unknown)[0]!r}")
+
+
+def _read_case(table, inputs, where):
+    _check_keys(table, {"output", "start", "steps", "sides", "edge"}, where)
+    output = _require(table, "output", where)
+    if output not in ("rise", "fall"):
+        raise CatalogueError(f"{where}: output must be rise or fall, not {output!r}")
+    start = parse_vector(_require(table, "start", where), where)
+    if set(start) != set(inputs):
+        raise CatalogueError(f"{where}: start must set every input {sorted(inputs)}")
+    steps = tuple(parse_vector(text, where) for text in table.get("steps", []))
+    sides = tuple(
+        tuple(parse_vector(text, where) for text in side)
+        for side in table.get("sides", [[]]))
+    edge = parse_vector(_require(table, "edge", where), where)
+    if len(edge) != 1:
+        raise CatalogueError(f"{where}: edge must move one pin")
+    (edge_pin, edge_level), = edge.items()
+    for vector in steps + tuple(vector for side in sides for vector in side):
+        for pin in vector:
+            if pin not in inputs:
+                raise CatalogueError(f"{where}: {pin} is not an input")
+    return Case(output, start, steps, sides, edge_pin, edge_level)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise CatalogueError(f"{path}: no such catalogue file") from error
+    except tomllib.TOMLDecodeError as error:
+        raise CatalogueError(f"{path}: {error}") from error
+    where = str(path)
+    _check_keys(data, {"name", "footprint", "kind", "pin", "arc", "constraint",
+                       "ff", "latch", "statetable", "clock_gating"}, where)
+
+    # Read pins
+    pins = []
+    for number, table in enumerate(_require(data, "pin", where)):
+        pin_where = f"{where}: pin {number + 1}"
+        _check_keys(table, {"name", "direction", "clock", "function", "capacitance_state"}, pin_where)
+        direction = _require(table, "direction", pin_where)
+        if direction not in ("input", "output"):
+            raise CatalogueError(f"{pin_where}: direction {direction!r}")
+        pins.append(Pin(
+            name=_require(table, "name", pin_where),
+            direction=direction,
+            clock=bool(table.get("clock", False)),
+            function=table.get("function", ""),
+            capacitance_state=parse_vector(table.get("capacitance_state", ""), pin_where)))
+    inputs = [pin.name for pin in pins if pin.direction == "input"]
+    outputs = [pin.name for pin in pins if pin.direction == "output"]
+    for pin in pins:
+        if pin.direction == "input" and set(pin.capacitance_state) != set(inputs) - {pin.name}:
+            raise CatalogueError(f"{where}: capacitance_state of {pin.name} must set every other input")
+
+    # Read delay arcs
+    arcs = []
+    for number, table in enumerate(data.get("arc", [])):
+        arc_where = f"{where}: arc {number + 1}"
+        _check_keys(table, {"pin", "related_pin", "timing_type", "timing_sense", "when", "case"}, arc_where)
+        arc = Arc(
+            pin=_require(table, "pin", arc_where),
+            related_pin=_require(table, "related_pin", arc_where),
+            timing_type=_require(table, "timing_type", arc_where),
+            timing_sense=_require(table, "timing_sense", arc_where),
+            when=table.get("when", ""),
+            cases=tuple(_read_case(case, inputs, f"{arc_where} case {index + 1}")
+                        for index, case in enumerate(_require(table, "case", arc_where))))
+        if arc.pin not in outputs or arc.related_pin not in inputs:
+            raise CatalogueError(f"{arc_where}: {arc.related_pin} to {arc.pin} is not input to output")
+        if arc.timing_type not in TIMING_TYPES:
+            raise CatalogueError(f"{arc_where}: timing_type {arc.timing_type!r}")
+        if arc.timing_sense not in TIMING_SENSES:
+            raise CatalogueError(f"{arc_where}: timing_sense {arc.timing_sense!r}")
+        for case in arc.cases:
+            if case.edge_pin != arc.related_pin:
+                raise CatalogueError(f"{arc_where}: the edge must move {arc.related_pin}")
+        arcs.append(arc)
+
+    # Read constraint arcs
+    constraints = []
+    for number, table in enumerate(data.get("constraint", [])):
+        constraint_where = f"{where}: constraint {number + 1}"
+        _check_keys(table, {"pin", "related_pin", "timing_type"}, constraint_where)
+        constraint = Constraint(
+            pin=_require(table, "pin", constraint_where),
+            related_pin=_require(table, "related_pin", constraint_where),
+            timing_type=_require(table, "timing_type", constraint_where))
+        if constraint.timing_type not in CONSTRAINT_TYPES:
+            raise CatalogueError(f"{constraint_where}: timing_type {constraint.timing_type!r}")
+        constraints.append(constraint)
+
+    groups = {key: data[key] for key in ("ff", "latch", "statetable", "clock_gating") if key in data}
+    return Cell(
+        name=_require(data, "name", where),
+        footprint=data.get("footprint", ""),
+        kind=_require(data, "kind", where),
+        pins=tuple(pins), arcs=tuple(arcs), constraints=tuple(constraints),
+        groups=groups, path=path)
+
+
+def load_cell(name, folder=CATALOGUE):
+    cell = load(Path(folder) / f"{name}.toml")
+    if cell.name != name:
+        raise CatalogueError(f"{cell.path}: names {cell.name}, expected {name}")
+    return cell

@@ -1,0 +1,74 @@
+"""lagwear command"""
+
+import argparse
+import sys
+from pathlib import Path
+
+DEFAULT_SPEC = "ageing/bti_worst_case.toml"
+
+
+def _words(text):
+    return [word for word in text.replace(",", " ").split() if word]
+
+
+def command_lib(arguments):
+    from lagwear import build
+    build.build_libraries(_words(arguments.cells), _words(arguments.corners), arguments.spec,
+                          arguments.build, arguments.jobs)
+    return 0
+
+
+def command_merge(arguments):
+    from lagwear import merge
+    merge.merge_libraries([Path(path) for path in arguments.inputs], Path(arguments.output))
+    return 0
+
+
+def command_sweep(arguments):
+    from lagwear.checks import shift_sweep
+    return 0 if shift_sweep.run(arguments.spec, arguments.out) else 1
+
+
+def command_check(arguments):
+    from lagwear.checks import ageing_order
+    return 0 if ageing_order.run(Path(arguments.build), _words(arguments.cells),
+                                 _words(arguments.corners)) else 1
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="lagwear", description="Fresh and BTI-aged timing views of sky130 cells.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    lib = commands.add_parser("lib", help="characterise cells and write one Liberty file per cell and corner")
+    lib.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
+    lib.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
+    lib.add_argument("--spec", default=DEFAULT_SPEC, help="ageing specification")
+    lib.add_argument("--build", default="build", help="build folder")
+    lib.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    lib.set_defaults(handler=command_lib)
+
+    merge = commands.add_parser("merge", help="merge one-cell libraries of a corner into one library")
+    merge.add_argument("output")
+    merge.add_argument("inputs", nargs="+")
+    merge.set_defaults(handler=command_merge)
+
+    sweep = commands.add_parser("sweep", help="Id-Vg check of the threshold shift mechanism")
+    sweep.add_argument("--spec", default=DEFAULT_SPEC)
+    sweep.add_argument("--out", default="build/checks")
+    sweep.set_defaults(handler=command_sweep)
+
+    check = commands.add_parser("check", help="aged-no-faster and temperature-order checks on built tables")
+    check.add_argument("--cells", required=True)
+    check.add_argument("--corners", required=True)
+    check.add_argument("--build", default="build")
+    check.set_defaults(handler=command_check)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    return arguments.handler(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

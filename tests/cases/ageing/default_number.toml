@@ -1,0 +1,20 @@
+# One default number for both device types
+
+[model]
+pmos_reference_shift_v = 0.16
+nmos_reference_shift_v = 0.11
+reference_years = 10
+reference_celsius = 125
+activation_ev = 0.58
+
+[process]
+name = "tt"
+vdd = 1.8
+temperatures_c = [25, 125]
+
+[ages]
+fresh = 0
+10y = 10
+
+[stress]
+default = 0.5

@@ -1,0 +1,19 @@
+# Model given as a number
+
+model = 3
+
+[process]
+name = "tt"
+vdd = 1.8
+temperatures_c = [25, 125]
+
+[ages]
+fresh = 0
+10y = 10
+
+[stress]
+default = {pmos = 0.75, nmos = 0.5}
+
+[stress.sky130_fd_sc_hd__dfrtp_4]
+D = 0.25
+RESET_B = {pmos = 0.0, nmos = 1.0}
