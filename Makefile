@@ -52,7 +52,7 @@ sweep: venv
 	$(LAGWEAR) sweep --spec $(SPEC) --out build/checks
 
 check: venv
-	$(LAGWEAR) check --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)"
+	$(LAGWEAR) check --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --pending signoff/pending
 
 test: venv
 	$(VENV)/bin/pytest -q
@@ -63,8 +63,15 @@ signoff: lib
 signoff-sample:
 	signoff run signoff/sample.toml
 
-# The README's test command
-ci: sample sweep check signoff-sample test
+# The README's test command, stage by stage
+ci: venv
+	tools/timed pending $(LAGWEAR) pending signoff/pending
+	tools/timed sample $(MAKE) --no-print-directory sample
+	tools/timed sweep $(MAKE) --no-print-directory sweep
+	tools/timed check $(MAKE) --no-print-directory check
+	tools/timed signoff signoff run signoff/sample.toml
+	tools/timed pytest $(VENV)/bin/pytest -q
+	@echo "== pending list"
 	@cat signoff/pending
 
 clean:

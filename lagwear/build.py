@@ -80,9 +80,12 @@ def assemble(conditions, points, results):
         key = (point["arc"], point["output"], point["slew_ns"], point["load_pf"])
         delay_ns = values["delay"] * 1e9
         transition_ns = values["transition"] * 1e9
-        # Keep the slowest side state, with its own transition
-        if key not in slowest or delay_ns > slowest[key][0]:
-            slowest[key] = (delay_ns, transition_ns, point["side"])
+
+        # Keep the slowest side state of the delay and of the transition
+        if key in slowest:
+            delay_ns = max(delay_ns, slowest[key][0])
+            transition_ns = max(transition_ns, slowest[key][1])
+        slowest[key] = (delay_ns, transition_ns)
 
     tables = {}
     axes = {}

@@ -16,9 +16,9 @@ DECKS = Path(__file__).resolve().parent / "decks"
 # Edges of the set-up sequence are sharp, and each step settles for a fixed
 # time plus a time per unit of load.
 STEP_RAMP_NS = 0.02
-SETTLE_NS = 1.0
+SETTLE_NS = 1.5
 SETTLE_NS_PER_PF = 12.0
-WINDOW_NS = 0.5
+WINDOW_NS = 1.5
 RAIL_FRACTION = 0.1
 CAPACITANCE_SLEW_NS = 0.05
 POINTS_PER_DECK = 60
@@ -252,7 +252,7 @@ class Runner:
             text = render(conditions, chunk, name)
             run_dir = self.build / "runs" / conditions.corner.name / f"{conditions.cell.name}.{index}"
             began = time.monotonic()
-            values = ngspice.run_deck(text, run_dir, "deck")
+            values = ngspice.run_deck(text, run_dir, "deck", label=name)
             elapsed = time.monotonic() - began
             print(f"  deck {name}: {len(chunk)} transients in {elapsed:.1f} s", flush=True)
             found = {}

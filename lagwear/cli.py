@@ -32,7 +32,12 @@ def command_sweep(arguments):
 def command_check(arguments):
     from lagwear.checks import ageing_order
     return 0 if ageing_order.run(Path(arguments.build), _words(arguments.cells),
-                                 _words(arguments.corners)) else 1
+                                 _words(arguments.corners), pending_path=arguments.pending) else 1
+
+
+def command_pending(arguments):
+    from lagwear.checks import pending
+    return pending.main([arguments.path])
 
 
 def parser():
@@ -61,7 +66,12 @@ def parser():
     check.add_argument("--cells", required=True)
     check.add_argument("--corners", required=True)
     check.add_argument("--build", default="build")
+    check.add_argument("--pending", default=None, help="pending list whose rows excuse named misses")
     check.set_defaults(handler=command_check)
+
+    pending = commands.add_parser("pending", help="print the pending list and refuse accuracy rows")
+    pending.add_argument("path", nargs="?", default="signoff/pending")
+    pending.set_defaults(handler=command_pending)
     return top
 
 

@@ -44,6 +44,7 @@ def merge_libraries(inputs, output):
     if not inputs:
         raise MergeError("no libraries to merge")
     name, header, templates, _ = _split(inputs[0])
+    banner = Path(inputs[0]).read_text().split("library (", 1)[0].strip()
     cells = []
     for path in inputs:
         other_name, _, other_templates, cell = _split(path)
@@ -56,7 +57,7 @@ def merge_libraries(inputs, output):
         cells.append(cell)
 
     # Place every template where the first input had its first one
-    out = [f"/* Merged by lagwear merge from {len(inputs)} one-cell libraries. Do not edit. */"]
+    out = [banner, f"/* Merged by lagwear merge from {len(inputs)} one-cell libraries. */"]
     placed = False
     for kind, value in header:
         if kind == "line":

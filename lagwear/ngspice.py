@@ -68,8 +68,9 @@ def parse_output(text, deck_name):
     return values
 
 
-def run_deck(deck_text, run_dir, deck_name="deck"):
+def run_deck(deck_text, run_dir, deck_name="deck", label=None):
     """Run one deck in its own folder with ngspice -b and return its values."""
+    label = label or deck_name
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck_path = run_dir / f"{deck_name}.sp"
@@ -88,8 +89,8 @@ def run_deck(deck_text, run_dir, deck_name="deck"):
     (run_dir / f"{deck_name}.out").write_text(output)
     if result.returncode != 0:
         tail = "\n".join(output.splitlines()[-15:])
-        raise NgspiceError(f"{deck_name}: ngspice exit {result.returncode}\n{tail}")
-    return parse_output(output, deck_name)
+        raise NgspiceError(f"{label}: ngspice exit {result.returncode}\n{tail}")
+    return parse_output(output, f"{label} ({deck_path})")
 
 
 def ngspice_version():

@@ -76,7 +76,7 @@ library ("{{ library }}") {
 {% endif %}{% for table in timing.tables %}                {{ table.name }} ("{{ table.template }}") {
                     index_1 ("{{ table.index_1 }}");
 {% if table.index_2 %}                    index_2 ("{{ table.index_2 }}");
-{% endif %}                    values ({{ table.values }});
+{% endif %}                    values ({{ table.rows }});
                 }
 {% endfor %}            }
 {% endfor %}        }

@@ -1,0 +1,38 @@
+# Lagwear
+
+Lagwear writes fresh and BTI-aged timing views of sky130_fd_sc_hd sequential cells from its own ngspice runs. It ages each transistor of the kit's capacitance-extracted cell layout by a threshold shift, simulates every arc in ngspice, and writes one Liberty library per corner. The corners are process tt at 1.8 V, at 25 C and 125 C, fresh, after 1 year and after 10 years.
+
+## Commands
+
+On a fresh machine you need two commands.
+
+| Purpose | Command |
+|---|---|
+| Build the libraries (every built cell, six corners) | `make lib` |
+| Run the tests (CI sample, signoff, own checks, pytest) | `make ci` |
+
+`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises it and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. `make ci` builds the CI sample afresh, runs `signoff run signoff/sample.toml`, the Id-Vg shift sweep, the ageing order checks and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
+
+## Tools you need
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, one thread a run |
+| sky130A in `$PDK_ROOT` | device models (`libs.tech/combined`), the kit's Liberty header and grids, LEF areas, cell layouts |
+| `signoff` | extraction of the cell layouts, and the project's sign-off |
+| Python 3.11 | the `lagwear` package and its tests |
+
+`signoff` is the project's sign-off. It reads every library in OpenSTA and Yosys, compares the fresh 25 C tables with the kit and simulates the tables again. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Other targets
+
+| Target | What it does |
+|---|---|
+| `make sample` | characterises the CI sample at the four CI corners |
+| `make samples` | copies the sample libraries to `lib/sample/` |
+| `make sweep` | runs the Id-Vg check of the shift mechanism |
+| `make check` | runs the aged-no-faster and temperature-order checks on the sample |
+| `make signoff` | builds everything and runs `signoff run signoff/lagwear.toml` |
+| `make test` | runs pytest |
+
+Results are cached per table point under `build/cache`, so a second build runs only what changed. The documents in `doc/` describe the ageing model and the design review.
