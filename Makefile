@@ -41,12 +41,12 @@ lib: extract
 sample: extract
 	$(LAGWEAR) lib --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --spec $(SPEC)
 	@for corner in $(SAMPLE_CORNERS); do \
-	    $(LAGWEAR) merge build/liberty/$$corner.lib $(foreach cell,$(SAMPLE_CELLS),build/liberty/$$corner/$(cell).lib) || exit 1; \
+	    $(LAGWEAR) merge build/sample/$$corner.lib $(foreach cell,$(SAMPLE_CELLS),build/liberty/$$corner/$(cell).lib) || exit 1; \
 	done
 
 # Refresh the committed samples from a sample build
 samples: sample
-	@for corner in $(SAMPLE_CORNERS); do cp build/liberty/$$corner.lib lib/sample/$$corner.lib; done
+	@for corner in $(SAMPLE_CORNERS); do cp build/sample/$$corner.lib lib/sample/$$corner.lib; done
 
 sweep: venv
 	$(LAGWEAR) sweep --spec $(SPEC) --out build/checks
@@ -75,4 +75,4 @@ ci: venv
 	@cat signoff/pending
 
 clean:
-	rm -rf build/liberty build/tables build/runs build/checks
+	rm -rf build/liberty build/sample build/tables build/runs build/checks

@@ -104,12 +104,19 @@ its own device type, and you give each input a pMOS and an nMOS fraction. One
 number sets both.
 
 The default is 1 for both device types on every input. This is the convention
-of worst-case aged libraries, and it gives the stated worst case, although no
-real input holds both levels at once. A transistor whose gate is on an internal
-net is taken as fully stressed (s = 1), because this release does not derive
-internal fractions from the cell's states. The aged libraries are therefore
-pessimistic by convention, and they are not a proven bound on the ageing of any
-particular use of a cell.
+of worst-case aged libraries, although no real input holds both levels at once.
+A transistor whose gate is on an internal net is taken as fully stressed
+(s = 1), because this release does not derive internal fractions from the
+cell's states.
+
+Full stress on both device types is not a bound on the delay. An aged device
+that opposes the switching one moves the switching threshold, and at slow input
+edges a cell aged on one device type only can be slower than one aged on both.
+A probe at 125 C and 10 years found inv_1 54 ps slower with pMOS-only stress
+than with both types aged, at a 1.5 ns slew and 0.5 fF, and the dfrtp_4 clock
+to Q delay 20 ps slower with nMOS-only stress on its inputs. Until the library
+keeps the slowest of the stress variants at each point, treat its aged tables
+as the convention's values and not as a worst case.
 
 How the shift reaches the netlist
 ---------------------------------

@@ -129,6 +129,8 @@ def _read_case(table, inputs, where):
     sides = tuple(
         tuple(parse_vector(text, where) for text in side)
         for side in table.get("sides", [[]]))
+    if not sides:
+        raise CatalogueError(f"{where}: sides is empty, so the case has no sequence")
     edge = parse_vector(_require(table, "edge", where), where)
     if len(edge) != 1:
         raise CatalogueError(f"{where}: edge must move one pin")
@@ -146,6 +148,8 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except FileNotFoundError as error:
         raise CatalogueError(f"{path}: no such catalogue file") from error
+    except UnicodeDecodeError as error:
+        raise CatalogueError(f"{path}: not UTF-8: {error}") from error
     except tomllib.TOMLDecodeError as error:
         raise CatalogueError(f"{path}: {error}") from error
     where = str(path)
@@ -166,6 +170,10 @@ def load(path):
             clock=bool(table.get("clock", False)),
             function=table.get("function", ""),
             capacitance_state=parse_vector(table.get("capacitance_state", ""), pin_where)))
+    names = [pin.name for pin in pins]
+    for name in names:
+        if names.count(name) > 1:
+            raise CatalogueError(f"{where}: pin {name} is listed twice")
     inputs = [pin.name for pin in pins if pin.direction == "input"]
     outputs = [pin.name for pin in pins if pin.direction == "output"]
     for pin in pins:
@@ -194,6 +202,10 @@ def load(path):
         for case in arc.cases:
             if case.edge_pin != arc.related_pin:
                 raise CatalogueError(f"{arc_where}: the edge must move {arc.related_pin}")
+
+        # Refuse a second arc under the same key, whose tables would merge with the first.
+        if any(other.key == arc.key for other in arcs):
+            raise CatalogueError(f"{arc_where}: a second arc {arc.key}")
         arcs.append(arc)
 
     # Read constraint arcs
@@ -207,6 +219,10 @@ def load(path):
             timing_type=_require(table, "timing_type", constraint_where))
         if constraint.timing_type not in CONSTRAINT_TYPES:
             raise CatalogueError(f"{constraint_where}: timing_type {constraint.timing_type!r}")
+        if (constraint.pin not in inputs or constraint.related_pin not in inputs
+                or constraint.pin == constraint.related_pin):
+            raise CatalogueError(
+                f"{constraint_where}: {constraint.pin} to {constraint.related_pin} is not between two inputs")
         constraints.append(constraint)
 
     groups = {key: data[key] for key in ("ff", "latch", "statetable", "clock_gating") if key in data}

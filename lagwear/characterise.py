@@ -1,6 +1,7 @@
-"""Delay, slew, energy and capacitance runs"""
+"""Delay, slew and capacitance runs"""
 
 import json
+import math
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +22,7 @@ SETTLE_NS_PER_PF = 12.0
 WINDOW_NS = 1.5
 RAIL_FRACTION = 0.1
 CAPACITANCE_SLEW_NS = 0.05
-POINTS_PER_DECK = 60
+MIN_POINTS_PER_DECK = 30
 
 # Read the final level a little before the end, where ngspice may not land exactly.
 END_MARGIN_NS = 0.001
@@ -93,9 +94,10 @@ def settle_ns(load_pf):
     return SETTLE_NS + SETTLE_NS_PER_PF * load_pf
 
 
-def max_step_ns(ramp_ns, load_pf):
-    # Resolve the faster of the input ramp and a light-load output edge.
-    fastest = min(ramp_ns, 0.03 + 2.0 * load_pf)
+def max_step_ns(load_pf):
+    # Resolve the fastest output edge that the load allows. The input ramp needs no
+    # bound of its own, since its corners are breakpoints and it is linear between them.
+    fastest = 0.03 + 2.0 * load_pf
     return min(max(fastest / 10.0, 0.002), 0.02)
 
 
@@ -142,8 +144,6 @@ def delay_point(conditions, arc, case, side_index, slew_ns, load_pf):
         ("transition", f"trig v({output}) val={conditions.level(slew_from):.6f} td={td} {out_word}=1 "
                        f"targ v({output}) val={conditions.level(slew_to):.6f} td={td} {out_word}=1"),
         ("after", f"find v({output}) at={_seconds(stop - END_MARGIN_NS)}"),
-        ("leakage_current", f"find i(VVPWR) at={_seconds(edge_start - 0.05)}"),
-        ("charge", f"integ i(VVPWR) from={td} to={_seconds(stop)}"),
     ]
     loads = {pin: "0" for pin in cell.outputs}
     loads[output] = f"{load_pf * 1e-12:.6e}"
@@ -156,10 +156,10 @@ def delay_point(conditions, arc, case, side_index, slew_ns, load_pf):
         "load_pf": load_pf,
         "pwl": stimulus.pwl(),
         "loads": loads,
-        "saved": [f"v({pin})" for pin in cell.inputs] + [f"v({output})", "i(VVPWR)"],
+        "saved": [f"v({pin})" for pin in cell.inputs] + [f"v({output})"],
         "step": _seconds(0.001),
         "stop": _seconds(stop),
-        "max_step": _seconds(max_step_ns(ramp, load_pf)),
+        "max_step": _seconds(max_step_ns(load_pf)),
         "window_ns": stop - edge_start,
         "measures": [{"name": name, "vector": f"m{index}", "text": text}
                      for index, (name, text) in enumerate(measures)],
@@ -193,7 +193,7 @@ def capacitance_point(conditions, pin_name, slew_ns):
         "saved": [f"v({name})" for name in cell.inputs] + [f"i(V{pin_name})"],
         "step": _seconds(0.001),
         "stop": _seconds(stop),
-        "max_step": _seconds(max_step_ns(ramp, 0.0)),
+        "max_step": _seconds(max_step_ns(0.0)),
         "measures": [{"name": name, "vector": f"m{index}", "text": text}
                      for index, (name, text) in enumerate(measures)],
     }
@@ -214,21 +214,22 @@ class Runner:
     def __init__(self, build, jobs=None):
         self.build = Path(build)
         self.cache = ngspice.PointCache(self.build / "cache")
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or len(os.sched_getaffinity(0))
         self.transients = 0
         self.model_loads = 0
         self.cached = 0
 
     def point_key(self, conditions, point, template_name):
         base = ngspice.base_key_parts(conditions.netlist.read_text(), template_text(template_name))
-        body = json.dumps({key: value for key, value in point.items() if key != "name"},
+        # Leave out the deck name and the key itself, which a run adds to the point.
+        body = json.dumps({key: value for key, value in point.items() if key not in ("name", "key")},
                           sort_keys=True)
         return self.cache.key(*base, str(conditions.corner.temperature_c), body)
 
     def run(self, jobs_list):
         """Run a list of (conditions, points); return values per point, in order."""
         results = {}
-        decks = []
+        uncached = []
         for conditions, points in jobs_list:
             pending = []
             for point in points:
@@ -240,8 +241,17 @@ class Runner:
                     self.cached += 1
                 else:
                     pending.append(point)
-            for start in range(0, len(pending), POINTS_PER_DECK):
-                decks.append((conditions, pending[start:start + POINTS_PER_DECK]))
+            uncached.append((conditions, pending))
+
+        # Split each cell and corner into equal decks, so that every core is busy
+        # and a model load serves as many points as it can
+        total = sum(len(pending) for _, pending in uncached)
+        size = max(MIN_POINTS_PER_DECK, math.ceil(total / self.jobs))
+        decks = []
+        for conditions, pending in uncached:
+            count = math.ceil(len(pending) / size)
+            for index in range(count):
+                decks.append((conditions, pending[index::count]))
 
         # Run the decks in parallel, one thread per ngspice process
         def run_one(index_and_deck):

@@ -1,5 +1,6 @@
 """Liberty writer"""
 
+import math
 from pathlib import Path
 
 import jinja2
@@ -61,6 +62,8 @@ def render(cell, corner, header, area, delays, capacitances):
             if pin.name not in capacitances:
                 raise LibertyError(f"{cell.name}: no capacitance for {pin.name}")
             rise, fall = capacitances[pin.name]
+            if not all(math.isfinite(value) and value > 0.0 for value in (rise, fall)):
+                raise LibertyError(f"{cell.name}: capacitance of {pin.name} is {rise}, {fall} pF")
             entry["rise_capacitance"] = _capacitance(rise)
             entry["fall_capacitance"] = _capacitance(fall)
             entry["capacitance"] = _capacitance((rise + fall) / 2)

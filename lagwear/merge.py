@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-_CELL = re.compile(r"^    cell \(", re.MULTILINE)
+_CELL = re.compile(r'^    cell \("([^"]+)"\)', re.MULTILINE)
 _LIBRARY = re.compile(r'^library \("([^"]+)"\)', re.MULTILINE)
 _TEMPLATE = re.compile(r'^    lu_table_template \("([^"]+)"\) \{$')
 
@@ -18,7 +18,7 @@ def _split(path):
     library = _LIBRARY.search(text)
     cell = _CELL.search(text)
     end = text.rstrip().rfind("}")
-    if not library or not cell or end < cell.start():
+    if not library or not cell or end < cell.start() or len(_CELL.findall(text)) != 1:
         raise MergeError(f"{path}: not a one-cell library")
     lines = text[library.start():cell.start()].splitlines()
     header, templates, current = [], {}, None
@@ -46,10 +46,15 @@ def merge_libraries(inputs, output):
     name, header, templates, _ = _split(inputs[0])
     banner = Path(inputs[0]).read_text().split("library (", 1)[0].strip()
     cells = []
+    cell_names = {}
     for path in inputs:
         other_name, _, other_templates, cell = _split(path)
         if other_name != name:
             raise MergeError(f"{path}: library {other_name} differs from {name}")
+        cell_name = _CELL.match(cell).group(1)
+        if cell_name in cell_names:
+            raise MergeError(f"{path}: cell {cell_name} is also in {cell_names[cell_name]}")
+        cell_names[cell_name] = path
         for template, lines in other_templates.items():
             if template in templates and templates[template] != lines:
                 raise MergeError(f"{path}: template {template} differs between inputs")
@@ -66,6 +71,8 @@ def merge_libraries(inputs, output):
             for lines in templates.values():
                 out.extend(lines)
             placed = True
+    if not placed:
+        raise MergeError(f"{inputs[0]}: no lu_table_template to place the templates after")
     text = "\n".join(out) + "\n" + "\n".join(cells) + "}\n"
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -15,7 +15,10 @@ DONE_TOKEN = "LAGWEAR_DONE"
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE_LINE = re.compile(rf"^{VALUE_TOKEN}\s+(\S+)\s+({_NUMBER})\s*$")
-_FAIL_LINE = re.compile(rf"^{FAIL_TOKEN}\s+(\S+)")
+_FAIL_LINE = re.compile(rf"^{FAIL_TOKEN}\s*(\S*)")
+
+# ngspice drops an element line it cannot read with this warning and still exits 0.
+_IGNORED_LINE = re.compile(r"^Warning: .* ignored!?$")
 
 
 class NgspiceError(RuntimeError):
@@ -44,9 +47,10 @@ def parse_output(text, deck_name):
     done = False
     for line in text.splitlines():
         line = line.strip()
-        fail = _FAIL_LINE.match(line)
-        if fail:
-            failures.append(fail.group(1))
+        if _IGNORED_LINE.match(line):
+            raise NgspiceError(f"{deck_name}: ngspice ignored a line: {line}")
+        if line.startswith(FAIL_TOKEN):
+            failures.append(_FAIL_LINE.match(line).group(1) or "(unnamed)")
             continue
         if line.startswith(VALUE_TOKEN):
             match = _VALUE_LINE.match(line)
@@ -109,14 +113,19 @@ def _reached_files(path, section=None, seen=None):
         return seen
     seen.append((path, section))
     inside = section is None
-    for raw in path.read_text(errors="replace").splitlines():
+    found = section is None
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise NgspiceError(f"model file not readable: {path}: {error}") from error
+    for raw in text.splitlines():
         words = raw.split()
         if not words:
             continue
         keyword = words[0].lower()
         if section is not None:
-            if keyword == ".lib" and len(words) == 2 and words[1] == section:
-                inside = True
+            if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+                inside = found = True
                 continue
             if keyword == ".endl" and inside:
                 break
@@ -128,6 +137,8 @@ def _reached_files(path, section=None, seen=None):
         elif keyword == ".lib" and len(words) >= 3:
             target = (path.parent / words[1].strip("'\"")).resolve()
             _reached_files(target, words[2], seen)
+    if not found:
+        raise NgspiceError(f"{path}: no section {section}")
     return seen
 
 
@@ -141,8 +152,8 @@ def model_digest(section="tt"):
     if key not in _model_digest_memo:
         digest = hashlib.sha256()
         for path, _ in sorted(set(_reached_files(library, section)), key=lambda item: str(item[0])):
-            digest.update(str(path.name).encode())
-            digest.update(path.read_bytes())
+            digest.update(str(path.name).encode() + b"\0")
+            digest.update(path.read_bytes() + b"\0")
         _model_digest_memo[key] = digest.hexdigest()
     return _model_digest_memo[key]
 
@@ -175,4 +186,5 @@ class PointCache:
 
 
 def base_key_parts(netlist_text, template_text):
-    return [template_text, netlist_text, model_digest(), ngspice_version(), __version__]
+    return [template_text, netlist_text, spiceinit_text(), model_digest(), ngspice_version(),
+            __version__]

@@ -1,5 +1,6 @@
 """Lookup tables"""
 
+import math
 from bisect import bisect_right
 from dataclasses import dataclass
 
@@ -20,6 +21,11 @@ class Table:
         for index in (self.index_1, self.index_2):
             if any(later <= earlier for earlier, later in zip(index, index[1:])):
                 raise ValueError("table index is not increasing")
+
+        # Refuse a NaN or infinite entry, which would reach Liberty as text
+        for number in [*self.index_1, *self.index_2, *(value for row in self.values for value in row)]:
+            if not math.isfinite(number):
+                raise ValueError(f"table holds {number}")
 
     def at(self, x, y):
         """Bilinear interpolation, and linear extrapolation beyond the last interval."""

@@ -403,3 +403,29 @@ def test_listed_keys_keep_only_these_cells_and_corners(tmp_path):
                     "plan:study:histograms not built yet\n")
     assert ageing_order.listed_keys(path, ["cell_a"], ["corner_1"]) == {
         "lagwear-check:aged_no_faster:cell_a/corner_1/Q.CLK.rising_edge/cell_rise"}
+
+
+def test_run_holds_misses_to_the_pending_list(tmp_path):
+    tables = corner_tables()
+    tables[COLD_AGED][ARC]["fall_transition"] = table(shifted(BASE, -0.001))
+    root = write_build(tmp_path / "build", tables)
+    key = f"lagwear-check:aged_no_faster:{CELL}/{COLD_AGED}/{ARC}/fall_transition"
+    pending = tmp_path / "pending"
+
+    # Fail on an unlisted miss
+    pending.write_text("plan:study:derate not built yet\n")
+    assert not ageing_order.run(root, [CELL], FOUR_CORNERS, pending_path=pending)
+
+    # Pass once the missed table is listed
+    pending.write_text(f"{key} 1 ps faster when aged\n")
+    assert ageing_order.run(root, [CELL], FOUR_CORNERS, pending_path=pending)
+
+    # Fail on a listed row that no longer misses
+    stale = key.replace("fall_transition", "rise_transition")
+    pending.write_text(f"{key} 1 ps faster when aged\n{stale} no longer misses\n")
+    assert not ageing_order.run(root, [CELL], FOUR_CORNERS, pending_path=pending)
+
+
+def test_run_fails_without_the_pending_list(tmp_path):
+    root = write_build(tmp_path / "build", corner_tables())
+    assert not ageing_order.run(root, [CELL], FOUR_CORNERS, pending_path=tmp_path / "absent")

@@ -1,0 +1,208 @@
+Design review
+=============
+
+The plan of Lagwear was reviewed by three reviewers, and each hunted one kind
+of failure across the whole design. One looked at ordinary operation, one at
+limits, errors and mode changes, and one at the budgets. Their findings are R1
+to R13 below. A second review of the plan added cases 1 to 6, listed here as C1
+to C6. These cases were found by reading the plan, and each was then judged in
+this project.
+
+For each finding the table gives its severity, the fix in the design and what
+covers it today. Where a part is not built yet, the finding is not covered, and
+the table names the row of ``signoff/pending`` that lists the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 28 32
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R1
+     - A push-out pass rule finds no edge to time where the output must not
+       move, so most cells would lose their constraint tables.
+     - high
+     - Each constraint arc names its own pass rule in the cell catalogue.
+       Push-out applies where an output edge exists, and a hold rule (output
+       within 10% of its rail and at the right final level) where it must not
+       move. Definitions that signoff does not share go in ``[models] differs``.
+     - Not covered yet. Pending row ``plan:constraints:pass_rules``.
+   * - R2
+     - A failed ``meas`` inside a control loop passes silently and keeps the
+       previous value.
+     - high
+     - A sentinel before each ``meas``, a test after it, and a fatal token that
+       the parser treats as an error. Expected non-events are judged by output
+       level.
+     - The delay and Id-Vg decks set a sentinel before every ``meas`` and print
+       ``LAGWEAR_FAIL`` when it survives. ``parse_output`` in
+       ``lagwear/ngspice.py`` raises on that token and on a missing
+       ``LAGWEAR_DONE``. ``tests/test_ngspice.py`` runs a deck whose stimulus
+       never reaches the measured level. The delay engine judges expected
+       non-events by the output level before the edge and at the end of the
+       window (``_judge_levels`` in ``lagwear/build.py``).
+   * - R3
+     - The kit's 3 x 3 constraint grid misses the 5 ps interpolation bound.
+     - high
+     - Constraint grids are refined like delay grids, keeping the kit's three
+       points.
+     - Not covered yet. Pending rows ``plan:constraints:dfrtp_4`` and
+       ``plan:grids:refinement``.
+   * - R4
+     - Plain kit netlists miss the 25% kit median bound.
+     - high
+     - Characterise the capacitance-extracted kit layout from ``signoff
+       extract``, and hold the fresh 25 C median to 10% with a ``[[goal]]``.
+     - The engine characterises the netlist that ``signoff extract`` writes
+       (``make extract``). On the CI sample, signoff's reference check measured
+       a fresh 25 C kit median error of 2.78% (``signoff run
+       signoff/sample.toml``). A ``[[goal]]`` on
+       ``kit_median_error_tt_025C_1v80_fresh_extracted_pct`` holds it to 10%.
+   * - R5
+     - The CI budget left out the model loads.
+     - high
+     - One ngspice process per cell and corner, a warm-started bisection,
+       windows sized per point, and stage times printed by CI, with the sample
+       sized from them.
+     - The engine runs one ngspice process per cell and corner on two cores,
+       and splits a cell and corner into equal decks of at least 30 points
+       only where more cores would otherwise idle. Windows are sized per point.
+       ``make ci`` prints each stage's time through ``tools/timed``, and a
+       build prints its transients, model loads and time. The bisection is not
+       built yet.
+   * - R6
+     - A pending row under a configuration that does not judge the cell covers
+       nothing.
+     - medium
+     - Write each miss under every configuration that judges that cell at that
+       corner, and only there.
+     - Rows of ``signoff/pending`` are keyed
+       ``lagwear:liberty:CELL/*/present`` for the whole-library configuration
+       only, since the sample holds only built cells.
+   * - R7
+     - Grid refinement would turn gate points into grid points and leave aged
+       points without a fresh twin.
+     - high
+     - One grid per table, shared by all corners and ages. Interval midpoints
+       steer refinement, and a disjoint gate set at one third and two thirds
+       of each final interval never moves a grid. At most 3 rounds.
+     - Not covered yet. Pending rows ``plan:grids:refinement`` and
+       ``plan:gate:unseen_points``.
+   * - R8
+     - The cache key named the model library by its path only, so a changed
+       model or ngspice went unseen.
+     - medium
+     - The key holds the content of every model file reached, the netlist
+       content and the ngspice and Lagwear versions. ``[[rebuilt]]`` holds
+       ``lib/sample`` to a fresh build.
+     - ``lagwear/ngspice.py`` keys each point by the deck template, the netlist
+       content, the content of every model file that the ``tt`` section
+       reaches, and the ngspice and Lagwear versions
+       (``tests/test_ngspice.py``). ``[[rebuilt]]`` in
+       ``signoff/sample.toml`` holds ``lib/sample`` to a fresh build.
+   * - R9
+     - The dfbbn_2 library would exceed 50 KB.
+     - medium
+     - Each table on its own grid, power tables on the kit grid, four decimals
+       in ns, and a size check in the writer while it chooses grids.
+     - ``lagwear/liberty.py`` refuses a file over 50 KB
+       (``tests/test_liberty.py``). The dfrtp_4 file is about 10 KB. dfbbn_2
+       is not built (pending row
+       ``lagwear:liberty:sky130_fd_sc_hd__dfbbn_2/*/present``).
+   * - R10
+     - Refinement reran whole tables and had no round limit.
+     - medium
+     - Cache per table point, so only new points run. At most 3 rounds, after
+       which the table is listed as a miss.
+     - Points are cached one by one, so a rerun simulates only new points.
+       Refinement rounds are not built (pending row
+       ``plan:grids:refinement``).
+   * - R11
+     - Specify blocks per age had no defined netlist to match.
+     - low
+     - Specify blocks per corner, each from that corner's tables.
+     - Not covered yet. Pending row ``plan:verilog:specify``.
+   * - R12
+     - A derate ratio means nothing where the fresh delay is negative.
+     - low
+     - Aged no faster compares differences in ps. The study reports ratios
+       only where the fresh delay is positive and lists the rest.
+     - The ageing order checks compare differences in ps
+       (``lagwear/checks/ageing_order.py``, ``tests/test_ageing_order.py``).
+       The study is not built (pending row ``plan:study:derate``).
+   * - R13
+     - One stress fraction per input overstates one of the two device types.
+     - low
+     - The spec gives a pMOS and an nMOS fraction per input. One number sets
+       both, and the default of 1 is stated as the worst-case convention.
+     - The ageing spec takes a pMOS and an nMOS fraction per input, and one
+       number sets both (``lagwear/spec.py``, ``tests/test_spec.py``).
+   * - C1
+     - The clock gate's hold rule passes a truncated GCLK pulse. On dlclkp_4,
+       GATE falling just before the latch closes gives a runt pulse on GCLK,
+       and a push-out-only rule accepts it.
+     - high
+     - Carry a rule into the constraint pass rules. Where GCLK must pulse, it
+       must reach within 10% of VDD and stay there until CLK falls, with a
+       normal falling delay. A truncated pulse is a test case.
+     - Not covered yet, since the part is not built. Pending row
+       ``plan:constraints:pass_rules``.
+   * - C2
+     - The CI budget leaves out the simulations of the accuracy gate. 10
+       constraint tables x 64 gate points x 4 corners x 7 steps x 0.39 s come
+       to 116 min of CPU.
+     - high
+     - Count the gate's runs in the CI budget before the gate is built. That
+       budget is still to be set.
+     - Not covered yet, since the part is not built. Pending row
+       ``plan:gate:unseen_points``.
+   * - C3
+     - Constraint searches leave out side states, so SCE and DE limits can be
+       optimistic. DE falling before CLK has no pass rule for setup.
+     - high
+     - Search each constraint in every side state that changes the captured
+       value and keep the largest. Give DE falling before CLK a setup pass
+       rule.
+     - Not covered yet, since the part is not built. Pending row
+       ``plan:constraints:side_states``.
+   * - C4
+     - Full stress on both device types is not the worst case. The failing case
+       is inv_1 with its input held low for 10 years at 125 C, measured with a
+       falling input of 1.5 ns slew. This held in a probe run on the extracted
+       netlists at 125 C and 10 years, with pMOS-only and nMOS-only stress
+       specifications (probe decks not committed). At 1.5 ns and 0.5 fF the
+       inv_1 cell_rise is 315.8 ps with pMOS-only stress against 261.5 ps with
+       both types aged, and cell_fall is 115.9 ps with nMOS-only stress against
+       67.9 ps. On dfrtp_4, nMOS-only stress on the inputs makes CLK to Q
+       18.5 to 19.7 ps slower than both at a 1.5 ns clock slew. The library is
+       therefore not a worst-case bound at slow input edges.
+     - high
+     - Build pMOS-only and nMOS-only stress variants and keep the slowest per
+       point.
+     - ``plan:ageing:single_type_stress``, pending
+   * - C5
+     - The aged-no-faster check rejects correct results, as it did on the first
+       build. On dfrtp_4 the RESET_B to Q ``fall_transition`` at a slew of
+       1.5 ns is faster when aged, by 1.71 ps at 25 C, 10 years and 16.6 fF,
+       and by 1.50 ps at 125 C, 10 years and 0.5 fF. A second simulation at a
+       0.5 ps time step gave 1.73 ps and 1.49 ps, so the speed-up is physical,
+       not numerical. The delay tables all slow down with age, by at least
+       29 ps at 25 C and 65 ps at 125 C.
+     - medium
+     - None yet. A change of the rule, for example a slowdown required only
+       where the driving device is aged and any speed-up confirmed by a second
+       run and reported, is a design change that needs its own review first.
+     - Still open and listed. The three missed tables stand in
+       ``signoff/pending`` under ``lagwear-check:aged_no_faster:...`` and
+       ``lagwear-check:temperature_order:...``, and the check fails CI on any
+       miss that is not listed.
+   * - C6
+     - The sequential views have no minimum pulse width.
+     - medium
+     - Give clock, gate, set and reset pins a minimum pulse width in the
+       catalogue, the decks, Liberty and specify.
+     - Not covered yet, since the part is not built. Pending row
+       ``plan:constraints:min_pulse_width``.

@@ -1,0 +1,136 @@
+User guide
+==========
+
+Design
+------
+
+Lagwear writes fresh and BTI-aged Liberty views of sky130_fd_sc_hd cells from
+its own ngspice runs. It starts from the kit's layout of each cell, extracted
+with capacitance by ``signoff extract``, since the plain kit netlists carry no
+wiring. For each corner it writes a copy of that netlist in which every
+transistor's gate sits behind its own series voltage source. The source holds
+the threshold shift that the ageing model gives that transistor, and it is
+0 V in a fresh netlist, so fresh and aged decks differ only in source values.
+``doc/ageing.rst`` describes the model and the sources.
+
+Each deck holds points of one cell at one corner and runs as one ``ngspice -b``
+process with one thread, so the device models load once per deck. On two cores
+every cell and corner is one deck. With more cores than cells and corners, each
+is split into equal decks of at least 30 points so that every core is busy. Every measured point is cached on its own, keyed by the deck template,
+the netlist, the model files, the ngspice and Lagwear versions and the point
+itself, so a rebuild simulates only what changed. Lagwear writes one complete
+Liberty file per cell and corner and then merges the cells of each corner into
+one library.
+
+Normal operation
+----------------
+
+Set ``PDK_ROOT`` to the folder that holds ``sky130A``. ``make lib`` creates
+the Python environment, extracts each cell, and characterises the cells named
+in the Makefile's ``CELLS`` (dfrtp_4 so far) at the six corners. ``make ci`` runs the CI stages one after another (the
+pending list check, the sample build, the Id-Vg shift sweep, the ageing order
+checks, ``signoff run signoff/sample.toml`` and pytest), prints the time of
+each stage and ends with the pending list. The build writes these files.
+
+=====================================  =====================================================
+Path                                   Contents
+=====================================  =====================================================
+``build/extracted/CELL.spice``         kit layout extracted by ``signoff extract``
+``build/CORNER/CELL.sp``               netlist with a gate source on every transistor
+``build/CORNER/CELL.sp.shifts.tsv``    type, gate net, stress and shift of each transistor
+``build/liberty/CORNER/CELL.lib``      one-cell library
+``build/liberty/CORNER.lib``           merged library of the corner
+``build/sample/CORNER.lib``            merged library of the CI sample
+``build/tables/CORNER/CELL.json``      delay, transition and capacitance tables in full precision
+``build/checks``                       reports of the shift sweep and the ageing order checks
+``build/runs``                         decks and ngspice output, one folder a deck
+``build/cache``                        measured values, one file a point
+=====================================  =====================================================
+
+All corners are process tt at 1.8 V. A library is named after its corner, for
+example ``lagwear_sky130_fd_sc_hd__tt_125C_1v80_10y``, and its cells keep the
+kit's names.
+
+======================  ===========  ========  =====
+Corner                  Temperature  Age       In CI
+======================  ===========  ========  =====
+``tt_025C_1v80_fresh``  25 C         0         yes
+``tt_025C_1v80_1y``     25 C         1 year    no
+``tt_025C_1v80_10y``    25 C         10 years  yes
+``tt_125C_1v80_fresh``  125 C        0         yes
+``tt_125C_1v80_1y``     125 C        1 year    no
+``tt_125C_1v80_10y``    125 C        10 years  yes
+======================  ===========  ========  =====
+
+Cell catalogue
+--------------
+
+You describe each cell in ``cells/CELL.toml``. Each ``[[pin]]`` gives its
+name and direction, and an input gives ``capacitance_state``, the level of
+every other input while its capacitance is measured. Each ``[[arc]]`` gives
+``pin``, ``related_pin``, ``timing_type``, ``timing_sense`` and an optional
+``when``, and one ``[[arc.case]]`` for each output edge. A case sets every
+input in ``start``, applies the vectors of ``steps`` in turn, then applies one
+entry of ``sides`` for each side state, and finally moves the related pin as
+``edge``. ``output`` says whether the output rises or falls. The reset arc of
+dfrtp_4 loads a 1 into the flip-flop and drops RESET_B in four side states::
+
+    [[arc]]
+    pin = "Q"
+    related_pin = "RESET_B"
+    timing_type = "clear"
+    timing_sense = "positive_unate"
+
+    [[arc.case]]
+    output = "fall"
+    start = "RESET_B=0 CLK=0 D=1"
+    steps = ["RESET_B=1", "CLK=1", "CLK=0"]
+    sides = [["D=0"], ["D=1"], ["CLK=1"], ["CLK=1", "D=0"]]
+    edge = "RESET_B=0"
+
+Delay points
+------------
+
+Delay and transition tables use the kit's own slew and load grid for the arc,
+and each point is one transient. The set-up steps and side vectors switch with
+sharp edges of 0.02 ns, and each one settles for 1.5 ns plus 12 ns per pF of
+load. The measured edge then follows the kit's driver waveform, a ramp that
+takes the slew divided by 0.6 for the full swing. The window runs for the ramp
+plus 1.5 ns plus 12 ns per pF after the edge starts. Delay is taken from 50% of
+the input to 50% of the output and transition from 20% to 80% of the output,
+all thresholds read from the kit's header.
+
+The output must be within 10% of VDD of its starting rail when the edge starts
+and of its final rail at the end of the window, or the build stops and names
+the point. A measure that fails in ngspice stops the build too. Across side
+states, the table keeps the slowest delay and, independently, the largest
+transition, so the two values of one point may come from different side
+states. Pin capacitance is the charge drawn over an edge of 0.05 ns slew divided
+by VDD, for a rising and a falling edge.
+
+Pending list
+------------
+
+``signoff/pending`` lists everything that is not built or not met yet, one row
+a line, as a key followed by its reason.
+
+=================================================  ====================================================
+Key                                                Meaning
+=================================================  ====================================================
+``lagwear:liberty:CELL/CORNER/present``            a cell left out of the whole-library sign-off
+``lagwear-check:CHECK:CELL/CORNER/ARC/TABLE``      a table missed by ``aged_no_faster`` or ``temperature_order``
+``plan:PART:ITEM``                                 a part of the design that is not built yet
+=================================================  ====================================================
+
+``make check`` fails on a missed table that the list does not name, and on a
+row whose table no longer misses. ``lagwear pending`` fails on any row that
+names an accuracy gate (signoff's reference and arcs checks, the kit median
+goal, unseen points or timed paths), because those are never excused.
+
+Signoff verdict
+---------------
+
+``signoff`` prints its verdict on its last line. Only ``SIGNOFF PASS`` is
+signed off. ``SIGNOFF OPEN`` means that everything that failed stands in
+``signoff/pending``, and the libraries are not signed off. ``make signoff`` builds every cell and runs ``signoff run
+signoff/lagwear.toml`` over the whole library.

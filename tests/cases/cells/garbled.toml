@@ -1,0 +1,4 @@
+# Catalogue with a TOML syntax error
+
+name = "small_dff
+kind = "ff"

@@ -1,0 +1,3 @@
+# Catalogue in Latin-1
+
+name = "small_dff é"

@@ -1,0 +1,2 @@
+* Fast parameters
+.param vth_ff = 0.35

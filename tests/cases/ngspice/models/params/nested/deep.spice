@@ -1,0 +1,2 @@
+* Parameters two levels down
+.param mobility_tt = 1.00

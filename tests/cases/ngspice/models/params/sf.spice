@@ -1,0 +1,2 @@
+* Slow-fast parameters, outside the tt reach
+.param vth_sf = 0.42

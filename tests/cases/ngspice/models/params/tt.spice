@@ -1,0 +1,3 @@
+* Typical parameters
+.param vth_tt = 0.40
+.include "nested/deep.spice"

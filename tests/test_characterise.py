@@ -1,0 +1,203 @@
+"""Delay points, level judgement and table assembly"""
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from lagwear import build, cells, characterise, ngspice
+from lagwear.ngspice import NgspiceError
+
+DFRTP = "sky130_fd_sc_hd__dfrtp_4"
+THRESHOLDS = {
+    "input_threshold_pct_rise": 0.5, "input_threshold_pct_fall": 0.5,
+    "output_threshold_pct_rise": 0.5, "output_threshold_pct_fall": 0.5,
+    "slew_lower_threshold_pct_rise": 0.2, "slew_lower_threshold_pct_fall": 0.2,
+    "slew_upper_threshold_pct_rise": 0.8, "slew_upper_threshold_pct_fall": 0.8,
+}
+
+
+def conditions(netlist=Path("unused.sp")):
+    header = SimpleNamespace(
+        threshold=THRESHOLDS.__getitem__,
+        driver_waveform=SimpleNamespace(full_swing_ns=lambda slew: slew / 0.6))
+    corner = SimpleNamespace(name="tt_025C_1v80_fresh", vdd=1.8, temperature_c=25)
+    return characterise.Conditions(cells.load_cell(DFRTP), corner, netlist, (), header)
+
+
+# Stimulus
+
+def test_stimulus_pwl():
+    stimulus = characterise.Stimulus({"A": 0, "B": 1}, 1.8)
+    assert stimulus.move("A", 1, 1.5, 0.02)
+    assert not stimulus.move("A", 1, 3.0, 0.02)
+    assert stimulus.move("A", 0, 3.0, 0.5)
+    assert stimulus.pwl() == {
+        "A": "0.000000e+00 0.0000 1.500000e-09 0.0000 1.520000e-09 1.8000 "
+             "3.000000e-09 1.8000 3.500000e-09 0.0000",
+        "B": "0.000000e+00 1.8000",
+    }
+
+
+# Delay point
+
+def test_clock_to_q_rise_point():
+    setting = conditions()
+    arc = setting.cell.arcs[0]
+    case = arc.cases[0]
+    assert (arc.key, case.output) == ("Q.CLK.rising_edge", "rise")
+    point = characterise.delay_point(setting, arc, case, 0, 0.5, 0.01)
+
+    # Check that RESET_B rises after one settle time and CLK after two
+    settle = characterise.SETTLE_NS + characterise.SETTLE_NS_PER_PF * 0.01
+    assert settle == pytest.approx(1.62)
+    ramp = 0.5 / 0.6
+    edge = 2 * settle
+    reset_end = settle + characterise.STEP_RAMP_NS
+    assert edge > reset_end
+    assert point["pwl"]["RESET_B"] == (
+        f"0.000000e+00 0.0000 {settle * 1e-9:.6e} 0.0000 {reset_end * 1e-9:.6e} 1.8000")
+    assert point["pwl"]["CLK"] == (
+        f"0.000000e+00 0.0000 {edge * 1e-9:.6e} 0.0000 {(edge + ramp) * 1e-9:.6e} 1.8000")
+    assert point["pwl"]["D"] == "0.000000e+00 1.8000"
+
+    # Check the window and the stop time
+    window = ramp + characterise.WINDOW_NS + characterise.SETTLE_NS_PER_PF * 0.01
+    assert point["window_ns"] == pytest.approx(window, rel=1e-12)
+    assert float(point["stop"]) == pytest.approx((edge + window) * 1e-9, rel=1e-6)
+    assert point["loads"] == {"Q": "1.000000e-14"}
+
+    # Check the measures and their levels at 1.8 V
+    measures = {m["name"]: m["text"] for m in point["measures"]}
+    assert list(measures) == ["before", "delay", "transition", "after"]
+    td = f"td={edge * 1e-9:.6e}"
+    assert measures["before"] == f"find v(Q) at={edge * 1e-9:.6e}"
+    assert measures["delay"] == (f"trig v(CLK) val=0.900000 {td} rise=1 "
+                                 f"targ v(Q) val=0.900000 {td} rise=1")
+    assert measures["transition"] == (f"trig v(Q) val=0.360000 {td} rise=1 "
+                                      f"targ v(Q) val=1.440000 {td} rise=1")
+    after = float(measures["after"].split("at=")[1])
+    assert after == pytest.approx((edge + window - characterise.END_MARGIN_NS) * 1e-9, rel=1e-6)
+    assert len({m["vector"] for m in point["measures"]}) == len(measures)
+
+
+def test_clock_to_q_fall_point_measures_downwards():
+    setting = conditions()
+    arc = setting.cell.arcs[0]
+    point = characterise.delay_point(setting, arc, arc.cases[1], 0, 0.5, 0.01)
+    measures = {m["name"]: m["text"] for m in point["measures"]}
+    assert "trig v(CLK) val=0.900000" in measures["delay"]
+    assert measures["delay"].endswith("fall=1") and " rise=1 targ" in measures["delay"]
+    assert measures["transition"].startswith("trig v(Q) val=1.440000")
+    assert "targ v(Q) val=0.360000" in measures["transition"]
+
+    # Check that the edge comes after all three set-up steps
+    settle = characterise.settle_ns(0.01)
+    assert point["pwl"]["CLK"].split()[-4] == f"{4 * settle * 1e-9:.6e}"
+
+
+def test_edge_that_does_not_move_raises():
+    setting = conditions()
+    arc = setting.cell.arcs[0]
+    still = cells.Case(output="rise", start={"RESET_B": 1, "CLK": 1, "D": 1}, steps=(),
+                       sides=((),), edge_pin="CLK", edge_level=1)
+    with pytest.raises(ValueError, match="does not move CLK"):
+        characterise.delay_point(setting, arc, still, 0, 0.5, 0.01)
+
+
+def test_point_key_ignores_name_and_key(tmp_path, monkeypatch):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text("* cell\n")
+    monkeypatch.setattr(ngspice, "base_key_parts", lambda netlist_text, template: [template, netlist_text])
+    setting = conditions(netlist)
+    arc = setting.cell.arcs[0]
+    runner = characterise.Runner(tmp_path / "build", jobs=1)
+    point = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.5, 0.01)
+    key = runner.point_key(setting, point, "delay.sp.j2")
+    point.update(key=key, name="p7")
+    assert runner.point_key(setting, point, "delay.sp.j2") == key
+    other = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.5, 0.02)
+    assert runner.point_key(setting, other, "delay.sp.j2") != key
+
+
+# Level judgement
+
+def level_point(output):
+    return {"kind": "delay", "arc": "Q.CLK.rising_edge", "output": output, "side": 0,
+            "slew_ns": 0.5, "load_pf": 0.01}
+
+
+@pytest.mark.parametrize("output, before, after", [
+    ("rise", 0.179, 1.8 - 0.179),
+    ("rise", -0.179, 1.8 + 0.179),
+    ("fall", 1.8 - 0.179, 0.179),
+])
+def test_levels_just_inside_pass(output, before, after):
+    build._judge_levels(conditions(), level_point(output), {"before": before, "after": after})
+
+
+@pytest.mark.parametrize("output, before, after, message", [
+    ("rise", 0.181, 1.8, "before the edge"),
+    ("rise", -0.181, 1.8, "before the edge"),
+    ("rise", 0.0, 1.8 - 0.181, "end of the window"),
+    ("fall", 1.8 - 0.181, 0.0, "before the edge"),
+    ("fall", 1.8, 0.181, "end of the window"),
+    ("fall", 0.0, 1.8, "before the edge"),
+])
+def test_levels_just_outside_raise(output, before, after, message):
+    with pytest.raises(NgspiceError, match=message):
+        build._judge_levels(conditions(), level_point(output), {"before": before, "after": after})
+
+
+# Assembly
+
+SLEWS = (0.01, 0.5)
+LOADS = (0.001, 0.01)
+
+
+def fake_run(order):
+    """Two side states per point, one slower in delay and the other in transition."""
+    points, results = [], {}
+    for slew in SLEWS:
+        for load in LOADS:
+            for side in (0, 1):
+                key = f"{slew}-{load}-{side}"
+                point = dict(level_point("fall"), arc="Q.RESET_B.clear", side=side,
+                             slew_ns=slew, load_pf=load, key=key)
+                base = slew + 10 * load
+                if side == 0:
+                    delay, transition = base + 0.030, base / 2 + 0.001
+                else:
+                    delay, transition = base + 0.010, base / 2 + 0.004
+                results[key] = {"before": 1.8, "after": 0.0,
+                                "delay": delay * 1e-9, "transition": transition * 1e-9}
+                points.append(point)
+    for pin, (rise, fall) in {"CLK": (2.0, 2.1), "D": (2.15, 2.16), "RESET_B": (3.8, 3.7)}.items():
+        points.append({"kind": "capacitance", "pin": pin, "key": pin})
+        results[pin] = {"rise_charge": -rise * 1e-15 * 1.8, "fall_charge": fall * 1e-15 * 1.8}
+    return (points if order == "forward" else points[::-1]), results
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_assemble_keeps_the_slowest_side(order):
+    points, results = fake_run(order)
+    tables, capacitances = build.assemble(conditions(), points, results)
+    assert set(tables) == {"Q.RESET_B.clear"}
+    delay = tables["Q.RESET_B.clear"]["cell_fall"]
+    transition = tables["Q.RESET_B.clear"]["fall_transition"]
+    assert set(tables["Q.RESET_B.clear"]) == {"cell_fall", "fall_transition"}
+    assert delay.index_1 == SLEWS and delay.index_2 == LOADS
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            base = slew + 10 * load
+            assert delay.values[i][j] == pytest.approx(base + 0.030, rel=1e-9)
+            assert transition.values[i][j] == pytest.approx(base / 2 + 0.004, rel=1e-9)
+    assert capacitances["CLK"] == pytest.approx((0.002, 0.0021), rel=1e-9)
+    assert capacitances["RESET_B"] == pytest.approx((0.0038, 0.0037), rel=1e-9)
+
+
+def test_assemble_judges_every_side():
+    points, results = fake_run("forward")
+    results[points[3]["key"]]["after"] = 0.5
+    with pytest.raises(NgspiceError, match="side 1 .* end of the window"):
+        build.assemble(conditions(), points, results)

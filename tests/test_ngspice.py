@@ -1,0 +1,186 @@
+"""ngspice batch runs, output parsing, model reach and point cache"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lagwear import ngspice
+from lagwear.ngspice import NgspiceError
+
+CASES = Path(__file__).resolve().parent / "cases" / "ngspice"
+MODELS = CASES / "models"
+
+
+# parse_output
+
+def test_values_are_read():
+    text = ("Circuit: * two points\n"
+            "LAGWEAR_VALUE p0.delay 1.64203E-09\n"
+            "m1 = 5.2e-11 targ= 7.3e-09 trig= 7.2e-09\n"
+            "LAGWEAR_VALUE p0.after -2.5e-3\n"
+            "LAGWEAR_VALUE p1.before 0\n"
+            "LAGWEAR_DONE\n")
+    values = ngspice.parse_output(text, "two_points")
+    assert values == {"p0.delay": 1.64203e-09, "p0.after": -2.5e-3, "p1.before": 0.0}
+
+
+def test_fail_line_names_deck_and_measure():
+    text = ("LAGWEAR_VALUE p0.delay 1e-9\n"
+            " meas tran m3 find v(q) at=2.2e-08 failed!\n"
+            "LAGWEAR_FAIL p13.after\n"
+            "LAGWEAR_DONE\n")
+    with pytest.raises(NgspiceError, match=r"dfrtp_deck.*p13\.after"):
+        ngspice.parse_output(text, "dfrtp_deck")
+
+
+def test_fail_line_without_a_name_raises():
+    with pytest.raises(NgspiceError, match="unnamed"):
+        ngspice.parse_output("LAGWEAR_FAIL\nLAGWEAR_DONE\n", "deck")
+
+
+def test_missing_done_raises():
+    with pytest.raises(NgspiceError, match="LAGWEAR_DONE"):
+        ngspice.parse_output("LAGWEAR_VALUE p0.delay 1e-9\n", "deck")
+
+
+@pytest.mark.parametrize("line", [
+    "LAGWEAR_VALUE x 1.2.3",
+    "LAGWEAR_VALUE x nan",
+    "LAGWEAR_VALUE x inf",
+    "LAGWEAR_VALUE x",
+    "LAGWEAR_VALUE x 1e-9 2e-9",
+])
+def test_garbled_value_line_raises(line):
+    with pytest.raises(NgspiceError, match="unparsed value line"):
+        ngspice.parse_output(f"{line}\nLAGWEAR_DONE\n", "deck")
+
+
+def test_value_printed_twice_raises():
+    text = "LAGWEAR_VALUE p0.delay 1e-9\nLAGWEAR_VALUE p0.delay 1e-9\nLAGWEAR_DONE\n"
+    with pytest.raises(NgspiceError, match="twice"):
+        ngspice.parse_output(text, "deck")
+
+
+def test_ignored_element_warning_raises():
+    text = ("Warning: 'c1 a 0' is not a valid capacitor instance line, ignored!\n"
+            "LAGWEAR_VALUE p0.half 5e-10\nLAGWEAR_DONE\n")
+    with pytest.raises(NgspiceError, match="ignored a line"):
+        ngspice.parse_output(text, "deck")
+
+
+# Model reach and digest
+
+def resolved(*names):
+    return {(MODELS / name).resolve() for name in names}
+
+
+def test_reached_files_follow_the_section():
+    reached = {path for path, _ in ngspice._reached_files(MODELS / "top.lib.spice", "tt")}
+    assert reached == resolved("top.lib.spice", "params/tt.spice", "params/nested/deep.spice",
+                               "other.spice", "params/ff.spice")
+    assert not reached & resolved("params/ss.spice", "params/sf.spice")
+
+
+def test_reached_files_of_another_section():
+    reached = {path for path, _ in ngspice._reached_files(MODELS / "top.lib.spice", "ss")}
+    assert reached == resolved("top.lib.spice", "params/ss.spice")
+
+
+def test_missing_section_raises():
+    with pytest.raises(NgspiceError, match="no section"):
+        ngspice._reached_files(MODELS / "top.lib.spice", "fs")
+
+
+def test_missing_include_raises(tmp_path):
+    shutil.copytree(MODELS, tmp_path / "models")
+    (tmp_path / "models" / "params" / "nested" / "deep.spice").unlink()
+    with pytest.raises(NgspiceError, match="deep.spice"):
+        ngspice._reached_files(tmp_path / "models" / "top.lib.spice", "tt")
+
+
+@pytest.fixture
+def model_copy(tmp_path, monkeypatch):
+    root = tmp_path / "models"
+    shutil.copytree(MODELS, root)
+    monkeypatch.setattr(ngspice, "model_library", lambda: root / "top.lib.spice")
+    monkeypatch.setattr(ngspice, "_model_digest_memo", {})
+    return root
+
+
+def fresh_digest():
+    ngspice._model_digest_memo.clear()
+    return ngspice.model_digest("tt")
+
+
+@pytest.mark.parametrize("name", ["params/nested/deep.spice", "params/ff.spice", "top.lib.spice"])
+def test_digest_follows_reached_content(model_copy, name):
+    before = fresh_digest()
+    path = model_copy / name
+    path.write_text(path.read_text() + ".param edited = 1\n")
+    assert fresh_digest() != before
+
+
+@pytest.mark.parametrize("name", ["params/ss.spice", "params/sf.spice"])
+def test_digest_ignores_unreached_files(model_copy, name):
+    before = fresh_digest()
+    path = model_copy / name
+    path.write_text(path.read_text() + ".param edited = 1\n")
+    assert fresh_digest() == before
+
+
+# Point cache
+
+def test_cache_round_trip(tmp_path):
+    cache = ngspice.PointCache(tmp_path / "cache")
+    key = cache.key("template", "netlist", "digest", "45", "0.1.0")
+    values = {"delay": 1.25e-10, "transition": 3.5e-11}
+    cache.put(key, values)
+    assert cache.get(key) == values
+
+
+def test_cache_unknown_key_is_none(tmp_path):
+    cache = ngspice.PointCache(tmp_path / "cache")
+    assert cache.get(cache.key("never", "stored")) is None
+
+
+def test_cache_key_changes_with_each_part(tmp_path):
+    cache = ngspice.PointCache(tmp_path / "cache")
+    parts = ["template", "netlist", "digest", "45", "0.1.0", "25.0", '{"slew_ns": 0.5}']
+    base = cache.key(*parts)
+    for index in range(len(parts)):
+        changed = list(parts)
+        changed[index] += "x"
+        assert cache.key(*changed) != base, f"part {index} left the key unchanged"
+    assert cache.key("ab", "c") != cache.key("a", "bc")
+    assert cache.key(*parts) == base
+
+
+# Real ngspice runs
+
+def run_case(name, tmp_path):
+    text = (CASES / name).read_text()
+    return ngspice.run_deck(text, tmp_path / name.removesuffix(".sp"), "deck", label=name)
+
+
+def test_run_deck_reads_a_value(tmp_path):
+    values = run_case("divider.sp", tmp_path)
+    assert values.keys() == {"p0.half"}
+    assert values["p0.half"] == pytest.approx(0.5e-9, abs=1e-12)
+    assert (tmp_path / "divider" / "deck.out").is_file()
+
+
+def test_run_deck_meas_that_never_triggers_raises(tmp_path):
+    with pytest.raises(NgspiceError, match=r"never_reaches\.sp.*p0\.never") as error:
+        run_case("never_reaches.sp", tmp_path)
+    assert "p0.half" not in str(error.value)
+
+
+def test_run_deck_syntax_error_raises(tmp_path):
+    with pytest.raises(NgspiceError, match="ngspice exit 1"):
+        run_case("syntax_error.sp", tmp_path)
+
+
+def test_run_deck_ignored_element_raises(tmp_path):
+    with pytest.raises(NgspiceError, match="ignored a line"):
+        run_case("ignored_element.sp", tmp_path)
