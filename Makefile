@@ -53,6 +53,9 @@ sweep: venv
 
 check: venv
 	$(LAGWEAR) check --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --pending signoff/pending
+	$(PYTHON) -m lagwear.checks.library_names --out build/checks \
+	    build/sample/*.lib $(foreach corner,$(SAMPLE_CORNERS),build/liberty/$(corner)/*.lib)
+	$(PYTHON) -m lagwear.checks.capacitance
 
 test: venv
 	$(VENV)/bin/pytest -q

@@ -27,10 +27,11 @@ Normal operation
 
 Set ``PDK_ROOT`` to the folder that holds ``sky130A``. ``make lib`` creates
 the Python environment, extracts each cell, and characterises the cells named
-in the Makefile's ``CELLS`` (dfrtp_4 so far) at the six corners. ``make ci`` runs the CI stages one after another (the
-pending list check, the sample build, the Id-Vg shift sweep, the ageing order
-checks, ``signoff run signoff/sample.toml`` and pytest), prints the time of
-each stage and ends with the pending list. The build writes these files.
+in the Makefile's ``CELLS`` (dfrtp_4 so far) at the six corners. ``make ci``
+runs the CI stages one after another (the pending list check, the sample
+build, the Id-Vg shift sweep, the own checks, ``signoff run
+signoff/sample.toml`` and pytest), prints the time of each stage and ends with
+the pending list. The build writes these files.
 
 =====================================  =====================================================
 Path                                   Contents
@@ -42,7 +43,7 @@ Path                                   Contents
 ``build/liberty/CORNER.lib``           merged library of the corner
 ``build/sample/CORNER.lib``            merged library of the CI sample
 ``build/tables/CORNER/CELL.json``      delay, transition and capacitance tables in full precision
-``build/checks``                       reports of the shift sweep and the ageing order checks
+``build/checks``                       reports of the shift sweep and the own checks
 ``build/runs``                         decks and ngspice output, one folder a deck
 ``build/cache``                        measured values, one file a point
 =====================================  =====================================================

@@ -128,14 +128,12 @@ def delay_point(conditions, arc, case, side_index, slew_ns, load_pf):
     output = arc.pin
     edge_word = "rise" if case.edge_level else "fall"
     out_word = case.output
+    in_threshold = f"input_threshold_pct_{edge_word}"
+    out_threshold = f"output_threshold_pct_{out_word}"
     if out_word == "rise":
         slew_from, slew_to = "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"
-        in_threshold = "input_threshold_pct_rise" if case.edge_level else "input_threshold_pct_fall"
-        out_threshold = "output_threshold_pct_rise"
     else:
         slew_from, slew_to = "slew_upper_threshold_pct_fall", "slew_lower_threshold_pct_fall"
-        in_threshold = "input_threshold_pct_rise" if case.edge_level else "input_threshold_pct_fall"
-        out_threshold = "output_threshold_pct_fall"
     td = _seconds(edge_start)
     measures = [
         ("before", f"find v({output}) at={_seconds(edge_start)}"),
@@ -209,7 +207,7 @@ def render(conditions, points, title):
 
 
 class Runner:
-    """Runs uncached points of one cell and corner in decks of a bounded size."""
+    """Runs the uncached points of cells and corners in parallel decks."""
 
     def __init__(self, build, jobs=None):
         self.build = Path(build)
@@ -218,9 +216,14 @@ class Runner:
         self.transients = 0
         self.model_loads = 0
         self.cached = 0
+        self._base_parts = {}
 
     def point_key(self, conditions, point, template_name):
-        base = ngspice.base_key_parts(conditions.netlist.read_text(), template_text(template_name))
+        memo = (str(conditions.netlist), template_name)
+        if memo not in self._base_parts:
+            self._base_parts[memo] = ngspice.base_key_parts(
+                Path(conditions.netlist).read_text(), template_text(template_name))
+        base = self._base_parts[memo]
         # Leave out the deck name and the key itself, which a run adds to the point.
         body = json.dumps({key: value for key, value in point.items() if key not in ("name", "key")},
                           sort_keys=True)

@@ -239,3 +239,12 @@ def test_main_returns_one_on_a_failure(tmp_path):
     arguments = ["--spec", str(SPEC), "--out", str(tmp_path / "checks")]
     assert library_names.main(arguments + [str(path) for path in paths]) == 0
     assert library_names.main(arguments + [str(tmp_path / "liberty" / "tt_025C_1v80_1y.lib")]) == 1
+
+
+def test_text_that_is_not_utf8_fails(tmp_path):
+    text = library_text(f"lagwear_sky130_fd_sc_hd__{FRESH}", 25.0).encode() + b"/* \xff */\n"
+    path = tmp_path / "liberty" / f"{FRESH}.lib"
+    path.parent.mkdir(parents=True)
+    path.write_bytes(text)
+    assert not run([path], tmp_path / "checks")
+    assert "is not UTF-8 text" in report(tmp_path / "checks")

@@ -127,6 +127,9 @@ def inspect(path, ageing):
     # Parse the whole file
     try:
         text = path.read_bytes().decode("utf-8")
+    except OSError as error:
+        library.fail(f"cannot be read ({error.strerror or error})")
+        return library
     except UnicodeDecodeError as error:
         library.fail(f"is not UTF-8 text ({error})")
         return library

@@ -26,6 +26,7 @@ set noaskquit
 alter RSERIES {{ run.ohms }}
 save v(step) v({{ pin }})
 tran {{ step }} {{ stop }} 0 {{ max_step }}
+let resistor_current = (v(step) - v({{ pin }})) / {{ run.ohms }}
 {% for measure in measures -%}
 let {{ measure.vector }} = -1e30
 meas tran {{ measure.vector }} {{ measure.text }}

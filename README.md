@@ -11,7 +11,7 @@ On a fresh machine you need two commands.
 | Build the libraries (every built cell, six corners) | `make lib` |
 | Run the tests (CI sample, signoff, own checks, pytest) | `make ci` |
 
-`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises it and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. `make ci` builds the CI sample afresh, runs `signoff run signoff/sample.toml`, the Id-Vg shift sweep, the ageing order checks and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
+`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises it and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. `make ci` builds the CI sample afresh, runs the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
 
 ## Tools you need
 
@@ -31,7 +31,7 @@ On a fresh machine you need two commands.
 | `make sample` | characterises the CI sample at the four CI corners |
 | `make samples` | copies the sample libraries to `lib/sample/` |
 | `make sweep` | runs the Id-Vg check of the shift mechanism |
-| `make check` | runs the aged-no-faster and temperature-order checks on the sample |
+| `make check` | runs the ageing order, library name and capacitance checks on the sample |
 | `make signoff` | builds everything and runs `signoff run signoff/lagwear.toml` |
 | `make test` | runs pytest |
 
