@@ -236,7 +236,7 @@ def test_run_without_a_build_fails(tmp_path):
 
 
 def test_run_with_a_library_but_no_netlist_fails(tmp_path):
-    library = tmp_path / "liberty" / f"{capacitance.CORNER}.lib"
+    library = tmp_path / "liberty" / capacitance.CORNER / f"{capacitance.CELL}.lib"
     library.parent.mkdir(parents=True)
     library.write_text(liberty_text())
     assert not capacitance.run(tmp_path, SPEC)

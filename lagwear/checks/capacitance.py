@@ -290,9 +290,9 @@ def verdict_line(edges, problems):
 
 
 def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC) -> bool:
-    """Simulate the pin, compare it with the merged library, write the report, return the verdict."""
+    """Simulate the pin, compare it with the one-cell library, write the report, return the verdict."""
     build = Path(build)
-    liberty_path = build / "liberty" / f"{CORNER}.lib"
+    liberty_path = build / "liberty" / CORNER / f"{CELL}.lib"
     netlist_path = build / CORNER / f"{CELL}.sp"
     run_dir = build / "runs" / "capacitance_rc"
     print(f"capacitance rc: {CELL} pin {PIN} at {CORNER}, R {RESISTANCE_OHM / 1e3:g} kohm", flush=True)
