@@ -14,11 +14,15 @@ the threshold shift that the ageing model gives that transistor, and it is
 ``doc/ageing.rst`` describes the model and the sources.
 
 Each deck holds points of one cell at one corner and runs as one ``ngspice -b``
-process with one thread, so the device models load once per deck. On two cores
-every cell and corner is one deck. With more cores than cells and corners, each
-is split into equal decks of at least 30 points so that every core is busy. Every measured point is cached on its own, keyed by the deck template,
-the netlist, the model files, the ngspice and Lagwear versions and the point
-itself, so a rebuild simulates only what changed. Lagwear writes one complete
+process with one thread, so the device models load once per deck.
+``joblib.Parallel`` runs as many decks at once as ``--jobs`` says, by default
+one a core. On two cores every cell and corner is one deck. With more cores
+than cells and corners, each is split into equal decks of at least 30 points so
+that every core is busy. ``joblib.Memory`` keeps every measured point under
+``build/cache``, keyed by the deck template, the netlist, the model files that
+the ``tt`` section reaches, the ngspice and Lagwear versions and the point
+itself, so a rebuild simulates only what changed. A cache entry that cannot be
+read, or that lacks a measure, is simulated again. Lagwear writes one complete
 Liberty file per cell and corner and then merges the cells of each corner into
 one library.
 
@@ -31,7 +35,15 @@ in the Makefile's ``CELLS`` (dfrtp_4 so far) at the six corners. ``make ci``
 runs the CI stages one after another (the pending list check, the sample
 build, the Id-Vg shift sweep, the own checks, ``signoff run
 signoff/sample.toml`` and pytest), prints the time of each stage and ends with
-the pending list. The build writes these files.
+the pending list. ``lagwear lib`` prints a line as each deck ends, with the
+cell, the corner, the points run so far out of those to run, the transients and
+the elapsed time, and a summary with the model loads and cache hits.
+
+A known error, such as an unknown corner or cell, a garbled specification,
+catalogue or netlist, a missing extracted netlist or a failed ngspice run,
+stops the command with one line that starts with ``lagwear: error:`` and
+names the file, key or deck, and exit status 2. Corners and cells are judged
+before any netlist is read. The build writes these files.
 
 =====================================  =====================================================
 Path                                   Contents
@@ -45,7 +57,7 @@ Path                                   Contents
 ``build/tables/CORNER/CELL.json``      delay, transition and capacitance tables in full precision
 ``build/checks``                       reports of the shift sweep and the own checks
 ``build/runs``                         decks and ngspice output, one folder a deck
-``build/cache``                        measured values, one file a point
+``build/cache``                        measured values of each point, kept by joblib
 =====================================  =====================================================
 
 All corners are process tt at 1.8 V. A library is named after its corner, for

@@ -6,15 +6,20 @@ from pathlib import Path
 
 from lagwear import cells as catalogue
 from lagwear import characterise, kit, liberty, netlist, spec
+from lagwear.errors import LagwearError
 from lagwear.tables import Table
 
 DELAY_NAMES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
+class BuildError(LagwearError):
+    pass
+
+
 def extracted_path(build, cell_name):
     path = Path(build) / "extracted" / f"{cell_name}.spice"
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: run `signoff extract` first (make extract)")
+        raise BuildError(f"{path}: no extracted netlist, run `signoff extract` first (make extract)")
     return path
 
 
@@ -120,18 +125,19 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
     areas = kit.read_areas()
     runner = characterise.Runner(build, jobs)
 
+    # Judge the corners and cells before any netlist is read
+    corners = [ageing.corner(name) for name in corner_names]
+    cells = [(catalogue.load_cell(name), kit.read_cell(name)) for name in cell_names]
+    sources = [extracted_path(build, name) for name in cell_names]
+
     # Write the netlists and plan the points
     work = []
-    for cell_name in cell_names:
-        cell = catalogue.load_cell(cell_name)
-        kit_cell = kit.read_cell(cell_name)
-        source = extracted_path(build, cell_name)
-        for corner_name in corner_names:
-            corner = ageing.corner(corner_name)
-            target = cell_netlist_path(build, corner_name, cell_name)
-            netlist.write_cell_netlist(source, target, cell_name, corner, ageing, cell.inputs)
+    for (cell, kit_cell), source in zip(cells, sources):
+        for corner in corners:
+            target = cell_netlist_path(build, corner.name, cell.name)
+            netlist.write_cell_netlist(source, target, cell.name, corner, ageing, cell.inputs)
             conditions = characterise.Conditions(
-                cell, corner, target, characterise.subckt_ports(target, cell_name), header)
+                cell, corner, target, characterise.subckt_ports(target, cell.name), header)
             work.append((conditions, plan_cell(conditions, kit_cell)))
     total = sum(len(points) for _, points in work)
     print(f"lagwear: {len(cell_names)} cells, {len(corner_names)} corners, {total} points", flush=True)

@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from lagwear.errors import LagwearError
+
 CATALOGUE = Path(__file__).resolve().parent.parent / "cells"
 
 TIMING_TYPES = {
@@ -17,7 +19,7 @@ CONSTRAINT_TYPES = {
 TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
 
 
-class CatalogueError(ValueError):
+class CatalogueError(LagwearError, ValueError):
     pass
 
 

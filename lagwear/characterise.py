@@ -1,14 +1,13 @@
 """Delay, slew and capacitance runs"""
 
-import json
 import math
 import os
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
+import joblib
 
 from lagwear import ngspice
 
@@ -207,43 +206,42 @@ def render(conditions, points, title):
 
 
 class Runner:
-    """Runs the uncached points of cells and corners in parallel decks."""
+    """Runs the points that the cache lacks, in decks shared out over the cores."""
 
     def __init__(self, build, jobs=None):
         self.build = Path(build)
-        self.cache = ngspice.PointCache(self.build / "cache")
+        self.store = ngspice.PointStore(self.build / "cache")
         self.jobs = jobs or len(os.sched_getaffinity(0))
         self.transients = 0
         self.model_loads = 0
         self.cached = 0
-        self._base_parts = {}
+        self._base = {}
 
     def point_key(self, conditions, point, template_name):
         memo = (str(conditions.netlist), template_name)
-        if memo not in self._base_parts:
-            self._base_parts[memo] = ngspice.base_key_parts(
+        if memo not in self._base:
+            self._base[memo] = ngspice.base_key(
                 Path(conditions.netlist).read_text(), template_text(template_name))
-        base = self._base_parts[memo]
+
         # Leave out the deck name and the key itself, which a run adds to the point.
-        body = json.dumps({key: value for key, value in point.items() if key not in ("name", "key")},
-                          sort_keys=True)
-        return self.cache.key(*base, str(conditions.corner.temperature_c), body)
+        body = {key: value for key, value in point.items() if key not in ("name", "key")}
+        return joblib.hash({"base": self._base[memo], "temperature": conditions.corner.temperature_c,
+                            "point": body})
 
     def run(self, jobs_list):
-        """Run a list of (conditions, points); return values per point, in order."""
+        """Run a list of (conditions, points); return values per point key."""
         results = {}
         uncached = []
         for conditions, points in jobs_list:
             pending = []
             for point in points:
-                key = self.point_key(conditions, point, "delay.sp.j2")
-                point["key"] = key
-                cached = self.cache.get(key)
-                if cached is not None:
-                    results[key] = cached
-                    self.cached += 1
-                else:
+                point["key"] = self.point_key(conditions, point, "delay.sp.j2")
+                stored = self.store.get(point["key"], [measure["name"] for measure in point["measures"]])
+                if stored is None:
                     pending.append(point)
+                else:
+                    results[point["key"]] = stored
+                    self.cached += 1
             uncached.append((conditions, pending))
 
         # Split each cell and corner into equal decks, so that every core is busy
@@ -254,35 +252,39 @@ class Runner:
         for conditions, pending in uncached:
             count = math.ceil(len(pending) / size)
             for index in range(count):
-                decks.append((conditions, pending[index::count]))
+                decks.append((conditions, pending[index::count], f"{index + 1}/{count}"))
 
-        # Run the decks in parallel, one thread per ngspice process
-        def run_one(index_and_deck):
-            index, (conditions, chunk) = index_and_deck
-            for number, point in enumerate(chunk):
-                point["name"] = f"p{number}"
-            name = f"{conditions.cell.name}.{conditions.corner.name}.{index}"
-            text = render(conditions, chunk, name)
-            run_dir = self.build / "runs" / conditions.corner.name / f"{conditions.cell.name}.{index}"
-            began = time.monotonic()
-            values = ngspice.run_deck(text, run_dir, "deck", label=name)
-            elapsed = time.monotonic() - began
-            print(f"  deck {name}: {len(chunk)} transients in {elapsed:.1f} s", flush=True)
-            found = {}
+        # Run the decks, one ngspice thread each, and store each point as its deck ends
+        began = time.monotonic()
+        done = 0
+        parallel = joblib.Parallel(n_jobs=self.jobs, prefer="threads", return_as="generator_unordered")
+        for conditions, chunk, part, values, seconds in parallel(
+                joblib.delayed(self._run_deck)(*deck) for deck in decks):
             for point in chunk:
-                measured = {}
-                for measure in point["measures"]:
-                    label = f"{point['name']}.{measure['name']}"
-                    if label not in values:
-                        raise ngspice.NgspiceError(f"{name}: no value for {label}")
-                    measured[measure["name"]] = values[label]
-                self.cache.put(point["key"], measured)
-                found[point["key"]] = measured
-            return found
-
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            for found in pool.map(run_one, enumerate(decks)):
-                results.update(found)
-        self.model_loads += len(decks)
-        self.transients += sum(len(chunk) for _, chunk in decks)
+                measured = {measure["name"]: values[f"{point['name']}.{measure['name']}"]
+                            for measure in point["measures"]}
+                self.store.put(point["key"], measured)
+                results[point["key"]] = measured
+            done += len(chunk)
+            self.model_loads += 1
+            self.transients += len(chunk)
+            print(f"  {conditions.cell.name} {conditions.corner.name} deck {part}: {len(chunk)} points "
+                  f"in {seconds:.1f} s, {done} of {total} run, {self.transients} transients, "
+                  f"{time.monotonic() - began:.1f} s", flush=True)
         return results
+
+    def _run_deck(self, conditions, chunk, part):
+        for number, point in enumerate(chunk):
+            point["name"] = f"p{number}"
+        name = f"{conditions.cell.name}.{conditions.corner.name}.{part.split('/')[0]}"
+        run_dir = self.build / "runs" / conditions.corner.name / f"{conditions.cell.name}.{part.split('/')[0]}"
+        began = time.monotonic()
+        values = ngspice.run_deck(render(conditions, chunk, name), run_dir, "deck", label=name)
+
+        # Refuse a deck that left out a measure, before anything is stored
+        for point in chunk:
+            for measure in point["measures"]:
+                label = f"{point['name']}.{measure['name']}"
+                if label not in values:
+                    raise ngspice.NgspiceError(f"{name}: no value for {label}")
+        return conditions, chunk, part, values, time.monotonic() - began

@@ -76,8 +76,16 @@ def parser():
 
 
 def main(argv=None):
+    from lagwear.errors import LagwearError
     arguments = parser().parse_args(argv)
-    return arguments.handler(arguments)
+
+    # Report a known error in one line; anything else keeps its traceback
+    try:
+        return arguments.handler(arguments)
+    except LagwearError as error:
+        message = " ".join(str(error).split())
+        print(f"lagwear: error: {message}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

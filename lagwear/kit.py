@@ -11,6 +11,8 @@ from pathlib import Path
 from liberty.parser import ExceptionWithLineNum, parse_liberty
 from liberty.types import EscapedString
 
+from lagwear.errors import LagwearError
+
 KIT_LIBRARY = "sky130_fd_sc_hd"
 
 THRESHOLD_NAMES = (
@@ -50,7 +52,7 @@ _DEGRADE = re.compile(r"violation_delay_degrade_pct\s*:\s*([^;\n]*);")
 _LEF_SIZE = re.compile(r"^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$")
 
 
-class KitError(RuntimeError):
+class KitError(LagwearError, RuntimeError):
     pass
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import jinja2
 
 from lagwear import __version__
+from lagwear.errors import LagwearError
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 SIZE_LIMIT_BYTES = 50 * 1024
@@ -19,7 +20,7 @@ DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
-class LibertyError(RuntimeError):
+class LibertyError(LagwearError, RuntimeError):
     pass
 
 

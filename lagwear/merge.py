@@ -3,12 +3,14 @@
 import re
 from pathlib import Path
 
+from lagwear.errors import LagwearError
+
 _CELL = re.compile(r'^    cell \("([^"]+)"\)', re.MULTILINE)
 _LIBRARY = re.compile(r'^library \("([^"]+)"\)', re.MULTILINE)
 _TEMPLATE = re.compile(r'^    lu_table_template \("([^"]+)"\) \{$')
 
 
-class MergeError(RuntimeError):
+class MergeError(LagwearError, RuntimeError):
     pass
 
 

@@ -3,6 +3,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from lagwear.errors import LagwearError
+
 # Device models of the kit and their types
 DEVICE_TYPES = {
     "sky130_fd_pr__nfet_01v8": "nmos",
@@ -23,7 +25,7 @@ DELVTO = "delvto"
 TRANSISTOR_NODES = 4
 
 
-class NetlistError(ValueError):
+class NetlistError(LagwearError, ValueError):
     pass
 
 

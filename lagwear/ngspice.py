@@ -1,13 +1,15 @@
 """ngspice batch runs"""
 
-import hashlib
-import json
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
+import joblib
+
 from lagwear import __version__
+from lagwear.errors import LagwearError
 
 VALUE_TOKEN = "LAGWEAR_VALUE"
 FAIL_TOKEN = "LAGWEAR_FAIL"
@@ -21,7 +23,7 @@ _FAIL_LINE = re.compile(rf"^{FAIL_TOKEN}\s*(\S*)")
 _IGNORED_LINE = re.compile(r"^Warning: .* ignored!?$")
 
 
-class NgspiceError(RuntimeError):
+class NgspiceError(LagwearError, RuntimeError):
     pass
 
 
@@ -92,8 +94,10 @@ def run_deck(deck_text, run_dir, deck_name="deck", label=None):
     output = result.stdout + result.stderr
     (run_dir / f"{deck_name}.out").write_text(output)
     if result.returncode != 0:
-        tail = "\n".join(output.splitlines()[-15:])
-        raise NgspiceError(f"{label}: ngspice exit {result.returncode}\n{tail}")
+        errors = [line.strip() for line in output.splitlines() if line.lower().startswith("error")]
+        reason = errors[-1] if errors else "no error line"
+        raise NgspiceError(f"{label}: ngspice exit {result.returncode} ({reason}), "
+                           f"output in {run_dir / (deck_name + '.out')}")
     return parse_output(output, f"{label} ({deck_path})")
 
 
@@ -150,41 +154,56 @@ def model_digest(section="tt"):
     library = model_library()
     key = (str(library), section)
     if key not in _model_digest_memo:
-        digest = hashlib.sha256()
-        for path, _ in sorted(set(_reached_files(library, section)), key=lambda item: str(item[0])):
-            digest.update(str(path.name).encode() + b"\0")
-            digest.update(path.read_bytes() + b"\0")
-        _model_digest_memo[key] = digest.hexdigest()
+        reached = sorted(set(path for path, _ in _reached_files(library, section)), key=str)
+        _model_digest_memo[key] = joblib.hash([(path.name, path.read_bytes()) for path in reached])
     return _model_digest_memo[key]
 
 
-class PointCache:
-    """Measured values of one table point, stored under a content hash."""
+def base_key(netlist_text, template_text):
+    """What every point of one deck template and netlist shares in its cache key."""
+    return joblib.hash({
+        "template": template_text, "netlist": netlist_text, "spiceinit": spiceinit_text(),
+        "models": model_digest(), "ngspice": ngspice_version(), "lagwear": __version__})
+
+
+class CacheMiss(LookupError):
+    pass
+
+
+def _measured(key, values=None):
+    # Return the values handed in, so that joblib stores them under the key alone.
+    if values is None:
+        raise CacheMiss(key)
+    return values
+
+
+class PointStore:
+    """Measured values of each table point, held by joblib.Memory."""
 
     def __init__(self, folder):
-        self.folder = Path(folder)
+        self.memory = joblib.Memory(str(folder), verbose=0)
+        self._stored = self.memory.cache(_measured, ignore=["values"])
 
-    def key(self, *parts):
-        digest = hashlib.sha256()
-        for part in parts:
-            digest.update(part.encode() if isinstance(part, str) else part)
-            digest.update(b"\0")
-        return digest.hexdigest()
-
-    def get(self, key):
-        path = self.folder / key[:2] / f"{key}.json"
-        if not path.is_file():
+    def get(self, key, names):
+        """Return the stored values of a key, or None where they are missing or unusable."""
+        if not self._stored.check_call_in_cache(key):
             return None
-        return json.loads(path.read_text())
+
+        # Treat an entry that joblib cannot load as a miss. joblib logs a warning and the point reruns.
+        try:
+            values = self._stored(key)
+        except CacheMiss:
+            return None
+        if _usable(values, names):
+            return values
+        self._stored.call_and_shelve(key).clear()
+        return None
 
     def put(self, key, values):
-        path = self.folder / key[:2] / f"{key}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(".tmp")
-        temporary.write_text(json.dumps(values, sort_keys=True))
-        temporary.replace(path)
+        self._stored(key, values)
 
 
-def base_key_parts(netlist_text, template_text):
-    return [template_text, netlist_text, spiceinit_text(), model_digest(), ngspice_version(),
-            __version__]
+def _usable(values, names):
+    if not isinstance(values, dict) or set(values) != set(names):
+        return False
+    return all(isinstance(value, float) and math.isfinite(value) for value in values.values())

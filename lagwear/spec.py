@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lagwear import bti
+from lagwear.errors import LagwearError
 
 DEFAULT_EXPONENT = 1.0 / 6.0
 EXPONENT_RANGE = (0.10, 0.20)
@@ -27,7 +28,7 @@ NAME_PATTERN = re.compile(r"[A-Za-z0-9_]+")
 ABSOLUTE_ZERO_C = -bti.ZERO_CELSIUS_K
 
 
-class SpecError(ValueError):
+class SpecError(LagwearError, ValueError):
     """Invalid ageing specification; the message names the file and the key."""
 
     def __init__(self, message, path=None, key=None):

@@ -105,21 +105,6 @@ def test_edge_that_does_not_move_raises():
         characterise.delay_point(setting, arc, still, 0, 0.5, 0.01)
 
 
-def test_point_key_ignores_name_and_key(tmp_path, monkeypatch):
-    netlist = tmp_path / "cell.sp"
-    netlist.write_text("* cell\n")
-    monkeypatch.setattr(ngspice, "base_key_parts", lambda netlist_text, template: [template, netlist_text])
-    setting = conditions(netlist)
-    arc = setting.cell.arcs[0]
-    runner = characterise.Runner(tmp_path / "build", jobs=1)
-    point = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.5, 0.01)
-    key = runner.point_key(setting, point, "delay.sp.j2")
-    point.update(key=key, name="p7")
-    assert runner.point_key(setting, point, "delay.sp.j2") == key
-    other = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.5, 0.02)
-    assert runner.point_key(setting, other, "delay.sp.j2") != key
-
-
 # Level judgement
 
 def level_point(output):

@@ -129,31 +129,48 @@ def test_digest_ignores_unreached_files(model_copy, name):
     assert fresh_digest() == before
 
 
-# Point cache
+# Point store
 
-def test_cache_round_trip(tmp_path):
-    cache = ngspice.PointCache(tmp_path / "cache")
-    key = cache.key("template", "netlist", "digest", "45", "0.1.0")
+def test_store_round_trip(tmp_path):
+    store = ngspice.PointStore(tmp_path / "cache")
     values = {"delay": 1.25e-10, "transition": 3.5e-11}
-    cache.put(key, values)
-    assert cache.get(key) == values
+    store.put("key one", values)
+    assert store.get("key one", ["delay", "transition"]) == values
 
 
-def test_cache_unknown_key_is_none(tmp_path):
-    cache = ngspice.PointCache(tmp_path / "cache")
-    assert cache.get(cache.key("never", "stored")) is None
+def test_store_unknown_key_is_none(tmp_path):
+    store = ngspice.PointStore(tmp_path / "cache")
+    assert store.get("never stored", ["delay"]) is None
 
 
-def test_cache_key_changes_with_each_part(tmp_path):
-    cache = ngspice.PointCache(tmp_path / "cache")
-    parts = ["template", "netlist", "digest", "45", "0.1.0", "25.0", '{"slew_ns": 0.5}']
-    base = cache.key(*parts)
-    for index in range(len(parts)):
-        changed = list(parts)
-        changed[index] += "x"
-        assert cache.key(*changed) != base, f"part {index} left the key unchanged"
-    assert cache.key("ab", "c") != cache.key("a", "bc")
-    assert cache.key(*parts) == base
+@pytest.mark.parametrize("values", [
+    {"delay": 1.25e-10},
+    {"delay": 1.25e-10, "transition": float("nan")},
+    {"delay": 1.25e-10, "transition": "3.5e-11"},
+    None,
+])
+def test_store_refuses_unusable_values(tmp_path, values):
+    store = ngspice.PointStore(tmp_path / "cache")
+    store._stored("key", values if values is not None else [1.0])
+    assert store.get("key", ["delay", "transition"]) is None
+    store.put("key", {"delay": 1.0, "transition": 2.0})
+    assert store.get("key", ["delay", "transition"]) == {"delay": 1.0, "transition": 2.0}
+
+
+def test_base_key_changes_with_netlist_and_template(model_copy):
+    base = ngspice.base_key("netlist", "template")
+    assert ngspice.base_key("netlist ", "template") != base
+    assert ngspice.base_key("netlist", "template ") != base
+    assert ngspice.base_key("netlist", "template") == base
+
+
+def test_base_key_changes_with_one_model_byte(model_copy):
+    base = ngspice.base_key("netlist", "template")
+    path = model_copy / "params/nested/deep.spice"
+    text = path.read_bytes()
+    path.write_bytes(text[:-2] + bytes([text[-2] ^ 1]) + text[-1:])
+    ngspice._model_digest_memo.clear()
+    assert ngspice.base_key("netlist", "template") != base
 
 
 # Real ngspice runs

@@ -1,0 +1,140 @@
+"""Cached runs of table points"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from lagwear import characterise, ngspice
+from test_characterise import conditions
+
+SLEWS = (0.01, 0.5)
+LOADS = (0.0005, 0.01)
+
+
+class FakeNgspice:
+    """Answers every measure of a deck with a new number and counts the runs."""
+
+    def __init__(self):
+        self.decks = []
+        self.counter = 0
+
+    def __call__(self, text, run_dir, deck_name="deck", label=None):
+        labels = re.findall(r"LAGWEAR_VALUE (\S+)", text)
+        points = sorted(set(re.findall(r"^\* point (p\d+)$", text, re.MULTILINE)))
+        self.decks.append(text)
+        values = {}
+        for label in labels:
+            self.counter += 1
+            values[label] = float(self.counter) * 1e-12
+        return values, points
+
+    @property
+    def runs(self):
+        return len(self.decks)
+
+    def points_run(self):
+        return sum(len(re.findall(r"^\* point p\d+$", text, re.MULTILINE)) for text in self.decks)
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    runner_fake = FakeNgspice()
+    monkeypatch.setattr(ngspice, "run_deck", lambda *args, **kwargs: runner_fake(*args, **kwargs)[0])
+    monkeypatch.setattr(ngspice, "base_key", lambda netlist, template: f"{netlist}|{template}")
+    return runner_fake
+
+
+def grid_points(setting, slews=SLEWS, loads=LOADS):
+    arc = setting.cell.arcs[0]
+    return [characterise.delay_point(setting, arc, arc.cases[0], 0, slew, load)
+            for slew in slews for load in loads]
+
+
+def run(tmp_path, setting, points):
+    runner = characterise.Runner(tmp_path / "build", jobs=2)
+    results = runner.run([(setting, points)])
+    return runner, [results[point["key"]] for point in points]
+
+
+@pytest.fixture
+def setting(tmp_path):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text("* cell\n")
+    return conditions(netlist)
+
+
+def test_hit_returns_stored_values_without_running(tmp_path, fake, setting):
+    print("first run fills the cache")
+    _, first = run(tmp_path, setting, grid_points(setting))
+    assert fake.points_run() == 4
+    runs = fake.runs
+    print("second run reads it back")
+    runner, second = run(tmp_path, setting, grid_points(setting))
+    assert fake.runs == runs
+    assert second == first
+    assert runner.cached == 4 and runner.transients == 0 and runner.model_loads == 0
+
+
+def test_added_grid_point_runs_alone(tmp_path, fake, setting):
+    run(tmp_path, setting, grid_points(setting))
+    before = fake.points_run()
+    runner, _ = run(tmp_path, setting, grid_points(setting, slews=SLEWS + (1.5,)))
+    assert fake.points_run() - before == 2
+    assert runner.cached == 4 and runner.transients == 2 and runner.model_loads == 1
+
+
+def test_changed_netlist_misses(tmp_path, fake, setting):
+    run(tmp_path, setting, grid_points(setting))
+    setting.netlist.write_text("* cell \n")
+    runner, _ = run(tmp_path, setting, grid_points(setting))
+    assert runner.cached == 0 and runner.transients == 4
+
+
+def test_changed_template_misses(tmp_path, fake, setting, monkeypatch):
+    run(tmp_path, setting, grid_points(setting))
+    original = characterise.template_text
+    monkeypatch.setattr(characterise, "template_text", lambda name: original(name) + " ")
+    runner, _ = run(tmp_path, setting, grid_points(setting))
+    assert runner.cached == 0 and runner.transients == 4
+
+
+def test_changed_temperature_misses(tmp_path, fake, setting):
+    run(tmp_path, setting, grid_points(setting))
+    setting.corner.temperature_c = 125
+    runner, _ = run(tmp_path, setting, grid_points(setting))
+    assert runner.cached == 0 and runner.transients == 4
+
+
+def test_garbled_entry_reruns_its_point(tmp_path, fake, setting, caplog):
+    _, first = run(tmp_path, setting, grid_points(setting))
+    outputs = sorted((tmp_path / "build" / "cache").rglob("output.pkl"))
+    assert len(outputs) == 4
+    outputs[0].write_bytes(b"garbled")
+    print("one entry garbled; expect a logged warning and one rerun")
+    runner, second = run(tmp_path, setting, grid_points(setting))
+    assert "Exception while loading results" in caplog.text
+    assert runner.cached == 3 and runner.transients == 1
+    changed = [index for index in range(4) if second[index] != first[index]]
+    assert len(changed) == 1
+    print("the rerun value is stored again")
+    runner, third = run(tmp_path, setting, grid_points(setting))
+    assert runner.cached == 4 and third == second
+
+
+def test_deck_without_a_measure_stores_nothing(tmp_path, setting, monkeypatch):
+    monkeypatch.setattr(ngspice, "base_key", lambda netlist, template: "base")
+    monkeypatch.setattr(ngspice, "run_deck", lambda *args, **kwargs: {"p0.before": 1.0})
+    with pytest.raises(ngspice.NgspiceError, match="no value for"):
+        run(tmp_path, setting, grid_points(setting))
+    assert not list((tmp_path / "build" / "cache").rglob("output.pkl"))
+
+
+def test_point_key_ignores_name_and_key(tmp_path, fake, setting):
+    runner = characterise.Runner(tmp_path / "build", jobs=1)
+    point = grid_points(setting)[0]
+    key = runner.point_key(setting, point, "delay.sp.j2")
+    point.update(key=key, name="p7")
+    assert runner.point_key(setting, point, "delay.sp.j2") == key
+    other = grid_points(setting)[1]
+    assert runner.point_key(setting, other, "delay.sp.j2") != key

@@ -35,4 +35,4 @@ On a fresh machine you need two commands.
 | `make signoff` | builds everything and runs `signoff run signoff/lagwear.toml` |
 | `make test` | runs pytest |
 
-Results are cached per table point under `build/cache`, so a second build runs only what changed. `doc/guide.rst` is the user guide, `doc/ageing.rst` describes the ageing model, and `doc/design_review.rst` lists the design review findings with what covers each.
+Results are cached per table point under `build/cache` by joblib, so a second build runs only what changed. `doc/guide.rst` is the user guide, `doc/ageing.rst` describes the ageing model, and `doc/design_review.rst` lists the design review findings with what covers each.
