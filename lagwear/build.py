@@ -2,10 +2,12 @@
 
 import json
 import time
+from bisect import bisect_right
 from pathlib import Path
 
 from lagwear import cells as catalogue
-from lagwear import characterise, kit, liberty, netlist, spec
+from lagwear import characterise, grids, kit, liberty, netlist, spec
+from lagwear.checks.report import aligned
 from lagwear.errors import LagwearError
 from lagwear.tables import Table
 
@@ -27,31 +29,38 @@ def cell_netlist_path(build, corner_name, cell_name):
     return Path(build) / corner_name / f"{cell_name}.sp"
 
 
-def _delay_grid(kit_cell, arc):
+def kit_grid(kit_cell, arc):
     key = (arc.pin, arc.related_pin, arc.timing_type)
     if key not in kit_cell.delay_grids:
         raise kit.KitError(f"{kit_cell.name}: the kit has no grid for {key}")
-    grids = kit_cell.delay_grids[key]
-    grid = next(iter(grids.values()))
-    return grid.index_1, grid.index_2
+    grids_of_arc = kit_cell.delay_grids[key]
+    grid = next(iter(grids_of_arc.values()))
+    return tuple(grid.index_1), tuple(grid.index_2)
+
+
+def table_points(conditions, arc, case, pairs, sides=None):
+    """Delay points of one arc's output edge at (slew, load) pairs, in the given side states."""
+    points = []
+    for slew, load in pairs:
+        chosen = sides(slew, load) if sides else range(len(case.sides))
+        for side in sorted(chosen):
+            points.append(characterise.delay_point(conditions, arc, case, side, slew, load))
+    return points
+
+
+def capacitance_points(conditions):
+    return [characterise.capacitance_point(conditions, pin, characterise.CAPACITANCE_SLEW_NS)
+            for pin in conditions.cell.inputs]
 
 
 def plan_cell(conditions, kit_cell):
-    """Points of every delay arc and every capacitance of one cell and corner."""
-    cell = conditions.cell
+    """Points of every delay arc on the kit grid and every capacitance of one cell and corner."""
     points = []
-    for arc in cell.arcs:
-        slews, loads = _delay_grid(kit_cell, arc)
+    for arc in conditions.cell.arcs:
+        slews, loads = kit_grid(kit_cell, arc)
         for case in arc.cases:
-            for side in range(len(case.sides)):
-                for slew in slews:
-                    for load in loads:
-                        points.append(characterise.delay_point(
-                            conditions, arc, case, side, slew, load))
-    for pin in cell.inputs:
-        points.append(characterise.capacitance_point(
-            conditions, pin, characterise.CAPACITANCE_SLEW_NS))
-    return points
+            points.extend(table_points(conditions, arc, case, [(s, c) for s in slews for c in loads]))
+    return points + capacitance_points(conditions)
 
 
 def _judge_levels(conditions, point, values):
@@ -69,28 +78,38 @@ def _judge_levels(conditions, point, values):
             f"{where}: output at {values['after']:.3f} V at the end of the window")
 
 
-def assemble(conditions, points, results):
-    """Tables per arc, keeping the slowest side state, and pin capacitances."""
-    vdd = conditions.vdd
+def slowest_values(conditions, points, results):
+    """Per (arc, output, slew, load): the slowest delay and the largest transition in ns,
+    and the side states that gave them."""
     slowest = {}
-    capacitances = {}
     for point in points:
-        values = results[point["key"]]
-        if point["kind"] == "capacitance":
-            rise = -values["rise_charge"] / vdd * 1e12
-            fall = values["fall_charge"] / vdd * 1e12
-            capacitances[point["pin"]] = (rise, fall)
+        if point["kind"] != "delay":
             continue
+        values = results[point["key"]]
         _judge_levels(conditions, point, values)
         key = (point["arc"], point["output"], point["slew_ns"], point["load_pf"])
-        delay_ns = values["delay"] * 1e9
-        transition_ns = values["transition"] * 1e9
+        delay = (values["delay"] * 1e9, point["side"])
+        transition = (values["transition"] * 1e9, point["side"])
 
         # Keep the slowest side state of the delay and of the transition
         if key in slowest:
-            delay_ns = max(delay_ns, slowest[key][0])
-            transition_ns = max(transition_ns, slowest[key][1])
-        slowest[key] = (delay_ns, transition_ns)
+            delay = max(delay, slowest[key][0], key=lambda pair: pair[0])
+            transition = max(transition, slowest[key][1], key=lambda pair: pair[0])
+        slowest[key] = (delay, transition)
+    return slowest
+
+
+def assemble(conditions, points, results):
+    """Tables per arc, keeping the slowest side state, and pin capacitances."""
+    vdd = conditions.vdd
+    capacitances = {}
+    for point in points:
+        if point["kind"] == "capacitance":
+            values = results[point["key"]]
+            rise = -values["rise_charge"] / vdd * 1e12
+            fall = values["fall_charge"] / vdd * 1e12
+            capacitances[point["pin"]] = (rise, fall)
+    slowest = slowest_values(conditions, points, results)
 
     tables = {}
     axes = {}
@@ -101,64 +120,235 @@ def assemble(conditions, points, results):
     for (arc, output), (slews, loads) in axes.items():
         slews, loads = sorted(slews), sorted(loads)
         delay_name, transition_name = DELAY_NAMES[output]
-        delay_rows = [[slowest[(arc, output, s, c)][0] for c in loads] for s in slews]
-        transition_rows = [[slowest[(arc, output, s, c)][1] for c in loads] for s in slews]
+        delay_rows = [[slowest[(arc, output, s, c)][0][0] for c in loads] for s in slews]
+        transition_rows = [[slowest[(arc, output, s, c)][1][0] for c in loads] for s in slews]
         tables.setdefault(arc, {})[delay_name] = Table(tuple(slews), tuple(loads), tuple(map(tuple, delay_rows)))
         tables[arc][transition_name] = Table(tuple(slews), tuple(loads), tuple(map(tuple, transition_rows)))
     return tables, capacitances
 
 
-def _tables_json(tables, capacitances):
-    return {
-        "delays": {arc: {name: {"index_1": t.index_1, "index_2": t.index_2, "values": t.values}
-                         for name, t in named.items()} for arc, named in tables.items()},
-        "capacitances": {pin: list(pair) for pin, pair in capacitances.items()},
-    }
+def _neighbour_sides(slowest, arc_key, output, grid):
+    """Side states that were slowest at any grid point around (slew, load)."""
+    index_1, index_2 = grid
+
+    def sides(slew, load):
+        i = min(max(bisect_right(index_1, slew) - 1, 0), len(index_1) - 2)
+        j = min(max(bisect_right(index_2, load) - 1, 0), len(index_2) - 2)
+        chosen = set()
+        for s in index_1[i:i + 2]:
+            for c in index_2[j:j + 2]:
+                delay, transition = slowest[(arc_key, output, s, c)]
+                chosen.update((delay[1], transition[1]))
+        return chosen
+    return sides
 
 
-def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=None):
-    """Characterise every cell at every corner and write its Liberty file."""
+def _table_json(table):
+    return {"index_1": table.index_1, "index_2": table.index_2, "values": table.values}
+
+
+class Cell:
+    """One cell's catalogue entry, kit grids and conditions at each corner."""
+
+    def __init__(self, cell, kit_cell, conditions):
+        self.cell = cell
+        self.conditions = conditions
+        self.grids = {}
+        self.rounds = {}
+        self.probed = {}
+        for arc in cell.arcs:
+            for case in arc.cases:
+                key = (arc.key, case.output)
+                self.grids[key] = kit_grid(kit_cell, arc)
+                self.rounds[key] = 0
+                self.probed[key] = []
+
+    @property
+    def one_side(self):
+        return all(len(case.sides) == 1 for arc in self.cell.arcs for case in arc.cases)
+
+    def cases(self):
+        for arc in self.cell.arcs:
+            for case in arc.cases:
+                yield arc, case, (arc.key, case.output)
+
+    def grid_points(self, conditions):
+        points = []
+        for arc, case, key in self.cases():
+            slews, loads = self.grids[key]
+            points.extend(table_points(conditions, arc, case, [(s, c) for s in slews for c in loads]))
+        return points + capacitance_points(conditions)
+
+    def check_points(self, conditions, slowest):
+        """Probe and gate points of the current grids, in the side states that matter."""
+        probes, gates = [], []
+        for arc, case, key in self.cases():
+            grid = self.grids[key]
+            sides = None if slowest is None else _neighbour_sides(slowest, arc.key, case.output, grid)
+            probes.extend(table_points(conditions, arc, case, grids.probe_set(*grid), sides))
+            gates.extend(table_points(conditions, arc, case, grids.gate_set(*grid), sides))
+        return probes, gates
+
+
+def _judge(conditions, tables, points, results):
+    """Compare off-grid points with each table: {(arc, output): [Point, ...]} per table name."""
+    slowest = slowest_values(conditions, points, results)
+    measured = {}
+    for (arc, output, slew, load), (delay, transition) in slowest.items():
+        delay_name, transition_name = DELAY_NAMES[output]
+        measured.setdefault((arc, output, delay_name), {})[(slew, load)] = delay[0]
+        measured.setdefault((arc, output, transition_name), {})[(slew, load)] = transition[0]
+    judged = {}
+    for (arc, output, name), values in measured.items():
+        judged[(arc, output, name)] = grids.compare(tables[arc][name], values)
+    return judged
+
+
+def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=None, cache=None,
+                    bench=None):
+    """Characterise every cell at every corner, refine its grids and write its Liberty file."""
     began = time.monotonic()
     build = Path(build)
     ageing = spec.load(spec_path)
     header = kit.read_header()
     areas = kit.read_areas()
-    runner = characterise.Runner(build, jobs)
+    runner = characterise.Runner(build, jobs, cache)
 
     # Judge the corners and cells before any netlist is read
     corners = [ageing.corner(name) for name in corner_names]
-    cells = [(catalogue.load_cell(name), kit.read_cell(name)) for name in cell_names]
+    entries = [(catalogue.load_cell(name), kit.read_cell(name)) for name in cell_names]
     sources = [extracted_path(build, name) for name in cell_names]
 
-    # Write the netlists and plan the points
-    work = []
-    for (cell, kit_cell), source in zip(cells, sources):
+    # Write the netlists
+    cells = []
+    for (cell, kit_cell), source in zip(entries, sources):
+        conditions = []
         for corner in corners:
             target = cell_netlist_path(build, corner.name, cell.name)
             netlist.write_cell_netlist(source, target, cell.name, corner, ageing, cell.inputs)
-            conditions = characterise.Conditions(
-                cell, corner, target, characterise.subckt_ports(target, cell.name), header)
-            work.append((conditions, plan_cell(conditions, kit_cell)))
-    total = sum(len(points) for _, points in work)
-    print(f"lagwear: {len(cell_names)} cells, {len(corner_names)} corners, {total} points", flush=True)
+            conditions.append(characterise.Conditions(
+                cell, corner, target, characterise.subckt_ports(target, cell.name), header,
+                kit_cell.max_capacitance))
+        cells.append(Cell(cell, kit_cell, conditions))
+    print(f"lagwear: {len(cells)} cells, {len(corners)} corners", flush=True)
 
-    # Simulate every uncached point
-    results = runner.run(work)
+    # Refine each grid until its probes pass, at most ROUNDS times
+    results = {}
+    for round_number in range(grids.ROUNDS + 1):
+        print(f"lagwear: round {round_number + 1}, grid points", flush=True)
+        planned = {}
+        for entry in cells:
+            for conditions in entry.conditions:
+                planned[(entry.cell.name, conditions.corner.name)] = [entry.grid_points(conditions)]
+        results.update(runner.run([(conditions, planned[(entry.cell.name, conditions.corner.name)][0])
+                                   for entry in cells for conditions in entry.conditions]))
 
-    # Write the tables and the libraries
+        # Simulate the probe and gate points of the current grids
+        print(f"lagwear: round {round_number + 1}, probe and gate points", flush=True)
+        for entry in cells:
+            for conditions in entry.conditions:
+                plan = planned[(entry.cell.name, conditions.corner.name)]
+                slowest = None if entry.one_side else slowest_values(conditions, plan[0], results)
+                plan.extend(entry.check_points(conditions, slowest))
+        results.update(runner.run([(conditions, sum(planned[(entry.cell.name, conditions.corner.name)][1:], []))
+                                   for entry in cells for conditions in entry.conditions]))
+
+        # Judge the probes and refine where one missed at any corner
+        missed = {}
+        for entry in cells:
+            for conditions in entry.conditions:
+                grid_points, probes, _ = planned[(entry.cell.name, conditions.corner.name)]
+                tables, _ = assemble(conditions, grid_points, results)
+                for (arc, output, name), points in _judge(conditions, tables, probes, results).items():
+                    for point in points:
+                        if point.missed:
+                            missed.setdefault((entry, (arc, output)), []).append(
+                                (name, conditions.corner.name, point))
+            for key, grid in entry.grids.items():
+                entry.probed[key].append(grids.probe_set(*grid))
+        if not missed or round_number == grids.ROUNDS:
+            break
+        for (entry, key), found in missed.items():
+            entry.grids[key] = grids.refine(*entry.grids[key], [point for _, _, point in found])
+            entry.rounds[key] += 1
+            slews, loads = entry.grids[key]
+            print(f"  refine {entry.cell.name} {key[0]} {key[1]}: {len(found)} probe misses, "
+                  f"grid now {len(slews)} x {len(loads)}", flush=True)
+
+    # Leave out every table whose probes still miss
+    left_out = {}
+    for (entry, key), found in missed.items():
+        name, corner_name, point = max(found, key=lambda item: item[2].ratio)
+        left_out.setdefault(entry.cell.name, {})[key] = (name, corner_name, point)
+        print(f"lagwear: left out {entry.cell.name} {key[0]} {key[1]}: {name} at {corner_name} misses by "
+              f"{point.error * 1000:.2f} ps against {point.bound * 1000:.2f} ps at slew {point.slew:g} ns, "
+              f"load {point.load:g} pF", flush=True)
+
+    # Write the tables, gate values and libraries
     written = []
-    for conditions, points in work:
-        tables, capacitances = assemble(conditions, points, results)
-        cell, corner = conditions.cell, conditions.corner
-        data_path = build / "tables" / corner.name / f"{cell.name}.json"
-        data_path.parent.mkdir(parents=True, exist_ok=True)
-        data_path.write_text(json.dumps(_tables_json(tables, capacitances), indent=1))
-        text = liberty.render(cell, corner, header, areas[cell.name], tables, capacitances)
-        target = build / "liberty" / corner.name / f"{cell.name}.lib"
-        size = liberty.write(target, text)
-        written.append(target)
-        print(f"  wrote {target} ({size} bytes)", flush=True)
+    for entry in cells:
+        dropped = left_out.get(entry.cell.name, {})
+        for conditions in entry.conditions:
+            grid_points, _, gates = planned[(entry.cell.name, conditions.corner.name)]
+            tables, capacitances = assemble(conditions, grid_points, results)
+            gate_values = slowest_values(conditions, gates, results)
+            for arc_key, output in dropped:
+                for name in DELAY_NAMES[output]:
+                    tables[arc_key].pop(name)
+                if not tables[arc_key]:
+                    tables.pop(arc_key)
+            gate = {}
+            for (arc_key, output, slew, load), (delay, transition) in gate_values.items():
+                if (arc_key, output) in dropped:
+                    continue
+                delay_name, transition_name = DELAY_NAMES[output]
+                gate.setdefault(arc_key, {}).setdefault(delay_name, []).append([slew, load, delay[0]])
+                gate[arc_key].setdefault(transition_name, []).append([slew, load, transition[0]])
+            cell, corner = conditions.cell, conditions.corner
+            data = {
+                "delays": {arc: {name: _table_json(table) for name, table in named.items()}
+                           for arc, named in tables.items()},
+                "capacitances": {pin: list(pair) for pin, pair in capacitances.items()},
+                "gate": gate,
+                "refinements": {f"{arc} {output}": count for (arc, output), count in entry.rounds.items()},
+                "left_out": [f"{arc} {output}" for arc, output in dropped],
+            }
+            data_path = build / "tables" / corner.name / f"{cell.name}.json"
+            data_path.parent.mkdir(parents=True, exist_ok=True)
+            data_path.write_text(json.dumps(data, indent=1))
+            text = liberty.render(cell, corner, header, areas[cell.name], tables, capacitances,
+                                  left_out={arc for arc, _ in dropped})
+            target = build / "liberty" / corner.name / f"{cell.name}.lib"
+            size = liberty.write(target, text)
+            written.append(target)
+            print(f"  wrote {target} ({size} bytes)", flush=True)
+
+    # Report the work
     elapsed = time.monotonic() - began
     print(f"lagwear: {runner.transients} transients and {runner.model_loads} model loads run, "
           f"{runner.cached} points from the cache, {elapsed:.1f} s", flush=True)
+    if bench:
+        write_bench(bench, cells, runner, elapsed)
     return written
+
+
+def write_bench(path, cells, runner, elapsed):
+    """Transients, model loads and CPU time per cell and corner against the table points."""
+    rows = [["cell", "corner", "transients", "model loads", "CPU s", "table points", "transients per point"]]
+    total = [0, 0, 0.0, 0]
+    for entry in cells:
+        table_points = sum(len(slews) * len(loads) for slews, loads in entry.grids.values())
+        for conditions in entry.conditions:
+            transients, loads, cpu = runner.usage.get((entry.cell.name, conditions.corner.name), (0, 0, 0.0))
+            rows.append([entry.cell.name, conditions.corner.name, str(transients), str(loads),
+                         f"{cpu:.1f}", str(table_points),
+                         f"{transients / table_points:.2f}" if table_points else "-"])
+            for index, value in enumerate((transients, loads, cpu, table_points)):
+                total[index] += value
+    rows.append(["all", "", str(total[0]), str(total[1]), f"{total[2]:.1f}", str(total[3]),
+                 f"{total[0] / total[3]:.2f}" if total[3] else "-"])
+    text = "\n".join(aligned(rows)) + f"\n\nWall time {elapsed:.1f} s on {runner.jobs} parallel runs.\n"
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text, end="", flush=True)

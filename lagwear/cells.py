@@ -1,5 +1,6 @@
 """Cell catalogue"""
 
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -23,6 +24,9 @@ class CatalogueError(LagwearError, ValueError):
     pass
 
 
+_TOKEN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\s+|.")
+
+
 def parse_vector(text, where):
     """Read 'A=1 B=0' into an ordered dict of pin levels."""
     levels = {}
@@ -36,6 +40,10 @@ def parse_vector(text, where):
     return levels
 
 
+PIN_FLAGS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+NEXTSTATE_TYPES = {"data", "preload", "clear", "load", "scan_in", "scan_enable"}
+
+
 @dataclass(frozen=True)
 class Pin:
     name: str
@@ -43,6 +51,10 @@ class Pin:
     clock: bool = False
     function: str = ""
     capacitance_state: dict = field(default_factory=dict)
+    state_function: str = ""
+    internal_node: str = ""
+    nextstate_type: str = ""
+    flags: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -71,7 +83,8 @@ class Arc:
 
     @property
     def key(self):
-        return f"{self.pin}.{self.related_pin}.{self.timing_type}"
+        base = f"{self.pin}.{self.related_pin}.{self.timing_type}"
+        return f"{base}.{self.when}" if self.when else base
 
 
 @dataclass(frozen=True)
@@ -91,6 +104,7 @@ class Cell:
     constraints: tuple
     groups: dict
     path: Path
+    clock_gating: str = ""
 
     @property
     def inputs(self):
@@ -144,6 +158,72 @@ def _read_case(table, inputs, where):
     return Case(output, start, steps, sides, edge_pin, edge_level)
 
 
+def evaluate(expression, levels, where="expression"):
+    """Value of a Liberty boolean expression over pin levels, with Liberty's precedence."""
+    tokens = [token for token in _TOKEN.findall(expression) if not token.isspace()]
+    if "".join(tokens) != "".join(expression.split()):
+        raise CatalogueError(f"{where}: cannot read {expression!r}")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        value = both()
+        while peek() in ("|", "+"):
+            take()
+            other = both()
+            value = value or other
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", "^", ")")):
+            if peek() in ("&", "*"):
+                take()
+            other = exclusive()
+            value = value and other
+        return value
+
+    def exclusive():
+        value = single()
+        while peek() == "^":
+            take()
+            value = value != single()
+        return value
+
+    def single():
+        token = take() if peek() is not None else None
+        if token == "!":
+            value = not single()
+        elif token == "(":
+            value = either()
+            if take() != ")":
+                raise CatalogueError(f"{where}: unbalanced {expression!r}")
+        elif token in ("0", "1"):
+            value = token == "1"
+        elif token is not None and token[0].isalpha():
+            if token not in levels:
+                raise CatalogueError(f"{where}: {token} in {expression!r} has no level")
+            value = bool(levels[token])
+        else:
+            raise CatalogueError(f"{where}: cannot read {expression!r}")
+        while peek() == "'":
+            take()
+            value = not value
+        return value
+
+    value = either()
+    if position != len(tokens):
+        raise CatalogueError(f"{where}: cannot read {expression!r}")
+    return value
+
+
 def load(path):
     path = Path(path)
     try:
@@ -156,22 +236,35 @@ def load(path):
         raise CatalogueError(f"{path}: {error}") from error
     where = str(path)
     _check_keys(data, {"name", "footprint", "kind", "pin", "arc", "constraint",
-                       "ff", "latch", "statetable", "clock_gating"}, where)
+                       "ff", "latch", "statetable", "clock_gating_integrated_cell"}, where)
 
     # Read pins
     pins = []
     for number, table in enumerate(_require(data, "pin", where)):
         pin_where = f"{where}: pin {number + 1}"
-        _check_keys(table, {"name", "direction", "clock", "function", "capacitance_state"}, pin_where)
+        _check_keys(table, {"name", "direction", "clock", "function", "capacitance_state",
+                            "state_function", "internal_node", "nextstate_type", *PIN_FLAGS}, pin_where)
         direction = _require(table, "direction", pin_where)
-        if direction not in ("input", "output"):
+        if direction not in ("input", "output", "internal"):
             raise CatalogueError(f"{pin_where}: direction {direction!r}")
-        pins.append(Pin(
+        nextstate_type = table.get("nextstate_type", "")
+        if nextstate_type and nextstate_type not in NEXTSTATE_TYPES:
+            raise CatalogueError(f"{pin_where}: nextstate_type {nextstate_type!r}")
+        pin = Pin(
             name=_require(table, "name", pin_where),
             direction=direction,
             clock=bool(table.get("clock", False)),
             function=table.get("function", ""),
-            capacitance_state=parse_vector(table.get("capacitance_state", ""), pin_where)))
+            capacitance_state=parse_vector(table.get("capacitance_state", ""), pin_where),
+            state_function=table.get("state_function", ""),
+            internal_node=table.get("internal_node", ""),
+            nextstate_type=nextstate_type,
+            flags=tuple(flag for flag in PIN_FLAGS if table.get(flag, False)))
+        if direction == "output" and bool(pin.function) == bool(pin.state_function):
+            raise CatalogueError(f"{pin_where}: an output needs one of function and state_function")
+        if direction == "internal" and not pin.internal_node:
+            raise CatalogueError(f"{pin_where}: an internal pin needs internal_node")
+        pins.append(pin)
     names = [pin.name for pin in pins]
     for name in names:
         if names.count(name) > 1:
@@ -205,6 +298,18 @@ def load(path):
             if case.edge_pin != arc.related_pin:
                 raise CatalogueError(f"{arc_where}: the edge must move {arc.related_pin}")
 
+            # Hold every side state to the arc's when, on both sides of the edge
+            if arc.when:
+                for side, sequence in enumerate(case.sequences()):
+                    levels = {}
+                    for vector in sequence:
+                        levels.update(vector)
+                    after = dict(levels, **{case.edge_pin: case.edge_level})
+                    for state in (levels, after):
+                        if not evaluate(arc.when, state, arc_where):
+                            raise CatalogueError(
+                                f"{arc_where}: side state {side + 1} breaks when {arc.when!r}")
+
         # Refuse a second arc under the same key, whose tables would merge with the first.
         if any(other.key == arc.key for other in arcs):
             raise CatalogueError(f"{arc_where}: a second arc {arc.key}")
@@ -227,13 +332,17 @@ def load(path):
                 f"{constraint_where}: {constraint.pin} to {constraint.related_pin} is not between two inputs")
         constraints.append(constraint)
 
-    groups = {key: data[key] for key in ("ff", "latch", "statetable", "clock_gating") if key in data}
+    groups = {key: data[key] for key in ("ff", "latch", "statetable") if key in data}
+    for kind, group in groups.items():
+        if not isinstance(group.get("variables"), list) or len(group["variables"]) != 2:
+            raise CatalogueError(f"{where}: {kind} needs variables, a list of two names")
     return Cell(
         name=_require(data, "name", where),
         footprint=data.get("footprint", ""),
         kind=_require(data, "kind", where),
         pins=tuple(pins), arcs=tuple(arcs), constraints=tuple(constraints),
-        groups=groups, path=path)
+        groups=groups, path=path,
+        clock_gating=data.get("clock_gating_integrated_cell", ""))
 
 
 def load_cell(name, folder=CATALOGUE):

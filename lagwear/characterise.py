@@ -13,12 +13,13 @@ from lagwear import ngspice
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
-# Edges of the set-up sequence are sharp, and each step settles for a fixed
-# time plus a time per unit of load.
+# Edges of the set-up sequence are sharp, and each step settles for a fixed time
+# plus a time in proportion to the load's share of the output's max_capacitance.
+# At max_capacitance the output slew nears the kit's 1.5 ns max_transition, so
+# 7 ns lets the slowest output come within 10% of its rail.
 STEP_RAMP_NS = 0.02
 SETTLE_NS = 1.5
-SETTLE_NS_PER_PF = 12.0
-WINDOW_NS = 1.5
+SETTLE_NS_AT_MAX_LOAD = 7.0
 RAIL_FRACTION = 0.1
 CAPACITANCE_SLEW_NS = 0.05
 MIN_POINTS_PER_DECK = 30
@@ -35,6 +36,12 @@ class Conditions:
     netlist: Path
     ports: tuple
     header: object
+    max_loads: dict
+
+    def settle_ns(self, output, load_pf):
+        if output not in self.max_loads:
+            raise ValueError(f"{self.cell.name}: no max_capacitance for {output}")
+        return SETTLE_NS + SETTLE_NS_AT_MAX_LOAD * load_pf / self.max_loads[output]
 
     @property
     def vdd(self):
@@ -89,10 +96,6 @@ class Stimulus:
         return text
 
 
-def settle_ns(load_pf):
-    return SETTLE_NS + SETTLE_NS_PER_PF * load_pf
-
-
 def max_step_ns(load_pf):
     # Resolve the fastest output edge that the load allows. The input ramp needs no
     # bound of its own, since its corners are breakpoints and it is linear between them.
@@ -105,7 +108,7 @@ def delay_point(conditions, arc, case, side_index, slew_ns, load_pf):
     cell = conditions.cell
     vdd = conditions.vdd
     sequence = (case.start,) + case.steps + case.sides[side_index]
-    settle = settle_ns(load_pf)
+    settle = conditions.settle_ns(arc.pin, load_pf)
     stimulus = Stimulus(case.start, vdd)
 
     # Apply the set-up sequence
@@ -121,7 +124,7 @@ def delay_point(conditions, arc, case, side_index, slew_ns, load_pf):
     edge_start = at
     if not stimulus.move(case.edge_pin, case.edge_level, edge_start, ramp):
         raise ValueError(f"{cell.name} {arc.key}: the edge does not move {case.edge_pin}")
-    stop = edge_start + ramp + WINDOW_NS + SETTLE_NS_PER_PF * load_pf
+    stop = edge_start + ramp + settle
 
     # Measure the output edge
     output = arc.pin
@@ -208,13 +211,14 @@ def render(conditions, points, title):
 class Runner:
     """Runs the points that the cache lacks, in decks shared out over the cores."""
 
-    def __init__(self, build, jobs=None):
+    def __init__(self, build, jobs=None, cache=None):
         self.build = Path(build)
-        self.store = ngspice.PointStore(self.build / "cache")
+        self.store = ngspice.PointStore(cache or self.build / "cache")
         self.jobs = jobs or len(os.sched_getaffinity(0))
         self.transients = 0
         self.model_loads = 0
         self.cached = 0
+        self.usage = {}
         self._base = {}
 
     def point_key(self, conditions, point, template_name):
@@ -258,7 +262,7 @@ class Runner:
         began = time.monotonic()
         done = 0
         parallel = joblib.Parallel(n_jobs=self.jobs, prefer="threads", return_as="generator_unordered")
-        for conditions, chunk, part, values, seconds in parallel(
+        for conditions, chunk, part, values, seconds, cpu in parallel(
                 joblib.delayed(self._run_deck)(*deck) for deck in decks):
             for point in chunk:
                 measured = {measure["name"]: values[f"{point['name']}.{measure['name']}"]
@@ -268,6 +272,10 @@ class Runner:
             done += len(chunk)
             self.model_loads += 1
             self.transients += len(chunk)
+            usage = self.usage.setdefault((conditions.cell.name, conditions.corner.name), [0, 0, 0.0])
+            usage[0] += len(chunk)
+            usage[1] += 1
+            usage[2] += cpu
             print(f"  {conditions.cell.name} {conditions.corner.name} deck {part}: {len(chunk)} points "
                   f"in {seconds:.1f} s, {done} of {total} run, {self.transients} transients, "
                   f"{time.monotonic() - began:.1f} s", flush=True)
@@ -279,7 +287,7 @@ class Runner:
         name = f"{conditions.cell.name}.{conditions.corner.name}.{part.split('/')[0]}"
         run_dir = self.build / "runs" / conditions.corner.name / f"{conditions.cell.name}.{part.split('/')[0]}"
         began = time.monotonic()
-        values = ngspice.run_deck(render(conditions, chunk, name), run_dir, "deck", label=name)
+        values, cpu = ngspice.run_deck_timed(render(conditions, chunk, name), run_dir, "deck", label=name)
 
         # Refuse a deck that left out a measure, before anything is stored
         for point in chunk:
@@ -287,4 +295,4 @@ class Runner:
                 label = f"{point['name']}.{measure['name']}"
                 if label not in values:
                     raise ngspice.NgspiceError(f"{name}: no value for {label}")
-        return conditions, chunk, part, values, time.monotonic() - began
+        return conditions, chunk, part, values, time.monotonic() - began, cpu

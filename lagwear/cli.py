@@ -14,7 +14,7 @@ def _words(text):
 def command_lib(arguments):
     from lagwear import build
     build.build_libraries(_words(arguments.cells), _words(arguments.corners), arguments.spec,
-                          arguments.build, arguments.jobs)
+                          arguments.build, arguments.jobs, arguments.cache, arguments.bench)
     return 0
 
 
@@ -50,6 +50,8 @@ def parser():
     lib.add_argument("--spec", default=DEFAULT_SPEC, help="ageing specification")
     lib.add_argument("--build", default="build", help="build folder")
     lib.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    lib.add_argument("--cache", default=None, help="cache folder (default: BUILD/cache)")
+    lib.add_argument("--bench", default=None, help="write transients, model loads and CPU time to this file")
     lib.set_defaults(handler=command_lib)
 
     merge = commands.add_parser("merge", help="merge one-cell libraries of a corner into one library")

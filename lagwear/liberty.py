@@ -48,7 +48,7 @@ def _template_name(table):
     return f"delay_{len(table.index_1)}x{len(table.index_2)}"
 
 
-def render(cell, corner, header, area, delays, capacitances):
+def render(cell, corner, header, area, delays, capacitances, left_out=()):
     """Text of a complete one-cell library.
 
     delays maps an arc key to {table name: Table}; capacitances maps an input
@@ -58,7 +58,12 @@ def render(cell, corner, header, area, delays, capacitances):
     pins = []
     for pin in cell.pins:
         entry = {"name": pin.name, "direction": pin.direction, "clock": pin.clock,
-                 "function": pin.function, "timings": []}
+                 "function": pin.function, "state_function": pin.state_function,
+                 "internal_node": pin.internal_node, "nextstate_type": pin.nextstate_type,
+                 "flags": pin.flags, "timings": []}
+        if pin.direction == "internal":
+            pins.append(entry)
+            continue
         if pin.direction == "input":
             if pin.name not in capacitances:
                 raise LibertyError(f"{cell.name}: no capacitance for {pin.name}")
@@ -71,7 +76,7 @@ def render(cell, corner, header, area, delays, capacitances):
         else:
             last_loads = set()
             for arc in cell.arcs:
-                if arc.pin != pin.name:
+                if arc.pin != pin.name or (arc.key in left_out and arc.key not in delays):
                     continue
                 if arc.key not in delays:
                     raise LibertyError(f"{cell.name}: no tables for {arc.key}")
@@ -102,7 +107,7 @@ def render(cell, corner, header, area, delays, capacitances):
 
     # Name the sequential group
     groups = []
-    for kind in ("ff", "latch"):
+    for kind in ("ff", "latch", "statetable"):
         if kind in cell.groups:
             group = dict(cell.groups[kind])
             names = ", ".join(f'"{name}"' for name in group.pop("variables"))

@@ -76,29 +76,39 @@ def parse_output(text, deck_name):
 
 def run_deck(deck_text, run_dir, deck_name="deck", label=None):
     """Run one deck in its own folder with ngspice -b and return its values."""
+    values, _ = run_deck_timed(deck_text, run_dir, deck_name, label)
+    return values
+
+
+def run_deck_timed(deck_text, run_dir, deck_name="deck", label=None):
+    """Run one deck and return its values and the CPU seconds that ngspice used."""
     label = label or deck_name
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck_path = run_dir / f"{deck_name}.sp"
     deck_path.write_text(deck_text)
     (run_dir / ".spiceinit").write_text(spiceinit_text())
+    output_path = run_dir / f"{deck_name}.out"
+    error_path = run_dir / f"{deck_name}.err"
 
-    # Run with one thread
+    # Run with one thread, and reap the process here to read its CPU time
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name], cwd=run_dir, env=environment,
-            capture_output=True, text=True)
+        with open(output_path, "w") as output, open(error_path, "w") as error:
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=run_dir,
+                                       env=environment, stdout=output, stderr=error)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError as error:
         raise NgspiceError("ngspice is not installed") from error
-    output = result.stdout + result.stderr
-    (run_dir / f"{deck_name}.out").write_text(output)
-    if result.returncode != 0:
-        errors = [line.strip() for line in output.splitlines() if line.lower().startswith("error")]
+    seconds = usage.ru_utime + usage.ru_stime
+    text = output_path.read_text(errors="replace") + error_path.read_text(errors="replace")
+    if process.returncode != 0:
+        errors = [line.strip() for line in text.splitlines() if line.lower().startswith("error")]
         reason = errors[-1] if errors else "no error line"
-        raise NgspiceError(f"{label}: ngspice exit {result.returncode} ({reason}), "
-                           f"output in {run_dir / (deck_name + '.out')}")
-    return parse_output(output, f"{label} ({deck_path})")
+        raise NgspiceError(f"{label}: ngspice exit {process.returncode} ({reason}), "
+                           f"output in {output_path}")
+    return parse_output(text, f"{label} ({deck_path})"), seconds
 
 
 def ngspice_version():

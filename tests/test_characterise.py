@@ -22,7 +22,7 @@ def conditions(netlist=Path("unused.sp")):
         threshold=THRESHOLDS.__getitem__,
         driver_waveform=SimpleNamespace(full_swing_ns=lambda slew: slew / 0.6))
     corner = SimpleNamespace(name="tt_025C_1v80_fresh", vdd=1.8, temperature_c=25)
-    return characterise.Conditions(cells.load_cell(DFRTP), corner, netlist, (), header)
+    return characterise.Conditions(cells.load_cell(DFRTP), corner, netlist, (), header, {"Q": 0.5})
 
 
 # Stimulus
@@ -49,8 +49,8 @@ def test_clock_to_q_rise_point():
     point = characterise.delay_point(setting, arc, case, 0, 0.5, 0.01)
 
     # Check that RESET_B rises after one settle time and CLK after two
-    settle = characterise.SETTLE_NS + characterise.SETTLE_NS_PER_PF * 0.01
-    assert settle == pytest.approx(1.62)
+    settle = characterise.SETTLE_NS + characterise.SETTLE_NS_AT_MAX_LOAD * 0.01 / 0.5
+    assert settle == pytest.approx(1.64)
     ramp = 0.5 / 0.6
     edge = 2 * settle
     reset_end = settle + characterise.STEP_RAMP_NS
@@ -62,7 +62,7 @@ def test_clock_to_q_rise_point():
     assert point["pwl"]["D"] == "0.000000e+00 1.8000"
 
     # Check the window and the stop time
-    window = ramp + characterise.WINDOW_NS + characterise.SETTLE_NS_PER_PF * 0.01
+    window = ramp + settle
     assert point["window_ns"] == pytest.approx(window, rel=1e-12)
     assert float(point["stop"]) == pytest.approx((edge + window) * 1e-9, rel=1e-6)
     assert point["loads"] == {"Q": "1.000000e-14"}
@@ -92,7 +92,7 @@ def test_clock_to_q_fall_point_measures_downwards():
     assert "targ v(Q) val=0.360000" in measures["transition"]
 
     # Check that the edge comes after all three set-up steps
-    settle = characterise.settle_ns(0.01)
+    settle = setting.settle_ns("Q", 0.01)
     assert point["pwl"]["CLK"].split()[-4] == f"{4 * settle * 1e-9:.6e}"
 
 
@@ -186,3 +186,10 @@ def test_assemble_judges_every_side():
     results[points[3]["key"]]["after"] = 0.5
     with pytest.raises(NgspiceError, match="side 1 .* end of the window"):
         build.assemble(conditions(), points, results)
+
+
+def test_settle_needs_the_output_max_capacitance():
+    setting = conditions()
+    assert setting.settle_ns("Q", 0.5) == pytest.approx(characterise.SETTLE_NS + characterise.SETTLE_NS_AT_MAX_LOAD)
+    with pytest.raises(ValueError, match="no max_capacitance for Q_N"):
+        setting.settle_ns("Q_N", 0.1)

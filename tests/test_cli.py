@@ -87,7 +87,7 @@ def test_ngspice_error(tmp_path, capsys, monkeypatch):
 
     def failing(text, run_dir, deck_name="deck", label=None):
         raise ngspice.NgspiceError(f"{label}: ngspice exit 1 (Error: no such vector), output in deck.out")
-    monkeypatch.setattr(ngspice, "run_deck", failing)
+    monkeypatch.setattr(ngspice, "run_deck_timed", failing)
     monkeypatch.setattr(ngspice, "base_key", lambda netlist, template: "base")
     assert lib(tmp_path) == 2
     assert "ngspice exit 1" in one_error_line(capsys)

@@ -40,7 +40,7 @@ class FakeNgspice:
 @pytest.fixture
 def fake(monkeypatch):
     runner_fake = FakeNgspice()
-    monkeypatch.setattr(ngspice, "run_deck", lambda *args, **kwargs: runner_fake(*args, **kwargs)[0])
+    monkeypatch.setattr(ngspice, "run_deck_timed", lambda *args, **kwargs: (runner_fake(*args, **kwargs)[0], 0.5))
     monkeypatch.setattr(ngspice, "base_key", lambda netlist, template: f"{netlist}|{template}")
     return runner_fake
 
@@ -124,7 +124,7 @@ def test_garbled_entry_reruns_its_point(tmp_path, fake, setting, caplog):
 
 def test_deck_without_a_measure_stores_nothing(tmp_path, setting, monkeypatch):
     monkeypatch.setattr(ngspice, "base_key", lambda netlist, template: "base")
-    monkeypatch.setattr(ngspice, "run_deck", lambda *args, **kwargs: {"p0.before": 1.0})
+    monkeypatch.setattr(ngspice, "run_deck_timed", lambda *args, **kwargs: ({"p0.before": 1.0}, 0.5))
     with pytest.raises(ngspice.NgspiceError, match="no value for"):
         run(tmp_path, setting, grid_points(setting))
     assert not list((tmp_path / "build" / "cache").rglob("output.pkl"))

@@ -35,6 +35,7 @@ library ("{{ library }}") {
     cell ("{{ cell.name }}") {
         area : {{ "%.4f" | format(area) }};
 {% if cell.footprint %}        cell_footprint : "{{ cell.footprint }}";
+{% endif %}{% if cell.clock_gating %}        clock_gating_integrated_cell : "{{ cell.clock_gating }}";
 {% endif %}        driver_waveform_rise : "{{ waveform.name }}";
         driver_waveform_fall : "{{ waveform.name }}";
 {% for group in groups %}        {{ group.kind }} ({{ group.names }}) {
@@ -60,14 +61,18 @@ library ("{{ library }}") {
         }
 {% for pin in pins %}        pin ("{{ pin.name }}") {
             direction : "{{ pin.direction }}";
-            related_ground_pin : "VGND";
+{% if pin.direction == "internal" %}            internal_node : "{{ pin.internal_node }}";
+{% else %}            related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-{% if pin.direction == "input" %}            clock : "{{ 'true' if pin.clock else 'false' }}";
+{% endif %}{% for flag in pin.flags %}            {{ flag }} : "true";
+{% endfor %}{% if pin.direction == "input" %}            clock : "{{ 'true' if pin.clock else 'false' }}";
             capacitance : {{ pin.capacitance }};
             rise_capacitance : {{ pin.rise_capacitance }};
             fall_capacitance : {{ pin.fall_capacitance }};
+{% if pin.nextstate_type %}            nextstate_type : "{{ pin.nextstate_type }}";
+{% endif %}{% elif pin.direction == "output" %}{% if pin.state_function %}            state_function : "{{ pin.state_function }}";
 {% else %}            function : "{{ pin.function }}";
-            max_capacitance : {{ pin.max_capacitance }};
+{% endif %}            max_capacitance : {{ pin.max_capacitance }};
 {% endif %}{% for timing in pin.timings %}            timing () {
                 related_pin : "{{ timing.related_pin }}";
                 timing_type : "{{ timing.timing_type }}";

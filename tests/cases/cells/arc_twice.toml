@@ -47,7 +47,6 @@ pin = "Q"
 related_pin = "CLK"
 timing_type = "rising_edge"
 timing_sense = "positive_unate"
-when = "D"
 
 [[arc.case]]
 output = "rise"

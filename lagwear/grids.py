@@ -1,0 +1,147 @@
+"""Table grids, probe and gate sets"""
+
+import math
+from bisect import bisect_right
+from dataclasses import dataclass
+
+from lagwear.tables import Table
+
+# Accuracy bound of one point, in ns
+BOUND_FRACTION = 0.05
+BOUND_FLOOR_NS = 0.002
+
+# Refinement rounds after the kit grid
+ROUNDS = 3
+
+# Round each inserted index value to 6 significant digits, so that the %.7g index text
+# of the Liberty file reads back exactly the value that was simulated.
+INDEX_DIGITS = 6
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _axis(axis):
+    values = tuple(axis)
+    if len(values) < 2:
+        raise ValueError(f"an axis needs at least two values, got {len(values)}")
+    if not all(_is_number(value) for value in values):
+        raise ValueError("an axis holds a value that is not a finite number")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ValueError("an axis is not increasing")
+    return values
+
+
+def midpoints(axis):
+    """The middle of every interval of an increasing axis."""
+    values = _axis(axis)
+    return tuple((low + high) / 2 for low, high in zip(values, values[1:]))
+
+
+def thirds(axis):
+    """One third and two thirds of every interval of an increasing axis."""
+    values = _axis(axis)
+    points = []
+    for low, high in zip(values, values[1:]):
+        step = (high - low) / 3
+        points.extend((low + step, low + 2 * step))
+    return tuple(points)
+
+
+def probe_set(index_1, index_2):
+    """(slew, load) pairs at the middle of every cell of the grid, which steer refinement."""
+    return [(slew, load) for slew in midpoints(index_1) for load in midpoints(index_2)]
+
+
+def gate_set(index_1, index_2):
+    """(slew, load) pairs at the thirds of every cell of the grid, which the accuracy gate judges."""
+    return [(slew, load) for slew in thirds(index_1) for load in thirds(index_2)]
+
+
+def bound_ns(simulated_ns):
+    """Largest error allowed against one simulated value, in ns."""
+    return max(BOUND_FRACTION * abs(simulated_ns), BOUND_FLOOR_NS)
+
+
+@dataclass(frozen=True)
+class Point:
+    """One simulated point against the table's interpolation, in ns."""
+    slew: float
+    load: float
+    simulated: float
+    interpolated: float
+    error: float
+    bound: float
+
+    @property
+    def ratio(self):
+        return self.error / self.bound
+
+    @property
+    def missed(self):
+        return self.error > self.bound
+
+
+def compare(table: Table, measured):
+    """A Point for every (slew, load) of measured, in its order, against the table."""
+    if not measured:
+        raise ValueError("no measured point to compare")
+    points = []
+    for (slew, load), simulated in measured.items():
+        if not all(_is_number(value) for value in (slew, load, simulated)):
+            raise ValueError(f"point ({slew!r}, {load!r}) holds {simulated!r}, not all finite numbers")
+
+        # Refuse a point beyond the grid, since the gate never extrapolates
+        if not (table.index_1[0] <= slew <= table.index_1[-1]
+                and table.index_2[0] <= load <= table.index_2[-1]):
+            raise ValueError(
+                f"point slew {slew:g} ns load {load:g} pF lies outside the table, "
+                f"slew {table.index_1[0]:g} to {table.index_1[-1]:g} ns, "
+                f"load {table.index_2[0]:g} to {table.index_2[-1]:g} pF")
+
+        interpolated = table.at(slew, load)
+        points.append(Point(slew, load, simulated, interpolated,
+                            abs(interpolated - simulated), bound_ns(simulated)))
+    return points
+
+
+def worst(records):
+    """The record of the largest error over bound; a tie keeps the first."""
+    if not records:
+        raise ValueError("no record to pick the worst from")
+    return max(records, key=lambda record: record.ratio)
+
+
+def _split(axis, value, name):
+    """The rounded middle of the interval of axis that holds value."""
+    if not _is_number(value):
+        raise ValueError(f"{name} {value!r} is not a finite number")
+    if value < axis[0] or value > axis[-1]:
+        raise ValueError(f"{name} {value:g} lies outside the grid, {axis[0]:g} to {axis[-1]:g}")
+    if value in axis:
+        raise ValueError(f"{name} {value:g} lies on a grid value, so no interval holds it")
+    interval = bisect_right(axis, value) - 1
+    low, high = axis[interval], axis[interval + 1]
+    middle = float(f"{(low + high) / 2:.{INDEX_DIGITS}g}")
+    if not low < middle < high:
+        raise ValueError(f"{name} interval {low:g} to {high:g} is too narrow to split "
+                         f"at {INDEX_DIGITS} significant digits")
+    return middle
+
+
+def refine(index_1, index_2, missed_points):
+    """New (index_1, index_2) with the middle of each interval that holds a missed point.
+
+    Each missed point is a (slew, load) pair or a Point. An interval that holds
+    several missed points gains its middle once.
+    """
+    index_1, index_2 = _axis(index_1), _axis(index_2)
+    slews, loads = set(), set()
+    for point in missed_points:
+        slew, load = (point.slew, point.load) if isinstance(point, Point) else point
+        slews.add(_split(index_1, slew, "slew"))
+        loads.add(_split(index_2, load, "load"))
+    if not slews:
+        return index_1, index_2
+    return tuple(sorted({*index_1, *slews})), tuple(sorted({*index_2, *loads}))

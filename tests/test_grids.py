@@ -1,0 +1,273 @@
+"""Table grids, probe and gate sets"""
+
+import pytest
+
+from lagwear import grids
+from lagwear.grids import Point
+from lagwear.tables import Table
+
+KIT_SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+KIT_LOADS = (0.0005, 0.00159, 0.00506, 0.0161, 0.0513, 0.163, 0.519)
+
+SLEWS = (0.1, 0.4, 1.5)
+LOADS = (0.002, 0.01, 0.05)
+
+
+def surface(x, y):
+    return 1 + 2 * x + 3 * y + 5 * x * y + x * x
+
+
+# Grid values by row, all nine different
+#   x = 0.1: 1.217, 1.245, 1.385
+#   x = 0.4: 1.970, 2.010, 2.210
+#   x = 1.5: 6.271, 6.355, 6.775
+TABLE = Table(SLEWS, LOADS, tuple(tuple(surface(x, y) for y in LOADS) for x in SLEWS))
+
+
+def centred(value_ns):
+    """A 2 x 2 table with four different corners that interpolates to value_ns at its centre."""
+    return Table((0.01, 0.05), (0.001, 0.005),
+                 ((value_ns - 0.003, value_ns - 0.001), (value_ns + 0.001, value_ns + 0.003)))
+
+
+CENTRE = (0.03, 0.003)
+
+
+def record(ratio, slew=0.1, load=0.01):
+    return Point(slew, load, 0.1, 0.1 + ratio * 0.005, ratio * 0.005, 0.005)
+
+
+# Midpoints and thirds
+
+def test_midpoints_of_a_short_axis():
+    assert grids.midpoints((0.0, 0.3, 1.2)) == pytest.approx((0.15, 0.75), rel=1e-12)
+    assert grids.midpoints([0.1, 0.4]) == pytest.approx((0.25,), rel=1e-12)
+
+
+def test_thirds_of_a_short_axis():
+    assert grids.thirds((0.0, 0.3, 1.2)) == pytest.approx((0.1, 0.2, 0.6, 0.9), rel=1e-12)
+    assert grids.thirds([0.1, 0.4]) == pytest.approx((0.2, 0.3), rel=1e-12)
+
+
+@pytest.mark.parametrize("axis", [(), (0.1,), (0.1, 0.1), (0.4, 0.1), (0.1, float("nan")), (0.1, True)])
+def test_unusable_axis_is_refused(axis):
+    with pytest.raises(ValueError):
+        grids.midpoints(axis)
+    with pytest.raises(ValueError):
+        grids.thirds(axis)
+
+
+def test_set_sizes_on_the_kit_grid():
+    assert len(grids.midpoints(KIT_SLEWS)) == 6
+    assert len(grids.thirds(KIT_SLEWS)) == 12
+    assert len(grids.probe_set(KIT_SLEWS, KIT_LOADS)) == 6 * 6
+    assert len(grids.gate_set(KIT_SLEWS, KIT_LOADS)) == 12 * 12
+    assert len(grids.gate_set(KIT_SLEWS[:3], KIT_LOADS)) == 4 * 12
+
+
+# Use binary fractions, so that the pairs compare exactly
+def test_sets_pair_every_slew_with_every_load():
+    assert grids.probe_set((0.0, 0.5, 1.5), (0.0, 1.5)) == [(0.25, 0.75), (1.0, 0.75)]
+    assert grids.gate_set((0.0, 0.75), (0.0, 1.5)) == [(0.25, 0.5), (0.25, 1.0), (0.5, 0.5), (0.5, 1.0)]
+
+
+# Bound
+
+def test_bound_floor_and_fraction():
+    assert grids.bound_ns(0.0) == 0.002
+    assert grids.bound_ns(0.0399) == 0.002
+    assert grids.bound_ns(0.04) == pytest.approx(0.002, rel=1e-12)
+    assert grids.bound_ns(0.0401) == pytest.approx(0.002005, rel=1e-12)
+    assert grids.bound_ns(0.1) == pytest.approx(0.005, rel=1e-12)
+    assert grids.bound_ns(-0.1) == pytest.approx(0.005, rel=1e-12)
+
+
+@pytest.mark.parametrize("simulated, interpolated, missed", [
+    # 10 ps, where the 2 ps floor holds
+    (0.010, 0.012001, True),
+    (0.010, 0.011999, False),
+    (0.010, 0.007999, True),
+    (0.010, 0.008001, False),
+    # 100 ps, where 5% gives 5 ps
+    (0.100, 0.10501, True),
+    (0.100, 0.10499, False),
+    (0.100, 0.09499, True),
+    (0.100, 0.09501, False),
+])
+def test_just_past_each_limit(simulated, interpolated, missed):
+    point, = grids.compare(centred(interpolated), {CENTRE: simulated})
+    assert point.interpolated == pytest.approx(interpolated, rel=1e-12)
+    assert point.error == pytest.approx(abs(interpolated - simulated), rel=1e-9)
+    assert point.missed is missed
+    assert (point.ratio > 1.0) is missed
+
+
+# Interpolation through compare
+
+# Each expected value interpolates along the load first, then along the slew.
+@pytest.mark.parametrize("x, y, expected", [
+    # First interval of both axes, u = 1/3, v = 1/4:
+    # 1.217 + 0.25 * 0.028 = 1.224 and 1.97 + 0.25 * 0.04 = 1.98, then 1.224 + 0.756 / 3
+    (0.2, 0.004, 1.476),
+    # Last interval of both axes, u = 6/11, v = 1/2:
+    # 2.01 + 0.5 * 0.2 = 2.11 and 6.355 + 0.5 * 0.42 = 6.565, then 2.11 + 4.455 * 6 / 11
+    (1.0, 0.03, 4.54),
+    # Last slew interval and first load interval, u = 8/11, v = 3/4:
+    # 1.97 + 0.75 * 0.04 = 2.0 and 6.271 + 0.75 * 0.084 = 6.334, then 2.0 + 4.334 * 8 / 11
+    (1.2, 0.008, 5.152),
+])
+def test_compare_interpolates_off_the_grid(x, y, expected):
+    point, = grids.compare(TABLE, {(x, y): expected})
+    assert point.interpolated == pytest.approx(expected, rel=1e-12)
+    assert point.error < 1e-12
+    assert not point.missed
+
+    # Compare against a simulated value 0.1 ns away, inside 5% of every expected value
+    point, = grids.compare(TABLE, {(x, y): expected + 0.1})
+    assert point.error == pytest.approx(0.1, rel=1e-9)
+    assert point.bound == pytest.approx(0.05 * (expected + 0.1), rel=1e-12)
+    assert point.ratio == pytest.approx(0.1 / (0.05 * (expected + 0.1)), rel=1e-9)
+
+
+def test_compare_keeps_the_order_of_the_measured_points():
+    measured = {(1.0, 0.03): 4.54, (0.2, 0.004): 1.476, (0.4, 0.05): 2.21}
+    points = grids.compare(TABLE, measured)
+    assert [(point.slew, point.load) for point in points] == list(measured)
+    assert [point.simulated for point in points] == list(measured.values())
+
+
+def test_compare_accepts_the_grid_edges():
+    point, = grids.compare(TABLE, {(1.5, 0.05): 6.775})
+    assert point.interpolated == pytest.approx(6.775, rel=1e-12)
+
+
+def test_compare_refuses_no_points():
+    with pytest.raises(ValueError, match="no measured point"):
+        grids.compare(TABLE, {})
+
+
+@pytest.mark.parametrize("where", [(0.099, 0.01), (1.501, 0.01), (0.4, 0.0019), (0.4, 0.0501)])
+def test_compare_refuses_a_point_outside_the_table(where):
+    with pytest.raises(ValueError, match="outside the table"):
+        grids.compare(TABLE, {(0.4, 0.01): 2.01, where: 2.0})
+
+
+@pytest.mark.parametrize("where, simulated", [
+    ((0.4, 0.01), float("nan")), ((0.4, 0.01), "2.01"), ((0.4, 0.01), None), ((0.4, 0.01), True),
+    ((float("nan"), 0.01), 2.01), (("0.4", 0.01), 2.01),
+])
+def test_compare_refuses_a_value_that_is_not_a_number(where, simulated):
+    with pytest.raises(ValueError, match="not all finite numbers"):
+        grids.compare(TABLE, {where: simulated})
+
+
+# Worst
+
+@pytest.mark.parametrize("first, second", [(0.5, 1.2), (1.2, 0.5)])
+def test_worst_takes_the_largest_ratio_in_either_order(first, second):
+    records = [record(first, slew=0.2), record(second, slew=0.3)]
+    assert grids.worst(records).ratio == pytest.approx(1.2)
+    assert grids.worst(records).slew == (0.3 if second > first else 0.2)
+
+
+def test_worst_keeps_the_first_of_a_tie():
+    records = [record(0.8, slew=0.2), record(0.8, slew=0.3)]
+    assert grids.worst(records).slew == 0.2
+
+
+def test_worst_refuses_no_records():
+    with pytest.raises(ValueError, match="no record"):
+        grids.worst([])
+
+
+# Refinement
+
+AXIS_SLEWS = (0.1, 0.2, 0.4, 0.8)
+AXIS_LOADS = (0.01, 0.02, 0.04, 0.08)
+
+
+def test_refine_splits_the_first_interval():
+    assert grids.refine(AXIS_SLEWS, AXIS_LOADS, [(0.13, 0.011)]) == (
+        (0.1, 0.15, 0.2, 0.4, 0.8), (0.01, 0.015, 0.02, 0.04, 0.08))
+
+
+def test_refine_splits_the_last_interval():
+    assert grids.refine(AXIS_SLEWS, AXIS_LOADS, [(0.79, 0.05)]) == (
+        (0.1, 0.2, 0.4, 0.6, 0.8), (0.01, 0.02, 0.04, 0.06, 0.08))
+
+
+def test_refine_splits_each_axis_in_its_own_interval():
+    assert grids.refine(AXIS_SLEWS, AXIS_LOADS, [(0.15, 0.07)]) == (
+        (0.1, 0.15, 0.2, 0.4, 0.8), (0.01, 0.02, 0.04, 0.06, 0.08))
+
+
+def test_refine_splits_an_interval_once_for_two_points():
+    assert grids.refine(AXIS_SLEWS, AXIS_LOADS, [(0.12, 0.011), (0.18, 0.019), (0.15, 0.015)]) == (
+        (0.1, 0.15, 0.2, 0.4, 0.8), (0.01, 0.015, 0.02, 0.04, 0.08))
+
+
+def test_refine_takes_missed_records():
+    table = Table(AXIS_SLEWS, AXIS_LOADS, tuple(tuple(surface(x, y) for y in AXIS_LOADS) for x in AXIS_SLEWS))
+    points = grids.compare(table, {(0.3, 0.03): surface(0.3, 0.03) + 1.0, (0.6, 0.06): table.at(0.6, 0.06)})
+    missed = [point for point in points if point.missed]
+    assert [(point.slew, point.load) for point in missed] == [(0.3, 0.03)]
+    assert grids.refine(AXIS_SLEWS, AXIS_LOADS, missed) == (
+        (0.1, 0.2, 0.3, 0.4, 0.8), (0.01, 0.02, 0.03, 0.04, 0.08))
+
+
+def test_refine_without_a_miss_returns_the_grid():
+    assert grids.refine(KIT_SLEWS, KIT_LOADS, []) == (KIT_SLEWS, KIT_LOADS)
+
+
+def test_refine_rounds_to_six_significant_digits():
+    index_1, index_2 = grids.refine((0.01, 0.02345678), (0.0005, 0.00159), [(0.015, 0.001)])
+    # 0.01672839 and 0.001045
+    assert index_1 == (0.01, 0.0167284, 0.02345678)
+    assert index_2 == (0.0005, 0.001045, 0.00159)
+    for value in (*index_1, *index_2):
+        assert float(f"{value:.7g}") == value
+
+
+@pytest.mark.parametrize("where, problem", [
+    ((0.05, 0.015), "slew 0.05 lies outside"),
+    ((0.9, 0.015), "slew 0.9 lies outside"),
+    ((0.15, 0.005), "load 0.005 lies outside"),
+    ((0.15, 0.1), "load 0.1 lies outside"),
+    ((0.2, 0.015), "slew 0.2 lies on a grid value"),
+    ((0.1, 0.015), "slew 0.1 lies on a grid value"),
+    ((0.15, 0.08), "load 0.08 lies on a grid value"),
+    ((None, 0.015), "not a finite number"),
+])
+def test_refine_refuses_a_point_off_every_interval(where, problem):
+    with pytest.raises(ValueError, match=problem):
+        grids.refine(AXIS_SLEWS, AXIS_LOADS, [(0.3, 0.03), where])
+
+
+def test_refine_refuses_an_interval_too_narrow_to_split():
+    with pytest.raises(ValueError, match="too narrow"):
+        grids.refine((0.1, 0.1000001), AXIS_LOADS, [(0.10000005, 0.015)])
+
+
+# Disjoint sets
+
+def test_no_gate_point_equals_a_grid_or_probe_point():
+    index_1, index_2 = KIT_SLEWS, KIT_LOADS
+    probes = []
+    for picks in ((0, 20, -1), (0, 1, 30, -1)):
+        probe = grids.probe_set(index_1, index_2)
+        probes.append(probe)
+        index_1, index_2 = grids.refine(index_1, index_2, [probe[pick] for pick in picks])
+    probes.append(grids.probe_set(index_1, index_2))
+    assert (len(index_1), len(index_2)) == (13, 14)
+    print(f"final grid {len(index_1)} x {len(index_2)}, "
+          f"probe sets of {', '.join(str(len(probe)) for probe in probes)} points")
+
+    gate = set(grids.gate_set(index_1, index_2))
+    assert len(gate) == 24 * 26
+    assert not gate & {(slew, load) for slew in index_1 for load in index_2}
+    for probe in probes:
+        assert not gate & set(probe)
+    assert not {slew for slew, _ in gate} & set(index_1)
+    assert not {load for _, load in gate} & set(index_2)
+    assert not {slew for slew, _ in gate} & {slew for probe in probes for slew, _ in probe}
+    assert not {load for _, load in gate} & {load for probe in probes for _, load in probe}

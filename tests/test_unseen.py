@@ -1,0 +1,289 @@
+"""Unseen-point accuracy gate"""
+
+import copy
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lagwear.checks import unseen
+from lagwear.checks.unseen import UnseenError
+from lagwear.errors import LagwearError
+
+CASES = Path(__file__).resolve().parent / "cases" / "unseen"
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+OTHER_CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "tt_025C_1v80_fresh"
+OTHER_CORNER = "tt_125C_1v80_10y"
+ARC = "Q.CLK.rising_edge"
+
+# good.json holds two 2 x 2 tables over slews 0.01 and 0.04 ns and loads 0.001 and 0.004 pF,
+# each bilinear in slew and load with four different corners, so that the table interpolates
+# its gate values exactly. cell_rise lies below 40 ps, where the 2 ps floor holds, and
+# rise_transition lies above 58 ps, where 5% holds.
+GOOD = json.loads((CASES / "good.json").read_text())
+
+
+def good():
+    return copy.deepcopy(GOOD)
+
+
+def write(build, document, cell=CELL, corner=CORNER):
+    path = unseen.table_path(build, corner, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(document if isinstance(document, str) else json.dumps(document))
+    return path
+
+
+def shift(document, table, position, by_ns):
+    document["gate"][ARC][table][position][2] += by_ns
+    return document
+
+
+def check(build, cells=CELL, corners=CORNER):
+    return unseen.main(["--cells", cells, "--corners", corners, "--build", str(build)])
+
+
+def report(build):
+    return (Path(build) / "checks" / unseen.REPORT_NAME).read_text()
+
+
+def last_line(build):
+    return report(build).splitlines()[-1]
+
+
+# Pass and miss
+
+def test_good_tables_pass(tmp_path, capsys):
+    write(tmp_path, good())
+    assert check(tmp_path) == 0
+    output = capsys.readouterr().out
+    assert f"{CELL}.json: 2 tables, 8 points, worst 0.0000 ps" in output
+    assert output.count(", pass\n") == 1
+    assert last_line(tmp_path).startswith("Result: pass, 0 of 2 tables missed, worst ratio 0.0000")
+    text = report(tmp_path)
+    assert f"{CELL}  {CORNER}  {ARC}  cell_rise" in text
+    assert "Miss:" not in text
+
+
+def test_every_cell_and_corner_is_read(tmp_path, capsys):
+    for cell in (CELL, OTHER_CELL):
+        for corner in (CORNER, OTHER_CORNER):
+            write(tmp_path, good(), cell, corner)
+    assert check(tmp_path, f"{CELL},{OTHER_CELL}", f"{CORNER} {OTHER_CORNER}") == 0
+    output = capsys.readouterr().out
+    assert output.count(": 2 tables, 8 points,") == 4
+    assert last_line(tmp_path).startswith("Result: pass, 0 of 8 tables missed")
+
+
+@pytest.mark.parametrize("by_ns", [0.002001, -0.002001])
+def test_just_over_2_ps_misses(tmp_path, capsys, by_ns):
+    write(tmp_path, shift(good(), "cell_rise", 3, by_ns))
+    assert check(tmp_path) == 1
+    assert "MISS in 1 table" in capsys.readouterr().out
+    text = report(tmp_path)
+    assert "Miss: " in text
+    assert "slew 0.03 ns load 0.003 pF" in text
+    assert "error 2.0010 ps over bound 2.0000 ps" in text
+    assert last_line(tmp_path).startswith("Result: FAIL, 1 of 2 tables missed, worst ratio 1.0005")
+
+
+@pytest.mark.parametrize("by_ns", [0.001999, -0.001999])
+def test_just_under_2_ps_passes(tmp_path, by_ns):
+    write(tmp_path, shift(good(), "cell_rise", 3, by_ns))
+    assert check(tmp_path) == 0
+    assert last_line(tmp_path).startswith("Result: pass, 0 of 2 tables missed, worst ratio 0.9995")
+
+
+# The bound is 5% of the simulated value, 75.8 ps shifted by the error
+@pytest.mark.parametrize("by_ns, bound_ps, status", [
+    (0.00400, 3.99, 1),
+    (0.00398, 3.989, 0),
+    (-0.00362, 3.609, 1),
+    (-0.00360, 3.61, 0),
+])
+def test_just_past_five_percent(tmp_path, by_ns, bound_ps, status):
+    path = write(tmp_path, shift(good(), "rise_transition", 3, by_ns))
+    worst = unseen.judge_file(path, CELL, CORNER)[1].worst
+    assert worst.bound * 1000 == pytest.approx(bound_ps, rel=1e-9)
+    assert worst.error * 1000 == pytest.approx(abs(by_ns) * 1000, rel=1e-9)
+    assert check(tmp_path) == status
+    assert last_line(tmp_path).startswith(f"Result: {'FAIL' if status else 'pass'}, {status} of 2 tables missed")
+
+
+@pytest.mark.parametrize("first, second", [(0.003, 0.004), (0.004, 0.003)])
+def test_worst_of_two_misses_in_a_table(tmp_path, first, second):
+    document = shift(shift(good(), "cell_rise", 0, first), "cell_rise", 3, second)
+    path = write(tmp_path, document)
+    cell_rise = unseen.judge_file(path, CELL, CORNER)[0]
+    assert len(cell_rise.misses) == 2
+    worst = cell_rise.worst
+    assert worst.error == pytest.approx(0.004, rel=1e-9)
+    assert (worst.slew, worst.load) == ((0.02, 0.002) if first > second else (0.03, 0.003))
+    assert check(tmp_path) == 1
+    where = "slew 0.02 ns load 0.002 pF" if first > second else "slew 0.03 ns load 0.003 pF"
+    assert last_line(tmp_path) == (f"Result: FAIL, 1 of 2 tables missed, worst ratio 2.0000 "
+                                   f"({CELL} {CORNER} {ARC} cell_rise {where})")
+
+
+@pytest.mark.parametrize("cell_rise_ns, transition_ns, worst", [
+    # 3 ps over 2 ps against 8 ps over 5% of 83.8 ps, and 4 ps over 2 ps against 6 ps over 5% of 81.8 ps
+    (0.003, 0.008, "rise_transition"),
+    (0.004, 0.006, "cell_rise"),
+])
+def test_worst_of_two_missed_tables(tmp_path, cell_rise_ns, transition_ns, worst):
+    write(tmp_path, shift(shift(good(), "cell_rise", 3, cell_rise_ns), "rise_transition", 3, transition_ns))
+    assert check(tmp_path) == 1
+    assert last_line(tmp_path).startswith("Result: FAIL, 2 of 2 tables missed")
+    assert last_line(tmp_path).endswith(f"{ARC} {worst} slew 0.03 ns load 0.003 pF)")
+    row = [line for line in report(tmp_path).splitlines() if line.startswith(f"{CELL}  {CORNER}  2 ")]
+    assert len(row) == 1 and f" {worst} " in row[0] and row[0].endswith("MISS")
+
+
+# Missing and garbled inputs
+
+def expect_error(build, capsys, *parts):
+    assert check(build) == 2
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("unseen: error: ")
+    assert f"{CELL}.json: " in error
+    for part in parts:
+        assert part in error
+    assert last_line(build).startswith("Result: FAIL, stopped at an input error")
+    return error
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    expect_error(tmp_path, capsys, f"{CORNER}/{CELL}.json: no such table file")
+
+
+def test_missing_second_corner_fails_after_the_first(tmp_path, capsys):
+    write(tmp_path, good())
+    assert unseen.main(["--cells", CELL, "--corners", f"{CORNER},{OTHER_CORNER}", "--build", str(tmp_path)]) == 2
+    captured = capsys.readouterr()
+    assert f"{OTHER_CORNER}/{CELL}.json: no such table file" in captured.err
+    assert ": 2 tables, 8 points," in captured.out
+    assert "stopped at an input error after 2 tables" in last_line(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["garbled.json", "truncated.json"])
+def test_garbled_file_fails(tmp_path, capsys, name):
+    path = unseen.table_path(tmp_path, CORNER, CELL)
+    path.parent.mkdir(parents=True)
+    shutil.copy(CASES / name, path)
+    expect_error(tmp_path, capsys, "is not valid JSON")
+
+
+def test_file_not_utf8_fails(tmp_path, capsys):
+    path = write(tmp_path, good())
+    path.write_bytes(path.read_bytes().replace(b"rise_transition", b"rise_tr\xe4nsition"))
+    expect_error(tmp_path, capsys, "is not UTF-8 text")
+
+
+def test_stale_report_is_overwritten_by_an_error(tmp_path, capsys):
+    write(tmp_path, good())
+    assert check(tmp_path) == 0
+    write(tmp_path, "[]")
+    expect_error(tmp_path, capsys, "holds no JSON object")
+
+
+def without(document, *keys):
+    target = document
+    for key in keys[:-1]:
+        target = target[key]
+    del target[keys[-1]]
+    return document
+
+
+def with_value(document, keys, value):
+    target = document
+    for key in keys[:-1]:
+        target = target[key]
+    target[keys[-1]] = value
+    return document
+
+
+OUTSIDE = [[0.02, 0.002, 0.0164], [0.02, 0.003, 0.0186], [0.03, 0.002, 0.0176], [0.05, 0.003, 0.0199]]
+
+BROKEN = {
+    "no delays": (without(good(), "delays"), "delays: is missing"),
+    "no gate": (without(good(), "gate"), "gate: is missing"),
+    "table without a gate entry": (
+        without(good(), "gate", ARC, "rise_transition"),
+        f'gate["{ARC}"]["rise_transition"]: is missing, so the table has no gate points'),
+    "arc without a gate entry": (
+        without(good(), "gate", ARC), f'gate["{ARC}"]["cell_rise"]: is missing'),
+    "gate entry without a table": (
+        with_value(good(), ("gate", ARC, "cell_fall"), GOOD["gate"][ARC]["cell_rise"]),
+        f'gate["{ARC}"]["cell_fall"]: has no table delays["{ARC}"]["cell_fall"]'),
+    "gate entry without an arc": (
+        with_value(good(), ("gate", "Q.RESET_B.clear"), {"cell_fall": GOOD["gate"][ARC]["cell_rise"]}),
+        'gate["Q.RESET_B.clear"]["cell_fall"]: has no table'),
+    "text in the values": (
+        with_value(good(), ("delays", ARC, "cell_rise", "values", 1, 0), "0.0164"),
+        f'delays["{ARC}"]["cell_rise"]["values"][1][0]: \'0.0164\' is not a finite number'),
+    "null in an index": (
+        with_value(good(), ("delays", ARC, "rise_transition", "index_2", 1), None),
+        f'delays["{ARC}"]["rise_transition"]["index_2"][1]: None is not a finite number'),
+    "short row": (
+        with_value(good(), ("delays", ARC, "cell_rise", "values", 0), [0.0131]),
+        f'delays["{ARC}"]["cell_rise"]["values"][0]: does not hold one value for each of the 2 loads'),
+    "index not increasing": (
+        with_value(good(), ("delays", ARC, "cell_rise", "index_1"), [0.04, 0.01]),
+        f'delays["{ARC}"]["cell_rise"]: table index is not increasing'),
+    "boolean gate value": (
+        with_value(good(), ("gate", ARC, "cell_rise", 2, 2), True),
+        f'gate["{ARC}"]["cell_rise"][2]: True is not a finite number'),
+    "text gate value": (
+        with_value(good(), ("gate", ARC, "cell_rise", 2, 2), "0.0176"),
+        f'gate["{ARC}"]["cell_rise"][2]: \'0.0176\' is not a finite number'),
+    "gate point of two values": (
+        with_value(good(), ("gate", ARC, "cell_rise", 1), [0.02, 0.003]),
+        f'gate["{ARC}"]["cell_rise"][1]: [0.02, 0.003] is not [slew, load, simulated]'),
+    "empty gate entry": (
+        with_value(good(), ("gate", ARC, "cell_rise"), []), f'gate["{ARC}"]["cell_rise"]: holds no gate points'),
+    "gate point outside the grid": (
+        with_value(good(), ("gate", ARC, "cell_rise"), OUTSIDE),
+        f'gate["{ARC}"]["cell_rise"]: point slew 0.05 ns load 0.003 pF lies outside the table'),
+    "gate point on a grid load": (
+        with_value(good(), ("gate", ARC, "cell_rise", 1), [0.02, 0.004, 0.0186]),
+        f'gate["{ARC}"]["cell_rise"][1]: slew 0.02 ns load 0.004 pF is not a gate point'),
+    "gate point at a probe point": (
+        with_value(good(), ("gate", ARC, "cell_rise", 1), [0.025, 0.0025, 0.0186]),
+        f'gate["{ARC}"]["cell_rise"][1]: slew 0.025 ns load 0.0025 pF is not a gate point'),
+    "gate point left out": (
+        without(good(), "gate", ARC, "rise_transition", 3),
+        f'gate["{ARC}"]["rise_transition"]: lacks 1 of the 4 gate points of the table\'s grid, '
+        f'the first at slew 0.03 ns load 0.003 pF'),
+    "gate point twice": (
+        with_value(good(), ("gate", ARC, "cell_rise", 3), [0.02, 0.002, 0.0164]),
+        f'gate["{ARC}"]["cell_rise"][3]: repeats the point at slew 0.02 ns load 0.002 pF'),
+}
+
+
+@pytest.mark.parametrize("case", list(BROKEN))
+def test_broken_input_fails_naming_the_file_and_key(tmp_path, capsys, case):
+    document, message = BROKEN[case]
+    write(tmp_path, document)
+    expect_error(tmp_path, capsys, message)
+
+
+def test_nan_gate_value_fails(tmp_path, capsys):
+    text = json.dumps(good()).replace("0.0176", "NaN", 1)
+    assert "NaN" in text
+    write(tmp_path, text)
+    expect_error(tmp_path, capsys, f'gate["{ARC}"]["cell_rise"][2]: nan is not a finite number')
+
+
+def test_no_cell_fails(tmp_path, capsys):
+    assert unseen.main(["--cells", "", "--corners", CORNER, "--build", str(tmp_path)]) == 2
+    assert capsys.readouterr().err.strip() == "unseen: error: no cell asked for"
+    with pytest.raises(UnseenError, match="no corner asked for"):
+        unseen.run(tmp_path, [CELL], [], tmp_path / "checks")
+
+
+def test_error_is_a_lagwear_error(tmp_path):
+    with pytest.raises(LagwearError, match="no such table file"):
+        unseen.run(tmp_path, [CELL], [CORNER], tmp_path / "out")
+    assert (tmp_path / "out" / unseen.REPORT_NAME).is_file()
