@@ -6,14 +6,18 @@ PYTHON := $(VENV)/bin/python
 LAGWEAR := $(PYTHON) -m lagwear.cli
 SPEC := ageing/bti_worst_case.toml
 
-CELLS := sky130_fd_sc_hd__dfrtp_4
+CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
+         sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2 \
+         sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__xor2_1
 CORNERS := tt_025C_1v80_fresh tt_025C_1v80_1y tt_025C_1v80_10y \
            tt_125C_1v80_fresh tt_125C_1v80_1y tt_125C_1v80_10y
 
-SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4
+SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
+         sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2 \
+         sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__xor2_1
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
 
-.PHONY: all venv extract lib sample samples sweep check test signoff signoff-sample ci clean
+.PHONY: all venv extract lib sample samples bench gate gate-lib sweep check test signoff signoff-sample ci clean
 
 all: lib
 
@@ -44,6 +48,19 @@ sample: extract
 	    $(LAGWEAR) merge build/sample/$$corner.lib $(foreach cell,$(SAMPLE_CELLS),build/liberty/$$corner/$(cell).lib) || exit 1; \
 	done
 
+# Time every cell and corner from an empty cache
+bench: extract
+	rm -rf build/bench
+	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC) \
+	    --cache build/bench/cache --bench build/bench/bench.txt
+
+# Unseen-point accuracy gate on the sample and on the full build
+gate: venv
+	$(PYTHON) -m lagwear.checks.unseen --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)"
+
+gate-lib: venv
+	$(PYTHON) -m lagwear.checks.unseen --cells "$(CELLS)" --corners "$(CORNERS)" --out build/checks/lib
+
 # Refresh the committed samples from a sample build
 samples: sample
 	@for corner in $(SAMPLE_CORNERS); do cp build/sample/$$corner.lib lib/sample/$$corner.lib; done
@@ -61,6 +78,7 @@ test: venv
 	$(VENV)/bin/pytest -q
 
 signoff: lib
+	$(MAKE) --no-print-directory gate-lib
 	signoff run signoff/lagwear.toml
 
 signoff-sample:
@@ -70,6 +88,7 @@ signoff-sample:
 ci: venv
 	tools/timed pending $(LAGWEAR) pending signoff/pending
 	tools/timed sample $(MAKE) --no-print-directory sample
+	tools/timed gate $(MAKE) --no-print-directory gate
 	tools/timed sweep $(MAKE) --no-print-directory sweep
 	tools/timed check $(MAKE) --no-print-directory check
 	tools/timed signoff signoff run signoff/sample.toml

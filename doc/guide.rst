@@ -31,7 +31,7 @@ Normal operation
 
 Set ``PDK_ROOT`` to the folder that holds ``sky130A``. ``make lib`` creates
 the Python environment, extracts each cell, and characterises the cells named
-in the Makefile's ``CELLS`` (dfrtp_4 so far) at the six corners. ``make ci``
+in the Makefile's ``CELLS`` at the six corners. ``make ci``
 runs the CI stages one after another (the pending list check, the sample
 build, the Id-Vg shift sweep, the own checks, ``signoff run
 signoff/sample.toml`` and pytest), prints the time of each stage and ends with
@@ -104,14 +104,15 @@ dfrtp_4 loads a 1 into the flip-flop and drops RESET_B in four side states::
 Delay points
 ------------
 
-Delay and transition tables use the kit's own slew and load grid for the arc,
-and each point is one transient. The set-up steps and side vectors switch with
-sharp edges of 0.02 ns, and each one settles for 1.5 ns plus 12 ns per pF of
-load. The measured edge then follows the kit's driver waveform, a ramp that
-takes the slew divided by 0.6 for the full swing. The window runs for the ramp
-plus 1.5 ns plus 12 ns per pF after the edge starts. Delay is taken from 50% of
-the input to 50% of the output and transition from 20% to 80% of the output,
-all thresholds read from the kit's header.
+Each point is one transient. The set-up steps and side vectors switch with
+sharp edges of 0.02 ns, and each one settles for 1.5 ns plus 7 ns times the
+load's share of the output's max_capacitance. At max_capacitance the output
+slew nears the kit's 1.5 ns max_transition, so the slowest output still comes
+within 10% of its rail. The measured edge then follows the kit's driver
+waveform, a ramp that takes the slew divided by 0.6 for the full swing. The
+window runs for the ramp plus the same settle time after the edge starts. Delay
+is taken from 50% of the input to 50% of the output and transition from 20% to
+80% of the output, all thresholds read from the kit's header.
 
 The output must be within 10% of VDD of its starting rail when the edge starts
 and of its final rail at the end of the window, or the build stops and names
@@ -120,6 +121,47 @@ states, the table keeps the slowest delay and, independently, the largest
 transition, so the two values of one point may come from different side
 states. Pin capacitance is the charge drawn over an edge of 0.05 ns slew divided
 by VDD, for a rising and a falling edge.
+
+Grids and the accuracy gate
+---------------------------
+
+Each output edge of an arc has one grid for its delay and transition tables,
+shared by every corner and age of the cell. It starts on the kit's 7 x 7 grid
+for that arc. In each round the build simulates the grid, then two off-grid
+sets of that grid.
+
+==========  ====================================================  ==============================
+Set         Points                                                Use
+==========  ====================================================  ==============================
+grid        the table's own slews and loads                       the written table
+probe       the middle of every interval, in both axes            refinement
+gate        one third and two thirds of every interval, both axes  the accuracy gate
+==========  ====================================================  ==============================
+
+A probe point misses when bilinear interpolation of the table lies further
+from the simulated value than 5% of it or 2 ps, whichever is larger. Where a
+probe misses at any corner, the slew and load intervals that hold it gain their
+middles, rounded to six significant digits, and the next round runs. At most
+three rounds refine a grid. A table whose probes still miss after the third is
+left out of the library, named on the build's output with its worst error, and
+listed in ``left_out`` of its JSON file. Points that did not change come from
+the cache, so a round simulates only new points.
+
+Where an arc has several side states, a probe or gate point is simulated in the
+side states that were slowest, for delay or for transition, at any of the four
+grid points around it. A side state that is slowest at none of the four is not
+simulated there.
+
+The gate points of the final grid are stored with each table in
+``build/tables/CORNER/CELL.json``. ``make gate`` (the CI sample) and
+``make gate-lib`` (the full build) compare them with the tables under the same
+bound and write ``build/checks/unseen.txt``. The gate never moves a grid, and
+a miss fails CI.
+
+``make bench`` builds every cell at every corner from an empty cache and writes
+``build/bench/bench.txt``, with the transients, model loads and CPU time of
+each cell and corner, the points of its written delay tables, and the ratio of
+the two.
 
 Pending list
 ------------

@@ -1,6 +1,7 @@
 """Library build"""
 
 import json
+import math
 import time
 from bisect import bisect_right
 from pathlib import Path
@@ -67,9 +68,14 @@ def _judge_levels(conditions, point, values):
     """Raise unless the output starts and ends at the right rails."""
     vdd = conditions.vdd
     limit = characterise.RAIL_FRACTION * vdd
-    start_rail, end_rail = (0.0, vdd) if point["output"] == "rise" else (vdd, 0.0)
     where = (f"{conditions.cell.name} {conditions.corner.name} {point['arc']} "
              f"{point['output']} side {point['side']} slew {point['slew_ns']} load {point['load_pf']}")
+
+    # Refuse a value that is not a number before any comparison, which a NaN would pass
+    for name in ("before", "after", "delay", "transition"):
+        if not math.isfinite(values[name]):
+            raise characterise.ngspice.NgspiceError(f"{where}: {name} is {values[name]}")
+    start_rail, end_rail = (0.0, vdd) if point["output"] == "rise" else (vdd, 0.0)
     if abs(values["before"] - start_rail) > limit:
         raise characterise.ngspice.NgspiceError(
             f"{where}: output at {values['before']:.3f} V before the edge")
@@ -155,13 +161,11 @@ class Cell:
         self.conditions = conditions
         self.grids = {}
         self.rounds = {}
-        self.probed = {}
         for arc in cell.arcs:
             for case in arc.cases:
                 key = (arc.key, case.output)
                 self.grids[key] = kit_grid(kit_cell, arc)
                 self.rounds[key] = 0
-                self.probed[key] = []
 
     @property
     def one_side(self):
@@ -264,8 +268,6 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
                         if point.missed:
                             missed.setdefault((entry, (arc, output)), []).append(
                                 (name, conditions.corner.name, point))
-            for key, grid in entry.grids.items():
-                entry.probed[key].append(grids.probe_set(*grid))
         if not missed or round_number == grids.ROUNDS:
             break
         for (entry, key), found in missed.items():

@@ -1,0 +1,461 @@
+"""Slowest sides, probe and gate planning, refinement and the bench"""
+
+import bisect
+import dataclasses
+import json
+import math
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from lagwear import build, cells, characterise, grids, kit, liberty, ngspice
+from lagwear.ngspice import NgspiceError
+from test_characterise import conditions
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "ageing" / "bti_worst_case.toml"
+INV = "sky130_fd_sc_hd__inv_1"
+INV_ARC = "Y.A.combinational"
+CORNER = "tt_025C_1v80_fresh"
+RESET = "Q.RESET_B.clear"
+CLOCK = "Q.CLK.rising_edge"
+
+# Keep the inverter in the test, since the build/ line of .gitignore also hides tests/cases/build
+INVERTER = """\
+* sky130_fd_sc_hd__inv_1 for the build tests, two transistors at the kit layout's sizes and one wire capacitance
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
+Cw0 A Y 4.76e-17
+.ends sky130_fd_sc_hd__inv_1
+"""
+
+SLEWS = (0.01, 0.1, 0.5)
+LOADS = (0.001, 0.01, 0.05)
+
+
+def inverter_conditions():
+    return dataclasses.replace(conditions(), cell=cells.load_cell(INV), max_loads={"Y": 0.18})
+
+
+def delay_point(side, slew, load, key, output="fall", arc=RESET):
+    return {"kind": "delay", "arc": arc, "output": output, "side": side,
+            "slew_ns": slew, "load_pf": load, "key": key}
+
+
+def measured(delay_ns, transition_ns, output="fall", vdd=1.8):
+    before, after = (vdd, 0.0) if output == "fall" else (0.0, vdd)
+    return {"before": before, "after": after,
+            "delay": delay_ns * 1e-9, "transition": transition_ns * 1e-9}
+
+
+# Slowest side states
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+@pytest.mark.parametrize("slow", [0, 1])
+def test_slowest_values_keeps_delay_and_transition_apart(order, slow):
+    fast = 1 - slow
+    points, results = [], {}
+
+    # Give the slow side the longer delay but the shorter transition
+    for side, delay, transition in ((slow, 0.120, 0.040), (fast, 0.100, 0.050)):
+        key = f"near-{side}"
+        points.append(delay_point(side, 0.1, 0.01, key))
+        results[key] = measured(delay, transition)
+
+    # Swap the roles at a second (slew, load)
+    for side, delay, transition in ((slow, 0.300, 0.090), (fast, 0.310, 0.080)):
+        key = f"far-{side}"
+        points.append(delay_point(side, 0.5, 0.05, key))
+        results[key] = measured(delay, transition)
+
+    # Add a capacitance point without results, which slowest_values must pass over
+    points.append({"kind": "capacitance", "pin": "CLK", "key": "unmeasured"})
+    if order == "reverse":
+        points.reverse()
+
+    slowest = build.slowest_values(conditions(), points, results)
+    assert set(slowest) == {(RESET, "fall", 0.1, 0.01), (RESET, "fall", 0.5, 0.05)}
+    (delay, delay_side), (transition, transition_side) = slowest[(RESET, "fall", 0.1, 0.01)]
+    assert (delay, delay_side) == (pytest.approx(0.120, rel=1e-12), slow)
+    assert (transition, transition_side) == (pytest.approx(0.050, rel=1e-12), fast)
+    (delay, delay_side), (transition, transition_side) = slowest[(RESET, "fall", 0.5, 0.05)]
+    assert (delay, delay_side) == (pytest.approx(0.310, rel=1e-12), fast)
+    assert (transition, transition_side) == (pytest.approx(0.090, rel=1e-12), slow)
+
+
+def test_slowest_values_raises_on_output_off_its_rail():
+    points = [delay_point(0, 0.1, 0.01, "good"), delay_point(1, 0.1, 0.01, "off")]
+    results = {"good": measured(0.1, 0.05), "off": dict(measured(0.3, 0.05), before=1.8 - 0.181)}
+    with pytest.raises(NgspiceError, match="side 1 slew 0.1 load 0.01: output at 1.619 V before the edge"):
+        build.slowest_values(conditions(), points, results)
+
+
+def test_slowest_values_raises_on_missing_result_or_measure():
+    points = [delay_point(0, 0.1, 0.01, "first"), delay_point(1, 0.1, 0.01, "second")]
+    with pytest.raises(KeyError, match="second"):
+        build.slowest_values(conditions(), points, {"first": measured(0.1, 0.05)})
+    garbled = {"first": measured(0.1, 0.05), "second": measured(0.1, 0.05)}
+    del garbled["second"]["transition"]
+    with pytest.raises(KeyError, match="transition"):
+        build.slowest_values(conditions(), points, garbled)
+
+
+def test_slowest_values_refuses_nan_before_a_finite_side():
+    points = [delay_point(0, 0.1, 0.01, "nan"), delay_point(1, 0.1, 0.01, "finite")]
+    results = {"nan": measured(math.nan, 0.05), "finite": measured(0.1, 0.05)}
+    with pytest.raises(NgspiceError, match="delay is nan"):
+        build.slowest_values(conditions(), points, results)
+
+
+def test_slowest_values_refuses_nan_level():
+    results = {"nan": dict(measured(0.1, 0.05), before=math.nan)}
+    with pytest.raises(NgspiceError):
+        build.slowest_values(conditions(), [delay_point(0, 0.1, 0.01, "nan")], results)
+
+
+# Sides around an off-grid point
+
+# Slowest delay side and slowest transition side at each grid point of the RESET_B case,
+# by slew (rows) and load (columns)
+DELAY_SIDES = ((0, 0, 1), (0, 0, 1), (2, 2, 1))
+TRANSITION_SIDES = ((0, 0, 0), (0, 0, 0), (0, 0, 3))
+
+# Sides that _neighbour_sides must choose in each interval (slew interval, load interval)
+INTERVAL_SIDES = {(0, 0): {0}, (0, 1): {0, 1}, (1, 0): {0, 2}, (1, 1): {0, 1, 2, 3}}
+
+
+def reset_slowest():
+    slowest = {}
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            slowest[(RESET, "fall", slew, load)] = ((0.1 + i + j, DELAY_SIDES[i][j]),
+                                                    (0.05 + i + j, TRANSITION_SIDES[i][j]))
+            for output in ("rise", "fall"):
+                slowest[(CLOCK, output, slew, load)] = ((0.2 + i + j, 0), (0.06 + i + j, 0))
+    return slowest
+
+
+def interval(slew, load):
+    return bisect.bisect_right(SLEWS, slew) - 1, bisect.bisect_right(LOADS, load) - 1
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.05, 0.005, {0}),
+    (0.05, 0.03, {0, 1}),
+    (0.3, 0.005, {0, 2}),
+    (0.3, 0.03, {0, 1, 2, 3}),
+])
+def test_neighbour_sides_joins_the_four_corners(slew, load, expected):
+    sides = build._neighbour_sides(reset_slowest(), RESET, "fall", (SLEWS, LOADS))
+    assert sides(slew, load) == expected
+
+
+def test_neighbour_sides_takes_transition_sides_too():
+    # Check that side 3, slowest only in transition at the last corner, is chosen
+    sides = build._neighbour_sides(reset_slowest(), RESET, "fall", (SLEWS, LOADS))
+    assert 3 in sides(0.49, 0.049)
+    assert 3 not in {side for row in DELAY_SIDES for side in row}
+
+
+# Probe and gate planning
+
+def kit_cell(cell):
+    return SimpleNamespace(name=cell.name, delay_grids={
+        (arc.pin, arc.related_pin, arc.timing_type):
+            {"cell_rise": SimpleNamespace(index_1=SLEWS, index_2=LOADS)} for arc in cell.arcs})
+
+
+def planned_pairs(points):
+    """Sides of each (arc, output, slew, load), in planning order."""
+    pairs = {}
+    for point in points:
+        pairs.setdefault((point["arc"], point["output"], point["slew_ns"], point["load_pf"]),
+                         []).append(point["side"])
+    return pairs
+
+
+def check_sets(pairs, cases):
+    probe_set, gate_set = set(grids.probe_set(SLEWS, LOADS)), set(grids.gate_set(SLEWS, LOADS))
+    grid_set = {(slew, load) for slew in SLEWS for load in LOADS}
+    assert not gate_set & (grid_set | probe_set)
+    for case in cases:
+        assert {pair[2:] for pair in pairs["probes"] if pair[:2] == case} == probe_set
+        assert {pair[2:] for pair in pairs["gates"] if pair[:2] == case} == gate_set
+
+
+def test_check_points_one_side_cell_plans_each_pair_once():
+    setting = inverter_conditions()
+    entry = build.Cell(setting.cell, kit_cell(setting.cell), [setting])
+    assert entry.one_side
+    probes, gates = entry.check_points(setting, None)
+    pairs = {"probes": planned_pairs(probes), "gates": planned_pairs(gates)}
+    print(f"inv_1: {len(probes)} probe and {len(gates)} gate points")
+    assert len(probes) == 2 * 4 and len(gates) == 2 * 16
+    for name in pairs:
+        assert all(sides == [0] for sides in pairs[name].values())
+    check_sets(pairs, [(INV_ARC, "rise"), (INV_ARC, "fall")])
+
+
+def test_check_points_multi_side_plans_neighbour_sides():
+    setting = conditions()
+    entry = build.Cell(setting.cell, kit_cell(setting.cell), [setting])
+    assert not entry.one_side
+    probes, gates = entry.check_points(setting, reset_slowest())
+    pairs = {"probes": planned_pairs(probes), "gates": planned_pairs(gates)}
+    check_sets(pairs, [(CLOCK, "rise"), (CLOCK, "fall"), (RESET, "fall")])
+    for name in pairs:
+        for (arc, _, slew, load), sides in pairs[name].items():
+            expected = INTERVAL_SIDES[interval(slew, load)] if arc == RESET else {0}
+            assert sides == sorted(expected), (name, slew, load)
+
+    # Check that the RESET_B case plans fewer than its four sides at every pair
+    reset_gates = sum(len(sides) for (arc, *_), sides in pairs["gates"].items() if arc == RESET)
+    assert reset_gates == 4 * (1 + 2 + 2 + 4) < 4 * 16
+
+
+# Probe judgement
+
+# Hand tables with nine different values. At slew 0.2 ns and load 0.02 pF, in the last
+# interval of both axes, u = v = 0.25 and the tables interpolate to 0.103 and 0.0210625 ns.
+DELAY_ROWS = ((0.020, 0.031, 0.083), (0.045, 0.058, 0.112), (0.160, 0.181, 0.247))
+TRANSITION_ROWS = ((0.004, 0.006, 0.015), (0.010, 0.013, 0.024), (0.030, 0.034, 0.046))
+PROBE = (0.2, 0.02)
+
+
+def judged(delay_ns, transition_ns):
+    setting = conditions()
+    points, results = [], {}
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            key = f"grid-{i}-{j}"
+            points.append(delay_point(0, slew, load, key))
+            results[key] = measured(DELAY_ROWS[i][j], TRANSITION_ROWS[i][j])
+    tables, _ = build.assemble(setting, points, results)
+    probe = delay_point(0, *PROBE, "probe")
+    results["probe"] = measured(delay_ns, transition_ns)
+    found = build._judge(setting, tables, [probe], results)
+    assert set(found) == {(RESET, "fall", "cell_fall"), (RESET, "fall", "fall_transition")}
+    (delay,), (transition,) = found[(RESET, "fall", "cell_fall")], found[(RESET, "fall", "fall_transition")]
+    assert delay.interpolated == pytest.approx(0.103, rel=1e-12)
+    assert transition.interpolated == pytest.approx(0.0210625, rel=1e-12)
+    return delay, transition
+
+
+@pytest.mark.parametrize("delay_ns, missed", [
+    (0.1084, False),
+    (0.1085, True),
+    (0.0982, False),
+    (0.0980, True),
+])
+def test_judge_delay_against_five_percent(delay_ns, missed):
+    # Check that 5% of the simulated delay is the bound, above the 2 ps floor
+    delay, _ = judged(delay_ns, 0.0210625)
+    assert delay.bound == pytest.approx(0.05 * delay_ns, rel=1e-12) and delay.bound > 0.002
+    assert delay.missed is missed
+
+
+@pytest.mark.parametrize("transition_ns, missed", [
+    (0.0230, False),
+    (0.0231, True),
+    (0.0191, False),
+    (0.0190, True),
+])
+def test_judge_transition_against_two_picoseconds(transition_ns, missed):
+    # Check that the 2 ps floor is the bound, above 5% of the simulated transition
+    _, transition = judged(0.103, transition_ns)
+    assert transition.bound == 0.002
+    assert transition.missed is missed
+
+
+# End to end with made-up surfaces
+
+def smooth(offset, slope, load_slope, cross):
+    return lambda slew, load: offset + slope * slew + load_slope * load + cross * slew * load
+
+
+def bend(slew, load):
+    return 0.03 + 0.2 * slew + 4.0 * load + 0.3 * slew * slew
+
+
+# Put a narrow bump at the middle of one kit grid cell, so that the first probe finds it
+# and every later probe next to it still sees the bilinear spread of its grid point.
+BUMP_SLEW = (0.122474 + 0.282311) / 2
+BUMP_LOAD = (0.0254232 + 0.0678883) / 2
+
+
+def bump(slew, load):
+    height = math.exp(-((slew - BUMP_SLEW) / 0.002) ** 2 - ((load - BUMP_LOAD) / 0.0005) ** 2)
+    return 0.05 + 0.2 * slew + 4.0 * load + 0.2 * height
+
+
+FALL = {("fall", "delay"): smooth(0.02, 0.25, 3.0, 1.5), ("fall", "transition"): smooth(0.01, 0.12, 5.0, 0.0)}
+RISE_TRANSITION = smooth(0.015, 0.1, 6.0, 0.4)
+
+
+class SurfaceNgspice:
+    """Answers each deck from made-up surfaces, read back from the deck's edges and loads."""
+
+    def __init__(self, surfaces):
+        self.surfaces = surfaces
+        waveform = kit.read_header().driver_waveform
+        self.slews = list(waveform.slews)
+        self.swings = [waveform.full_swing_ns(slew) for slew in self.slews]
+        self.decks = 0
+
+    def slew(self, ramp_ns):
+        # Invert the driver waveform, which is linear between its rows
+        upper = min(max(bisect.bisect_left(self.swings, ramp_ns), 1), len(self.swings) - 1)
+        low, high = self.swings[upper - 1], self.swings[upper]
+        return self.slews[upper - 1] + (ramp_ns - low) / (high - low) * (self.slews[upper] - self.slews[upper - 1])
+
+    def __call__(self, text, run_dir, deck_name="deck", label=None):
+        self.decks += 1
+        vdd = float(re.search(r"^VVPWR VPWR 0 (\S+)$", text, re.MULTILINE).group(1))
+        values = {}
+        for block in text.split("\n* point ")[1:]:
+            name = block.split()[0]
+            pwl = {pin: [float(word) for word in wave.split()]
+                   for pin, wave in re.findall(r"^alter @V(\S+)\[pwl\] = \[ (.*) \]$", block, re.MULTILINE)}
+            loads = dict(re.findall(r"^alter CLOAD_(\S+) (\S+)$", block, re.MULTILINE))
+            texts = dict(re.findall(r"^meas tran (m\d+) (.*)$", block, re.MULTILINE))
+            vectors = dict(re.findall(rf"echo LAGWEAR_VALUE {name}\.(\w+) \$&(m\d+)", block))
+            if "delay" not in vectors:
+                values[f"{name}.rise_charge"] = -2.0e-15 * vdd
+                values[f"{name}.fall_charge"] = 2.1e-15 * vdd
+                continue
+
+            # Read the edge, its ramp and the output load of a delay point
+            delay_text = texts[vectors["delay"]]
+            edge_pin = re.search(r"trig v\((\w+)\)", delay_text).group(1)
+            output_pin = re.search(r"targ v\((\w+)\)", delay_text).group(1)
+            output = delay_text.split()[-1].split("=")[0]
+            wave = pwl[edge_pin]
+            ramp_ns = (wave[-2] - wave[-4]) * 1e9
+            slew, load = self.slew(ramp_ns), float(loads[output_pin]) * 1e12
+            before, after = (0.0, vdd) if output == "rise" else (vdd, 0.0)
+            values.update({f"{name}.before": before, f"{name}.after": after,
+                           f"{name}.delay": self.surfaces[(output, "delay")](slew, load) * 1e-9,
+                           f"{name}.transition": self.surfaces[(output, "transition")](slew, load) * 1e-9})
+        return values, 0.01
+
+
+def run_inverter(tmp_path, monkeypatch, rise_delay):
+    surfaces = {**FALL, ("rise", "delay"): rise_delay, ("rise", "transition"): RISE_TRANSITION}
+    fake = SurfaceNgspice(surfaces)
+    monkeypatch.setattr(ngspice, "run_deck_timed", fake)
+    monkeypatch.setattr(ngspice, "base_key", lambda netlist, template: "base")
+
+    # Count the runs, two a round
+    runs = []
+    original = characterise.Runner.run
+
+    def counted(self, jobs_list):
+        runs.append(sum(len(points) for _, points in jobs_list))
+        return original(self, jobs_list)
+    monkeypatch.setattr(characterise.Runner, "run", counted)
+
+    target = tmp_path / "build"
+    (target / "extracted").mkdir(parents=True)
+    (target / "extracted" / f"{INV}.spice").write_text(INVERTER)
+    print(f"building {INV} at {CORNER} with made-up surfaces")
+    written = build.build_libraries([INV], [CORNER], SPEC, build=target, jobs=2, cache=tmp_path / "cache")
+    assert written == [target / "liberty" / CORNER / f"{INV}.lib"]
+    print(f"{len(runs)} runs of {runs} points in {fake.decks} decks")
+    data = json.loads((target / "tables" / CORNER / f"{INV}.json").read_text())
+    return data, written[0].read_text(), surfaces, runs
+
+
+def check_tables(data, surfaces, names):
+    delays, gate = data["delays"][INV_ARC], data["gate"][INV_ARC]
+    assert set(delays) == set(gate) == set(names)
+    for name in names:
+        output = "rise" if "rise" in name else "fall"
+        surface = surfaces[(output, "delay" if name.startswith("cell") else "transition")]
+        table = delays[name]
+        for slew, row in zip(table["index_1"], table["values"]):
+            assert row == pytest.approx([surface(slew, load) for load in table["index_2"]], rel=1e-5)
+
+        # Check the gate values at the thirds of the final grid
+        assert sorted((slew, load) for slew, load, _ in gate[name]) == sorted(
+            grids.gate_set(table["index_1"], table["index_2"]))
+        for slew, load, value in gate[name]:
+            assert value == pytest.approx(surface(slew, load), rel=1e-5)
+
+
+def test_build_refines_a_bent_table_until_its_probes_pass(tmp_path, monkeypatch):
+    data, text, surfaces, runs = run_inverter(tmp_path, monkeypatch, bend)
+    kit_slews, kit_loads = build.kit_grid(kit.read_cell(INV), cells.load_cell(INV).arcs[0])
+    rounds = len(runs) // 2
+    refinements = rounds - 1
+    assert len(runs) == 2 * rounds and 1 <= refinements <= grids.ROUNDS
+    assert data["refinements"] == {f"{INV_ARC} rise": refinements, f"{INV_ARC} fall": 0}
+    assert data["left_out"] == []
+
+    # Check that the rise grid grew from the kit grid and the fall grid did not
+    rise = data["delays"][INV_ARC]["cell_rise"]
+    assert len(rise["index_1"]) > len(kit_slews) and set(kit_slews) <= set(rise["index_1"])
+    assert set(kit_loads) <= set(rise["index_2"])
+    assert data["delays"][INV_ARC]["rise_transition"]["index_1"] == rise["index_1"]
+    assert data["delays"][INV_ARC]["cell_fall"]["index_1"] == list(kit_slews)
+    print(f"rise grid {len(rise['index_1'])} x {len(rise['index_2'])} after {refinements} refinements")
+    check_tables(data, surfaces, ["cell_rise", "rise_transition", "cell_fall", "fall_transition"])
+    assert data["capacitances"] == {"A": pytest.approx([0.002, 0.0021], rel=1e-9)}
+
+    # Check that the Liberty file holds the refined index
+    assert f'index_1 ("{liberty._index(rise["index_1"])}");' in text
+    assert "cell_rise" in text and "rise_transition" in text
+
+
+def test_build_leaves_out_a_table_that_misses_after_the_last_round(tmp_path, monkeypatch):
+    data, text, surfaces, runs = run_inverter(tmp_path, monkeypatch, bump)
+    assert len(runs) == 2 * (grids.ROUNDS + 1)
+    assert data["refinements"] == {f"{INV_ARC} rise": grids.ROUNDS, f"{INV_ARC} fall": 0}
+    assert data["left_out"] == [f"{INV_ARC} rise"]
+
+    # Check that both rise tables are gone from the JSON and the Liberty file
+    check_tables(data, surfaces, ["cell_fall", "fall_transition"])
+    assert "cell_rise" not in text and "rise_transition" not in text
+    assert "cell_fall" in text and "fall_transition" in text
+    assert 'related_pin : "A";' in text
+
+
+# Bench
+
+def test_write_bench_rows_and_total(tmp_path, capsys):
+    def entry(name, grid_sizes, corners):
+        return SimpleNamespace(
+            cell=SimpleNamespace(name=name),
+            grids={(f"arc{index}", "rise"): (tuple(range(slews)), tuple(range(loads)))
+                   for index, (slews, loads) in enumerate(grid_sizes)},
+            conditions=[SimpleNamespace(corner=SimpleNamespace(name=corner)) for corner in corners])
+
+    # Give the flip-flop 12 + 4 table points and the inverter 49
+    entries = [entry("dff", [(3, 4), (2, 2)], ["fresh", "aged"]), entry("inv", [(7, 7)], ["fresh"])]
+    runner = SimpleNamespace(jobs=4, usage={("dff", "fresh"): [40, 2, 3.3], ("dff", "aged"): [24, 1, 1.5],
+                                            ("inv", "fresh"): [98, 3, 0.5]})
+    path = tmp_path / "bench" / "bench.txt"
+    build.write_bench(path, entries, runner, 12.34)
+    text = path.read_text()
+    assert capsys.readouterr().out == text
+
+    lines = text.splitlines()
+    assert lines[0].split() == ["cell", "corner", "transients", "model", "loads", "CPU", "s", "table",
+                                "points", "transients", "per", "point"]
+    assert [line.split() for line in lines[1:5]] == [
+        ["dff", "fresh", "40", "2", "3.3", "16", "2.50"],
+        ["dff", "aged", "24", "1", "1.5", "16", "1.50"],
+        ["inv", "fresh", "98", "3", "0.5", "49", "2.00"],
+        ["all", "162", "6", "5.3", "81", "2.00"],
+    ]
+    assert lines[5:] == ["", "Wall time 12.3 s on 4 parallel runs."]
+
+
+def test_write_bench_counts_a_cell_without_runs_as_zero(tmp_path):
+    entries = [SimpleNamespace(cell=SimpleNamespace(name="inv"), grids={("arc", "fall"): ((1, 2), (1, 2))},
+                               conditions=[SimpleNamespace(corner=SimpleNamespace(name="fresh"))])]
+    build.write_bench(tmp_path / "bench.txt", entries, SimpleNamespace(jobs=1, usage={}), 0.0)
+    rows = [line.split() for line in (tmp_path / "bench.txt").read_text().splitlines()[1:3]]
+    assert rows == [["inv", "fresh", "0", "0", "0.0", "4", "0.00"], ["all", "0", "0", "0.0", "4", "0.00"]]

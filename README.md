@@ -8,10 +8,10 @@ On a fresh machine you need two commands.
 
 | Purpose | Command |
 |---|---|
-| Build the libraries (every built cell, six corners) | `make lib` |
+| Build the libraries (every cell, six corners) | `make lib` |
 | Run the tests (CI sample, signoff, own checks, pytest) | `make ci` |
 
-`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises it and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. `make ci` builds the CI sample afresh, runs the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
+`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises it and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. `make ci` builds the CI sample afresh, runs the unseen-point accuracy gate, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
 
 ## Tools you need
 
@@ -30,9 +30,12 @@ On a fresh machine you need two commands.
 |---|---|
 | `make sample` | characterises the CI sample at the four CI corners |
 | `make samples` | copies the sample libraries to `lib/sample/` |
+| `make gate` | compares the sample's tables with direct runs at points off every grid |
+| `make gate-lib` | the same on the full build |
+| `make bench` | builds everything from an empty cache and reports transients, model loads and CPU time per cell and corner |
 | `make sweep` | runs the Id-Vg check of the shift mechanism |
 | `make check` | runs the ageing order, library name and capacitance checks on the sample |
-| `make signoff` | builds everything and runs `signoff run signoff/lagwear.toml` |
+| `make signoff` | builds everything, runs the gate on it and then `signoff run signoff/lagwear.toml` |
 | `make test` | runs pytest |
 
 Results are cached per table point under `build/cache` by joblib, so a second build runs only what changed. `doc/guide.rst` is the user guide, `doc/ageing.rst` describes the ageing model, and `doc/design_review.rst` lists the design review findings with what covers each.
