@@ -72,7 +72,7 @@ def _judge_levels(conditions, point, values):
              f"{point['output']} side {point['side']} slew {point['slew_ns']} load {point['load_pf']}")
 
     # Refuse a value that is not a number before any comparison, which a NaN would pass
-    for name in ("before", "after", "delay", "transition"):
+    for name in ("before", "after"):
         if not math.isfinite(values[name]):
             raise characterise.ngspice.NgspiceError(f"{where}: {name} is {values[name]}")
     start_rail, end_rail = (0.0, vdd) if point["output"] == "rise" else (vdd, 0.0)
@@ -94,6 +94,11 @@ def slowest_values(conditions, points, results):
         values = results[point["key"]]
         _judge_levels(conditions, point, values)
         key = (point["arc"], point["output"], point["slew_ns"], point["load_pf"])
+        for name in ("delay", "transition"):
+            if not math.isfinite(values[name]):
+                raise characterise.ngspice.NgspiceError(
+                    f"{conditions.cell.name} {conditions.corner.name} {point['arc']} side {point['side']} "
+                    f"slew {point['slew_ns']} load {point['load_pf']}: {name} is {values[name]}")
         delay = (values["delay"] * 1e9, point["side"])
         transition = (values["transition"] * 1e9, point["side"])
 
