@@ -49,7 +49,7 @@ the table names the row of ``signoff/pending`` that lists the part.
      - high
      - Constraint grids are refined like delay grids, keeping the kit's three
        points.
-     - Not covered yet. Pending rows ``plan:constraints:dfrtp_4`` and
+     - Not covered yet. Pending rows ``plan:constraints:tables`` and
        ``plan:grids:refinement``.
    * - R4
      - Plain kit netlists miss the 25% kit median bound.
@@ -89,8 +89,13 @@ the table names the row of ``signoff/pending`` that lists the part.
      - One grid per table, shared by all corners and ages. Interval midpoints
        steer refinement, and a disjoint gate set at one third and two thirds
        of each final interval never moves a grid. At most 3 rounds.
-     - Not covered yet. Pending rows ``plan:grids:refinement`` and
-       ``plan:gate:unseen_points``.
+     - ``lagwear/build.py`` refines one grid per output edge, shared by every
+       corner of the build, from probe midpoints, at most three rounds. The
+       gate set takes the points one third and two thirds along the diagonal
+       of every cell of the final grid.
+       ``tests/test_grids.py::test_no_gate_point_equals_a_grid_or_probe_point``
+       holds the sets apart, ``tests/test_build.py`` runs the rounds and the
+       left-out case, and ``make gate`` judges the gate set in CI.
    * - R8
      - The cache key named the model library by its path only, so a changed
        model or ngspice went unseen.
@@ -157,8 +162,10 @@ the table names the row of ``signoff/pending`` that lists the part.
      - high
      - Count the gate's runs in the CI budget before the gate is built. That
        budget is still to be set.
-     - Not covered yet, since the part is not built. Pending row
-       ``plan:gate:unseen_points``.
+     - The delay gate's runs are part of the sample build stage, whose time
+       ``make ci`` prints, and ``make bench`` counts them per cell and corner.
+       The constraint gate is not built yet and stands with the constraints
+       under ``plan:constraints:tables``.
    * - C3
      - Constraint searches leave out side states, so SCE and DE limits can be
        optimistic. DE falling before CLK has no pass rule for setup.

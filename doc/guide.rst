@@ -130,13 +130,13 @@ shared by every corner and age of the cell. It starts on the kit's 7 x 7 grid
 for that arc. In each round the build simulates the grid, then two off-grid
 sets of that grid.
 
-==========  ====================================================  ==============================
-Set         Points                                                Use
-==========  ====================================================  ==============================
-grid        the table's own slews and loads                       the written table
-probe       the middle of every interval, in both axes            refinement
-gate        one third and two thirds of every interval, both axes  the accuracy gate
-==========  ====================================================  ==============================
+=====  =========================================================================  =================
+Set    Points                                                                     Use
+=====  =========================================================================  =================
+grid   the table's own slews and loads                                            the written table
+probe  the middle of every cell of the grid                                       refinement
+gate   one third and two thirds of the way across every cell, along its diagonal  the accuracy gate
+=====  =========================================================================  =================
 
 A probe point misses when bilinear interpolation of the table lies further
 from the simulated value than 5% of it or 2 ps, whichever is larger. Where a

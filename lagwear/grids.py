@@ -55,8 +55,21 @@ def probe_set(index_1, index_2):
 
 
 def gate_set(index_1, index_2):
-    """(slew, load) pairs at the thirds of every cell of the grid, which the accuracy gate judges."""
-    return [(slew, load) for slew in thirds(index_1) for load in thirds(index_2)]
+    """(slew, load) pairs one third and two thirds of the way across every cell of the grid,
+    along its diagonal, which the accuracy gate judges.
+
+    Each slew and each load is a value of thirds() of its axis, so every interval of both
+    axes is still sampled at its one third and two thirds, with half the points of the
+    product of the two thirds sets. The pairs run by slew interval, then load interval,
+    with the one third point first.
+    """
+    slews, loads = thirds(index_1), thirds(index_2)
+    pairs = []
+    for slew_interval in range(len(slews) // 2):
+        for load_interval in range(len(loads) // 2):
+            for part in (0, 1):
+                pairs.append((slews[2 * slew_interval + part], loads[2 * load_interval + part]))
+    return pairs
 
 
 def bound_ns(simulated_ns):

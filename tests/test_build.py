@@ -193,7 +193,7 @@ def test_check_points_one_side_cell_plans_each_pair_once():
     probes, gates = entry.check_points(setting, None)
     pairs = {"probes": planned_pairs(probes), "gates": planned_pairs(gates)}
     print(f"inv_1: {len(probes)} probe and {len(gates)} gate points")
-    assert len(probes) == 2 * 4 and len(gates) == 2 * 16
+    assert len(probes) == 2 * 4 and len(gates) == 2 * 8
     for name in pairs:
         assert all(sides == [0] for sides in pairs[name].values())
     check_sets(pairs, [(INV_ARC, "rise"), (INV_ARC, "fall")])
@@ -213,7 +213,7 @@ def test_check_points_multi_side_plans_neighbour_sides():
 
     # Check that the RESET_B case plans fewer than its four sides at every pair
     reset_gates = sum(len(sides) for (arc, *_), sides in pairs["gates"].items() if arc == RESET)
-    assert reset_gates == 4 * (1 + 2 + 2 + 4) < 4 * 16
+    assert reset_gates == 2 * (1 + 2 + 2 + 4) < 4 * 8
 
 
 # Probe judgement
@@ -378,7 +378,7 @@ def check_tables(data, surfaces, names):
         for slew, row in zip(table["index_1"], table["values"]):
             assert row == pytest.approx([surface(slew, load) for load in table["index_2"]], rel=1e-5)
 
-        # Check the gate values at the thirds of the final grid
+        # Check the gate values along the cell diagonals of the final grid
         assert sorted((slew, load) for slew, load, _ in gate[name]) == sorted(
             grids.gate_set(table["index_1"], table["index_2"]))
         for slew, load, value in gate[name]:

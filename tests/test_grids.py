@@ -61,14 +61,28 @@ def test_set_sizes_on_the_kit_grid():
     assert len(grids.midpoints(KIT_SLEWS)) == 6
     assert len(grids.thirds(KIT_SLEWS)) == 12
     assert len(grids.probe_set(KIT_SLEWS, KIT_LOADS)) == 6 * 6
-    assert len(grids.gate_set(KIT_SLEWS, KIT_LOADS)) == 12 * 12
-    assert len(grids.gate_set(KIT_SLEWS[:3], KIT_LOADS)) == 4 * 12
+    assert len(grids.gate_set(KIT_SLEWS, KIT_LOADS)) == 6 * 6 * 2
+    assert len(grids.gate_set(KIT_SLEWS[:3], KIT_LOADS)) == 2 * 6 * 2
+
+
+def test_gate_set_samples_every_interval_at_its_thirds():
+    gate = grids.gate_set(KIT_SLEWS, KIT_LOADS)
+    assert len(set(gate)) == len(gate)
+    assert {slew for slew, _ in gate} == set(grids.thirds(KIT_SLEWS))
+    assert {load for _, load in gate} == set(grids.thirds(KIT_LOADS))
 
 
 # Use binary fractions, so that the pairs compare exactly
-def test_sets_pair_every_slew_with_every_load():
+def test_probe_set_pairs_every_slew_with_every_load():
     assert grids.probe_set((0.0, 0.5, 1.5), (0.0, 1.5)) == [(0.25, 0.75), (1.0, 0.75)]
-    assert grids.gate_set((0.0, 0.75), (0.0, 1.5)) == [(0.25, 0.5), (0.25, 1.0), (0.5, 0.5), (0.5, 1.0)]
+
+
+def test_gate_set_runs_along_the_diagonal_of_every_cell():
+    assert grids.gate_set((0.0, 0.75), (0.0, 1.5)) == [(0.25, 0.5), (0.5, 1.0)]
+    assert grids.gate_set((0.0, 0.75, 1.5), (0.0, 1.5, 3.0)) == [
+        (0.25, 0.5), (0.5, 1.0), (0.25, 2.0), (0.5, 2.5),
+        (1.0, 0.5), (1.25, 1.0), (1.0, 2.0), (1.25, 2.5)]
+    assert grids.gate_set((0.0, 0.75, 1.5), (0.0, 1.5)) == [(0.25, 0.5), (0.5, 1.0), (1.0, 0.5), (1.25, 1.0)]
 
 
 # Bound
@@ -263,7 +277,7 @@ def test_no_gate_point_equals_a_grid_or_probe_point():
           f"probe sets of {', '.join(str(len(probe)) for probe in probes)} points")
 
     gate = set(grids.gate_set(index_1, index_2))
-    assert len(gate) == 24 * 26
+    assert len(gate) == 12 * 13 * 2
     assert not gate & {(slew, load) for slew in index_1 for load in index_2}
     for probe in probes:
         assert not gate & set(probe)

@@ -18,10 +18,12 @@ CORNER = "tt_025C_1v80_fresh"
 OTHER_CORNER = "tt_125C_1v80_10y"
 ARC = "Q.CLK.rising_edge"
 
-# good.json holds two 2 x 2 tables over slews 0.01 and 0.04 ns and loads 0.001 and 0.004 pF,
-# each bilinear in slew and load with four different corners, so that the table interpolates
-# its gate values exactly. cell_rise lies below 40 ps, where the 2 ps floor holds, and
-# rise_transition lies above 58 ps, where 5% holds.
+# good.json holds two 2 x 3 tables over slews 0.01 and 0.04 ns and loads 0.001, 0.004 and
+# 0.007 pF, each bilinear in slew and load with six different values, so that the table
+# interpolates its four gate values exactly. The gate points run along the diagonal of each
+# of the two cells, at (0.02, 0.002), (0.03, 0.003), (0.02, 0.005) and (0.03, 0.006).
+# cell_rise lies below 40 ps, where the 2 ps floor holds, and rise_transition lies above
+# 58 ps, where 5% holds.
 GOOD = json.loads((CASES / "good.json").read_text())
 
 
@@ -84,7 +86,7 @@ def test_just_over_2_ps_misses(tmp_path, capsys, by_ns):
     assert "MISS in 1 table" in capsys.readouterr().out
     text = report(tmp_path)
     assert "Miss: " in text
-    assert "slew 0.03 ns load 0.003 pF" in text
+    assert "slew 0.03 ns load 0.006 pF" in text
     assert "error 2.0010 ps over bound 2.0000 ps" in text
     assert last_line(tmp_path).startswith("Result: FAIL, 1 of 2 tables missed, worst ratio 1.0005")
 
@@ -96,12 +98,12 @@ def test_just_under_2_ps_passes(tmp_path, by_ns):
     assert last_line(tmp_path).startswith("Result: pass, 0 of 2 tables missed, worst ratio 0.9995")
 
 
-# The bound is 5% of the simulated value, 75.8 ps shifted by the error
+# The bound is 5% of the simulated value, 86.6 ps shifted by the error
 @pytest.mark.parametrize("by_ns, bound_ps, status", [
-    (0.00400, 3.99, 1),
-    (0.00398, 3.989, 0),
-    (-0.00362, 3.609, 1),
-    (-0.00360, 3.61, 0),
+    (0.00456, 4.558, 1),
+    (0.00455, 4.5575, 0),
+    (-0.00413, 4.1235, 1),
+    (-0.00412, 4.124, 0),
 ])
 def test_just_past_five_percent(tmp_path, by_ns, bound_ps, status):
     path = write(tmp_path, shift(good(), "rise_transition", 3, by_ns))
@@ -120,15 +122,15 @@ def test_worst_of_two_misses_in_a_table(tmp_path, first, second):
     assert len(cell_rise.misses) == 2
     worst = cell_rise.worst
     assert worst.error == pytest.approx(0.004, rel=1e-9)
-    assert (worst.slew, worst.load) == ((0.02, 0.002) if first > second else (0.03, 0.003))
+    assert (worst.slew, worst.load) == ((0.02, 0.002) if first > second else (0.03, 0.006))
     assert check(tmp_path) == 1
-    where = "slew 0.02 ns load 0.002 pF" if first > second else "slew 0.03 ns load 0.003 pF"
+    where = "slew 0.02 ns load 0.002 pF" if first > second else "slew 0.03 ns load 0.006 pF"
     assert last_line(tmp_path) == (f"Result: FAIL, 1 of 2 tables missed, worst ratio 2.0000 "
                                    f"({CELL} {CORNER} {ARC} cell_rise {where})")
 
 
 @pytest.mark.parametrize("cell_rise_ns, transition_ns, worst", [
-    # 3 ps over 2 ps against 8 ps over 5% of 83.8 ps, and 4 ps over 2 ps against 6 ps over 5% of 81.8 ps
+    # 3 ps over 2 ps against 8 ps over 5% of 94.6 ps, and 4 ps over 2 ps against 6 ps over 5% of 92.6 ps
     (0.003, 0.008, "rise_transition"),
     (0.004, 0.006, "cell_rise"),
 ])
@@ -136,7 +138,7 @@ def test_worst_of_two_missed_tables(tmp_path, cell_rise_ns, transition_ns, worst
     write(tmp_path, shift(shift(good(), "cell_rise", 3, cell_rise_ns), "rise_transition", 3, transition_ns))
     assert check(tmp_path) == 1
     assert last_line(tmp_path).startswith("Result: FAIL, 2 of 2 tables missed")
-    assert last_line(tmp_path).endswith(f"{ARC} {worst} slew 0.03 ns load 0.003 pF)")
+    assert last_line(tmp_path).endswith(f"{ARC} {worst} slew 0.03 ns load 0.006 pF)")
     row = [line for line in report(tmp_path).splitlines() if line.startswith(f"{CELL}  {CORNER}  2 ")]
     assert len(row) == 1 and f" {worst} " in row[0] and row[0].endswith("MISS")
 
@@ -204,7 +206,7 @@ def with_value(document, keys, value):
     return document
 
 
-OUTSIDE = [[0.02, 0.002, 0.0164], [0.02, 0.003, 0.0186], [0.03, 0.002, 0.0176], [0.05, 0.003, 0.0199]]
+OUTSIDE = [[0.02, 0.002, 0.0164], [0.03, 0.003, 0.0199], [0.02, 0.005, 0.023], [0.05, 0.006, 0.0268]]
 
 BROKEN = {
     "no delays": (without(good(), "delays"), "delays: is missing"),
@@ -228,7 +230,7 @@ BROKEN = {
         f'delays["{ARC}"]["rise_transition"]["index_2"][1]: None is not a finite number'),
     "short row": (
         with_value(good(), ("delays", ARC, "cell_rise", "values", 0), [0.0131]),
-        f'delays["{ARC}"]["cell_rise"]["values"][0]: does not hold one value for each of the 2 loads'),
+        f'delays["{ARC}"]["cell_rise"]["values"][0]: does not hold one value for each of the 3 loads'),
     "index not increasing": (
         with_value(good(), ("delays", ARC, "cell_rise", "index_1"), [0.04, 0.01]),
         f'delays["{ARC}"]["cell_rise"]: table index is not increasing'),
@@ -236,8 +238,8 @@ BROKEN = {
         with_value(good(), ("gate", ARC, "cell_rise", 2, 2), True),
         f'gate["{ARC}"]["cell_rise"][2]: True is not a finite number'),
     "text gate value": (
-        with_value(good(), ("gate", ARC, "cell_rise", 2, 2), "0.0176"),
-        f'gate["{ARC}"]["cell_rise"][2]: \'0.0176\' is not a finite number'),
+        with_value(good(), ("gate", ARC, "cell_rise", 2, 2), "0.023"),
+        f'gate["{ARC}"]["cell_rise"][2]: \'0.023\' is not a finite number'),
     "gate point of two values": (
         with_value(good(), ("gate", ARC, "cell_rise", 1), [0.02, 0.003]),
         f'gate["{ARC}"]["cell_rise"][1]: [0.02, 0.003] is not [slew, load, simulated]'),
@@ -245,17 +247,23 @@ BROKEN = {
         with_value(good(), ("gate", ARC, "cell_rise"), []), f'gate["{ARC}"]["cell_rise"]: holds no gate points'),
     "gate point outside the grid": (
         with_value(good(), ("gate", ARC, "cell_rise"), OUTSIDE),
-        f'gate["{ARC}"]["cell_rise"]: point slew 0.05 ns load 0.003 pF lies outside the table'),
+        f'gate["{ARC}"]["cell_rise"]: point slew 0.05 ns load 0.006 pF lies outside the table'),
     "gate point on a grid load": (
-        with_value(good(), ("gate", ARC, "cell_rise", 1), [0.02, 0.004, 0.0186]),
-        f'gate["{ARC}"]["cell_rise"][1]: slew 0.02 ns load 0.004 pF is not a gate point'),
+        with_value(good(), ("gate", ARC, "cell_rise", 1), [0.03, 0.004, 0.0222]),
+        f'gate["{ARC}"]["cell_rise"][1]: slew 0.03 ns load 0.004 pF is not a gate point'),
+    "gate point off the diagonal": (
+        with_value(good(), ("gate", ARC, "cell_rise", 1), [0.02, 0.003, 0.0186]),
+        f'gate["{ARC}"]["cell_rise"][1]: slew 0.02 ns load 0.003 pF is not a gate point'),
+    "gate point off the diagonal across two cells": (
+        with_value(good(), ("gate", ARC, "cell_rise", 3), [0.03, 0.005, 0.0245]),
+        f'gate["{ARC}"]["cell_rise"][3]: slew 0.03 ns load 0.005 pF is not a gate point'),
     "gate point at a probe point": (
         with_value(good(), ("gate", ARC, "cell_rise", 1), [0.025, 0.0025, 0.0186]),
         f'gate["{ARC}"]["cell_rise"][1]: slew 0.025 ns load 0.0025 pF is not a gate point'),
     "gate point left out": (
         without(good(), "gate", ARC, "rise_transition", 3),
         f'gate["{ARC}"]["rise_transition"]: lacks 1 of the 4 gate points of the table\'s grid, '
-        f'the first at slew 0.03 ns load 0.003 pF'),
+        f'the first at slew 0.03 ns load 0.006 pF'),
     "gate point twice": (
         with_value(good(), ("gate", ARC, "cell_rise", 3), [0.02, 0.002, 0.0164]),
         f'gate["{ARC}"]["cell_rise"][3]: repeats the point at slew 0.02 ns load 0.002 pF'),
@@ -270,7 +278,8 @@ def test_broken_input_fails_naming_the_file_and_key(tmp_path, capsys, case):
 
 
 def test_nan_gate_value_fails(tmp_path, capsys):
-    text = json.dumps(good()).replace("0.0176", "NaN", 1)
+    # Match the closing bracket too, since 0.023 also begins the table value 0.0236
+    text = json.dumps(good()).replace("0.023]", "NaN]", 1)
     assert "NaN" in text
     write(tmp_path, text)
     expect_error(tmp_path, capsys, f'gate["{ARC}"]["cell_rise"][2]: nan is not a finite number')

@@ -163,8 +163,8 @@ def check_gate_set(path, key, table, measured):
     for position, point in enumerate(measured):
         if not any(_close(point, target) for target in expected):
             raise _fail(path, f"{key}[{position}]",
-                        f"slew {point[0]:g} ns load {point[1]:g} pF is not a gate point, which lies at one "
-                        f"third or two thirds of an interval of the table's grid in both axes")
+                        f"slew {point[0]:g} ns load {point[1]:g} pF is not a gate point, which lies one third "
+                        f"or two thirds of the way across a cell of the table's grid, along its diagonal")
     missing = [target for target in expected if not any(_close(point, target) for point in measured)]
     if missing:
         raise _fail(path, key, f"lacks {len(missing)} of the {len(expected)} gate points of the table's grid, "
@@ -289,8 +289,8 @@ def report_text(build, judged, error=None):
         "",
         f"Table files: {_shown(Path(build) / 'tables')}",
         "Each delay and transition table is compared with the simulated values that the build wrote",
-        "at one third and two thirds of every interval of its final grid, in both axes, so that no",
-        "gate point is a grid or probe point. A point misses where |interpolated - simulated| exceeds",
+        "one third and two thirds of the way across every cell of its final grid, along its diagonal,",
+        "so that no gate point is a grid or probe point. A point misses where |interpolated - simulated| exceeds",
         f"{grids.BOUND_FRACTION:.0%} of |simulated| or {grids.BOUND_FLOOR_NS * PS_PER_NS:g} ps, "
         "whichever is larger. The ratio is that error over its bound,",
         "and the worst point of a table or a cell and corner is the one of largest ratio.",
