@@ -244,23 +244,26 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
     # Refine each grid until its probes pass, at most ROUNDS times
     results = {}
     for round_number in range(grids.ROUNDS + 1):
+        # Simulate the grids, with the probe and gate points of cells that have one side state
         print(f"lagwear: round {round_number + 1}, grid points", flush=True)
         planned = {}
         for entry in cells:
             for conditions in entry.conditions:
-                planned[(entry.cell.name, conditions.corner.name)] = [entry.grid_points(conditions)]
-        results.update(runner.run([(conditions, planned[(entry.cell.name, conditions.corner.name)][0])
+                grid_points = entry.grid_points(conditions)
+                planned[(entry.cell.name, conditions.corner.name)] = [grid_points] + (
+                    list(entry.check_points(conditions, None)) if entry.one_side else [])
+        results.update(runner.run([(conditions, sum(planned[(entry.cell.name, conditions.corner.name)], []))
                                    for entry in cells for conditions in entry.conditions]))
 
-        # Simulate the probe and gate points of the current grids
+        # Simulate the other cells' probe and gate points in the sides slowest around them
         print(f"lagwear: round {round_number + 1}, probe and gate points", flush=True)
-        for entry in cells:
+        several = [entry for entry in cells if not entry.one_side]
+        for entry in several:
             for conditions in entry.conditions:
                 plan = planned[(entry.cell.name, conditions.corner.name)]
-                slowest = None if entry.one_side else slowest_values(conditions, plan[0], results)
-                plan.extend(entry.check_points(conditions, slowest))
+                plan.extend(entry.check_points(conditions, slowest_values(conditions, plan[0], results)))
         results.update(runner.run([(conditions, sum(planned[(entry.cell.name, conditions.corner.name)][1:], []))
-                                   for entry in cells for conditions in entry.conditions]))
+                                   for entry in several for conditions in entry.conditions]))
 
         # Judge the probes and refine where one missed at any corner
         missed = {}
