@@ -54,16 +54,6 @@ def capacitance_points(conditions):
             for pin in conditions.cell.inputs]
 
 
-def plan_cell(conditions, kit_cell):
-    """Points of every delay arc on the kit grid and every capacitance of one cell and corner."""
-    points = []
-    for arc in conditions.cell.arcs:
-        slews, loads = kit_grid(kit_cell, arc)
-        for case in arc.cases:
-            points.extend(table_points(conditions, arc, case, [(s, c) for s in slews for c in loads]))
-    return points + capacitance_points(conditions)
-
-
 def _judge_levels(conditions, point, values):
     """Raise unless the output starts and ends at the right rails."""
     vdd = conditions.vdd

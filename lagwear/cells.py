@@ -294,6 +294,9 @@ def load(path):
             raise CatalogueError(f"{arc_where}: timing_type {arc.timing_type!r}")
         if arc.timing_sense not in TIMING_SENSES:
             raise CatalogueError(f"{arc_where}: timing_sense {arc.timing_sense!r}")
+        outputs_seen = [case.output for case in arc.cases]
+        if len(set(outputs_seen)) != len(outputs_seen):
+            raise CatalogueError(f"{arc_where}: two cases measure the same output edge")
         for case in arc.cases:
             if case.edge_pin != arc.related_pin:
                 raise CatalogueError(f"{arc_where}: the edge must move {arc.related_pin}")

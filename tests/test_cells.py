@@ -77,6 +77,7 @@ def test_good_vector_keeps_order():
     ("constraint_to_output.toml", "not between two inputs"),
     ("constraint_unknown_pin.toml", "not between two inputs"),
     ("garbled.toml", "garbled.toml"),
+    ("same_output_twice.toml", "two cases measure the same output edge"),
     ("not_utf8.toml", "not UTF-8"),
 ])
 def test_bad_catalogue_raises(name, message):
