@@ -87,11 +87,46 @@ class Arc:
         return f"{base}.{self.when}" if self.when else base
 
 
+CONSTRAINT_RULES = {"push_out", "hold_level"}
+CONSTRAINT_TABLES = {"rise_constraint": 1, "fall_constraint": 0}
+
+
+@dataclass(frozen=True)
+class ConstraintCase:
+    """One constrained edge of a constraint arc, with its pass rule."""
+    table: str
+    start: dict
+    steps: tuple
+    sides: tuple
+    edge_pin: str
+    edge_level: int
+    related_pin: str
+    related_level: int
+    rule: str
+    output: str
+    level: int
+    trigger: str
+
+    def sequences(self):
+        for side in self.sides:
+            yield (self.start,) + self.steps + side
+
+
 @dataclass(frozen=True)
 class Constraint:
     pin: str
     related_pin: str
     timing_type: str
+    cases: tuple = ()
+
+    @property
+    def key(self):
+        return f"{self.pin}.{self.related_pin}.{self.timing_type}"
+
+    @property
+    def before(self):
+        """True where the constrained edge comes before the related edge (setup, recovery)."""
+        return self.timing_type.startswith(("setup", "recovery"))
 
 
 @dataclass(frozen=True)
@@ -224,6 +259,48 @@ def evaluate(expression, levels, where="expression"):
     return value
 
 
+def _read_constraint_case(table, inputs, outputs, pin, related_pin, timing_type, where):
+    _check_keys(table, {"table", "start", "steps", "sides", "edge", "related", "rule", "output",
+                        "level", "trigger"}, where)
+    case = _read_case(dict(output="rise", **{key: table[key] for key in ("start", "steps", "sides", "edge")
+                                             if key in table}), inputs, where)
+    name = _require(table, "table", where)
+    if name not in CONSTRAINT_TABLES:
+        raise CatalogueError(f"{where}: table must be rise_constraint or fall_constraint, not {name!r}")
+    if case.edge_pin != pin or case.edge_level != CONSTRAINT_TABLES[name]:
+        raise CatalogueError(f"{where}: a {name} moves {pin} to {CONSTRAINT_TABLES[name]}")
+    related = parse_vector(_require(table, "related", where), where)
+    if list(related) != [related_pin]:
+        raise CatalogueError(f"{where}: related must move {related_pin} alone")
+    related_level = related[related_pin]
+    if related_level != (1 if timing_type.endswith("_rising") else 0):
+        raise CatalogueError(f"{where}: a {timing_type} arc needs the {timing_type.split('_')[-1]} edge of {related_pin}")
+    rule = _require(table, "rule", where)
+    if rule not in CONSTRAINT_RULES:
+        raise CatalogueError(f"{where}: rule must be push_out or hold_level, not {rule!r}")
+    output = _require(table, "output", where)
+    if output not in outputs:
+        raise CatalogueError(f"{where}: {output} is not an output")
+    level = _require(table, "level", where)
+    if level not in (0, 1):
+        raise CatalogueError(f"{where}: level must be 0 or 1")
+    trigger = table.get("trigger", related_pin)
+    if trigger not in (pin, related_pin):
+        raise CatalogueError(f"{where}: trigger must be {pin} or {related_pin}")
+
+    # Hold both pins away from their edges' levels until the edges come
+    for side, sequence in enumerate(case.sequences()):
+        levels = {}
+        for vector in sequence:
+            levels.update(vector)
+        for moving, target in ((pin, case.edge_level), (related_pin, related_level)):
+            if levels[moving] == target:
+                raise CatalogueError(f"{where}: side state {side + 1} leaves {moving} at {target}, "
+                                     f"so its edge does not move it")
+    return ConstraintCase(name, case.start, case.steps, case.sides, pin, case.edge_level, related_pin,
+                          related_level, rule, output, level, trigger)
+
+
 def load(path):
     path = Path(path)
     try:
@@ -322,18 +399,19 @@ def load(path):
     constraints = []
     for number, table in enumerate(data.get("constraint", [])):
         constraint_where = f"{where}: constraint {number + 1}"
-        _check_keys(table, {"pin", "related_pin", "timing_type"}, constraint_where)
-        constraint = Constraint(
-            pin=_require(table, "pin", constraint_where),
-            related_pin=_require(table, "related_pin", constraint_where),
-            timing_type=_require(table, "timing_type", constraint_where))
-        if constraint.timing_type not in CONSTRAINT_TYPES:
-            raise CatalogueError(f"{constraint_where}: timing_type {constraint.timing_type!r}")
-        if (constraint.pin not in inputs or constraint.related_pin not in inputs
-                or constraint.pin == constraint.related_pin):
-            raise CatalogueError(
-                f"{constraint_where}: {constraint.pin} to {constraint.related_pin} is not between two inputs")
-        constraints.append(constraint)
+        _check_keys(table, {"pin", "related_pin", "timing_type", "case"}, constraint_where)
+        pin = _require(table, "pin", constraint_where)
+        related_pin = _require(table, "related_pin", constraint_where)
+        timing_type = _require(table, "timing_type", constraint_where)
+        if timing_type not in CONSTRAINT_TYPES:
+            raise CatalogueError(f"{constraint_where}: timing_type {timing_type!r}")
+        if pin not in inputs or related_pin not in inputs or pin == related_pin:
+            raise CatalogueError(f"{constraint_where}: {pin} to {related_pin} is not between two inputs")
+        cases = tuple(
+            _read_constraint_case(case, inputs, outputs, pin, related_pin, timing_type,
+                                  f"{constraint_where} case {index + 1}")
+            for index, case in enumerate(table.get("case", [])))
+        constraints.append(Constraint(pin, related_pin, timing_type, cases))
 
     groups = {key: data[key] for key in ("ff", "latch", "statetable") if key in data}
     for kind, group in groups.items():
