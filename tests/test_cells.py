@@ -94,3 +94,59 @@ def test_name_must_match_file(tmp_path):
     (tmp_path / "other_dff.toml").write_text((CASES / "good.toml").read_text())
     with pytest.raises(CatalogueError, match="expected other_dff"):
         cells.load_cell("other_dff", tmp_path)
+
+
+# Constraint cases
+
+SETUP_CASE = """
+[[constraint.case]]
+table = "rise_constraint"
+start = "CLK=0 D=0"
+edge = "D=1"
+related = "CLK=1"
+rule = "push_out"
+output = "Q"
+level = 1
+"""
+
+
+def with_case(tmp_path, case_text):
+    path = tmp_path / "cell.toml"
+    path.write_text((CASES / "good.toml").read_text() + case_text)
+    return path
+
+
+def test_constraint_case_loads(tmp_path):
+    cell = cells.load(with_case(tmp_path, SETUP_CASE))
+    constraint = cell.constraints[0]
+    assert constraint.key == "D.CLK.setup_rising" and constraint.before
+    case, = constraint.cases
+    assert (case.table, case.edge_pin, case.edge_level) == ("rise_constraint", "D", 1)
+    assert (case.related_pin, case.related_level, case.rule, case.output, case.level, case.trigger) == (
+        "CLK", 1, "push_out", "Q", 1, "CLK")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('table = "rise_constraint"', 'table = "rise"', "rise_constraint or fall_constraint"),
+    ('table = "rise_constraint"', 'table = "fall_constraint"', "a fall_constraint moves D to 0"),
+    ('edge = "D=1"', 'edge = "CLK=1"', "moves D to 1"),
+    ('related = "CLK=1"', 'related = "CLK=0"', "needs the rising edge of CLK"),
+    ('related = "CLK=1"', 'related = "CLK=1 D=1"', "related must move CLK alone"),
+    ('rule = "push_out"', 'rule = "pushout"', "rule must be push_out or hold_level"),
+    ('output = "Q"', 'output = "D"', "D is not an output"),
+    ("level = 1", "level = 2", "level must be 0 or 1"),
+    ('level = 1', 'level = 1\ntrigger = "Q"', "trigger must be D or CLK"),
+    ('start = "CLK=0 D=0"', 'start = "CLK=0 D=1"', "leaves D at 1"),
+    ('start = "CLK=0 D=0"', 'start = "CLK=1 D=0"', "leaves CLK at 1"),
+    ('level = 1', 'level = 1\nwhen = "D"', "unknown key 'when'"),
+])
+def test_bad_constraint_case_raises(tmp_path, old, new, message):
+    assert old in SETUP_CASE
+    with pytest.raises(CatalogueError, match=message):
+        cells.load(with_case(tmp_path, SETUP_CASE.replace(old, new)))
+
+
+def test_every_catalogued_constraint_has_cases():
+    for name in ("dfrtp_4", "dlxtn_2", "dlclkp_4", "edfxtp_1", "sdfxtp_1", "dfbbn_2"):
+        cell = cells.load_cell(f"sky130_fd_sc_hd__{name}")
+        assert cell.constraints and all(constraint.cases for constraint in cell.constraints), name
