@@ -17,6 +17,8 @@ OWN_ATTRIBUTES = {"delay_model", "nom_process", "nom_temperature", "nom_voltage"
                   "default_wire_load_mode"}
 
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -44,16 +46,28 @@ def _values(rows):
     return ", \\\n                        ".join(f'"{_times(row)}"' for row in rows)
 
 
-def _template_name(table):
-    return f"delay_{len(table.index_1)}x{len(table.index_2)}"
+def _template_name(table, prefix="delay"):
+    return f"{prefix}_{len(table.index_1)}x{len(table.index_2)}"
 
 
-def render(cell, corner, header, area, delays, capacitances, left_out=()):
+def _table_entry(templates, name, table, prefix, variables):
+    template = _template_name(table, prefix)
+    templates[template] = {
+        "name": template, "variables": variables,
+        "indices": [", ".join(str(n + 1) for n in range(len(table.index_1))),
+                    ", ".join(str(n + 1) for n in range(len(table.index_2)))]}
+    return {"name": name, "template": template, "index_1": _index(table.index_1),
+            "index_2": _index(table.index_2), "rows": _values(table.values)}
+
+
+def render(cell, corner, header, area, delays, capacitances, left_out=(), constraints=None):
     """Text of a complete one-cell library.
 
     delays maps an arc key to {table name: Table}; capacitances maps an input
-    pin to (rise_pf, fall_pf).
+    pin to (rise_pf, fall_pf); constraints maps a constraint key to
+    {rise_constraint or fall_constraint: Table}.
     """
+    constraints = constraints or {}
     templates = {}
     pins = []
     for pin in cell.pins:
@@ -73,6 +87,19 @@ def render(cell, corner, header, area, delays, capacitances, left_out=()):
             entry["rise_capacitance"] = _capacitance(rise)
             entry["fall_capacitance"] = _capacitance(fall)
             entry["capacitance"] = _capacitance((rise + fall) / 2)
+
+            # Write the constraint arcs of this pin that have tables
+            for constraint in cell.constraints:
+                if constraint.pin != pin.name or constraint.key not in constraints:
+                    continue
+                tables = [_table_entry(templates, name, constraints[constraint.key][name], "vio",
+                                       CONSTRAINT_VARIABLES)
+                          for name in CONSTRAINT_TABLES if name in constraints[constraint.key]]
+                if not tables:
+                    raise LibertyError(f"{cell.name}: {constraint.key} has no table")
+                entry["timings"].append({
+                    "related_pin": constraint.related_pin, "timing_type": constraint.timing_type,
+                    "timing_sense": "", "when": "", "tables": tables})
         else:
             last_loads = set()
             for arc in cell.arcs:
@@ -85,15 +112,7 @@ def render(cell, corner, header, area, delays, capacitances, left_out=()):
                     table = delays[arc.key].get(name)
                     if table is None:
                         continue
-                    template = _template_name(table)
-                    templates[template] = {
-                        "name": template, "variables": DELAY_VARIABLES,
-                        "indices": [", ".join(str(n + 1) for n in range(len(table.index_1))),
-                                    ", ".join(str(n + 1) for n in range(len(table.index_2)))]}
-                    tables.append({"name": name, "template": template,
-                                   "index_1": _index(table.index_1),
-                                   "index_2": _index(table.index_2),
-                                   "rows": _values(table.values)})
+                    tables.append(_table_entry(templates, name, table, "delay", DELAY_VARIABLES))
                     last_loads.add(table.index_2[-1])
                 if not tables:
                     raise LibertyError(f"{cell.name}: {arc.key} has no table")

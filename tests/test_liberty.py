@@ -178,3 +178,36 @@ def test_arc_without_any_table_raises():
     tables["Q.CLK.rising_edge"] = {}
     with pytest.raises(LibertyError, match="has no table"):
         render(delay_tables=tables)
+
+
+# Constraint tables
+
+def constraint_table(offset):
+    slews = (0.01, 0.5, 1.5)
+    return Table(slews, slews, tuple(tuple(offset + 0.1 * i + 0.01 * j for j in range(3)) for i in range(3)))
+
+
+def test_constraint_tables_sit_on_the_constrained_pin():
+    constraint_tables = {
+        "D.CLK.setup_rising": {"rise_constraint": constraint_table(0.1), "fall_constraint": constraint_table(0.2)},
+        "RESET_B.CLK.removal_rising": {"rise_constraint": constraint_table(-0.05)},
+    }
+    text = liberty.render(cells.load_cell(DFRTP), corner(), stub_header(), 25.0, delays(), CAPACITANCES,
+                          constraints=constraint_tables)
+    library = parse_liberty(text)
+    cell = library.get_groups("cell")[0]
+    pins = {plain(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    setup, = pins["D"].get_groups("timing")
+    assert plain(setup["related_pin"]) == "CLK" and plain(setup["timing_type"]) == "setup_rising"
+    rise = setup.get_groups("rise_constraint")[0]
+    assert plain(rise.args[0]) == "vio_3x3"
+    assert [float(v) for v in plain(rise["index_1"][0]).split(",")] == [0.01, 0.5, 1.5]
+    assert [float(v) for v in plain(rise["values"][1]).split(",")] == pytest.approx([0.2, 0.21, 0.22])
+    removal, = pins["RESET_B"].get_groups("timing")
+    assert plain(removal["timing_type"]) == "removal_rising"
+    assert not removal.get_groups("fall_constraint")
+    assert "-0.0500" in text
+    templates = {plain(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    assert plain(templates["vio_3x3"]["variable_1"]) == "related_pin_transition"
+    assert plain(templates["vio_3x3"]["variable_2"]) == "constrained_pin_transition"
+    assert not pins["CLK"].get_groups("timing")
