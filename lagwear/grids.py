@@ -10,6 +10,9 @@ from lagwear.tables import Table
 BOUND_FRACTION = 0.05
 BOUND_FLOOR_NS = 0.002
 
+# Accuracy bound of one constraint point, in ns, whatever its value
+CONSTRAINT_BOUND_NS = 0.005
+
 # Refinement rounds after the kit grid
 ROUNDS = 3
 
@@ -77,6 +80,15 @@ def bound_ns(simulated_ns):
     return max(BOUND_FRACTION * abs(simulated_ns), BOUND_FLOOR_NS)
 
 
+def constraint_bound_ns(simulated_ns):
+    """Largest error allowed against one simulated setup, hold, recovery or removal value, in ns.
+
+    The bound is absolute, since a constraint may lie near zero or below it, where a
+    fraction of the value would allow almost nothing.
+    """
+    return CONSTRAINT_BOUND_NS
+
+
 @dataclass(frozen=True)
 class Point:
     """One simulated point against the table's interpolation, in ns."""
@@ -96,8 +108,11 @@ class Point:
         return self.error > self.bound
 
 
-def compare(table: Table, measured):
-    """A Point for every (slew, load) of measured, in its order, against the table."""
+def compare(table: Table, measured, bound=bound_ns):
+    """A Point for every (slew, load) of measured, in its order, against the table.
+
+    bound gives the largest error allowed against each simulated value, in ns.
+    """
     if not measured:
         raise ValueError("no measured point to compare")
     points = []
@@ -115,7 +130,7 @@ def compare(table: Table, measured):
 
         interpolated = table.at(slew, load)
         points.append(Point(slew, load, simulated, interpolated,
-                            abs(interpolated - simulated), bound_ns(simulated)))
+                            abs(interpolated - simulated), bound(simulated)))
     return points
 
 

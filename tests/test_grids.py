@@ -116,6 +116,37 @@ def test_just_past_each_limit(simulated, interpolated, missed):
     assert (point.ratio > 1.0) is missed
 
 
+def test_constraint_bound_is_5_ps_whatever_the_value():
+    assert grids.CONSTRAINT_BOUND_NS == 0.005
+    for simulated in (0.0, 0.01, -0.05, 0.1, 1.0, -1.0):
+        assert grids.constraint_bound_ns(simulated) == 0.005
+
+
+@pytest.mark.parametrize("simulated, interpolated, missed", [
+    # -50 ps, where 5% would give 2.5 ps
+    (-0.050, -0.044999, True),
+    (-0.050, -0.045001, False),
+    (-0.050, -0.055001, True),
+    (-0.050, -0.054999, False),
+    # 1 ns, where 5% would give 50 ps
+    (1.000, 1.005001, True),
+    (1.000, 1.004999, False),
+    (1.000, 0.994999, True),
+    (1.000, 0.995001, False),
+])
+def test_constraint_bound_just_past_5_ps(simulated, interpolated, missed):
+    point, = grids.compare(centred(interpolated), {CENTRE: simulated}, bound=grids.constraint_bound_ns)
+    assert point.bound == 0.005
+    assert point.error == pytest.approx(abs(interpolated - simulated), rel=1e-9)
+    assert point.missed is missed
+    assert (point.ratio > 1.0) is missed
+
+    # Judge the same point against the delay bound, which the default keeps
+    point, = grids.compare(centred(interpolated), {CENTRE: simulated})
+    assert point.bound == grids.bound_ns(simulated)
+    assert point.missed is (abs(interpolated - simulated) > grids.bound_ns(simulated))
+
+
 # Interpolation through compare
 
 # Each expected value interpolates along the load first, then along the slew.

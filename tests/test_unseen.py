@@ -26,9 +26,22 @@ ARC = "Q.CLK.rising_edge"
 # 58 ps, where 5% holds.
 GOOD = json.loads((CASES / "good.json").read_text())
 
+# constrained.json adds two 2 x 3 constraint tables over related slews 0.01 and 0.04 ns and
+# constrained slews 0.01, 0.04 and 0.07 ns, each bilinear with six different values. The
+# setup table lies near 230 ps, where 5% would allow over 10 ps, and the hold table lies
+# between -65 and -30 ps. Its gate points lie at (0.02, 0.02), (0.03, 0.03), (0.02, 0.05)
+# and (0.03, 0.06).
+CONSTRAINED = json.loads((CASES / "constrained.json").read_text())
+SETUP = "D.CLK.setup_rising"
+HOLD = "D.CLK.hold_rising"
+
 
 def good():
     return copy.deepcopy(GOOD)
+
+
+def constrained():
+    return copy.deepcopy(CONSTRAINED)
 
 
 def write(build, document, cell=CELL, corner=CORNER):
@@ -40,6 +53,11 @@ def write(build, document, cell=CELL, corner=CORNER):
 
 def shift(document, table, position, by_ns):
     document["gate"][ARC][table][position][2] += by_ns
+    return document
+
+
+def shift_constraint(document, arc, position, by_ns):
+    document["constraint_gate"][arc]["rise_constraint"][position][2] += by_ns
     return document
 
 
@@ -141,6 +159,87 @@ def test_worst_of_two_missed_tables(tmp_path, cell_rise_ns, transition_ns, worst
     assert last_line(tmp_path).endswith(f"{ARC} {worst} slew 0.03 ns load 0.006 pF)")
     row = [line for line in report(tmp_path).splitlines() if line.startswith(f"{CELL}  {CORNER}  2 ")]
     assert len(row) == 1 and f" {worst} " in row[0] and row[0].endswith("MISS")
+
+
+# Constraint tables
+
+def test_constraint_tables_pass(tmp_path, capsys):
+    write(tmp_path, constrained())
+    assert check(tmp_path) == 0
+    assert f"{CELL}.json: 4 tables, 16 points, worst 0.0000 ps" in capsys.readouterr().out
+    assert last_line(tmp_path).startswith("Result: pass, 0 of 4 tables missed, worst ratio 0.0000")
+    text = report(tmp_path)
+    rows = [line.split()[:8] for line in text.splitlines() if line.startswith(f"{CELL}  {CORNER}  ")]
+    assert rows[:4] == [
+        [CELL, CORNER, ARC, "cell_rise", "delay", "5%", "or", "2"],
+        [CELL, CORNER, ARC, "rise_transition", "delay", "5%", "or", "2"],
+        [CELL, CORNER, SETUP, "rise_constraint", "constraint", "5", "ps", "4"],
+        [CELL, CORNER, HOLD, "rise_constraint", "constraint", "5", "ps", "4"]]
+    assert "A setup, hold, recovery or removal point misses where that error exceeds 5 ps," in text
+
+
+def test_file_without_constraints_passes(tmp_path):
+    document = without(without(constrained(), "constraints"), "constraint_gate")
+    path = write(tmp_path, document)
+    assert [item.kind.name for item in unseen.judge_file(path, CELL, CORNER)] == ["delay", "delay"]
+    assert check(tmp_path) == 0
+
+
+@pytest.mark.parametrize("arc, position, by_ns", [
+    (SETUP, 1, 0.005001), (SETUP, 1, -0.005001), (HOLD, 3, 0.005001), (HOLD, 3, -0.005001)])
+def test_just_over_5_ps_misses_a_constraint(tmp_path, capsys, arc, position, by_ns):
+    path = write(tmp_path, shift_constraint(constrained(), arc, position, by_ns))
+    judged = {item.arc: item for item in unseen.judge_file(path, CELL, CORNER)}
+    assert judged[arc].worst.bound == 0.005
+    assert check(tmp_path) == 1
+    assert "MISS in 1 table" in capsys.readouterr().out
+    where = ("related slew 0.03 ns constrained slew 0.03 ns" if arc == SETUP
+             else "related slew 0.03 ns constrained slew 0.06 ns")
+    text = report(tmp_path)
+    assert f"Miss: {CELL} {CORNER} {arc} rise_constraint {where}: " in text
+    assert "error 5.0010 ps over bound 5.0000 ps" in text
+    assert last_line(tmp_path) == (f"Result: FAIL, 1 of 4 tables missed, worst ratio 1.0002 "
+                                   f"({CELL} {CORNER} {arc} rise_constraint {where})")
+
+
+@pytest.mark.parametrize("arc, position, by_ns", [
+    (SETUP, 1, 0.004999), (SETUP, 1, -0.004999), (HOLD, 3, 0.004999), (HOLD, 3, -0.004999)])
+def test_just_under_5_ps_passes_a_constraint(tmp_path, arc, position, by_ns):
+    write(tmp_path, shift_constraint(constrained(), arc, position, by_ns))
+    assert check(tmp_path) == 0
+    assert last_line(tmp_path).startswith("Result: pass, 0 of 4 tables missed, worst ratio 0.9998")
+    assert f"{arc} rise_constraint related slew 0.03 ns" in last_line(tmp_path)
+
+
+def test_negative_constraint_values_are_judged(tmp_path):
+    # Move the hold table 4 ps up, past 5% of every value but inside 5 ps
+    document = constrained()
+    for position in range(4):
+        shift_constraint(document, HOLD, position, 0.004)
+    path = write(tmp_path, document)
+    hold = [item for item in unseen.judge_file(path, CELL, CORNER) if item.arc == HOLD][0]
+    assert all(point.simulated < 0 for point in hold.points)
+    assert all(point.interpolated < 0 for point in hold.points)
+    assert [point.error for point in hold.points] == pytest.approx([0.004] * 4, rel=1e-9)
+    assert hold.passed
+    assert check(tmp_path) == 0
+
+
+@pytest.mark.parametrize("cell_rise_ns, setup_ns, worst", [
+    # 3 ps over 2 ps against 6 ps over 5 ps, and 2.4 ps over 2 ps against 7.5 ps over 5 ps
+    (0.003, 0.006, "delay"),
+    (0.0024, 0.0075, "constraint"),
+])
+def test_worst_of_a_delay_miss_and_a_constraint_miss(tmp_path, capsys, cell_rise_ns, setup_ns, worst):
+    document = shift_constraint(shift(constrained(), "cell_rise", 3, cell_rise_ns), SETUP, 1, setup_ns)
+    write(tmp_path, document)
+    assert check(tmp_path) == 1
+    where = (f"{ARC} cell_rise slew 0.03 ns load 0.006 pF" if worst == "delay"
+             else f"{SETUP} rise_constraint related slew 0.03 ns constrained slew 0.03 ns")
+    assert f"(ratio 1.5000) at {where}, MISS in 2 tables" in capsys.readouterr().out
+    assert last_line(tmp_path) == f"Result: FAIL, 2 of 4 tables missed, worst ratio 1.5000 ({CELL} {CORNER} {where})"
+    row = [line for line in report(tmp_path).splitlines() if line.startswith(f"{CELL}  {CORNER}  4 ")]
+    assert len(row) == 1 and f" 1.5000  {worst} " in row[0] and row[0].endswith("MISS")
 
 
 # Missing and garbled inputs
@@ -247,7 +346,7 @@ BROKEN = {
         with_value(good(), ("gate", ARC, "cell_rise"), []), f'gate["{ARC}"]["cell_rise"]: holds no gate points'),
     "gate point outside the grid": (
         with_value(good(), ("gate", ARC, "cell_rise"), OUTSIDE),
-        f'gate["{ARC}"]["cell_rise"]: point slew 0.05 ns load 0.006 pF lies outside the table'),
+        f'gate["{ARC}"]["cell_rise"][3]: slew 0.05 ns load 0.006 pF is not a gate point'),
     "gate point on a grid load": (
         with_value(good(), ("gate", ARC, "cell_rise", 1), [0.03, 0.004, 0.0222]),
         f'gate["{ARC}"]["cell_rise"][1]: slew 0.03 ns load 0.004 pF is not a gate point'),
@@ -270,6 +369,76 @@ BROKEN = {
 }
 
 
+RISE = GOOD["gate"][ARC]["cell_rise"]
+SETUP_GATE = CONSTRAINED["constraint_gate"][SETUP]["rise_constraint"]
+
+BROKEN.update({
+    "constraints without a gate": (
+        without(constrained(), "constraint_gate"), "constraint_gate: is missing or not an object"),
+    "constraint gate not an object": (
+        with_value(constrained(), ("constraint_gate",), [SETUP_GATE]), "constraint_gate: is missing or not"),
+    "constraints not an object": (
+        with_value(constrained(), ("constraints",), []), "constraints: is not an object of arcs or holds none"),
+    "constraints empty": (
+        with_value(without(constrained(), "constraint_gate"), ("constraints",), {}),
+        "constraints: is not an object of arcs or holds none"),
+    "constraint arc empty": (
+        with_value(without(constrained(), "constraint_gate", HOLD), ("constraints", HOLD), {}),
+        f'constraints["{HOLD}"]: holds no tables'),
+    "constraint table without a gate entry": (
+        without(constrained(), "constraint_gate", HOLD, "rise_constraint"),
+        f'constraint_gate["{HOLD}"]["rise_constraint"]: is missing, so the table has no gate points'),
+    "constraint gate entry without a table": (
+        with_value(constrained(), ("constraint_gate", SETUP, "fall_constraint"), SETUP_GATE),
+        f'constraint_gate["{SETUP}"]["fall_constraint"]: has no table constraints["{SETUP}"]["fall_constraint"]'),
+    "constraint gate entry without an arc": (
+        with_value(constrained(), ("constraint_gate", "D.CLK.recovery_rising"), {"rise_constraint": SETUP_GATE}),
+        'constraint_gate["D.CLK.recovery_rising"]["rise_constraint"]: has no table'),
+    "constraint gate without any constraints": (
+        with_value(good(), ("constraint_gate",), {SETUP: {"rise_constraint": SETUP_GATE}}),
+        f'constraint_gate["{SETUP}"]["rise_constraint"]: has no table constraints["{SETUP}"]["rise_constraint"]'),
+    "delay gate entry for a constraint table": (
+        with_value(constrained(), ("gate", SETUP), {"rise_constraint": SETUP_GATE}),
+        f'gate["{SETUP}"]["rise_constraint"]: has no table delays["{SETUP}"]["rise_constraint"]'),
+    "constraint gate entry for a delay table": (
+        with_value(constrained(), ("constraint_gate", ARC), {"cell_rise": RISE}),
+        f'constraint_gate["{ARC}"]["cell_rise"]: has no table constraints["{ARC}"]["cell_rise"]'),
+    "text in the constraint values": (
+        with_value(constrained(), ("constraints", HOLD, "rise_constraint", "values", 1, 2), "-0.035"),
+        f'constraints["{HOLD}"]["rise_constraint"]["values"][1][2]: \'-0.035\' is not a finite number'),
+    "short constraint row": (
+        with_value(constrained(), ("constraints", SETUP, "rise_constraint", "values", 1), [0.259, 0.256]),
+        f'constraints["{SETUP}"]["rise_constraint"]["values"][1]: '
+        f'does not hold one value for each of the 3 constrained slews'),
+    "constraint table without values": (
+        without(constrained(), "constraints", SETUP, "rise_constraint", "values"),
+        f'constraints["{SETUP}"]["rise_constraint"]: has no values'),
+    "empty constraint gate entry": (
+        with_value(constrained(), ("constraint_gate", SETUP, "rise_constraint"), []),
+        f'constraint_gate["{SETUP}"]["rise_constraint"]: holds no gate points'),
+    "constraint gate point of two values": (
+        with_value(constrained(), ("constraint_gate", SETUP, "rise_constraint", 0), [0.02, 0.02]),
+        f'constraint_gate["{SETUP}"]["rise_constraint"][0]: [0.02, 0.02] is not '
+        f'[related slew, constrained slew, simulated]'),
+    "constraint gate point off the diagonal": (
+        with_value(constrained(), ("constraint_gate", SETUP, "rise_constraint", 1), [0.02, 0.03, 0.23]),
+        f'constraint_gate["{SETUP}"]["rise_constraint"][1]: related slew 0.02 ns constrained slew 0.03 ns '
+        f'is not a gate point'),
+    "constraint gate point outside the grid": (
+        with_value(constrained(), ("constraint_gate", SETUP, "rise_constraint", 3), [0.03, 0.08, 0.23]),
+        f'constraint_gate["{SETUP}"]["rise_constraint"][3]: related slew 0.03 ns constrained slew 0.08 ns '
+        f'is not a gate point'),
+    "constraint gate point left out": (
+        without(constrained(), "constraint_gate", HOLD, "rise_constraint", 0),
+        f'constraint_gate["{HOLD}"]["rise_constraint"]: lacks 1 of the 4 gate points of the table\'s grid, '
+        f'the first at related slew 0.02 ns constrained slew 0.02 ns'),
+    "constraint gate point twice": (
+        with_value(constrained(), ("constraint_gate", HOLD, "rise_constraint", 1), [0.02, 0.02, -0.052]),
+        f'constraint_gate["{HOLD}"]["rise_constraint"][1]: repeats the point at '
+        f'related slew 0.02 ns constrained slew 0.02 ns'),
+})
+
+
 @pytest.mark.parametrize("case", list(BROKEN))
 def test_broken_input_fails_naming_the_file_and_key(tmp_path, capsys, case):
     document, message = BROKEN[case]
@@ -283,6 +452,19 @@ def test_nan_gate_value_fails(tmp_path, capsys):
     assert "NaN" in text
     write(tmp_path, text)
     expect_error(tmp_path, capsys, f'gate["{ARC}"]["cell_rise"][2]: nan is not a finite number')
+
+
+def test_nan_constraint_gate_value_fails(tmp_path, capsys):
+    text = json.dumps(constrained()).replace("-0.038]", "NaN]", 1)
+    assert "NaN" in text
+    write(tmp_path, text)
+    expect_error(tmp_path, capsys, f'constraint_gate["{HOLD}"]["rise_constraint"][3]: nan is not a finite number')
+
+
+def test_constraint_error_after_good_delays_stops_the_report(tmp_path, capsys):
+    write(tmp_path, without(constrained(), "constraint_gate", SETUP))
+    expect_error(tmp_path, capsys, f'constraint_gate["{SETUP}"]["rise_constraint"]: is missing')
+    assert "Result: pass" not in report(tmp_path)
 
 
 def test_no_cell_fails(tmp_path, capsys):

@@ -27,6 +27,30 @@ class UnseenError(LagwearError, ValueError):
 
 
 @dataclass(frozen=True)
+class Kind:
+    """Delay or constraint tables of a table file, their gate points and their bound."""
+    name: str
+    tables: str
+    gate: str
+    bound: object
+    rule: str
+    index_1: str
+    index_2: str
+    unit_2: str
+
+    def at(self, first, second):
+        return f"{self.index_1} {first:g} ns {self.index_2} {second:g} {self.unit_2}"
+
+
+DELAY = Kind("delay", "delays", "gate", grids.bound_ns,
+             f"{grids.BOUND_FRACTION:.0%} or {grids.BOUND_FLOOR_NS * PS_PER_NS:g} ps",
+             "slew", "load", "pF")
+CONSTRAINT = Kind("constraint", "constraints", "constraint_gate", grids.constraint_bound_ns,
+                  f"{grids.CONSTRAINT_BOUND_NS * PS_PER_NS:g} ps",
+                  "related slew", "constrained slew", "ns")
+
+
+@dataclass(frozen=True)
 class Judged:
     """The gate points of one table, each against the table's interpolation."""
     cell: str
@@ -34,6 +58,7 @@ class Judged:
     arc: str
     table: str
     points: tuple
+    kind: Kind
 
     @property
     def worst(self):
@@ -106,8 +131,8 @@ def _index(path, key, data, name):
     return tuple(index)
 
 
-def read_table(path, key, data):
-    """One delay or transition table."""
+def read_table(path, key, data, kind):
+    """One delay, transition or constraint table."""
     if not isinstance(data, dict):
         raise _fail(path, key, "is not a table object")
     for name in ("index_1", "index_2", "values"):
@@ -119,11 +144,12 @@ def read_table(path, key, data):
     # Read one row for each slew
     rows = data["values"]
     if not isinstance(rows, list) or len(rows) != len(index_1):
-        raise _fail(path, f"{key}[\"values\"]", f"does not hold one row for each of the {len(index_1)} slews")
+        raise _fail(path, f"{key}[\"values\"]",
+                    f"does not hold one row for each of the {len(index_1)} {kind.index_1}s")
     for row_number, row in enumerate(rows):
         if not isinstance(row, list) or len(row) != len(index_2):
             raise _fail(path, f"{key}[\"values\"][{row_number}]",
-                        f"does not hold one value for each of the {len(index_2)} loads")
+                        f"does not hold one value for each of the {len(index_2)} {kind.index_2}s")
         for column, value in enumerate(row):
             if not _is_number(value):
                 raise _fail(path, f"{key}[\"values\"][{row_number}][{column}]",
@@ -134,21 +160,21 @@ def read_table(path, key, data):
         raise _fail(path, key, str(error)) from error
 
 
-def read_gate(path, key, entry):
-    """Simulated values of one table's gate points, by (slew, load)."""
+def read_gate(path, key, entry, kind):
+    """Simulated values of one table's gate points, by (index_1, index_2)."""
     if not isinstance(entry, list) or not entry:
         raise _fail(path, key, "holds no gate points")
     measured = {}
     for position, point in enumerate(entry):
         where = f"{key}[{position}]"
         if not isinstance(point, list) or len(point) != 3:
-            raise _fail(path, where, f"{point!r} is not [slew, load, simulated]")
+            raise _fail(path, where, f"{point!r} is not [{kind.index_1}, {kind.index_2}, simulated]")
         for value in point:
             if not _is_number(value):
                 raise _fail(path, where, f"{value!r} is not a finite number")
         slew, load, simulated = point
         if (slew, load) in measured:
-            raise _fail(path, where, f"repeats the point at slew {slew:g} ns load {load:g} pF")
+            raise _fail(path, where, f"repeats the point at {kind.at(slew, load)}")
         measured[(slew, load)] = simulated
     return measured
 
@@ -157,56 +183,68 @@ def _close(first, second):
     return all(math.isclose(a, b, rel_tol=MATCH_TOLERANCE) for a, b in zip(first, second))
 
 
-def check_gate_set(path, key, table, measured):
+def check_gate_set(path, key, table, measured, kind):
     """Refuse gate points that are not the whole gate set of the table's grid."""
     expected = grids.gate_set(table.index_1, table.index_2)
     for position, point in enumerate(measured):
         if not any(_close(point, target) for target in expected):
             raise _fail(path, f"{key}[{position}]",
-                        f"slew {point[0]:g} ns load {point[1]:g} pF is not a gate point, which lies one third "
+                        f"{kind.at(*point)} is not a gate point, which lies one third "
                         f"or two thirds of the way across a cell of the table's grid, along its diagonal")
     missing = [target for target in expected if not any(_close(point, target) for point in measured)]
     if missing:
         raise _fail(path, key, f"lacks {len(missing)} of the {len(expected)} gate points of the table's grid, "
-                               f"the first at slew {missing[0][0]:g} ns load {missing[0][1]:g} pF")
+                               f"the first at {kind.at(*missing[0])}")
 
 
-def judge_file(path, cell, corner):
-    """Every table of one table file against its gate points."""
-    document = read_document(path)
-    delays = document.get("delays")
-    if not isinstance(delays, dict) or not delays:
-        raise _fail(path, "delays", "is missing or holds no arc")
-    gate = document.get("gate")
+def judge_tables(path, cell, corner, document, kind):
+    """Every table of one kind in a table file against its gate points."""
+    tables = document.get(kind.tables, {})
+    if not isinstance(tables, dict) or (kind.tables in document and not tables):
+        raise _fail(path, kind.tables, "is not an object of arcs or holds none")
+    gate = document.get(kind.gate, {} if not tables else None)
     if not isinstance(gate, dict):
-        raise _fail(path, "gate", "is missing or not an object")
+        raise _fail(path, kind.gate, "is missing or not an object")
 
     # Refuse a gate entry without a table
     for arc, named in gate.items():
         if not isinstance(named, dict):
-            raise _fail(path, _key("gate", arc), "is not an object of tables")
+            raise _fail(path, _key(kind.gate, arc), "is not an object of tables")
         for name in named:
-            if not isinstance(delays.get(arc), dict) or name not in delays[arc]:
-                raise _fail(path, _key("gate", arc, name), f"has no table {_key('delays', arc, name)}")
+            if not isinstance(tables.get(arc), dict) or name not in tables[arc]:
+                raise _fail(path, _key(kind.gate, arc, name), f"has no table {_key(kind.tables, arc, name)}")
 
     # Compare each table with its gate points
     judged = []
-    for arc, named in delays.items():
+    for arc, named in tables.items():
         if not isinstance(named, dict) or not named:
-            raise _fail(path, _key("delays", arc), "holds no tables")
+            raise _fail(path, _key(kind.tables, arc), "holds no tables")
         for name, data in named.items():
-            table = read_table(path, _key("delays", arc, name), data)
-            key = _key("gate", arc, name)
+            table = read_table(path, _key(kind.tables, arc, name), data, kind)
+            key = _key(kind.gate, arc, name)
             if name not in gate.get(arc, {}):
                 raise _fail(path, key, "is missing, so the table has no gate points")
-            measured = read_gate(path, key, gate[arc][name])
+            measured = read_gate(path, key, gate[arc][name], kind)
+            check_gate_set(path, key, table, measured, kind)
             try:
-                points = grids.compare(table, measured)
+                points = grids.compare(table, measured, kind.bound)
             except ValueError as error:
                 raise _fail(path, key, str(error)) from error
-            check_gate_set(path, key, table, measured)
-            judged.append(Judged(cell, corner, arc, name, tuple(points)))
+            judged.append(Judged(cell, corner, arc, name, tuple(points), kind))
     return judged
+
+
+def judge_file(path, cell, corner):
+    """Every delay, transition and constraint table of one table file against its gate points.
+
+    A file may hold no constraints, as for a combinational cell or a cell whose
+    constraints are not built.
+    """
+    document = read_document(path)
+    delays = document.get("delays")
+    if not isinstance(delays, dict) or not delays:
+        raise _fail(path, "delays", "is missing or holds no arc")
+    return judge_tables(path, cell, corner, document, DELAY) + judge_tables(path, cell, corner, document, CONSTRAINT)
 
 
 # Report
@@ -226,7 +264,7 @@ def _worst_of(judged):
 
 def _where(item):
     point = item.worst
-    return f"{item.arc} {item.table} slew {point.slew:g} ns load {point.load:g} pF"
+    return f"{item.arc} {item.table} {item.kind.at(point.slew, point.load)}"
 
 
 def progress_line(path, judged):
@@ -244,7 +282,7 @@ def miss_lines(judged):
     for item in judged:
         for point in item.misses:
             lines.append(f"Miss: {item.cell} {item.corner} {item.arc} {item.table} "
-                         f"slew {point.slew:g} ns load {point.load:g} pF: simulated {_ps(point.simulated)} ps, "
+                         f"{item.kind.at(point.slew, point.load)}: simulated {_ps(point.simulated)} ps, "
                          f"interpolated {_ps(point.interpolated)} ps, error {_ps(point.error)} ps "
                          f"over bound {_ps(point.bound)} ps")
     return lines
@@ -261,24 +299,25 @@ def verdict_line(judged):
 
 def _worst_columns(item):
     point = item.worst
-    return (_ps(point.error), _ps(point.bound), f"{point.ratio:.4f}", item.arc, item.table,
+    return (_ps(point.error), _ps(point.bound), f"{point.ratio:.4f}", item.kind.name, item.arc, item.table,
             f"{point.slew:g}", f"{point.load:g}")
 
 
 def report_text(build, judged, error=None):
-    tables = [("cell", "corner", "arc", "table", "points", "misses", "worst (ps)", "bound (ps)", "ratio",
-               "slew (ns)", "load (pF)", "verdict")]
+    tables = [("cell", "corner", "arc", "table", "kind", "bound rule", "points", "misses", "worst (ps)",
+               "bound (ps)", "ratio", "index_1", "index_2", "verdict")]
     for item in judged:
-        error_ps, bound_ps, ratio, _, _, slew, load = _worst_columns(item)
-        tables.append((item.cell, item.corner, item.arc, item.table, str(len(item.points)),
-                       str(len(item.misses)), error_ps, bound_ps, ratio, slew, load, item.verdict))
+        error_ps, bound_ps, ratio, _, _, _, index_1, index_2 = _worst_columns(item)
+        tables.append((item.cell, item.corner, item.arc, item.table, item.kind.name, item.kind.rule,
+                       str(len(item.points)), str(len(item.misses)), error_ps, bound_ps, ratio,
+                       index_1, index_2, item.verdict))
 
     # Group the tables by cell and corner
     groups = {}
     for item in judged:
         groups.setdefault((item.cell, item.corner), []).append(item)
     corners = [("cell", "corner", "tables", "points", "missed tables", "worst (ps)", "bound (ps)", "ratio",
-                "arc", "table", "slew (ns)", "load (pF)", "verdict")]
+                "kind", "arc", "table", "index_1", "index_2", "verdict")]
     for (cell, corner), items in groups.items():
         missed = sum(1 for item in items if not item.passed)
         corners.append((cell, corner, str(len(items)), str(sum(len(item.points) for item in items)),
@@ -288,12 +327,18 @@ def report_text(build, judged, error=None):
         "Unseen-point accuracy gate, generated by lagwear.checks.unseen",
         "",
         f"Table files: {_shown(Path(build) / 'tables')}",
-        "Each delay and transition table is compared with the simulated values that the build wrote",
-        "one third and two thirds of the way across every cell of its final grid, along its diagonal,",
-        "so that no gate point is a grid or probe point. A point misses where |interpolated - simulated| exceeds",
-        f"{grids.BOUND_FRACTION:.0%} of |simulated| or {grids.BOUND_FLOOR_NS * PS_PER_NS:g} ps, "
-        "whichever is larger. The ratio is that error over its bound,",
-        "and the worst point of a table or a cell and corner is the one of largest ratio.",
+        "Each delay, transition and constraint table is compared with the simulated values that the build",
+        "wrote one third and two thirds of the way across every cell of its final grid, along its diagonal,",
+        "so that no gate point is a grid or probe point.",
+        "A delay or transition point misses where |interpolated - simulated| exceeds "
+        f"{grids.BOUND_FRACTION:.0%} of |simulated| or {grids.BOUND_FLOOR_NS * PS_PER_NS:g} ps,",
+        "whichever is larger. A setup, hold, recovery or removal point misses where that error exceeds "
+        f"{grids.CONSTRAINT_BOUND_NS * PS_PER_NS:g} ps,",
+        "whatever its value, since a constraint may lie near zero or below it.",
+        "The ratio is the error over its bound, and the worst point of a table or a cell and corner is the one",
+        "of largest ratio over both kinds of table.",
+        "The index_1 column holds the input slew of a delay table or the related pin slew of a constraint",
+        "table, in ns. The index_2 column holds the output load in pF or the constrained pin slew in ns.",
         "",
     ]
     if judged:
@@ -356,7 +401,7 @@ def _names(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m lagwear.checks.unseen",
-        description="Compare each built delay and transition table with its gate points, "
+        description="Compare each built delay, transition and constraint table with its gate points, "
                     "which lie off every grid and probe point.")
     parser.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
     parser.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
