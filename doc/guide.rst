@@ -101,6 +101,32 @@ dfrtp_4 loads a 1 into the flip-flop and drops RESET_B in four side states::
     sides = [["D=0"], ["D=1"], ["CLK=1"], ["CLK=1", "D=0"]]
     edge = "RESET_B=0"
 
+An arc with a ``when`` condition is built only in side states that meet it,
+before and after the edge, and the catalogue reader refuses a side state that
+breaks it. Two arcs between the same pins, such as the positive and negative
+unate arcs of xor2_1, differ by their ``when``, which becomes part of the arc's
+key (``X.A.combinational.!B``).
+
+The cell's sequential group comes from a ``[ff]``, ``[latch]`` or
+``[statetable]`` table, whose ``variables`` name the two state variables (for
+a statetable, the input list and the internal node) and whose other keys are
+written as the group's attributes. The clock gate sets
+``clock_gating_integrated_cell`` at the top, marks its pins with
+``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and
+``clock_gate_out_pin``, gives GCLK a ``state_function`` and declares its latch
+node as an ``internal`` pin with ``internal_node``. A scan flip-flop's inputs
+carry ``nextstate_type``.
+
+Each ``[[constraint]]`` gives ``pin``, ``related_pin`` and ``timing_type``,
+and one ``[[constraint.case]]`` for each way of reaching a table. A case sets
+the inputs as a delay case does, then names the constrained ``edge``, the
+``related`` edge, the pass ``rule`` (``push_out`` or ``hold_level``), the
+``output`` it judges and the ``level`` that output must reach or keep.
+``trigger`` names the pin whose edge starts the push-out delay, the related pin
+unless you name the constrained pin, as a latch's D setup does. Several cases
+may write one table, one for each state that changes the captured value, and
+the table keeps the largest.
+
 Delay points
 ------------
 
