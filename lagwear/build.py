@@ -7,7 +7,7 @@ from bisect import bisect_right
 from pathlib import Path
 
 from lagwear import cells as catalogue
-from lagwear import characterise, grids, kit, liberty, netlist, spec
+from lagwear import characterise, constraints, grids, kit, liberty, netlist, spec
 from lagwear.checks.report import aligned
 from lagwear.errors import LagwearError
 from lagwear.tables import Table
@@ -144,6 +144,56 @@ def _neighbour_sides(slowest, arc_key, output, grid):
     return sides
 
 
+def kit_constraint_grid(kit_cell, constraint, table):
+    key = (constraint.pin, constraint.related_pin, constraint.timing_type)
+    if key not in kit_cell.constraint_grids or table not in kit_cell.constraint_grids[key]:
+        raise kit.KitError(f"{kit_cell.name}: the kit has no {table} grid for {key}")
+    grid = kit_cell.constraint_grids[key][table]
+    return tuple(grid.index_1), tuple(grid.index_2)
+
+
+def _below(axis, value):
+    """The grid value at the low end of the interval that holds value."""
+    return axis[min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)]
+
+
+def largest_constraints(points, results):
+    """Per (arc, table, related slew, constrained slew): the largest value over cases and sides, in ns."""
+    largest = {}
+    for point in points:
+        key = (point["arc"], point["table"], point["related_slew_ns"], point["constrained_slew_ns"])
+        value = results[point["key"]]["value"]
+        if not math.isfinite(value):
+            raise characterise.ngspice.NgspiceError(f"{constraints.describe(point)}: value is {value}")
+        largest[key] = max(value, largest.get(key, value))
+    return largest
+
+
+def constraint_tables(points, results):
+    """Constraint tables per arc key and table name."""
+    largest = largest_constraints(points, results)
+    axes = {}
+    for (arc, table, slew, other) in largest:
+        slews, others = axes.setdefault((arc, table), (set(), set()))
+        slews.add(slew)
+        others.add(other)
+    tables = {}
+    for (arc, table), (slews, others) in axes.items():
+        slews, others = sorted(slews), sorted(others)
+        rows = tuple(tuple(largest[(arc, table, s, o)] for o in others) for s in slews)
+        tables.setdefault(arc, {})[table] = Table(tuple(slews), tuple(others), rows)
+    return tables
+
+
+def judge_constraints(tables, points, results):
+    """Compare off-grid constraint points with each table: {(arc, table): [Point, ...]}."""
+    measured = {}
+    for (arc, table, slew, other), value in largest_constraints(points, results).items():
+        measured.setdefault((arc, table), {})[(slew, other)] = value
+    return {key: grids.compare(tables[key[0]][key[1]], values, bound=grids.constraint_bound_ns)
+            for key, values in measured.items()}
+
+
 def _table_json(table):
     return {"index_1": table.index_1, "index_2": table.index_2, "values": table.values}
 
@@ -151,7 +201,7 @@ def _table_json(table):
 class Cell:
     """One cell's catalogue entry, kit grids and conditions at each corner."""
 
-    def __init__(self, cell, kit_cell, conditions):
+    def __init__(self, cell, kit_cell, conditions, constraints_wanted=True):
         self.cell = cell
         self.conditions = conditions
         self.grids = {}
@@ -161,6 +211,14 @@ class Cell:
                 key = (arc.key, case.output)
                 self.grids[key] = kit_grid(kit_cell, arc)
                 self.rounds[key] = 0
+        self.constraint_grids = {}
+        self.constraint_rounds = {}
+        if constraints_wanted:
+            for constraint in cell.constraints:
+                for case in constraint.cases:
+                    key = (constraint.key, case.table)
+                    self.constraint_grids[key] = kit_constraint_grid(kit_cell, constraint, case.table)
+                    self.constraint_rounds[key] = 0
 
     @property
     def one_side(self):
@@ -177,6 +235,50 @@ class Cell:
             slews, loads = self.grids[key]
             points.extend(table_points(conditions, arc, case, [(s, c) for s in slews for c in loads]))
         return points + capacitance_points(conditions)
+
+    def constraint_walks(self, conditions):
+        """Grid points of every constraint case and side, each walked in one order."""
+        points = []
+        for constraint in self.cell.constraints:
+            for number, case in enumerate(constraint.cases):
+                if (constraint.key, case.table) not in self.constraint_grids:
+                    continue
+                slews, others = self.constraint_grids[(constraint.key, case.table)]
+                for side in range(len(case.sides)):
+                    for row, slew in enumerate(slews):
+                        walk = others if row % 2 == 0 else tuple(reversed(others))
+                        for other in walk:
+                            start = None if not points or points[-1]["_walk"] != (constraint.key, number, side) \
+                                else "previous"
+                            point = constraints.constraint_point(conditions, constraint, case, side, slew, other,
+                                                                 start)
+                            point["case"] = number
+                            point["_walk"] = (constraint.key, number, side)
+                            points.append(point)
+        for point in points:
+            del point["_walk"]
+        return points
+
+    def constraint_checks(self, conditions, grid_points, results):
+        """Probe and gate points of the constraint grids, each started from its nearest grid value."""
+        known = {(p["arc"], p["case"], p["side"], p["related_slew_ns"], p["constrained_slew_ns"]):
+                 results[p["key"]]["value"] for p in grid_points}
+        probes, gates = [], []
+        for constraint in self.cell.constraints:
+            for number, case in enumerate(constraint.cases):
+                if (constraint.key, case.table) not in self.constraint_grids:
+                    continue
+                slews, others = self.constraint_grids[(constraint.key, case.table)]
+                for side in range(len(case.sides)):
+                    for target, pairs in ((probes, grids.probe_set(slews, others)),
+                                          (gates, grids.gate_set(slews, others))):
+                        for slew, other in pairs:
+                            nearest = (constraint.key, number, side, _below(slews, slew), _below(others, other))
+                            point = constraints.constraint_point(conditions, constraint, case, side, slew, other,
+                                                                 known[nearest])
+                            point["case"] = number
+                            target.append(point)
+        return probes, gates
 
     def check_points(self, conditions, slowest):
         """Probe and gate points of the current grids, in the side states that matter."""
@@ -204,8 +306,11 @@ def _judge(conditions, tables, points, results):
 
 
 def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=None, cache=None,
-                    bench=None):
-    """Characterise every cell at every corner, refine its grids and write its Liberty file."""
+                    bench=None, constraint_cells=None):
+    """Characterise every cell at every corner, refine its grids and write its Liberty file.
+
+    constraint_cells names the cells whose constraint tables are built; None builds them all.
+    """
     began = time.monotonic()
     build = Path(build)
     ageing = spec.load(spec_path)
@@ -217,6 +322,9 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
     corners = [ageing.corner(name) for name in corner_names]
     entries = [(catalogue.load_cell(name), kit.read_cell(name)) for name in cell_names]
     sources = [extracted_path(build, name) for name in cell_names]
+    for name in constraint_cells or ():
+        if name not in cell_names:
+            raise BuildError(f"constraint cell {name} is not one of the cells built")
 
     # Write the netlists
     cells = []
@@ -228,7 +336,8 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
             conditions.append(characterise.Conditions(
                 cell, corner, target, characterise.subckt_ports(target, cell.name), header,
                 kit_cell.max_capacitance))
-        cells.append(Cell(cell, kit_cell, conditions))
+        wanted = constraint_cells is None or cell.name in constraint_cells
+        cells.append(Cell(cell, kit_cell, conditions, wanted))
     print(f"lagwear: {len(cells)} cells, {len(corners)} corners", flush=True)
 
     # Refine each grid until its probes pass, at most ROUNDS times
@@ -239,67 +348,86 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
         planned = {}
         for entry in cells:
             for conditions in entry.conditions:
-                grid_points = entry.grid_points(conditions)
-                planned[(entry.cell.name, conditions.corner.name)] = [grid_points] + (
-                    list(entry.check_points(conditions, None)) if entry.one_side else [])
-        results.update(runner.run([(conditions, sum(planned[(entry.cell.name, conditions.corner.name)], []))
-                                   for entry in cells for conditions in entry.conditions]))
+                plan = {"grid": entry.grid_points(conditions), "walks": entry.constraint_walks(conditions)}
+                if entry.one_side:
+                    plan["probes"], plan["gates"] = entry.check_points(conditions, None)
+                planned[(entry.cell.name, conditions.corner.name)] = plan
+        results.update(runner.run([
+            (conditions, sum((plan.get(part, []) for part in ("grid", "probes", "gates", "walks")), []))
+            for entry in cells for conditions in entry.conditions
+            for plan in [planned[(entry.cell.name, conditions.corner.name)]]]))
 
-        # Simulate the other cells' probe and gate points in the sides slowest around them
+        # Simulate the other probe and gate points, which start from the grid results
         print(f"lagwear: round {round_number + 1}, probe and gate points", flush=True)
-        several = [entry for entry in cells if not entry.one_side]
-        for entry in several:
+        for entry in cells:
             for conditions in entry.conditions:
                 plan = planned[(entry.cell.name, conditions.corner.name)]
-                plan.extend(entry.check_points(conditions, slowest_values(conditions, plan[0], results)))
-        results.update(runner.run([(conditions, sum(planned[(entry.cell.name, conditions.corner.name)][1:], []))
-                                   for entry in several for conditions in entry.conditions]))
+                if not entry.one_side:
+                    slowest = slowest_values(conditions, plan["grid"], results)
+                    plan["probes"], plan["gates"] = entry.check_points(conditions, slowest)
+                plan["constraint_probes"], plan["constraint_gates"] = entry.constraint_checks(
+                    conditions, plan["walks"], results)
+        results.update(runner.run([
+            (conditions, sum((plan[part] for part in ("probes", "gates", "constraint_probes", "constraint_gates")
+                              if not (part in ("probes", "gates") and entry.one_side)), []))
+            for entry in cells for conditions in entry.conditions
+            for plan in [planned[(entry.cell.name, conditions.corner.name)]]]))
 
         # Judge the probes and refine where one missed at any corner
         missed = {}
         for entry in cells:
             for conditions in entry.conditions:
-                grid_points, probes, _ = planned[(entry.cell.name, conditions.corner.name)]
-                tables, _ = assemble(conditions, grid_points, results)
-                for (arc, output, name), points in _judge(conditions, tables, probes, results).items():
+                plan = planned[(entry.cell.name, conditions.corner.name)]
+                tables, _ = assemble(conditions, plan["grid"], results)
+                judged = [("delay", arc, output, name, points) for (arc, output, name), points
+                          in _judge(conditions, tables, plan["probes"], results).items()]
+                if plan["walks"]:
+                    limits = constraint_tables(plan["walks"], results)
+                    judged.extend(("constraint", arc, table, table, points) for (arc, table), points
+                                  in judge_constraints(limits, plan["constraint_probes"], results).items())
+                for kind, arc, part, name, points in judged:
                     for point in points:
                         if point.missed:
-                            missed.setdefault((entry, (arc, output)), []).append(
+                            missed.setdefault((entry, (kind, arc, part)), []).append(
                                 (name, conditions.corner.name, point))
         if not missed or round_number == grids.ROUNDS:
             break
-        for (entry, key), found in missed.items():
-            entry.grids[key] = grids.refine(*entry.grids[key], [point for _, _, point in found])
-            entry.rounds[key] += 1
-            slews, loads = entry.grids[key]
-            print(f"  refine {entry.cell.name} {key[0]} {key[1]}: {len(found)} probe misses, "
-                  f"grid now {len(slews)} x {len(loads)}", flush=True)
+        for (entry, (kind, arc, part)), found in missed.items():
+            grid_map, rounds = ((entry.grids, entry.rounds) if kind == "delay"
+                                else (entry.constraint_grids, entry.constraint_rounds))
+            grid_map[(arc, part)] = grids.refine(*grid_map[(arc, part)], [point for _, _, point in found])
+            rounds[(arc, part)] += 1
+            first, second = grid_map[(arc, part)]
+            print(f"  refine {entry.cell.name} {arc} {part}: {len(found)} probe misses, "
+                  f"grid now {len(first)} x {len(second)}", flush=True)
 
     # Leave out every table whose probes still miss
     left_out = {}
     for (entry, key), found in missed.items():
         name, corner_name, point = max(found, key=lambda item: item[2].ratio)
         left_out.setdefault(entry.cell.name, {})[key] = (name, corner_name, point)
-        print(f"lagwear: left out {entry.cell.name} {key[0]} {key[1]}: {name} at {corner_name} misses by "
-              f"{point.error * 1000:.2f} ps against {point.bound * 1000:.2f} ps at slew {point.slew:g} ns, "
-              f"load {point.load:g} pF", flush=True)
+        print(f"lagwear: left out {entry.cell.name} {key[1]} {key[2]}: {name} at {corner_name} misses by "
+              f"{point.error * 1000:.2f} ps against {point.bound * 1000:.2f} ps at {point.slew:g} ns, "
+              f"{point.load:g}", flush=True)
 
     # Write the tables, gate values and libraries
     written = []
     for entry in cells:
         dropped = left_out.get(entry.cell.name, {})
+        dropped_delays = {(arc, part) for kind, arc, part in dropped if kind == "delay"}
+        dropped_limits = {(arc, part) for kind, arc, part in dropped if kind == "constraint"}
         for conditions in entry.conditions:
-            grid_points, _, gates = planned[(entry.cell.name, conditions.corner.name)]
-            tables, capacitances = assemble(conditions, grid_points, results)
-            gate_values = slowest_values(conditions, gates, results)
-            for arc_key, output in dropped:
+            plan = planned[(entry.cell.name, conditions.corner.name)]
+            tables, capacitances = assemble(conditions, plan["grid"], results)
+            for arc_key, output in dropped_delays:
                 for name in DELAY_NAMES[output]:
                     tables[arc_key].pop(name)
                 if not tables[arc_key]:
                     tables.pop(arc_key)
             gate = {}
-            for (arc_key, output, slew, load), (delay, transition) in gate_values.items():
-                if (arc_key, output) in dropped:
+            for (arc_key, output, slew, load), (delay, transition) in slowest_values(
+                    conditions, plan["gates"], results).items():
+                if (arc_key, output) in dropped_delays:
                     continue
                 delay_name, transition_name = DELAY_NAMES[output]
                 gate.setdefault(arc_key, {}).setdefault(delay_name, []).append([slew, load, delay[0]])
@@ -311,13 +439,32 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
                 "capacitances": {pin: list(pair) for pin, pair in capacitances.items()},
                 "gate": gate,
                 "refinements": {f"{arc} {output}": count for (arc, output), count in entry.rounds.items()},
-                "left_out": [f"{arc} {output}" for arc, output in dropped],
+                "left_out": [f"{arc} {part}" for _, arc, part in dropped],
             }
+
+            # Add the constraint tables and their gate values
+            limits = {}
+            if plan["walks"]:
+                limits = constraint_tables(plan["walks"], results)
+                for arc_key, table in dropped_limits:
+                    limits[arc_key].pop(table)
+                    if not limits[arc_key]:
+                        limits.pop(arc_key)
+                limit_gate = {}
+                for (arc_key, table, slew, other), value in largest_constraints(
+                        plan["constraint_gates"], results).items():
+                    if (arc_key, table) not in dropped_limits:
+                        limit_gate.setdefault(arc_key, {}).setdefault(table, []).append([slew, other, value])
+                data["constraints"] = {arc: {name: _table_json(table) for name, table in named.items()}
+                                       for arc, named in limits.items()}
+                data["constraint_gate"] = limit_gate
+                data["constraint_refinements"] = {f"{arc} {table}": count for (arc, table), count
+                                                  in entry.constraint_rounds.items()}
             data_path = build / "tables" / corner.name / f"{cell.name}.json"
             data_path.parent.mkdir(parents=True, exist_ok=True)
             data_path.write_text(json.dumps(data, indent=1))
             text = liberty.render(cell, corner, header, areas[cell.name], tables, capacitances,
-                                  left_out={arc for arc, _ in dropped})
+                                  left_out={arc for arc, _ in dropped_delays}, constraints=limits)
             target = build / "liberty" / corner.name / f"{cell.name}.lib"
             size = liberty.write(target, text)
             written.append(target)

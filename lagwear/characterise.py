@@ -233,47 +233,66 @@ class Runner:
                             "point": body})
 
     def run(self, jobs_list):
-        """Run a list of (conditions, points); return values per point key."""
+        """Run a list of (conditions, points); return values per point key.
+
+        A constraint point whose start is "previous" follows the point before it in
+        the list, and its key holds that point's key.
+        """
         results = {}
         uncached = []
         for conditions, points in jobs_list:
-            pending = []
+            pending = {"delay": [], "constraint": []}
+            before = None
             for point in points:
-                point["key"] = self.point_key(conditions, point, "delay.sp.j2")
+                kind = "constraint" if point["kind"] == "constraint" else "delay"
+                if point.get("start") == "previous":
+                    if before is None or _chain(before) != _chain(point):
+                        raise ValueError(f"{conditions.cell.name}: a point starts from a point of another walk")
+                    point["after"] = before["key"]
+                point["key"] = self.point_key(conditions, point, TEMPLATES[kind])
                 stored = self.store.get(point["key"], [measure["name"] for measure in point["measures"]])
                 if stored is None:
-                    pending.append(point)
+                    pending[kind].append(point)
                 else:
                     results[point["key"]] = stored
                     self.cached += 1
+                before = point
             uncached.append((conditions, pending))
 
         # Split each cell and corner into equal decks, so that every core is busy
-        # and a model load serves as many points as it can
-        total = sum(len(pending) for _, pending in uncached)
+        # and a model load serves as many points as it can. A constraint walk stays
+        # whole and in order.
+        total = sum(len(chunk) for _, pending in uncached for chunk in pending.values())
         size = max(MIN_POINTS_PER_DECK, math.ceil(total / self.jobs))
         decks = []
         for conditions, pending in uncached:
-            count = math.ceil(len(pending) / size)
+            count = math.ceil(len(pending["delay"]) / size)
             for index in range(count):
-                decks.append((conditions, pending[index::count], f"{index + 1}/{count}"))
+                decks.append((conditions, pending["delay"][index::count], f"{index + 1}/{count}"))
+            walks = _walks(pending["constraint"], results)
+            count = min(math.ceil(len(pending["constraint"]) / size), len(walks))
+            shares = [[] for _ in range(count)]
+            for walk in sorted(walks, key=len, reverse=True):
+                min(shares, key=len).extend(walk)
+            for index, share in enumerate(shares):
+                decks.append((conditions, share, f"c{index + 1}/{count}"))
 
         # Run the decks, one ngspice thread each, and store each point as its deck ends
         began = time.monotonic()
         done = 0
         parallel = joblib.Parallel(n_jobs=self.jobs, prefer="threads", return_as="generator_unordered")
-        for conditions, chunk, part, values, seconds, cpu in parallel(
+        for conditions, chunk, part, measured_list, seconds, cpu in parallel(
                 joblib.delayed(self._run_deck)(*deck) for deck in decks):
-            for point in chunk:
-                measured = {measure["name"]: values[f"{point['name']}.{measure['name']}"]
-                            for measure in point["measures"]}
+            transients = 0
+            for point, measured in zip(chunk, measured_list):
                 self.store.put(point["key"], measured)
                 results[point["key"]] = measured
+                transients += int(measured.get("transients", 1))
             done += len(chunk)
             self.model_loads += 1
-            self.transients += len(chunk)
+            self.transients += transients
             usage = self.usage.setdefault((conditions.cell.name, conditions.corner.name), [0, 0, 0.0])
-            usage[0] += len(chunk)
+            usage[0] += transients
             usage[1] += 1
             usage[2] += cpu
             print(f"  {conditions.cell.name} {conditions.corner.name} deck {part}: {len(chunk)} points "
@@ -282,11 +301,25 @@ class Runner:
         return results
 
     def _run_deck(self, conditions, chunk, part):
-        for number, point in enumerate(chunk):
-            point["name"] = f"p{number}"
-        name = f"{conditions.cell.name}.{conditions.corner.name}.{part.split('/')[0]}"
-        run_dir = self.build / "runs" / conditions.corner.name / f"{conditions.cell.name}.{part.split('/')[0]}"
+        from lagwear import constraints
+        number = part.split("/")[0]
+        name = f"{conditions.cell.name}.{conditions.corner.name}.{number}"
+        run_dir = self.build / "runs" / conditions.corner.name / f"{conditions.cell.name}.{number}"
         began = time.monotonic()
+
+        # Run constraint walks through their own deck, which names the point of any failure
+        if chunk and chunk[0]["kind"] == "constraint":
+            found, cpu = constraints.run(conditions, chunk, run_dir, name)
+            measured_list = []
+            for point, (value, transients, reference) in zip(chunk, found):
+                measured = {"value": value, "transients": float(transients)}
+                if reference is not None:
+                    measured["reference"] = reference
+                measured_list.append(measured)
+            return conditions, chunk, part, measured_list, time.monotonic() - began, cpu
+
+        for index, point in enumerate(chunk):
+            point["name"] = f"p{index}"
         values, cpu = ngspice.run_deck_timed(render(conditions, chunk, name), run_dir, "deck", label=name)
 
         # Refuse a deck that left out a measure, before anything is stored
@@ -295,4 +328,31 @@ class Runner:
                 label = f"{point['name']}.{measure['name']}"
                 if label not in values:
                     raise ngspice.NgspiceError(f"{name}: no value for {label}")
-        return conditions, chunk, part, values, time.monotonic() - began, cpu
+        measured_list = [{measure["name"]: values[f"{point['name']}.{measure['name']}"]
+                          for measure in point["measures"]} for point in chunk]
+        return conditions, chunk, part, measured_list, time.monotonic() - began, cpu
+
+
+TEMPLATES = {"delay": "delay.sp.j2", "constraint": "constraint.sp.j2"}
+
+
+def _chain(point):
+    return (point["arc"], point["table"], point.get("case"), point["side"])
+
+
+def _walks(points, results):
+    """Split pending constraint points into walks that must run in order in one deck.
+
+    A point that follows a cached point starts from that point's stored value instead.
+    """
+    walks = []
+    for point in points:
+        if point.get("start") == "previous":
+            if walks and walks[-1][-1]["key"] == point["after"]:
+                walks[-1].append(point)
+                continue
+            if point["after"] not in results:
+                raise ValueError(f"{point['cell']} {point['arc']}: the point before a walk's point is missing")
+            point["start"] = results[point["after"]]["value"]
+        walks.append([point])
+    return walks

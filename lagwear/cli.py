@@ -14,7 +14,8 @@ def _words(text):
 def command_lib(arguments):
     from lagwear import build
     build.build_libraries(_words(arguments.cells), _words(arguments.corners), arguments.spec,
-                          arguments.build, arguments.jobs, arguments.cache, arguments.bench)
+                          arguments.build, arguments.jobs, arguments.cache, arguments.bench,
+                          None if arguments.constraints is None else _words(arguments.constraints))
     return 0
 
 
@@ -52,6 +53,8 @@ def parser():
     lib.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     lib.add_argument("--cache", default=None, help="cache folder (default: BUILD/cache)")
     lib.add_argument("--bench", default=None, help="write transients, model loads and CPU time to this file")
+    lib.add_argument("--constraints", default=None,
+                     help="cells whose constraint tables are built (default: every cell)")
     lib.set_defaults(handler=command_lib)
 
     merge = commands.add_parser("merge", help="merge one-cell libraries of a corner into one library")

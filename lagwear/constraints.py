@@ -12,6 +12,10 @@ TEMPLATE = "constraint.sp.j2"
 # Constraint tables have no load axis, so every output drives the same small load.
 LOAD_PF = 0.0005
 
+# Bound the time step at 10 ps. On the six dfrtp_4 tables at slews 0.5 and 1.5 ns this
+# gave the values of a 3.1 ps bound within one 0.5 ps bisection step, in 0.4 times the CPU.
+MAX_STEP_NS = 0.01
+
 # Keep every skew within the reach either side of the related edge. The window
 # places the related edge so that the constrained edge at either end of the reach
 # starts after the set-up sequence has settled.
@@ -140,7 +144,7 @@ def constraint_point(conditions, constraint, case, side, related_slew_ns, constr
         "saved": [f"v({pin})" for pin in cell.inputs] + [f"v({output})"],
         "step": _seconds(0.001),
         "stop": _seconds(stop),
-        "max_step": _seconds(characterise.max_step_ns(LOAD_PF)),
+        "max_step": _seconds(MAX_STEP_NS),
         "window_ns": stop - settled,
         "bracket": {
             "reach": _seconds(REACH_NS),

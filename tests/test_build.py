@@ -188,7 +188,7 @@ def check_sets(pairs, cases):
 
 def test_check_points_one_side_cell_plans_each_pair_once():
     setting = inverter_conditions()
-    entry = build.Cell(setting.cell, kit_cell(setting.cell), [setting])
+    entry = build.Cell(setting.cell, kit_cell(setting.cell), [setting], constraints_wanted=False)
     assert entry.one_side
     probes, gates = entry.check_points(setting, None)
     pairs = {"probes": planned_pairs(probes), "gates": planned_pairs(gates)}
@@ -201,7 +201,7 @@ def test_check_points_one_side_cell_plans_each_pair_once():
 
 def test_check_points_multi_side_plans_neighbour_sides():
     setting = conditions()
-    entry = build.Cell(setting.cell, kit_cell(setting.cell), [setting])
+    entry = build.Cell(setting.cell, kit_cell(setting.cell), [setting], constraints_wanted=False)
     assert not entry.one_side
     probes, gates = entry.check_points(setting, reset_slowest())
     pairs = {"probes": planned_pairs(probes), "gates": planned_pairs(gates)}

@@ -138,3 +138,49 @@ def test_point_key_ignores_name_and_key(tmp_path, fake, setting):
     assert runner.point_key(setting, point, "delay.sp.j2") == key
     other = grid_points(setting)[1]
     assert runner.point_key(setting, other, "delay.sp.j2") != key
+
+
+# Constraint walks
+
+def walk_point(index, start="previous", table="rise_constraint"):
+    return {"kind": "constraint", "cell": "cell", "corner": "corner", "arc": "D.CLK.setup_rising",
+            "table": table, "case": 0, "side": 0, "start": None if index == 0 else start,
+            "related_slew_ns": 0.01, "constrained_slew_ns": 0.01 * (index + 1),
+            "measures": [{"name": "value"}, {"name": "transients"}]}
+
+
+def test_walk_keys_follow_their_predecessor(tmp_path, fake, setting):
+    runner = characterise.Runner(tmp_path / "build", jobs=1)
+    first, second = walk_point(0), walk_point(1)
+    first["key"] = runner.point_key(setting, first, "constraint.sp.j2")
+    second["after"] = first["key"]
+    key = runner.point_key(setting, second, "constraint.sp.j2")
+    other = walk_point(0)
+    other["constrained_slew_ns"] = 0.5
+    second["after"] = runner.point_key(setting, other, "constraint.sp.j2")
+    assert runner.point_key(setting, second, "constraint.sp.j2") != key
+
+
+def test_walks_keep_order_and_start_after_a_cached_point():
+    points = [walk_point(index) for index in range(4)]
+    for index, point in enumerate(points):
+        point["key"] = f"k{index}"
+        if index:
+            point["after"] = f"k{index - 1}"
+    print("k1 is cached, so k2 starts from its value")
+    walks = characterise._walks([points[0], points[2], points[3]], {"k1": {"value": 0.123}})
+    assert [[point["key"] for point in walk] for walk in walks] == [["k0"], ["k2", "k3"]]
+    assert points[2]["start"] == 0.123 and points[3]["start"] == "previous"
+
+
+def test_walk_without_its_predecessor_is_refused():
+    point = walk_point(1)
+    point.update(key="k1", after="k0")
+    with pytest.raises(ValueError, match="point before"):
+        characterise._walks([point], {})
+
+
+def test_walk_from_another_table_is_refused(tmp_path, fake, setting):
+    runner = characterise.Runner(tmp_path / "build", jobs=1)
+    with pytest.raises(ValueError, match="another walk"):
+        runner.run([(setting, [walk_point(0), walk_point(1, table="fall_constraint")])])
