@@ -14,6 +14,13 @@ CORNERS := tt_025C_1v80_fresh tt_025C_1v80_1y tt_025C_1v80_10y \
 
 SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4 \
                 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__xor2_1
+
+# Cells whose setup, hold, recovery and removal tables are built. The CI sample
+# builds none, since one cell's constraint tables at four corners take longer on
+# two cores than the whole CI budget.
+CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
+                    sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2
+SAMPLE_CONSTRAINT_CELLS :=
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
 
 .PHONY: all venv extract lib sample samples bench gate gate-lib sweep check test signoff signoff-sample ci clean
@@ -36,13 +43,15 @@ extract: venv
 
 # Characterise and merge per corner
 lib: extract
-	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC)
+	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC) \
+	    --constraints "$(CONSTRAINT_CELLS)"
 	@for corner in $(CORNERS); do \
 	    $(LAGWEAR) merge build/liberty/$$corner.lib build/liberty/$$corner/*.lib || exit 1; \
 	done
 
 sample: extract
-	$(LAGWEAR) lib --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --spec $(SPEC)
+	$(LAGWEAR) lib --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --spec $(SPEC) \
+	    --constraints "$(SAMPLE_CONSTRAINT_CELLS)"
 	@for corner in $(SAMPLE_CORNERS); do \
 	    $(LAGWEAR) merge build/sample/$$corner.lib $(foreach cell,$(SAMPLE_CELLS),build/liberty/$$corner/$(cell).lib) || exit 1; \
 	done
@@ -51,7 +60,7 @@ sample: extract
 bench: extract
 	rm -rf build/bench
 	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC) \
-	    --cache build/bench/cache --bench build/bench/bench.txt
+	    --constraints "$(CONSTRAINT_CELLS)" --cache build/bench/cache --bench build/bench/bench.txt
 
 # Unseen-point accuracy gate on the sample and on the full build
 gate: venv

@@ -1,0 +1,419 @@
+"""Constraint values by a skew sweep"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lagwear import ngspice
+from lagwear.checks import constraint_sweep as sweep
+from lagwear.checks.constraint_sweep import FAR_NS, SENTINEL, SweepError
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases" / "constraint_sweep"
+SPEC = REPO / "ageing" / "bti_worst_case.toml"
+CELL = sweep.CELL
+CORNER = sweep.CORNER
+SETUP = "D.CLK.setup_rising"
+REMOVAL = "RESET_B.CLK.removal_rising"
+PS = 0.001
+
+# Judging limits of a 1.8 V corner with the output rising
+VDD = 1.8
+MARGIN = 0.18
+FACTOR = 1.1
+REFERENCE_S = 300e-12
+
+# Table values of tables.json at 0.01 ns
+SETUP_NS = 0.0415
+SETUP_FALL_NS = 0.0688
+REMOVAL_NS = -0.0215
+
+
+def push_out_run(passed, reference_s=REFERENCE_S, rail=VDD):
+    if passed:
+        return {"after": rail, "delay": 1.05 * reference_s}
+    return {"after": VDD - rail, "delay": SENTINEL}
+
+
+def hold_level_run(passed, rail=0.0):
+    if passed:
+        return {"maximum": rail + 0.02, "minimum": rail - 0.01, "after": rail + 0.001}
+    return {"maximum": 1.2, "minimum": rail - 0.01, "after": VDD}
+
+
+def measured(rule, table_ns, threshold_ns):
+    """A hand-made sweep around table_ns that passes from threshold_ns up."""
+    made = push_out_run if rule == "push_out" else hold_level_run
+    runs = {skew: made(skew >= threshold_ns - 1e-9) for skew in sweep.skews_around(table_ns)}
+    if rule == "push_out":
+        runs[FAR_NS] = {"after": VDD, "delay": REFERENCE_S}
+    return runs
+
+
+def judged(rule, table_ns, runs, rail=None):
+    rail = (VDD if rule == "push_out" else 0.0) if rail is None else rail
+    return sweep.judge("arc", rule, table_ns, runs, rail, MARGIN, FACTOR)
+
+
+def test_skews_run_8_ps_either_side_then_the_far_skew():
+    skews = sweep.skews_around(SETUP_NS)
+    print(f"skews: {skews}")
+    assert len(skews) == 18
+    assert skews[0] == pytest.approx(SETUP_NS - 8 * PS, abs=1e-9)
+    assert skews[16] == pytest.approx(SETUP_NS + 8 * PS, abs=1e-9)
+    assert skews[8] == SETUP_NS
+    assert skews[-1] == FAR_NS
+    assert all(later > earlier for earlier, later in zip(skews, skews[1:]))
+
+
+@pytest.mark.parametrize("value", [float("nan"), None, "0.04", 1.495])
+def test_unusable_table_value_has_no_sweep(value):
+    with pytest.raises(SweepError):
+        sweep.skews_around(value)
+
+
+# Crossing and window
+
+@pytest.mark.parametrize("rule, table_ns", [("push_out", SETUP_NS), ("hold_level", REMOVAL_NS)])
+def test_crossing_at_the_table_value_passes(rule, table_ns):
+    judgement = judged(rule, table_ns, measured(rule, table_ns, table_ns))
+    print(judgement.line())
+    assert judgement.status == "pass"
+    assert judgement.last_fail_ns == pytest.approx(table_ns - PS, abs=1e-9)
+    assert judgement.first_pass_ns == pytest.approx(table_ns, abs=1e-9)
+    assert sum(skew.passed for skew in judgement.skews) == 10
+
+
+@pytest.mark.parametrize("rule", ["push_out", "hold_level"])
+@pytest.mark.parametrize("offset_ps, status", [
+    (-1.5, "pass"), (-1.6, "miss"), (0.5, "pass"), (0.6, "miss"),
+])
+def test_window_limits_on_either_side(rule, offset_ps, status):
+    # The sweep fails at -1 ps and passes at 0 ps from the centre, so the window runs from -1.5 to +0.5 ps.
+    centre = 0.0300
+    runs = measured(rule, centre, centre)
+    judgement = judged(rule, centre + offset_ps * PS, runs)
+    print(judgement.line())
+    assert judgement.status == status
+
+
+@pytest.mark.parametrize("rule", ["push_out", "hold_level"])
+def test_doubled_table_value_fails(rule):
+    true_ns = 0.0062
+    runs = measured(rule, true_ns, true_ns)
+    assert judged(rule, true_ns, runs).status == "pass"
+    assert judged(rule, 2 * true_ns, runs).status == "miss"
+
+
+def test_doubled_table_value_beyond_the_sweep_is_unusable():
+    runs = measured("push_out", 2 * SETUP_NS, SETUP_NS)
+    judgement = judged("push_out", 2 * SETUP_NS, runs)
+    assert judgement.status == "unusable"
+    assert "every skew" in judgement.problem and "passes" in judgement.problem
+
+
+def test_table_value_of_the_wrong_edge_fails():
+    runs = measured("push_out", SETUP_FALL_NS, SETUP_NS)
+    judgement = judged("push_out", SETUP_FALL_NS, runs)
+    assert judgement.status != "pass"
+    near = measured("push_out", SETUP_NS + 5 * PS, SETUP_NS)
+    assert judged("push_out", SETUP_NS + 5 * PS, near).status == "miss"
+
+
+@pytest.mark.parametrize("rule", ["push_out", "hold_level"])
+@pytest.mark.parametrize("every", [True, False])
+def test_sweep_without_a_crossing_is_unusable(rule, every):
+    runs = measured(rule, 0.03, -1.0 if every else 1.0)
+    judgement = judged(rule, 0.03, runs)
+    assert judgement.status == "unusable"
+    assert "no crossing in the sweep" in judgement.problem
+    assert ("below" if every else "above") in judgement.problem
+
+
+@pytest.mark.parametrize("rule", ["push_out", "hold_level"])
+def test_two_crossings_are_unusable(rule):
+    runs = measured(rule, 0.03, 0.03)
+    made = push_out_run if rule == "push_out" else hold_level_run
+    runs[sweep.skews_around(0.03)[14]] = made(False)
+    judgement = judged(rule, 0.03, runs)
+    assert judgement.status == "unusable"
+    assert "3 changes between fail and pass" in judgement.problem
+
+
+def test_change_from_pass_to_fail_is_unusable():
+    skews = sweep.skews_around(0.03)
+    runs = {skew: push_out_run(skew < 0.03 - 1e-9) for skew in skews}
+    runs[FAR_NS] = {"after": VDD, "delay": REFERENCE_S}
+    judgement = judged("push_out", 0.03, runs)
+    assert judgement.status == "unusable"
+    assert "from pass to fail" in judgement.problem
+
+
+def test_failing_far_skew_is_unusable():
+    runs = measured("hold_level", REMOVAL_NS, REMOVAL_NS)
+    runs[FAR_NS] = hold_level_run(False)
+    judgement = judged("hold_level", REMOVAL_NS, runs)
+    assert judgement.status == "unusable"
+    assert "far skew" in judgement.problem
+
+
+def test_missing_far_skew_is_unusable():
+    runs = measured("hold_level", REMOVAL_NS, REMOVAL_NS)
+    del runs[FAR_NS]
+    assert "no run at the far skew" in judged("hold_level", REMOVAL_NS, runs).problem
+
+
+# Rules at their limits
+
+@pytest.mark.parametrize("ratio, passed", [(1.0999, True), (1.1001, False)])
+def test_push_out_limit(ratio, passed):
+    skew = sweep.judge_push_out(0.04, {"after": VDD, "delay": ratio * REFERENCE_S}, VDD, MARGIN, FACTOR, REFERENCE_S)
+    print(skew.line())
+    assert skew.passed is passed
+
+
+@pytest.mark.parametrize("rail", [0.0, VDD])
+@pytest.mark.parametrize("distance, passed", [(0.1799, True), (0.1801, False)])
+def test_push_out_final_level_limit(rail, distance, passed):
+    after = rail + distance if rail == 0.0 else rail - distance
+    skew = sweep.judge_push_out(0.04, {"after": after, "delay": REFERENCE_S}, rail, MARGIN, FACTOR, REFERENCE_S)
+    assert skew.passed is passed
+
+
+@pytest.mark.parametrize("rail", [0.0, VDD])
+@pytest.mark.parametrize("side", ["maximum", "minimum"])
+@pytest.mark.parametrize("distance, passed", [(0.1799, True), (0.1801, False)])
+def test_hold_level_excursion_limit(rail, side, distance, passed):
+    values = {"maximum": rail, "minimum": rail, "after": rail}
+    values[side] = rail + distance if side == "maximum" else rail - distance
+    skew = sweep.judge_hold_level(0.01, values, rail, MARGIN)
+    print(skew.line())
+    assert skew.passed is passed
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.17), (0.17, 0.05)])
+def test_hold_level_takes_the_larger_excursion(first, second):
+    values = {"maximum": first, "minimum": -second, "after": 0.0}
+    assert "largest excursion 0.1700 V" in sweep.judge_hold_level(0.01, values, 0.0, MARGIN).line()
+    values = {"maximum": first + 0.02, "minimum": -second - 0.02, "after": 0.0}
+    assert not sweep.judge_hold_level(0.01, values, 0.0, MARGIN).passed
+
+
+def test_push_out_missing_delay_at_the_rail_is_unusable():
+    with pytest.raises(SweepError, match="found nothing"):
+        sweep.judge_push_out(0.04, {"after": VDD, "delay": SENTINEL}, VDD, MARGIN, FACTOR, REFERENCE_S)
+
+
+def test_reference_off_the_rail_is_unusable():
+    runs = measured("push_out", SETUP_NS, SETUP_NS)
+    runs[FAR_NS] = {"after": 0.5, "delay": REFERENCE_S}
+    judgement = judged("push_out", SETUP_NS, runs)
+    assert judgement.status == "unusable"
+    assert "no reference delay" in judgement.problem
+
+
+@pytest.mark.parametrize("values, words", [
+    ({"after": VDD}, "no delay"),
+    ({"after": float("nan"), "delay": REFERENCE_S}, "not a number"),
+    ({"after": "1.8", "delay": REFERENCE_S}, "not a number"),
+    ({"after": SENTINEL, "delay": REFERENCE_S}, "found nothing"),
+])
+def test_garbled_skew_figures_are_unusable(values, words):
+    runs = measured("push_out", SETUP_NS, SETUP_NS)
+    runs[sweep.skews_around(SETUP_NS)[3]] = values
+    judgement = judged("push_out", SETUP_NS, runs)
+    assert judgement.status == "unusable"
+    assert words in judgement.problem
+
+
+@pytest.mark.parametrize("first, second, status", [
+    ("pass", "miss", 1), ("miss", "pass", 1), ("unusable", "miss", 2), ("miss", "unusable", 2),
+    ("pass", "pass", 0), ("pass", "unusable", 2), ("unusable", "pass", 2),
+])
+def test_exit_status_takes_the_worst_arc(first, second, status):
+    runs = measured("push_out", 0.03, 0.03)
+    made = {
+        "pass": judged("push_out", 0.03, runs),
+        "miss": judged("push_out", 0.0306, runs),
+        "unusable": judged("push_out", 0.03, {}),
+    }
+    assert sweep.exit_status([made[first], made[second]]) == status
+    assert sweep.exit_status([]) == 2
+
+
+# Table file
+
+@pytest.mark.parametrize("arc, table, related, constrained, value", [
+    (SETUP, "rise_constraint", 0.01, 0.01, SETUP_NS),
+    (SETUP, "rise_constraint", 0.01, 0.5, 0.0872),
+    (SETUP, "rise_constraint", 0.5, 0.01, 0.0123),
+    (SETUP, "fall_constraint", 0.01, 0.01, SETUP_FALL_NS),
+    (REMOVAL, "rise_constraint", 0.01, 0.01, REMOVAL_NS),
+])
+def test_table_value_read_by_arc_and_slews(arc, table, related, constrained, value):
+    assert sweep.table_value(CASES / "tables.json", arc, table, related, constrained) == value
+
+
+@pytest.mark.parametrize("name, arc, words", [
+    ("missing.json", SETUP, "no such table file"),
+    ("truncated.json", SETUP, "cannot read the tables"),
+    ("no_constraints.json", SETUP, "no constraints entry"),
+    ("tables.json", "D.CLK.hold_rising", "no such constraint table"),
+    ("text_value.json", SETUP, "is not a number"),
+    ("short_row.json", SETUP, "do not match index_1 by index_2"),
+    ("other_slews.json", SETUP, "holds 0 slews of 0.01 ns"),
+])
+def test_missing_or_garbled_table_is_refused(name, arc, words):
+    with pytest.raises(SweepError, match=words):
+        sweep.table_value(CASES / name, arc)
+
+
+# Deck
+
+EDGE = {"pin": "D", "wave": "0.000000e+00 0.0000 1.0e-09 0.0000 1.02e-09 1.8000 0 1.8000 0 0.0000",
+        "index": 6, "base": "5.000000e-09", "sign": -1, "ramp": "1.666667e-11"}
+
+
+@pytest.mark.parametrize("sign, start", [(-1, 4.96e-9), (1, 5.04e-9)])
+def test_edge_placed_at_the_skew(sign, start):
+    words = sweep.edge_pwl(dict(EDGE, sign=sign), 0.04).split()
+    assert words[:6] == EDGE["wave"].split()[:6]
+    assert float(words[6]) == pytest.approx(start, abs=1e-18)
+    assert float(words[8]) == pytest.approx(start + 1.666667e-11, abs=1e-18)
+    assert words[7] == "1.8000" and words[9] == "0.0000"
+
+
+def test_edge_before_the_set_up_corners_is_refused():
+    with pytest.raises(SweepError, match="before its last set-up corner"):
+        sweep.edge_pwl(EDGE, 3.99)
+    with pytest.raises(SweepError, match="fields"):
+        sweep.edge_pwl(dict(EDGE, index=4), 0.04)
+
+
+def conditions(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "model_library", lambda: Path("/models/sky130.lib.spice"))
+    netlist = tmp_path / CORNER / f"{CELL}.sp"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(f".subckt {CELL} CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
+    return sweep.load_conditions(tmp_path, SPEC)
+
+
+@pytest.mark.parametrize("arc, rule, names", [
+    (SETUP, "push_out", ["after", "delay"]),
+    (REMOVAL, "hold_level", ["maximum", "minimum", "after"]),
+])
+def test_deck_runs_one_transient_a_skew(tmp_path, monkeypatch, arc, rule, names):
+    setting = conditions(tmp_path, monkeypatch)
+    case, point = sweep.sweep_point(setting, arc)
+    assert case.rule == rule
+    skews = sweep.skews_around(SETUP_NS)
+    deck = sweep.render(setting, point, skews, "test deck")
+    assert deck.count("\ntran ") == len(skews)
+    assert deck.count(f"alter @V{case.edge_pin}[pwl]") == len(skews)
+    assert "while" not in deck
+    assert f"XCELL CLK D RESET_B VGND VNB VPB VPWR Q {CELL}" in deck
+    for number, skew in enumerate(skews):
+        assert f"[ {sweep.edge_pwl(point['edge'], skew)} ]" in deck
+        for name in names:
+            assert f"LAGWEAR_VALUE s{number}.{name} " in deck
+            assert (f"LAGWEAR_FAIL s{number}.{name}" in deck) is not (name == "delay")
+    assert deck.rstrip().endswith("echo LAGWEAR_DONE\n.endc\n.end")
+
+
+def test_printed_values_map_to_skews(tmp_path, monkeypatch):
+    setting = conditions(tmp_path, monkeypatch)
+    _, point = sweep.sweep_point(setting, SETUP)
+    skews = [0.04, FAR_NS]
+    values = {"s0.after": 1.79, "s0.delay": 3.1e-10, "s1.after": 1.8, "s1.delay": 3.0e-10}
+    assert sweep.measured_runs(values, point, skews) == {
+        0.04: {"after": 1.79, "delay": 3.1e-10}, FAR_NS: {"after": 1.8, "delay": 3.0e-10}}
+    with pytest.raises(SweepError, match="no value for s1.delay"):
+        sweep.measured_runs({key: value for key, value in values.items() if key != "s1.delay"}, point, skews)
+    with pytest.raises(SweepError, match="unexpected values s2.after"):
+        sweep.measured_runs(dict(values, **{"s2.after": 1.8}), point, skews)
+
+
+def test_garbled_ngspice_output_is_refused():
+    with pytest.raises(ngspice.NgspiceError, match="unparsed value line"):
+        ngspice.parse_output("LAGWEAR_VALUE s0.after 1.8V\nLAGWEAR_DONE\n", "deck")
+    with pytest.raises(ngspice.NgspiceError, match="failed measures s3.after"):
+        ngspice.parse_output("LAGWEAR_FAIL s3.after\nLAGWEAR_DONE\n", "deck")
+
+
+# Whole check without ngspice
+
+TABLE_VALUES = {SETUP: SETUP_NS, REMOVAL: REMOVAL_NS}
+
+
+def fake_deck(crossings):
+    """A run_deck stand-in whose sweep around each table value of tables.json crosses where given."""
+    def run_deck(text, run_dir, deck_name="deck", label=None):
+        arc = SETUP if SETUP in label else REMOVAL
+        rule = "push_out" if arc == SETUP else "hold_level"
+        runs = measured(rule, TABLE_VALUES[arc], crossings[arc])
+        return {f"s{number}.{name}": value for number, skew in enumerate(sorted(runs))
+                for name, value in runs[skew].items()}
+    return run_deck
+
+
+def build_folder(tmp_path, monkeypatch, name="tables.json"):
+    conditions(tmp_path, monkeypatch)
+    tables = tmp_path / "tables" / CORNER / f"{CELL}.json"
+    tables.parent.mkdir(parents=True)
+    shutil.copy(CASES / name, tables)
+    return tmp_path
+
+
+def test_run_passes_where_each_sweep_crosses_at_its_table_value(tmp_path, monkeypatch):
+    build = build_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    assert sweep.run(build, SPEC) == 0
+    report = (build / "checks" / sweep.REPORT_NAME).read_text()
+    assert "Result: pass, 2 table values within their windows" in report
+    assert f"{SETUP} rise_constraint (push_out), table +41.500 ps" in report
+    assert f"{REMOVAL} rise_constraint (hold_level), table -21.500 ps" in report
+
+
+def test_run_misses_where_one_sweep_crosses_elsewhere(tmp_path, monkeypatch):
+    build = build_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck({SETUP: SETUP_NS + 3 * PS, REMOVAL: REMOVAL_NS}))
+    assert sweep.main(["--build", str(build), "--spec", str(SPEC)]) == 1
+    report = (build / "checks" / sweep.REPORT_NAME).read_text()
+    assert f"Result: FAIL, {SETUP} outside the window" in report
+
+
+def test_run_with_a_failed_deck_is_unusable(tmp_path, monkeypatch):
+    build = build_folder(tmp_path, monkeypatch)
+
+    def failed(text, run_dir, deck_name="deck", label=None):
+        raise ngspice.NgspiceError(f"{label}: failed measures s3.after")
+    monkeypatch.setattr(ngspice, "run_deck", failed)
+    assert sweep.run(build, SPEC) == 2
+    report = (build / "checks" / sweep.REPORT_NAME).read_text()
+    assert "failed measures s3.after" in report
+    assert "not judged" in report
+
+
+def test_run_without_constraint_tables_is_unusable(tmp_path, monkeypatch):
+    build = build_folder(tmp_path, monkeypatch, "no_constraints.json")
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    assert sweep.run(build, SPEC) == 2
+    assert "no constraints entry" in (build / "checks" / sweep.REPORT_NAME).read_text()
+
+
+def test_run_without_a_build_is_unusable(tmp_path):
+    assert sweep.run(tmp_path, SPEC) == 2
+    report = (tmp_path / "checks" / sweep.REPORT_NAME).read_text()
+    assert "no such table file" in report
+    assert "Result: FAIL" in report
+
+
+def test_run_without_a_netlist_is_unusable(tmp_path):
+    tables = tmp_path / "tables" / CORNER / f"{CELL}.json"
+    tables.parent.mkdir(parents=True)
+    shutil.copy(CASES / "tables.json", tables)
+    assert sweep.run(tmp_path, SPEC) == 2
+    report = (tmp_path / "checks" / sweep.REPORT_NAME).read_text()
+    assert "no such netlist" in report
+    assert "table +41.500 ps" in report
