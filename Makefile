@@ -23,7 +23,7 @@ CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_
 SAMPLE_CONSTRAINT_CELLS :=
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
 
-.PHONY: all venv extract lib sample samples bench gate gate-lib sweep check test signoff signoff-sample ci clean
+.PHONY: all venv extract lib sample samples bench gate gate-lib constraint-sweep sweep check test signoff signoff-sample ci clean
 
 all: lib
 
@@ -69,6 +69,10 @@ gate: venv
 gate-lib: venv
 	$(PYTHON) -m lagwear.checks.unseen --cells "$(CELLS)" --corners "$(CORNERS)" --out build/checks/lib
 
+# Second simulation of one constraint value per pass rule, on the full build
+constraint-sweep: venv
+	$(PYTHON) -m lagwear.checks.constraint_sweep --build build
+
 # Refresh the committed samples from a sample build
 samples: sample
 	@for corner in $(SAMPLE_CORNERS); do cp build/sample/$$corner.lib lib/sample/$$corner.lib; done
@@ -87,6 +91,7 @@ test: venv
 
 signoff: lib
 	$(MAKE) --no-print-directory gate-lib
+	$(MAKE) --no-print-directory constraint-sweep
 	signoff run signoff/lagwear.toml
 
 signoff-sample:

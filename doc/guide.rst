@@ -189,6 +189,47 @@ a miss fails CI.
 each cell and corner, the points of its written delay tables, and the ratio of
 the two.
 
+Constraint tables
+-----------------
+
+A constraint value is a skew in ns between the 50% crossings of the
+constrained edge and the related edge. For setup and recovery the constrained
+edge comes that much before the related edge, for hold and removal that much
+after it, so in every table a larger skew is safer and the value is the
+smallest skew that passes. A negative value is written as it is.
+
+Each point runs one case's set-up sequence, then the related edge with the
+point's related-pin slew and the constrained edge with its own slew. Every
+output drives 0.5 fF, since the tables have no load axis, and skews stay within
+2 ns of the related edge. The time step is bounded at 10 ps, because the
+settled stretches of a constraint run need no finer step and the values moved
+by no more than 1 ps against a bound of 2 or 3.1 ps.
+
+=============  ==================================================================
+Rule           A skew passes when
+=============  ==================================================================
+``push_out``   the output ends within 10% of VDD of ``level`` and its delay from
+               the trigger edge is at most 10% (the kit's
+               ``violation_delay_degrade_pct``) above the delay at a 2 ns skew
+``hold_level`` the output stays within 10% of VDD of ``level`` from the related
+               edge to the end of the run
+=============  ==================================================================
+
+The search runs inside the deck. The first point of each case's walk over the
+grid starts from a bracket of plus and minus 2 ns, and each later point from
+the previous point's value plus and minus 32 ps. An end that does not fail or
+pass is pushed out by doubling, at most six times, and a bracket that never
+straddles stops the build with the arc and point named. Bisection stops when
+the bracket is under 0.5 ps wide or after 16 halvings, and the passing end is
+the value. Probe and gate points start from the value at the lower grid corner
+of their cell. A table keeps the largest value over its cases and side states.
+
+Constraint grids start on the kit's 3 x 3 grid and are refined like delay
+grids, with an absolute bound of 5 ps. ``make lib`` builds the constraint
+tables of the cells in the Makefile's ``CONSTRAINT_CELLS``. The CI sample
+builds none, because their runs do not fit the CI budget, and ``make gate-lib``
+judges them on the full build.
+
 Pending list
 ------------
 

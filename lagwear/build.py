@@ -213,6 +213,7 @@ class Cell:
                 self.rounds[key] = 0
         self.constraint_grids = {}
         self.constraint_rounds = {}
+        self.constraint_points = {}
         if constraints_wanted:
             for constraint in cell.constraints:
                 for case in constraint.cases:
@@ -236,49 +237,60 @@ class Cell:
             points.extend(table_points(conditions, arc, case, [(s, c) for s in slews for c in loads]))
         return points + capacitance_points(conditions)
 
-    def constraint_walks(self, conditions):
-        """Grid points of every constraint case and side, each walked in one order."""
-        points = []
+    def constraint_cases(self):
         for constraint in self.cell.constraints:
             for number, case in enumerate(constraint.cases):
-                if (constraint.key, case.table) not in self.constraint_grids:
-                    continue
-                slews, others = self.constraint_grids[(constraint.key, case.table)]
-                for side in range(len(case.sides)):
-                    for row, slew in enumerate(slews):
-                        walk = others if row % 2 == 0 else tuple(reversed(others))
-                        for other in walk:
-                            start = None if not points or points[-1]["_walk"] != (constraint.key, number, side) \
-                                else "previous"
-                            point = constraints.constraint_point(conditions, constraint, case, side, slew, other,
-                                                                 start)
-                            point["case"] = number
-                            point["_walk"] = (constraint.key, number, side)
-                            points.append(point)
-        for point in points:
-            del point["_walk"]
+                if (constraint.key, case.table) in self.constraint_grids:
+                    for side in range(len(case.sides)):
+                        yield constraint, number, case, side
+
+    def constraint_walks(self, conditions, results):
+        """Grid points of every constraint case and side.
+
+        The first round walks each grid in one order, each point starting from the one
+        before it. A point that a refinement adds starts from the nearest earlier grid
+        value, and earlier points keep their keys, so that only new points run.
+        """
+        points = []
+        stored = self.constraint_points.setdefault(conditions.corner.name, {})
+        for constraint, number, case, side in self.constraint_cases():
+            slews, others = self.constraint_grids[(constraint.key, case.table)]
+            walk = (constraint.key, number, side)
+            known = {coordinates[3:]: point for coordinates, point in stored.items() if coordinates[:3] == walk}
+            first = True
+            for row, slew in enumerate(slews):
+                for other in (others if row % 2 == 0 else tuple(reversed(others))):
+                    if (slew, other) in known:
+                        point = known[(slew, other)]
+                    else:
+                        if known:
+                            nearest = min(known, key=lambda pair: (abs(math.log(pair[0] / slew)),
+                                                                   abs(math.log(pair[1] / other))))
+                            start = results[known[nearest]["key"]]["value"]
+                        else:
+                            start = None if first else "previous"
+                        point = constraints.constraint_point(conditions, constraint, case, side, slew, other,
+                                                             start)
+                        point["case"] = number
+                        stored[walk + (slew, other)] = point
+                    points.append(point)
+                    first = False
         return points
 
-    def constraint_checks(self, conditions, grid_points, results):
-        """Probe and gate points of the constraint grids, each started from its nearest grid value."""
+    def constraint_checks(self, conditions, grid_points, results, make_set):
+        """Probe or gate points of the constraint grids, each started from its nearest grid value."""
         known = {(p["arc"], p["case"], p["side"], p["related_slew_ns"], p["constrained_slew_ns"]):
                  results[p["key"]]["value"] for p in grid_points}
-        probes, gates = [], []
-        for constraint in self.cell.constraints:
-            for number, case in enumerate(constraint.cases):
-                if (constraint.key, case.table) not in self.constraint_grids:
-                    continue
-                slews, others = self.constraint_grids[(constraint.key, case.table)]
-                for side in range(len(case.sides)):
-                    for target, pairs in ((probes, grids.probe_set(slews, others)),
-                                          (gates, grids.gate_set(slews, others))):
-                        for slew, other in pairs:
-                            nearest = (constraint.key, number, side, _below(slews, slew), _below(others, other))
-                            point = constraints.constraint_point(conditions, constraint, case, side, slew, other,
-                                                                 known[nearest])
-                            point["case"] = number
-                            target.append(point)
-        return probes, gates
+        points = []
+        for constraint, number, case, side in self.constraint_cases():
+            slews, others = self.constraint_grids[(constraint.key, case.table)]
+            for slew, other in make_set(slews, others):
+                nearest = (constraint.key, number, side, _below(slews, slew), _below(others, other))
+                point = constraints.constraint_point(conditions, constraint, case, side, slew, other,
+                                                     known[nearest])
+                point["case"] = number
+                points.append(point)
+        return points
 
     def check_points(self, conditions, slowest):
         """Probe and gate points of the current grids, in the side states that matter."""
@@ -348,7 +360,7 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
         planned = {}
         for entry in cells:
             for conditions in entry.conditions:
-                plan = {"grid": entry.grid_points(conditions), "walks": entry.constraint_walks(conditions)}
+                plan = {"grid": entry.grid_points(conditions), "walks": entry.constraint_walks(conditions, results)}
                 if entry.one_side:
                     plan["probes"], plan["gates"] = entry.check_points(conditions, None)
                 planned[(entry.cell.name, conditions.corner.name)] = plan
@@ -365,10 +377,10 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
                 if not entry.one_side:
                     slowest = slowest_values(conditions, plan["grid"], results)
                     plan["probes"], plan["gates"] = entry.check_points(conditions, slowest)
-                plan["constraint_probes"], plan["constraint_gates"] = entry.constraint_checks(
-                    conditions, plan["walks"], results)
+                plan["constraint_probes"] = entry.constraint_checks(
+                    conditions, plan["walks"], results, grids.probe_set)
         results.update(runner.run([
-            (conditions, sum((plan[part] for part in ("probes", "gates", "constraint_probes", "constraint_gates")
+            (conditions, sum((plan[part] for part in ("probes", "gates", "constraint_probes")
                               if not (part in ("probes", "gates") and entry.one_side)), []))
             for entry in cells for conditions in entry.conditions
             for plan in [planned[(entry.cell.name, conditions.corner.name)]]]))
@@ -400,6 +412,15 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
             first, second = grid_map[(arc, part)]
             print(f"  refine {entry.cell.name} {arc} {part}: {len(found)} probe misses, "
                   f"grid now {len(first)} x {len(second)}", flush=True)
+
+    # Simulate the constraint gate points of the final grids once
+    print("lagwear: constraint gate points", flush=True)
+    for entry in cells:
+        for conditions in entry.conditions:
+            plan = planned[(entry.cell.name, conditions.corner.name)]
+            plan["constraint_gates"] = entry.constraint_checks(conditions, plan["walks"], results, grids.gate_set)
+    results.update(runner.run([(conditions, planned[(entry.cell.name, conditions.corner.name)]["constraint_gates"])
+                               for entry in cells for conditions in entry.conditions]))
 
     # Leave out every table whose probes still miss
     left_out = {}

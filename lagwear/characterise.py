@@ -245,7 +245,7 @@ class Runner:
             before = None
             for point in points:
                 kind = "constraint" if point["kind"] == "constraint" else "delay"
-                if point.get("start") == "previous":
+                if point.get("start") == "previous" and "after" not in point:
                     if before is None or _chain(before) != _chain(point):
                         raise ValueError(f"{conditions.cell.name}: a point starts from a point of another walk")
                     point["after"] = before["key"]
@@ -343,7 +343,8 @@ def _chain(point):
 def _walks(points, results):
     """Split pending constraint points into walks that must run in order in one deck.
 
-    A point that follows a cached point starts from that point's stored value instead.
+    A point that follows a cached point runs as a copy that starts from that point's
+    stored value, so that its key stays that of the walk.
     """
     walks = []
     for point in points:
@@ -353,6 +354,6 @@ def _walks(points, results):
                 continue
             if point["after"] not in results:
                 raise ValueError(f"{point['cell']} {point['arc']}: the point before a walk's point is missing")
-            point["start"] = results[point["after"]]["value"]
+            point = dict(point, start=results[point["after"]]["value"])
         walks.append([point])
     return walks

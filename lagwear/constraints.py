@@ -12,8 +12,8 @@ TEMPLATE = "constraint.sp.j2"
 # Constraint tables have no load axis, so every output drives the same small load.
 LOAD_PF = 0.0005
 
-# Bound the time step at 10 ps. On the six dfrtp_4 tables at slews 0.5 and 1.5 ns this
-# gave the values of a 3.1 ps bound within one 0.5 ps bisection step, in 0.4 times the CPU.
+# Bound the time step at 10 ps. On the six dfrtp_4 tables at slews 0.01, 0.5 and 1.5 ns
+# this moved no value by more than 1 ps against a bound of 2 or 3.1 ps, in 0.4 times the CPU.
 MAX_STEP_NS = 0.01
 
 # Keep every skew within the reach either side of the related edge. The window
@@ -27,8 +27,8 @@ PUSHES = 6
 RESOLUTION_NS = 0.0005
 HALVINGS = 16
 
-# Stop at a bracket of the resolution or less. A 64 ps bracket halves to exactly
-# 0.5 ps, where rounding would otherwise decide, so the deck's limit is 1 fs wider.
+# Stop at a bracket under the resolution. A 64 ps bracket halves to 0.5 ps, where
+# rounding would otherwise decide, so the deck's limit is 1 fs narrower.
 RESOLUTION_GUARD_NS = 1e-6
 
 # The reference run, the two bracket ends, each push and each halving.
@@ -150,7 +150,7 @@ def constraint_point(conditions, constraint, case, side, related_slew_ns, constr
             "reach": _seconds(REACH_NS),
             "half_width": _seconds(HALF_WIDTH_NS),
             "pushes": PUSHES,
-            "resolution": _seconds(RESOLUTION_NS + RESOLUTION_GUARD_NS),
+            "resolution": _seconds(RESOLUTION_NS - RESOLUTION_GUARD_NS),
             "halvings": HALVINGS,
         },
         "judge": {

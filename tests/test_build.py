@@ -348,7 +348,7 @@ def run_inverter(tmp_path, monkeypatch, rise_delay):
     monkeypatch.setattr(ngspice, "run_deck_timed", fake)
     monkeypatch.setattr(ngspice, "base_key", lambda netlist, template: "base")
 
-    # Count the runs, two a round
+    # Count the runs, two a round and one for the constraint gate points
     runs = []
     original = characterise.Runner.run
 
@@ -388,9 +388,10 @@ def check_tables(data, surfaces, names):
 def test_build_refines_a_bent_table_until_its_probes_pass(tmp_path, monkeypatch):
     data, text, surfaces, runs = run_inverter(tmp_path, monkeypatch, bend)
     kit_slews, kit_loads = build.kit_grid(kit.read_cell(INV), cells.load_cell(INV).arcs[0])
-    rounds = len(runs) // 2
+    rounds = (len(runs) - 1) // 2
     refinements = rounds - 1
-    assert len(runs) == 2 * rounds and 1 <= refinements <= grids.ROUNDS
+    assert len(runs) == 2 * rounds + 1 and 1 <= refinements <= grids.ROUNDS
+    assert runs[-1] == 0
     assert data["refinements"] == {f"{INV_ARC} rise": refinements, f"{INV_ARC} fall": 0}
     assert data["left_out"] == []
 
@@ -411,7 +412,7 @@ def test_build_refines_a_bent_table_until_its_probes_pass(tmp_path, monkeypatch)
 
 def test_build_leaves_out_a_table_that_misses_after_the_last_round(tmp_path, monkeypatch):
     data, text, surfaces, runs = run_inverter(tmp_path, monkeypatch, bump)
-    assert len(runs) == 2 * (grids.ROUNDS + 1)
+    assert len(runs) == 2 * (grids.ROUNDS + 1) + 1
     assert data["refinements"] == {f"{INV_ARC} rise": grids.ROUNDS, f"{INV_ARC} fall": 0}
     assert data["left_out"] == [f"{INV_ARC} rise"]
 

@@ -254,7 +254,9 @@ def test_walk_and_pushes_use_their_counts(gate_results):
     counts = [result[1] for result in gate_results[:4]]
     print(f"transients: wide {counts[0]}, previous {counts[1]}, low end pushed {counts[2]}, "
           f"high end pushed {counts[3]}")
-    assert counts == [15, 10, 15, 16]
+    # A 64 ps bracket needs an eighth halving to get under 0.5 ps; the wide bracket's
+    # thirteenth halving already gives 0.49 ps
+    assert counts == [15, 11, 16, 17]
 
 
 def test_hold_level_limit_lies_inside_the_last_bracket(gate_results):

@@ -170,7 +170,8 @@ def test_walks_keep_order_and_start_after_a_cached_point():
     print("k1 is cached, so k2 starts from its value")
     walks = characterise._walks([points[0], points[2], points[3]], {"k1": {"value": 0.123}})
     assert [[point["key"] for point in walk] for walk in walks] == [["k0"], ["k2", "k3"]]
-    assert points[2]["start"] == 0.123 and points[3]["start"] == "previous"
+    assert walks[1][0]["start"] == 0.123 and walks[1][1]["start"] == "previous"
+    assert points[2]["start"] == "previous" and walks[1][0]["key"] == "k2"
 
 
 def test_walk_without_its_predecessor_is_refused():

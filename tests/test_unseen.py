@@ -478,3 +478,24 @@ def test_error_is_a_lagwear_error(tmp_path):
     with pytest.raises(LagwearError, match="no such table file"):
         unseen.run(tmp_path, [CELL], [CORNER], tmp_path / "out")
     assert (tmp_path / "out" / unseen.REPORT_NAME).is_file()
+
+
+def test_left_out_table_fails(tmp_path, capsys):
+    document = good()
+    document["left_out"] = ["Q.CLK.rising_edge fall"]
+    write(tmp_path, document)
+    expect_error(tmp_path, capsys, "left_out: names Q.CLK.rising_edge fall, tables that missed their probes")
+
+
+def test_empty_left_out_passes(tmp_path):
+    document = good()
+    document["left_out"] = []
+    write(tmp_path, document)
+    assert check(tmp_path) == 0
+
+
+def test_left_out_that_is_not_a_list_fails(tmp_path, capsys):
+    document = good()
+    document["left_out"] = "Q.CLK.rising_edge fall"
+    write(tmp_path, document)
+    expect_error(tmp_path, capsys, "left_out: is not a list")

@@ -244,6 +244,14 @@ def judge_file(path, cell, corner):
     delays = document.get("delays")
     if not isinstance(delays, dict) or not delays:
         raise _fail(path, "delays", "is missing or holds no arc")
+
+    # Refuse a file whose build left a table out, which the gate would otherwise not see
+    left_out = document.get("left_out", [])
+    if not isinstance(left_out, list):
+        raise _fail(path, "left_out", "is not a list")
+    if left_out:
+        raise _fail(path, "left_out", f"names {', '.join(map(str, left_out))}, tables that missed their "
+                                      f"probes after the last refinement and are not in the library")
     return judge_tables(path, cell, corner, document, DELAY) + judge_tables(path, cell, corner, document, CONSTRAINT)
 
 
