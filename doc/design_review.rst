@@ -29,7 +29,12 @@ the table names the row of ``signoff/pending`` that lists the part.
        Push-out applies where an output edge exists, and a hold rule (output
        within 10% of its rail and at the right final level) where it must not
        move. Definitions that signoff does not share go in ``[models] differs``.
-     - Not covered yet. Pending row ``plan:constraints:pass_rules``.
+     - Every ``[[constraint.case]]`` in ``cells/`` names ``push_out`` or
+       ``hold_level``, and ``lagwear/decks/constraint.sp.j2`` judges it.
+       ``tests/test_constraints.py`` holds each rule just inside and just past
+       its limit on small test circuits. signoff has not judged a built
+       constraint table yet, so ``[models] differs`` names nothing. Pending row
+       ``plan:constraints:full_build``.
    * - R2
      - A failed ``meas`` inside a control loop passes silently and keeps the
        previous value.
@@ -49,8 +54,11 @@ the table names the row of ``signoff/pending`` that lists the part.
      - high
      - Constraint grids are refined like delay grids, keeping the kit's three
        points.
-     - Not covered yet. Pending rows ``plan:constraints:tables`` and
-       ``plan:grids:refinement``.
+     - Constraint grids start on the kit's 3 x 3 and refine with the delay
+       grids under a 5 ps bound (``lagwear/build.py``). On dfrtp_4 at
+       tt_025C_1v80_fresh every table missed a probe in its first round and grew
+       to 4 x 4 or 5 x 5. Not yet run on the full build, pending row
+       ``plan:constraints:full_build``.
    * - R4
      - Plain kit netlists miss the 25% kit median bound.
      - high
@@ -153,8 +161,10 @@ the table names the row of ``signoff/pending`` that lists the part.
      - Carry a rule into the constraint pass rules. Where GCLK must pulse, it
        must reach within 10% of VDD and stay there until CLK falls, with a
        normal falling delay. A truncated pulse is a test case.
-     - Not covered yet, since the part is not built. Pending row
-       ``plan:constraints:pass_rules``.
+     - The dlclkp_4 cases where GCLK must pulse use ``push_out``, which fails a
+       skew unless GCLK ends within 10% of VDD at the end of the run, while CLK
+       is still high. No test with a runt pulse exists yet. Pending row
+       ``plan:constraints:runt_pulse``.
    * - C2
      - The CI budget leaves out the simulations of the accuracy gate. 10
        constraint tables x 64 gate points x 4 corners x 7 steps x 0.39 s come
@@ -164,8 +174,9 @@ the table names the row of ``signoff/pending`` that lists the part.
        budget is still to be set.
      - The delay gate's runs are part of the sample build stage, whose time
        ``make ci`` prints, and ``make bench`` counts them per cell and corner.
-       The constraint gate is not built yet and stands with the constraints
-       under ``plan:constraints:tables``.
+       The constraint gate is built, but its runs do not fit the CI budget,
+       so the CI sample builds no constraint table (K1). Pending row
+       ``plan:constraints:ci_sample``.
    * - C3
      - Constraint searches leave out side states, so SCE and DE limits can be
        optimistic. DE falling before CLK has no pass rule for setup.
@@ -173,8 +184,11 @@ the table names the row of ``signoff/pending`` that lists the part.
      - Search each constraint in every side state that changes the captured
        value and keep the largest. Give DE falling before CLK a setup pass
        rule.
-     - Not covered yet, since the part is not built. Pending row
-       ``plan:constraints:side_states``.
+     - The DE and SCE tables of edfxtp_1 and sdfxtp_1 have one case for each
+       output state with the selected data away from Q, and the table keeps
+       the largest. DE falling before CLK has a ``hold_level`` setup rule.
+       ``tests/test_cells.py`` reads the cases. Not yet run on the full build,
+       pending row ``plan:constraints:full_build``.
    * - C4
      - Full stress on both device types is not the worst case. The failing case
        is inv_1 with its input held low for 10 years at 125 C, measured with a
@@ -213,3 +227,76 @@ the table names the row of ``signoff/pending`` that lists the part.
        catalogue, the decks, Liberty and specify.
      - Not covered yet, since the part is not built. Pending row
        ``plan:constraints:min_pulse_width``.
+
+Review of the constraint plan
+-----------------------------
+
+The constraint part was given, with its requirements and the plan as built, to
+one reviewer who had no part in it. The reviewer read the catalogue cases, the
+deck and the build flow, traced every constraint case of the six cells by hand,
+and ran the six dfrtp_4 tables at slews of 0.01 ns with two time-step bounds.
+Its findings are K1 to K7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 28 32
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - K1
+     - CI never runs the constraint gate. The CI sample builds no constraint
+       table, so ``make gate`` judges none, although a miss must fail CI and
+       the sample keeps a flip-flop with reset and the clock gate.
+     - high
+     - Build the sample's constraint tables in CI once the engine is fast
+       enough. Leaving them out does not meet the requirement.
+     - Not covered. One dfrtp_4 constraint point takes 11 to 17 transients of
+       about 0.4 s, and every dfrtp_4 table grew from 3 x 3 to 4 x 4 or 5 x 5
+       in its first round, so the sample's two cells at four corners would
+       take longer on two cores than the whole CI budget. Pending row
+       ``plan:constraints:ci_sample``.
+   * - K2
+     - No target ran the skew sweep on a built table.
+     - high
+     - Run the sweep on the full build.
+     - ``make constraint-sweep``, part of ``make signoff``. Not in CI, for the
+       reason of K1.
+   * - K3
+     - A constraint table whose probes still miss after three rounds left the
+       library quietly, and the gate could not see it.
+     - high
+     - Fail the gate on any table that the build left out.
+     - ``lagwear/checks/unseen.py`` refuses a table file whose ``left_out``
+       names a table, ``tests/test_unseen.py::test_left_out_table_fails``.
+   * - K4
+     - Gate points ran in every round, although only the last round's are
+       used, which wasted 38% of a refined 3 x 3 table's constraint points.
+     - medium
+     - Simulate gate points once, after the last round.
+     - Done for constraint gate points. Delay gate points still run in every
+       round, which saves a model load per cell and corner and wastes the gate
+       points of the few refined delay tables.
+   * - K5
+     - Chained cache keys made every refinement re-simulate nearly all of a
+       table's earlier grid points, because the walk order changed.
+     - medium
+     - Keep earlier points' keys and start added points from the nearest
+       earlier grid value.
+     - ``Cell.constraint_walks`` in ``lagwear/build.py`` and
+       ``tests/test_runner.py::test_walks_keep_order_and_start_after_a_cached_point``.
+   * - K6
+     - The 10 ps step bound was checked at slews of 0.5 and 1.5 ns only. At
+       0.01 ns one value moved by 0.98 ps.
+     - low
+     - State the measured worst.
+     - The source and the guide say that no value moved by more than 1 ps.
+   * - K7
+     - The bisection stopped at a bracket of exactly 0.5 ps, where the
+       requirement says under 0.5 ps.
+     - low
+     - Stop strictly under 0.5 ps.
+     - ``lagwear/constraints.py`` and
+       ``tests/test_constraints.py::test_walk_and_pushes_use_their_counts``.
