@@ -11,7 +11,7 @@ On a fresh machine you need two commands.
 | Build the libraries (every cell, six corners) | `make lib` |
 | Run the tests (CI sample, signoff, own checks, pytest) | `make ci` |
 
-`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises it and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. `make ci` builds the CI sample afresh, runs the unseen-point accuracy gate, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
+`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the sequential cells, and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. The constraint tables take most of its time. The CI sample builds delay tables only. `make ci` builds the CI sample afresh, runs the unseen-point accuracy gate, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
 
 ## Tools you need
 
@@ -31,7 +31,8 @@ On a fresh machine you need two commands.
 | `make sample` | characterises the CI sample at the four CI corners |
 | `make samples` | copies the sample libraries to `lib/sample/` |
 | `make gate` | compares the sample's tables with direct runs at points off every grid |
-| `make gate-lib` | the same on the full build |
+| `make gate-lib` | the same on the full build, constraint tables included |
+| `make constraint-sweep` | checks one constraint value per pass rule by a sweep of plain transients |
 | `make bench` | builds everything from an empty cache and reports transients, model loads and CPU time per cell and corner |
 | `make sweep` | runs the Id-Vg check of the shift mechanism |
 | `make check` | runs the ageing order, library name and capacitance checks on the sample |
