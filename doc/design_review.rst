@@ -163,8 +163,10 @@ the table names the row of ``signoff/pending`` that lists the part.
        normal falling delay. A truncated pulse is a test case.
      - The dlclkp_4 cases where GCLK must pulse use ``push_out``, which fails a
        skew unless GCLK ends within 10% of VDD at the end of the run, while CLK
-       is still high. No test with a runt pulse exists yet. Pending row
-       ``plan:constraints:runt_pulse``.
+       is still high. ``tests/test_runt_pulse.py`` sweeps GATE falling after CLK
+       on dlclkp_4 at tt_025C_1v80_fresh and 0.01 ns slews, finds the skews
+       where GCLK makes a runt pulse, and holds them all below the hold value
+       that the bisection gives.
    * - C2
      - The CI budget leaves out the simulations of the accuracy gate. 10
        constraint tables x 64 gate points x 4 corners x 7 steps x 0.39 s come
