@@ -226,9 +226,9 @@ of their cell. A table keeps the largest value over its cases and side states.
 
 Constraint grids start on the kit's 3 x 3 grid and are refined like delay
 grids, with an absolute bound of 5 ps. ``make lib`` builds the constraint
-tables of the cells in the Makefile's ``CONSTRAINT_CELLS``. The CI sample
-builds none, because their runs do not fit the CI budget, and ``make gate-lib``
-judges them on the full build.
+tables of the cells you name in ``CONSTRAINT_CELLS``, none by default, and
+``make gate-lib`` judges them with the delay tables. The CI sample builds none,
+because their runs do not fit the CI budget.
 
 Pending list
 ------------

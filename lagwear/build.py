@@ -501,11 +501,16 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
 
 
 def write_bench(path, cells, runner, elapsed):
-    """Transients, model loads and CPU time per cell and corner against the table points."""
+    """Transients, model loads and CPU time per cell and corner against the table points.
+
+    A table point is a grid point of one output edge's delay and transition tables, or
+    of one constraint table.
+    """
     rows = [["cell", "corner", "transients", "model loads", "CPU s", "table points", "transients per point"]]
     total = [0, 0, 0.0, 0]
     for entry in cells:
-        table_points = sum(len(slews) * len(loads) for slews, loads in entry.grids.values())
+        table_points = sum(len(first) * len(second) for first, second in
+                           [*entry.grids.values(), *getattr(entry, "constraint_grids", {}).values()])
         for conditions in entry.conditions:
             transients, loads, cpu = runner.usage.get((entry.cell.name, conditions.corner.name), (0, 0, 0.0))
             rows.append([entry.cell.name, conditions.corner.name, str(transients), str(loads),
