@@ -23,7 +23,7 @@ CONSTRAINT_CELLS :=
 SAMPLE_CONSTRAINT_CELLS :=
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
 
-.PHONY: all venv extract lib sample samples bench gate gate-lib constraint-sweep sweep check test signoff signoff-sample ci clean
+.PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep sweep check test signoff signoff-sample ci clean
 
 all: lib
 
@@ -69,6 +69,10 @@ gate: venv
 gate-lib: venv
 	$(PYTHON) -m lagwear.checks.unseen --cells "$(CELLS)" --corners "$(CORNERS)" --out build/checks/lib
 
+# Ageing order of every cell at every corner of the full build
+check-lib: venv
+	$(LAGWEAR) check --cells "$(CELLS)" --corners "$(CORNERS)" --pending signoff/pending
+
 # Second simulation of one constraint value per pass rule, on the full build
 constraint-sweep: venv
 	$(PYTHON) -m lagwear.checks.constraint_sweep --build build
@@ -92,6 +96,7 @@ test: venv
 # Sweep a constraint value only where dfrtp_4's constraint tables were built
 signoff: lib
 	$(MAKE) --no-print-directory gate-lib
+	$(MAKE) --no-print-directory check-lib
 	$(if $(filter sky130_fd_sc_hd__dfrtp_4,$(CONSTRAINT_CELLS)),$(MAKE) --no-print-directory constraint-sweep)
 	signoff run signoff/lagwear.toml
 

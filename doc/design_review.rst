@@ -218,10 +218,12 @@ the table names the row of ``signoff/pending`` that lists the part.
      - None yet. A change of the rule, for example a slowdown required only
        where the driving device is aged and any speed-up confirmed by a second
        run and reported, is a design change that needs its own review first.
-     - Still open and listed. The three missed tables stand in
-       ``signoff/pending`` under ``lagwear-check:aged_no_faster:...`` and
-       ``lagwear-check:temperature_order:...``, and the check fails CI on any
-       miss that is not listed.
+     - Still open and listed. Every missed table stands in
+       ``signoff/pending`` under ``lagwear-check:aged_no_faster:...`` or
+       ``lagwear-check:temperature_order:...`` with its worst point. All of
+       them are transition tables, and no delay table of the nine cells misses
+       either check. ``make check`` fails CI on any miss of the sample that is
+       not listed, and ``make check-lib`` does the same on the full build.
    * - C6
      - The sequential views have no minimum pulse width.
      - medium
@@ -235,7 +237,7 @@ Review of the constraint plan
 
 The constraint part was given, with its requirements and the plan as built, to
 one reviewer who had no part in it. The reviewer read the catalogue cases, the
-deck and the build flow, traced every constraint case of the six cells by hand,
+deck and the build flow, traced every constraint case of the six cells step by step,
 and ran the six dfrtp_4 tables at slews of 0.01 ns with two time-step bounds.
 Its findings are K1 to K7.
 
