@@ -30,6 +30,13 @@ def cell_netlist_path(build, corner_name, cell_name):
     return Path(build) / corner_name / f"{cell_name}.sp"
 
 
+def cell_conditions(source, target, cell, kit_cell, corner, ageing, header):
+    """Write the cell's netlist for one corner and return what its decks need."""
+    netlist.write_cell_netlist(source, target, cell.name, corner, ageing, cell.inputs)
+    return characterise.Conditions(cell, corner, target, characterise.subckt_ports(target, cell.name),
+                                   header, kit_cell.max_capacitance)
+
+
 def kit_grid(kit_cell, arc):
     key = (arc.pin, arc.related_pin, arc.timing_type)
     if key not in kit_cell.delay_grids:
@@ -344,10 +351,7 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
         conditions = []
         for corner in corners:
             target = cell_netlist_path(build, corner.name, cell.name)
-            netlist.write_cell_netlist(source, target, cell.name, corner, ageing, cell.inputs)
-            conditions.append(characterise.Conditions(
-                cell, corner, target, characterise.subckt_ports(target, cell.name), header,
-                kit_cell.max_capacitance))
+            conditions.append(cell_conditions(source, target, cell, kit_cell, corner, ageing, header))
         wanted = constraint_cells is None or cell.name in constraint_cells
         cells.append(Cell(cell, kit_cell, conditions, wanted))
     print(f"lagwear: {len(cells)} cells, {len(corners)} corners", flush=True)

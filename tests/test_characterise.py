@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from lagwear import build, cells, characterise, ngspice
+from lagwear import build, cells, characterise
 from lagwear.ngspice import NgspiceError
 
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from lagwear import build, cells, characterise, constraints, kit, netlist, ngspice, spec
+from lagwear import build, cells, characterise, constraints, kit, ngspice, spec
 from lagwear.ngspice import NgspiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -306,13 +306,10 @@ def test_bracket_that_never_straddles_fails(fault_error):
 # Extracted flip-flop
 
 def test_dfrtp_setup_rise_point(tmp_path):
-    corner = spec.load(SPEC).corner(CORNER)
-    cell = cells.load_cell(DFRTP)
-    target = tmp_path / f"{DFRTP}.sp"
-    netlist.write_cell_netlist(build.extracted_path(ROOT / "build", DFRTP), target, DFRTP, corner,
-                               spec.load(SPEC), cell.inputs)
-    setting = characterise.Conditions(cell, corner, target, characterise.subckt_ports(target, DFRTP),
-                                      kit.read_header(), kit.read_cell(DFRTP).max_capacitance)
+    ageing = spec.load(SPEC)
+    setting = build.cell_conditions(build.extracted_path(ROOT / "build", DFRTP), tmp_path / f"{DFRTP}.sp",
+                                    cells.load_cell(DFRTP), kit.read_cell(DFRTP), ageing.corner(CORNER),
+                                    ageing, kit.read_header())
     constraint, case = arc(setting, "D.CLK.setup_rising", "rise_constraint")
     point = constraints.constraint_point(setting, constraint, case, 0, 0.01, 0.01)
     [(value, transients, reference)], seconds = constraints.run(setting, [point], tmp_path / "run", "dfrtp")

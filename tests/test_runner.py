@@ -1,7 +1,6 @@
 """Cached runs of table points"""
 
 import re
-from pathlib import Path
 
 import pytest
 

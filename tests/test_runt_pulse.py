@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lagwear import build, cells, characterise, constraints, kit, netlist, ngspice, spec
+from lagwear import build, cells, characterise, constraints, kit, ngspice, spec
 from lagwear.checks import constraint_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,13 +29,10 @@ SKEW_DIGITS = 6
 
 
 def clock_gate_conditions(folder):
-    corner = spec.load(SPEC).corner(CORNER)
-    cell = cells.load_cell(CELL)
-    target = folder / f"{CELL}.sp"
-    netlist.write_cell_netlist(build.extracted_path(ROOT / "build", CELL), target, CELL, corner,
-                               spec.load(SPEC), cell.inputs)
-    return characterise.Conditions(cell, corner, target, characterise.subckt_ports(target, CELL),
-                                   kit.read_header(), kit.read_cell(CELL).max_capacitance)
+    ageing = spec.load(SPEC)
+    return build.cell_conditions(build.extracted_path(ROOT / "build", CELL), folder / f"{CELL}.sp",
+                                 cells.load_cell(CELL), kit.read_cell(CELL), ageing.corner(CORNER),
+                                 ageing, kit.read_header())
 
 
 def hold_fall_point(setting):
