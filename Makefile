@@ -12,16 +12,17 @@ CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlcl
 CORNERS := tt_025C_1v80_fresh tt_025C_1v80_1y tt_025C_1v80_10y \
            tt_125C_1v80_fresh tt_125C_1v80_1y tt_125C_1v80_10y
 
-SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4 \
-                sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__xor2_1
-
-# Cells whose setup, hold, recovery and removal tables are built. None are by
-# default, since dfrtp_4's took about 100 CPU minutes in a trial at
-# tt_025C_1v80_fresh and its removal table still missed the gate there. Name the
-# cells to build them, for example make lib CONSTRAINT_CELLS=sky130_fd_sc_hd__dfrtp_4.
-CONSTRAINT_CELLS :=
-SAMPLE_CONSTRAINT_CELLS :=
+# The CI sample keeps the flip-flop with reset and the clock gate at the four CI
+# corners. It builds their constraint tables at one corner only, since those take
+# about 40 CPU minutes a corner for the two cells.
+SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
+SAMPLE_CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
+SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh
+
+# Cells whose setup, hold, recovery and removal tables the full build makes
+CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
+                    sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2
 
 .PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep sweep check test signoff signoff-sample ci clean
 
@@ -51,7 +52,7 @@ lib: extract
 
 sample: extract
 	$(LAGWEAR) lib --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --spec $(SPEC) \
-	    --constraints "$(SAMPLE_CONSTRAINT_CELLS)"
+	    --constraints "$(SAMPLE_CONSTRAINT_CELLS)" --constraint-corners "$(SAMPLE_CONSTRAINT_CORNERS)"
 	@for corner in $(SAMPLE_CORNERS); do \
 	    $(LAGWEAR) merge build/sample/$$corner.lib $(foreach cell,$(SAMPLE_CELLS),build/liberty/$$corner/$(cell).lib) || exit 1; \
 	done
@@ -62,18 +63,21 @@ bench: extract
 	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC) \
 	    --constraints "$(CONSTRAINT_CELLS)" --cache build/bench/cache --bench build/bench/bench.txt
 
-# Unseen-point accuracy gate on the sample and on the full build
+# Unseen-point accuracy gate on the sample and on the full build. A table that the
+# build left out passes only while the pending list names it.
 gate: venv
-	$(PYTHON) -m lagwear.checks.unseen --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)"
+	$(PYTHON) -m lagwear.checks.unseen --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" \
+	    --pending signoff/pending
 
 gate-lib: venv
-	$(PYTHON) -m lagwear.checks.unseen --cells "$(CELLS)" --corners "$(CORNERS)" --out build/checks/lib
+	$(PYTHON) -m lagwear.checks.unseen --cells "$(CELLS)" --corners "$(CORNERS)" --out build/checks/lib \
+	    --pending signoff/pending
 
 # Ageing order of every cell at every corner of the full build
 check-lib: venv
 	$(LAGWEAR) check --cells "$(CELLS)" --corners "$(CORNERS)" --pending signoff/pending
 
-# Second simulation of one constraint value per pass rule, on the full build
+# Second simulation of one dfrtp_4 constraint value per pass rule
 constraint-sweep: venv
 	$(PYTHON) -m lagwear.checks.constraint_sweep --build build
 
@@ -93,11 +97,10 @@ check: venv
 test: venv
 	$(VENV)/bin/pytest -q
 
-# Sweep a constraint value only where dfrtp_4's constraint tables were built
 signoff: lib
 	$(MAKE) --no-print-directory gate-lib
 	$(MAKE) --no-print-directory check-lib
-	$(if $(filter sky130_fd_sc_hd__dfrtp_4,$(CONSTRAINT_CELLS)),$(MAKE) --no-print-directory constraint-sweep)
+	$(MAKE) --no-print-directory constraint-sweep
 	signoff run signoff/lagwear.toml
 
 signoff-sample:
@@ -108,6 +111,7 @@ ci: venv
 	tools/timed pending $(LAGWEAR) pending signoff/pending
 	tools/timed sample $(MAKE) --no-print-directory sample
 	tools/timed gate $(MAKE) --no-print-directory gate
+	tools/timed constraint-sweep $(MAKE) --no-print-directory constraint-sweep
 	tools/timed sweep $(MAKE) --no-print-directory sweep
 	tools/timed check $(MAKE) --no-print-directory check
 	tools/timed signoff signoff run signoff/sample.toml

@@ -257,24 +257,24 @@ Its findings are K1 to K7.
      - high
      - Build the sample's constraint tables in CI once the engine is fast
        enough. Leaving them out does not meet the requirement.
-     - Not covered. One dfrtp_4 constraint point takes 11 to 17 transients of
-       about 0.4 s, and every dfrtp_4 table grew from 3 x 3 to 4 x 4 or 5 x 5
-       in its first round, so the sample's two cells at four corners would
-       take longer on two cores than the whole CI budget. Pending row
-       ``plan:constraints:ci_sample``.
+     - Covered at one corner. The CI sample builds the constraint tables of
+       dfrtp_4 and dlclkp_4 at tt_025C_1v80_fresh, and ``make gate`` judges
+       them. At the other three CI corners they would not fit the budget
+       (K8). Pending row ``plan:constraints:ci_sample``.
    * - K2
      - No target ran the skew sweep on a built table.
      - high
      - Run the sweep on the full build.
-     - ``make constraint-sweep``, part of ``make signoff``. Not in CI, for the
-       reason of K1.
+     - ``make constraint-sweep``, part of ``make signoff`` and of CI, which
+       sweeps the CI sample's tables at tt_025C_1v80_fresh.
    * - K3
      - A constraint table whose probes still miss after three rounds left the
        library quietly, and the gate could not see it.
      - high
      - Fail the gate on any table that the build left out.
-     - ``lagwear/checks/unseen.py`` refuses a table file whose ``left_out``
-       names a table, ``tests/test_unseen.py::test_left_out_table_fails``.
+     - ``lagwear/checks/unseen.py`` fails on a left-out table unless
+       ``signoff/pending`` names it with its error, and on a row whose table
+       is no longer left out. ``tests/test_unseen.py``.
    * - K4
      - Gate points ran in every round, although only the last round's are
        used, which wasted 38% of a refined 3 x 3 table's constraint points.
@@ -296,7 +296,8 @@ Its findings are K1 to K7.
        0.01 ns one value moved by 0.98 ps.
      - low
      - State the measured worst.
-     - The source and the guide say that no value moved by more than 1 ps.
+     - The bound is now 20 ps (K8 to K11). The source and the guide state its
+       measured worst of 1.95 ps.
    * - K7
      - The bisection stopped at a bracket of exactly 0.5 ps, where the
        requirement says under 0.5 ps.
@@ -304,3 +305,57 @@ Its findings are K1 to K7.
      - Stop strictly under 0.5 ps.
      - ``lagwear/constraints.py`` and
        ``tests/test_constraints.py::test_walk_and_pushes_use_their_counts``.
+
+Review of the faster constraint engine
+--------------------------------------
+
+The faster engine was given, with the constraint requirements and the plan, to
+one reviewer who had no part in it. The plan placed both edges again for each
+skew, raised the time step bound from 10 to 20 ps, let each set-up step settle
+for 1 ns, kept the skew sweep on a fixed window and built the CI sample's
+constraint tables at the four CI corners. The reviewer ran decks of the four
+other sequential cells at tt_125C_1v80_10y with both engines and several
+bounds, and read the deck and the tests. Its findings are K8 to K11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 28 32
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - K8
+     - The CI sample's constraint tables cannot fit the budget at four
+       corners. Each run is about 2.6 times cheaper, but dfrtp_4 still needs
+       about 17,000 transients a corner.
+     - high
+     - Cut the count or take the conflict to the budget.
+     - The CI sample builds its constraint tables at tt_025C_1v80_fresh only
+       and drops inv_1, nand2_1 and xor2_1, which the budget allows. The
+       other three corners stand in ``plan:constraints:ci_sample``.
+   * - K9
+     - A 1 ns settle for set-up steps is too short. sdfxtp_1 SCD hold rise at
+       0.01 and 0.01 ns and tt_125C_1v80_10y moved by 2.44 ps.
+     - medium
+     - Keep the per-skew placement and the delay settle of about 1.5 ns.
+     - ``lagwear/constraints.py`` settles each set-up step for the output's
+       settle time, as before.
+   * - K10
+     - No test read the deck's per-skew placement.
+     - medium
+     - Test the placement at both ends of the reach and where the leading
+       edge changes.
+     - ``tests/test_constraints.py::test_deck_places_both_edges_for_each_skew``
+       runs the deck's own placement lines in ngspice at six skews.
+   * - K11
+     - The skew sweep took the bisection's time step and set-up sequence, so
+       it could not see an error of either.
+     - medium
+     - Give the sweep its own 2 ps step, and a hold arc of a cell with a data
+       step.
+     - The sweep runs at a 2 ps bound,
+       ``tests/test_constraint_sweep.py::test_deck_runs_one_transient_a_skew``.
+       It still shares the set-up sequence, and its hold arc is dlclkp_4's,
+       since sdfxtp_1 is not in the CI sample.

@@ -33,8 +33,9 @@ Set ``PDK_ROOT`` to the folder that holds ``sky130A``. ``make lib`` creates
 the Python environment, extracts each cell, and characterises the cells named
 in the Makefile's ``CELLS`` at the six corners. ``make ci``
 runs the CI stages one after another (the pending list check, the sample
-build, the Id-Vg shift sweep, the own checks, ``signoff run
-signoff/sample.toml`` and pytest), prints the time of each stage and ends with
+build, the unseen-point gate, the constraint skew sweep, the Id-Vg shift sweep,
+the own checks, ``signoff run signoff/sample.toml`` and pytest), prints the
+time of each stage and ends with
 the pending list. ``lagwear lib`` prints a line as each deck ends, with the
 cell, the corner, the points run so far out of those to run, the transients and
 the elapsed time, and a summary with the model loads and cache hits.
@@ -54,7 +55,7 @@ Path                                   Contents
 ``build/liberty/CORNER/CELL.lib``      one-cell library
 ``build/liberty/CORNER.lib``           merged library of the corner
 ``build/sample/CORNER.lib``            merged library of the CI sample
-``build/tables/CORNER/CELL.json``      delay, transition and capacitance tables in full precision
+``build/tables/CORNER/CELL.json``      every table and its gate values in full precision
 ``build/checks``                       reports of the shift sweep and the own checks
 ``build/runs``                         decks and ngspice output, one folder a deck
 ``build/cache``                        measured values of each point, kept by joblib
@@ -179,10 +180,13 @@ grid points around it. A side state that is slowest at none of the four is not
 simulated there.
 
 The gate points of the final grid are stored with each table in
-``build/tables/CORNER/CELL.json``. ``make gate`` (the CI sample) and
-``make gate-lib`` (the full build) compare them with the tables under the same
-bound and write ``build/checks/unseen.txt``. The gate never moves a grid, and
-a miss fails CI.
+``build/tables/CORNER/CELL.json``. The build compares them with the tables
+under the same bound, and a table that misses at a corner is left out of that
+corner's library and listed in ``left_out``. ``make gate`` (the CI sample) and
+``make gate-lib`` (the full build) judge the tables again from the JSON files
+and write ``build/checks/unseen.txt``. They fail on any table that misses, and
+on a left-out table that ``signoff/pending`` does not name. The gate never
+moves a grid.
 
 ``make bench`` builds every cell at every corner from an empty cache and writes
 ``build/bench/bench.txt``, with the transients, model loads and CPU time of
@@ -201,9 +205,15 @@ smallest skew that passes. A negative value is written as it is.
 Each point runs one case's set-up sequence, then the related edge with the
 point's related-pin slew and the constrained edge with its own slew. Every
 output drives 0.5 fF, since the tables have no load axis, and skews stay within
-2 ns of the related edge. The time step is bounded at 10 ps, because the
-settled stretches of a constraint run need no finer step and the values moved
-by no more than 1 ps against a bound of 2 or 3.1 ps.
+2 ns of the related edge. For each skew the deck places both edges again, so
+that the earlier one starts as the set-up sequence has settled, and ends the
+run one settle time after the later one. A run therefore lasts only as long as
+its skew needs.
+
+The time step is bounded at 20 ps. The bound, not the edges, sets the number
+of time points, so a run costs in proportion to its length. On 40 points of
+dfrtp_4 and dlclkp_4 (every table, four slew pairs, tt_025C_1v80_fresh), the
+20 ps bound moved no value by more than 1.95 ps from a run at a 2 ps bound.
 
 =============  ==================================================================
 Rule           A skew passes when
@@ -225,10 +235,24 @@ the value. Probe and gate points start from the value at the lower grid corner
 of their cell. A table keeps the largest value over its cases and side states.
 
 Constraint grids start on the kit's 3 x 3 grid and are refined like delay
-grids, with an absolute bound of 5 ps. ``make lib`` builds the constraint
-tables of the cells you name in ``CONSTRAINT_CELLS``, none by default, and
-``make gate-lib`` judges them with the delay tables. The CI sample builds none,
-because their runs do not fit the CI budget.
+grids, with an absolute bound of 5 ps. Their gate points run once, after the
+last round. ``make lib`` builds the constraint tables of the six sequential
+cells (``CONSTRAINT_CELLS``) at every corner, and ``make gate-lib`` judges them
+with the delay tables. The CI sample builds those of dfrtp_4 and dlclkp_4 at
+tt_025C_1v80_fresh only (``SAMPLE_CONSTRAINT_CORNERS``), because at the four
+CI corners they would take about 150 CPU minutes, more than the CI budget.
+
+``make constraint-sweep`` simulates one table value per pass rule again, as a
+row of plain transients at skews 1 ps apart around the value, with a 2 ps time
+step and a fixed window of 2 ns either side of the related edge. It passes when
+the rule changes from fail to pass within 0.5 ps of the table value.
+
+==============  =====================================  ==========================================
+Rule            Cell and arc                           Table
+==============  =====================================  ==========================================
+``push_out``    dfrtp_4 ``D.CLK.setup_rising``         rise_constraint at slews 0.01 and 0.01 ns
+``hold_level``  dlclkp_4 ``GATE.CLK.hold_rising``      rise_constraint at slews 0.01 and 0.01 ns
+==============  =====================================  ==========================================
 
 Pending list
 ------------
@@ -241,11 +265,13 @@ Key                                                Meaning
 =================================================  ====================================================
 ``lagwear:liberty:CELL/CORNER/present``            a cell left out of the whole-library sign-off
 ``lagwear-check:CHECK:CELL/CORNER/ARC/TABLE``      a table missed by ``aged_no_faster`` or ``temperature_order``
+``lagwear-check:left_out:CELL/CORNER/ARC/PART``     a table that the build left out, with its measured error
 ``plan:PART:ITEM``                                 a part of the design that is not built yet
 =================================================  ====================================================
 
 ``make check`` fails on a missed table that the list does not name, and on a
-row whose table no longer misses. ``lagwear pending`` fails on any row that
+row whose table no longer misses. ``make gate`` does the same for left-out
+tables. ``lagwear pending`` fails on any row that
 names an accuracy gate (signoff's reference and arcs checks, the kit median
 goal, unseen points or timed paths), because those are never excused.
 

@@ -201,6 +201,32 @@ def judge_constraints(tables, points, results):
             for key, values in measured.items()}
 
 
+def gate_judgements(conditions, plan, results):
+    """(kind, arc, part, table name, [Point, ...]) for every table of one cell and corner against its gate set."""
+    tables, _ = assemble(conditions, plan["grid"], results)
+    judged = [("delay", arc, output, name, points)
+              for (arc, output, name), points in _judge(conditions, tables, plan["gates"], results).items()]
+    if plan["walks"]:
+        limits = constraint_tables(plan["walks"], results)
+        judged.extend(("constraint", arc, table, table, points) for (arc, table), points
+                      in judge_constraints(limits, plan["constraint_gates"], results).items())
+    return judged
+
+
+def constraint_steps(points, results):
+    """Bisection runs per constraint table, as {"ARC TABLE": [points, transients]} over its grid, probe and gate points."""
+    steps = {}
+    seen = set()
+    for point in points:
+        if point["key"] in seen:
+            continue
+        seen.add(point["key"])
+        counts = steps.setdefault(f"{point['arc']} {point['table']}", [0, 0])
+        counts[0] += 1
+        counts[1] += int(results[point["key"]]["transients"])
+    return steps
+
+
 def _table_json(table):
     return {"index_1": table.index_1, "index_2": table.index_2, "values": table.values}
 
@@ -208,9 +234,10 @@ def _table_json(table):
 class Cell:
     """One cell's catalogue entry, kit grids and conditions at each corner."""
 
-    def __init__(self, cell, kit_cell, conditions, constraints_wanted=True):
+    def __init__(self, cell, kit_cell, conditions, constraints_wanted=True, constraint_corners=None):
         self.cell = cell
         self.conditions = conditions
+        self.constraint_corners = constraint_corners
         self.grids = {}
         self.rounds = {}
         for arc in cell.arcs:
@@ -259,6 +286,8 @@ class Cell:
         value, and earlier points keep their keys, so that only new points run.
         """
         points = []
+        if not self.constraints_at(conditions):
+            return points
         stored = self.constraint_points.setdefault(conditions.corner.name, {})
         for constraint, number, case, side in self.constraint_cases():
             slews, others = self.constraint_grids[(constraint.key, case.table)]
@@ -284,8 +313,13 @@ class Cell:
                     first = False
         return points
 
+    def constraints_at(self, conditions):
+        return self.constraint_corners is None or conditions.corner.name in self.constraint_corners
+
     def constraint_checks(self, conditions, grid_points, results, make_set):
         """Probe or gate points of the constraint grids, each started from its nearest grid value."""
+        if not self.constraints_at(conditions):
+            return []
         known = {(p["arc"], p["case"], p["side"], p["related_slew_ns"], p["constrained_slew_ns"]):
                  results[p["key"]]["value"] for p in grid_points}
         points = []
@@ -325,10 +359,11 @@ def _judge(conditions, tables, points, results):
 
 
 def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=None, cache=None,
-                    bench=None, constraint_cells=None):
+                    bench=None, constraint_cells=None, constraint_corners=None):
     """Characterise every cell at every corner, refine its grids and write its Liberty file.
 
-    constraint_cells names the cells whose constraint tables are built; None builds them all.
+    constraint_cells names the cells whose constraint tables are built, and
+    constraint_corners the corners where they are; None builds them all.
     """
     began = time.monotonic()
     build = Path(build)
@@ -340,10 +375,13 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
     # Judge the corners and cells before any netlist is read
     corners = [ageing.corner(name) for name in corner_names]
     entries = [(catalogue.load_cell(name), kit.read_cell(name)) for name in cell_names]
-    sources = [extracted_path(build, name) for name in cell_names]
     for name in constraint_cells or ():
         if name not in cell_names:
             raise BuildError(f"constraint cell {name} is not one of the cells built")
+    for name in constraint_corners or ():
+        if name not in corner_names:
+            raise BuildError(f"constraint corner {name} is not one of the corners built")
+    sources = [extracted_path(build, name) for name in cell_names]
 
     # Write the netlists
     cells = []
@@ -353,7 +391,7 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
             target = cell_netlist_path(build, corner.name, cell.name)
             conditions.append(cell_conditions(source, target, cell, kit_cell, corner, ageing, header))
         wanted = constraint_cells is None or cell.name in constraint_cells
-        cells.append(Cell(cell, kit_cell, conditions, wanted))
+        cells.append(Cell(cell, kit_cell, conditions, wanted, constraint_corners))
     print(f"lagwear: {len(cells)} cells, {len(corners)} corners", flush=True)
 
     # Refine each grid until its probes pass, at most ROUNDS times
@@ -435,14 +473,30 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
               f"{point.error * 1000:.2f} ps against {point.bound * 1000:.2f} ps at {point.slew:g} ns, "
               f"{point.load:g}", flush=True)
 
+    # Leave out, at its corner, every other table whose gate points miss
+    gate_misses = {}
+    for entry in cells:
+        for conditions in entry.conditions:
+            plan = planned[(entry.cell.name, conditions.corner.name)]
+            for kind, arc, part, name, points in gate_judgements(conditions, plan, results):
+                if (kind, arc, part) in left_out.get(entry.cell.name, {}):
+                    continue
+                point = grids.worst(points)
+                if point.missed:
+                    gate_misses.setdefault((entry.cell.name, conditions.corner.name), {})[(kind, arc, part)] = point
+                    print(f"lagwear: left out {entry.cell.name} {arc} {part} at {conditions.corner.name}: "
+                          f"gate point of {name} misses by {point.error * 1000:.2f} ps against "
+                          f"{point.bound * 1000:.2f} ps at {point.slew:g} ns, {point.load:g}", flush=True)
+
     # Write the tables, gate values and libraries
     written = []
     for entry in cells:
-        dropped = left_out.get(entry.cell.name, {})
-        dropped_delays = {(arc, part) for kind, arc, part in dropped if kind == "delay"}
-        dropped_limits = {(arc, part) for kind, arc, part in dropped if kind == "constraint"}
         for conditions in entry.conditions:
             plan = planned[(entry.cell.name, conditions.corner.name)]
+            dropped = [*left_out.get(entry.cell.name, {}),
+                       *gate_misses.get((entry.cell.name, conditions.corner.name), {})]
+            dropped_delays = {(arc, part) for kind, arc, part in dropped if kind == "delay"}
+            dropped_limits = {(arc, part) for kind, arc, part in dropped if kind == "constraint"}
             tables, capacitances = assemble(conditions, plan["grid"], results)
             for arc_key, output in dropped_delays:
                 for name in DELAY_NAMES[output]:
@@ -485,6 +539,8 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
                 data["constraint_gate"] = limit_gate
                 data["constraint_refinements"] = {f"{arc} {table}": count for (arc, table), count
                                                   in entry.constraint_rounds.items()}
+                data["constraint_steps"] = constraint_steps(
+                    plan["walks"] + plan["constraint_probes"] + plan["constraint_gates"], results)
             data_path = build / "tables" / corner.name / f"{cell.name}.json"
             data_path.parent.mkdir(parents=True, exist_ok=True)
             data_path.write_text(json.dumps(data, indent=1))

@@ -15,7 +15,8 @@ def command_lib(arguments):
     from lagwear import build
     build.build_libraries(_words(arguments.cells), _words(arguments.corners), arguments.spec,
                           arguments.build, arguments.jobs, arguments.cache, arguments.bench,
-                          None if arguments.constraints is None else _words(arguments.constraints))
+                          None if arguments.constraints is None else _words(arguments.constraints),
+                          None if arguments.constraint_corners is None else _words(arguments.constraint_corners))
     return 0
 
 
@@ -55,6 +56,8 @@ def parser():
     lib.add_argument("--bench", default=None, help="write transients, model loads and CPU time to this file")
     lib.add_argument("--constraints", default=None,
                      help="cells whose constraint tables are built (default: every cell)")
+    lib.add_argument("--constraint-corners", default=None,
+                     help="corners where constraint tables are built (default: every corner)")
     lib.set_defaults(handler=command_lib)
 
     merge = commands.add_parser("merge", help="merge one-cell libraries of a corner into one library")

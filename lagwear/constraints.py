@@ -12,13 +12,16 @@ TEMPLATE = "constraint.sp.j2"
 # Constraint tables have no load axis, so every output drives the same small load.
 LOAD_PF = 0.0005
 
-# Bound the time step at 10 ps. On the six dfrtp_4 tables at slews 0.01, 0.5 and 1.5 ns
-# this moved no value by more than 1 ps against a bound of 2 or 3.1 ps, in 0.4 times the CPU.
-MAX_STEP_NS = 0.01
+# Bound the time step at 20 ps. The step, not the edges, sets the count of time points,
+# so a transient costs in proportion to its window over this bound. Against a 2 ps
+# bound, 20 ps moved no value of 40 dfrtp_4 and dlclkp_4 points by more than 2 ps,
+# and 30 ps moved one by 5.4 ps.
+MAX_STEP_NS = 0.02
 
-# Keep every skew within the reach either side of the related edge. The window
-# places the related edge so that the constrained edge at either end of the reach
-# starts after the set-up sequence has settled.
+# Keep every skew within the reach either side of the related edge. The sweep's
+# fixed window places the related edge so that the constrained edge at either end
+# of the reach starts after the set-up sequence has settled. The bisection deck
+# places both edges again for each skew, so its window holds only that skew.
 REACH_NS = 2.0
 
 # Bracket and bisection
@@ -83,6 +86,7 @@ def constraint_point(conditions, constraint, case, side, related_slew_ns, constr
     constrained_lead = constrained_ramp * _crossing_fraction(conditions, case.edge_level)
     related_crossing = settled + max(REACH_NS + constrained_lead, related_lead)
     related_start = related_crossing - related_lead
+    related_corners = len(stimulus.waves[case.related_pin])
     stimulus.move(case.related_pin, case.related_level, related_start, related_ramp)
     latest = max(related_crossing + related_ramp - related_lead,
                  related_crossing + REACH_NS + constrained_ramp - constrained_lead)
@@ -102,6 +106,20 @@ def constraint_point(conditions, constraint, case, side, related_slew_ns, constr
     }
     pwl = {pin: text for pin, text in stimulus.pwl().items() if pin != case.edge_pin}
 
+    # Give the deck what it needs to place both edges for each skew
+    related_wave = stimulus.pwl()[case.related_pin]
+    place = {
+        "related_pin": case.related_pin,
+        "related_wave": related_wave,
+        "related_index": 2 * related_corners,
+        "related_lead": _seconds(related_lead),
+        "related_ramp": _seconds(related_ramp),
+        "edge_lead": _seconds(constrained_lead),
+        "settled": _seconds(settled),
+        "settle": _seconds(settle),
+        "end_margin": _seconds(characterise.END_MARGIN_NS),
+    }
+
     # Measure the output
     output = case.output
     out_word = "rise" if case.level else "fall"
@@ -111,18 +129,17 @@ def constraint_point(conditions, constraint, case, side, related_slew_ns, constr
         trigger_word = "rise" if trigger_level else "fall"
         td = _seconds(settled)
         measures = [
-            ("after", f"find v({output}) at={end}"),
+            ("after", "find v({output}) at={end}"),
             ("delay", f"trig v({case.trigger}) val={conditions.level(f'input_threshold_pct_{trigger_word}'):.6f} "
                       f"td={td} {trigger_word}=1 "
                       f"targ v({output}) val={conditions.level(f'output_threshold_pct_{out_word}'):.6f} "
                       f"td={td} {out_word}=LAST"),
         ]
     elif case.rule == "hold_level":
-        span = f"from={_seconds(related_start)} to={end}"
         measures = [
-            ("maximum", f"max v({output}) {span}"),
-            ("minimum", f"min v({output}) {span}"),
-            ("after", f"find v({output}) at={end}"),
+            ("maximum", "max v({output}) from={start} to={end}"),
+            ("minimum", "min v({output}) from={start} to={end}"),
+            ("after", "find v({output}) at={end}"),
         ]
     else:
         raise ValueError(f"{where}: unknown rule {case.rule!r}")
@@ -158,7 +175,10 @@ def constraint_point(conditions, constraint, case, side, related_slew_ns, constr
             "margin": f"{characterise.RAIL_FRACTION * vdd:.6f}",
             "factor": f"{1.0 + header.violation_delay_degrade_pct / 100.0:.6f}",
         },
-        "probes": [{"name": name, "vector": f"m{index}", "text": text}
+        "place": place,
+        "probes": [{"name": name, "vector": f"m{index}",
+                    "text": text.format(output=output, start=_seconds(related_start), end=end),
+                    "deck_text": text.format(output=output, start="$&from_time", end="$&end_time")}
                    for index, (name, text) in enumerate(measures)],
         "measures": [{"name": name} for name in VALUE_NAMES[case.rule]],
     }

@@ -291,6 +291,16 @@ def bump(slew, load):
     return 0.05 + 0.2 * slew + 4.0 * load + 0.2 * height
 
 
+# Put a narrow bump on the first gate point of one kit grid cell, where no grid or probe point lies
+GATE_SLEW = 0.122474 + (0.282311 - 0.122474) / 3
+GATE_LOAD = 0.0254232 + (0.0678883 - 0.0254232) / 3
+
+
+def gate_bump(slew, load):
+    height = math.exp(-((slew - GATE_SLEW) / 0.002) ** 2 - ((load - GATE_LOAD) / 0.0005) ** 2)
+    return 0.05 + 0.2 * slew + 4.0 * load + 0.2 * height
+
+
 FALL = {("fall", "delay"): smooth(0.02, 0.25, 3.0, 1.5), ("fall", "transition"): smooth(0.01, 0.12, 5.0, 0.0)}
 RISE_TRANSITION = smooth(0.015, 0.1, 6.0, 0.4)
 
@@ -421,6 +431,64 @@ def test_build_leaves_out_a_table_that_misses_after_the_last_round(tmp_path, mon
     assert "cell_rise" not in text and "rise_transition" not in text
     assert "cell_fall" in text and "fall_transition" in text
     assert 'related_pin : "A";' in text
+
+
+# Constraint steps
+
+def test_constraint_steps_count_each_point_once_per_table():
+    points = [{"arc": "D.CLK.setup_rising", "table": "rise_constraint", "key": "a"},
+              {"arc": "D.CLK.setup_rising", "table": "rise_constraint", "key": "b"},
+              {"arc": "D.CLK.setup_rising", "table": "rise_constraint", "key": "a"},
+              {"arc": "D.CLK.hold_rising", "table": "rise_constraint", "key": "c"}]
+    results = {"a": {"value": 0.1, "transients": 11.0}, "b": {"value": 0.1, "transients": 9.0},
+               "c": {"value": -0.1, "transients": 15.0}}
+    steps = build.constraint_steps(points, results)
+    print(f"steps {steps}")
+    assert steps == {"D.CLK.setup_rising rise_constraint": [2, 20], "D.CLK.hold_rising rise_constraint": [1, 15]}
+
+
+def test_constraint_steps_refuse_a_point_without_a_result():
+    with pytest.raises(KeyError):
+        build.constraint_steps([{"arc": "D.CLK.setup_rising", "table": "rise_constraint", "key": "a"}], {})
+
+
+# Constraint corners
+
+def corner_conditions(name):
+    setting = conditions()
+    return dataclasses.replace(setting, corner=SimpleNamespace(name=name, vdd=1.8, temperature_c=25),
+                               header=SimpleNamespace(**vars(setting.header), violation_delay_degrade_pct=10.0))
+
+
+def test_constraints_run_only_at_named_corners():
+    named, other = corner_conditions("tt_025C_1v80_fresh"), corner_conditions("tt_125C_1v80_10y")
+    entry = build.Cell(named.cell, kit.read_cell(named.cell.name), [named, other],
+                       constraint_corners={"tt_025C_1v80_fresh"})
+    walks = entry.constraint_walks(named, {})
+    print(f"{len(walks)} constraint grid points at {named.corner.name}, "
+          f"{len(entry.constraint_walks(other, {}))} at {other.corner.name}")
+    assert len(walks) == sum(len(case.sides) * 9 for constraint in named.cell.constraints
+                             for case in constraint.cases)
+    assert entry.constraint_walks(other, {}) == []
+    assert entry.constraint_checks(other, [], {}, grids.gate_set) == []
+
+
+def test_unknown_constraint_corner_is_refused_before_any_netlist(tmp_path):
+    with pytest.raises(build.BuildError, match="constraint corner tt_125C_1v80_1y is not one of the corners"):
+        build.build_libraries([INV], [CORNER], SPEC, build=tmp_path, constraint_cells=[INV],
+                              constraint_corners=["tt_125C_1v80_1y"])
+
+
+def test_build_leaves_out_a_table_whose_gate_points_miss(tmp_path, monkeypatch):
+    data, text, surfaces, runs = run_inverter(tmp_path, monkeypatch, gate_bump)
+    print(f"runs {runs}, left out {data['left_out']}")
+    assert data["refinements"] == {f"{INV_ARC} rise": 0, f"{INV_ARC} fall": 0}
+    assert data["left_out"] == [f"{INV_ARC} rise"]
+
+    # Check that the rise tables are gone and the fall tables stay
+    check_tables(data, surfaces, ["cell_fall", "fall_transition"])
+    assert "cell_rise" not in text and "rise_transition" not in text
+    assert "cell_fall" in text and "fall_transition" in text
 
 
 # Bench

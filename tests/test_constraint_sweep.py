@@ -1,22 +1,30 @@
 """Constraint values by a skew sweep"""
 
+import json
 import shutil
 from pathlib import Path
 
 import pytest
 
-from lagwear import ngspice
+from lagwear import cells, constraints, kit, ngspice, spec
+from lagwear.build import cell_conditions, extracted_path
 from lagwear.checks import constraint_sweep as sweep
 from lagwear.checks.constraint_sweep import FAR_NS, SENTINEL, SweepError
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "constraint_sweep"
 SPEC = REPO / "ageing" / "bti_worst_case.toml"
-CELL = sweep.CELL
 CORNER = sweep.CORNER
+SETUP_CELL = "sky130_fd_sc_hd__dfrtp_4"
 SETUP = "D.CLK.setup_rising"
-REMOVAL = "RESET_B.CLK.removal_rising"
+HOLD_CELL = "sky130_fd_sc_hd__dlclkp_4"
+HOLD = "GATE.CLK.hold_rising"
 PS = 0.001
+
+PORTS = {
+    SETUP_CELL: "CLK D RESET_B VGND VNB VPB VPWR Q",
+    HOLD_CELL: "CLK GATE VGND VNB VPB VPWR GCLK",
+}
 
 # Judging limits of a 1.8 V corner with the output rising
 VDD = 1.8
@@ -27,7 +35,18 @@ REFERENCE_S = 300e-12
 # Table values of tables.json at 0.01 ns
 SETUP_NS = 0.0415
 SETUP_FALL_NS = 0.0688
-REMOVAL_NS = -0.0215
+
+# Clock gate tables with every corner different, hold value at 0.01 ns
+HOLD_NS = -0.0187
+HOLD_TABLES = {
+    "delays": {},
+    "constraints": {
+        HOLD: {
+            "rise_constraint": {"index_1": [0.01, 0.5], "index_2": [0.01, 0.5],
+                                "values": [[HOLD_NS, -0.0542], [0.1466, 0.1108]]},
+        },
+    },
+}
 
 
 def push_out_run(passed, reference_s=REFERENCE_S, rail=VDD):
@@ -53,7 +72,7 @@ def measured(rule, table_ns, threshold_ns):
 
 def judged(rule, table_ns, runs, rail=None):
     rail = (VDD if rule == "push_out" else 0.0) if rail is None else rail
-    return sweep.judge("arc", rule, table_ns, runs, rail, MARGIN, FACTOR)
+    return sweep.judge("cell", "arc", rule, table_ns, runs, rail, MARGIN, FACTOR)
 
 
 def test_skews_run_8_ps_either_side_then_the_far_skew():
@@ -75,7 +94,7 @@ def test_unusable_table_value_has_no_sweep(value):
 
 # Crossing and window
 
-@pytest.mark.parametrize("rule, table_ns", [("push_out", SETUP_NS), ("hold_level", REMOVAL_NS)])
+@pytest.mark.parametrize("rule, table_ns", [("push_out", SETUP_NS), ("hold_level", HOLD_NS)])
 def test_crossing_at_the_table_value_passes(rule, table_ns):
     judgement = judged(rule, table_ns, measured(rule, table_ns, table_ns))
     print(judgement.line())
@@ -151,17 +170,17 @@ def test_change_from_pass_to_fail_is_unusable():
 
 
 def test_failing_far_skew_is_unusable():
-    runs = measured("hold_level", REMOVAL_NS, REMOVAL_NS)
+    runs = measured("hold_level", HOLD_NS, HOLD_NS)
     runs[FAR_NS] = hold_level_run(False)
-    judgement = judged("hold_level", REMOVAL_NS, runs)
+    judgement = judged("hold_level", HOLD_NS, runs)
     assert judgement.status == "unusable"
     assert "far skew" in judgement.problem
 
 
 def test_missing_far_skew_is_unusable():
-    runs = measured("hold_level", REMOVAL_NS, REMOVAL_NS)
+    runs = measured("hold_level", HOLD_NS, HOLD_NS)
     del runs[FAR_NS]
-    assert "no run at the far skew" in judged("hold_level", REMOVAL_NS, runs).problem
+    assert "no run at the far skew" in judged("hold_level", HOLD_NS, runs).problem
 
 
 # Rules at their limits
@@ -242,17 +261,56 @@ def test_exit_status_takes_the_worst_arc(first, second, status):
     assert sweep.exit_status([]) == 2
 
 
+# Pairs
+
+def test_pairs_cover_each_rule_once():
+    rules = [sweep.sweep_case(cells.load_cell(cell), arc)[1].rule for cell, arc in sweep.PAIRS]
+    print(f"pairs: {list(zip(sweep.PAIRS, rules))}")
+    assert sorted(rules) == sorted(constraints.VALUE_NAMES)
+    assert sweep.PAIRS == ((SETUP_CELL, SETUP), (HOLD_CELL, HOLD))
+
+
+def test_hold_pair_keeps_gclk_low():
+    _, case = sweep.sweep_case(cells.load_cell(HOLD_CELL), HOLD)
+    assert (case.rule, case.output, case.level, case.edge_pin) == ("hold_level", "GCLK", 0, "GATE")
+
+
+def test_pair_without_its_table_is_refused():
+    with pytest.raises(SweepError, match=f"{HOLD_CELL} has no {SETUP} rise_constraint"):
+        sweep.sweep_case(cells.load_cell(HOLD_CELL), SETUP)
+
+
 # Table file
+
+def write_hold_tables(path, data=None):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(HOLD_TABLES if data is None else data))
+    return path
+
 
 @pytest.mark.parametrize("arc, table, related, constrained, value", [
     (SETUP, "rise_constraint", 0.01, 0.01, SETUP_NS),
     (SETUP, "rise_constraint", 0.01, 0.5, 0.0872),
     (SETUP, "rise_constraint", 0.5, 0.01, 0.0123),
     (SETUP, "fall_constraint", 0.01, 0.01, SETUP_FALL_NS),
-    (REMOVAL, "rise_constraint", 0.01, 0.01, REMOVAL_NS),
 ])
 def test_table_value_read_by_arc_and_slews(arc, table, related, constrained, value):
     assert sweep.table_value(CASES / "tables.json", arc, table, related, constrained) == value
+
+
+@pytest.mark.parametrize("related, constrained, value", [
+    (0.01, 0.01, HOLD_NS), (0.01, 0.5, -0.0542), (0.5, 0.01, 0.1466), (0.5, 0.5, 0.1108),
+])
+def test_hold_value_read_by_slews(tmp_path, related, constrained, value):
+    tables = write_hold_tables(tmp_path / f"{HOLD_CELL}.json")
+    assert sweep.table_value(tables, HOLD, "rise_constraint", related, constrained) == value
+
+
+def test_hold_table_left_out_by_the_build_is_refused(tmp_path):
+    left_out = {"delays": {}, "constraints": {}}
+    tables = write_hold_tables(tmp_path / f"{HOLD_CELL}.json", left_out)
+    with pytest.raises(SweepError, match="no such constraint table"):
+        sweep.table_value(tables, HOLD)
 
 
 @pytest.mark.parametrize("name, arc, words", [
@@ -291,28 +349,43 @@ def test_edge_before_the_set_up_corners_is_refused():
         sweep.edge_pwl(dict(EDGE, index=4), 0.04)
 
 
-def conditions(tmp_path, monkeypatch):
+def write_netlist(folder, cell):
+    netlist = folder / CORNER / f"{cell}.sp"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(f".subckt {cell} {PORTS[cell]}\n.ends\n")
+
+
+def conditions(tmp_path, monkeypatch, cell=SETUP_CELL):
     monkeypatch.setattr(ngspice, "model_library", lambda: Path("/models/sky130.lib.spice"))
-    netlist = tmp_path / CORNER / f"{CELL}.sp"
-    netlist.parent.mkdir(parents=True)
-    netlist.write_text(f".subckt {CELL} CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
-    return sweep.load_conditions(tmp_path, SPEC)
+    for each in PORTS:
+        write_netlist(tmp_path, each)
+    return sweep.load_conditions(tmp_path, SPEC, cell)
 
 
-@pytest.mark.parametrize("arc, rule, names", [
-    (SETUP, "push_out", ["after", "delay"]),
-    (REMOVAL, "hold_level", ["maximum", "minimum", "after"]),
+def test_conditions_are_those_of_the_named_cell(tmp_path, monkeypatch):
+    setting = conditions(tmp_path, monkeypatch, HOLD_CELL)
+    assert setting.cell.name == HOLD_CELL
+    assert Path(setting.netlist) == tmp_path / CORNER / f"{HOLD_CELL}.sp"
+    assert list(setting.ports) == PORTS[HOLD_CELL].split()
+
+
+@pytest.mark.parametrize("cell, arc, rule, names", [
+    (SETUP_CELL, SETUP, "push_out", ["after", "delay"]),
+    (HOLD_CELL, HOLD, "hold_level", ["maximum", "minimum", "after"]),
 ])
-def test_deck_runs_one_transient_a_skew(tmp_path, monkeypatch, arc, rule, names):
-    setting = conditions(tmp_path, monkeypatch)
+def test_deck_runs_one_transient_a_skew(tmp_path, monkeypatch, cell, arc, rule, names):
+    setting = conditions(tmp_path, monkeypatch, cell)
     case, point = sweep.sweep_point(setting, arc)
     assert case.rule == rule
     skews = sweep.skews_around(SETUP_NS)
     deck = sweep.render(setting, point, skews, "test deck")
     assert deck.count("\ntran ") == len(skews)
+    assert deck.count(f"\ntran {point['step']} {point['stop']} 0 2.000000e-12\n") == len(skews)
+    assert point["max_step"] != "2.000000e-12"
     assert deck.count(f"alter @V{case.edge_pin}[pwl]") == len(skews)
     assert "while" not in deck
-    assert f"XCELL CLK D RESET_B VGND VNB VPB VPWR Q {CELL}" in deck
+    assert "$&from_time" not in deck and "$&end_time" not in deck
+    assert f"XCELL {PORTS[cell]} {cell}" in deck
     for number, skew in enumerate(skews):
         assert f"[ {sweep.edge_pwl(point['edge'], skew)} ]" in deck
         for name in names:
@@ -343,13 +416,14 @@ def test_garbled_ngspice_output_is_refused():
 
 # Whole check without ngspice
 
-TABLE_VALUES = {SETUP: SETUP_NS, REMOVAL: REMOVAL_NS}
+TABLE_VALUES = {SETUP: SETUP_NS, HOLD: HOLD_NS}
 
 
 def fake_deck(crossings):
-    """A run_deck stand-in whose sweep around each table value of tables.json crosses where given."""
+    """A run_deck stand-in whose sweep around each pair's table value crosses where given."""
     def run_deck(text, run_dir, deck_name="deck", label=None):
-        arc = SETUP if SETUP in label else REMOVAL
+        arc = SETUP if f"{SETUP_CELL} {SETUP}" in label else HOLD
+        assert arc == SETUP or f"{HOLD_CELL} {HOLD}" in label
         rule = "push_out" if arc == SETUP else "hold_level"
         runs = measured(rule, TABLE_VALUES[arc], crossings[arc])
         return {f"s{number}.{name}": value for number, skew in enumerate(sorted(runs))
@@ -357,11 +431,16 @@ def fake_deck(crossings):
     return run_deck
 
 
+def tables_file(folder, cell):
+    path = folder / "tables" / CORNER / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return path
+
+
 def build_folder(tmp_path, monkeypatch, name="tables.json"):
     conditions(tmp_path, monkeypatch)
-    tables = tmp_path / "tables" / CORNER / f"{CELL}.json"
-    tables.parent.mkdir(parents=True)
-    shutil.copy(CASES / name, tables)
+    shutil.copy(CASES / name, tables_file(tmp_path, SETUP_CELL))
+    write_hold_tables(tables_file(tmp_path, HOLD_CELL))
     return tmp_path
 
 
@@ -370,17 +449,42 @@ def test_run_passes_where_each_sweep_crosses_at_its_table_value(tmp_path, monkey
     monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
     assert sweep.run(build, SPEC) == 0
     report = (build / "checks" / sweep.REPORT_NAME).read_text()
+    print(report)
     assert "Result: pass, 2 table values within their windows" in report
-    assert f"{SETUP} rise_constraint (push_out), table +41.500 ps" in report
-    assert f"{REMOVAL} rise_constraint (hold_level), table -21.500 ps" in report
+    assert f"{SETUP_CELL} {SETUP} rise_constraint (push_out), table +41.500 ps" in report
+    assert f"{HOLD_CELL} {HOLD} rise_constraint (hold_level), table -18.700 ps" in report
+    assert f"{HOLD_CELL} {HOLD} rise_constraint: fails at -19.700 ps, passes at -18.700 ps" in report
+    for cell in PORTS:
+        assert f"Netlist: {build / CORNER / cell}.sp" in report
+        assert f"Tables: {build / 'tables' / CORNER / cell}.json" in report
 
 
-def test_run_misses_where_one_sweep_crosses_elsewhere(tmp_path, monkeypatch):
+@pytest.mark.parametrize("late, words", [
+    (SETUP, f"{SETUP_CELL} {SETUP} outside the window"),
+    (HOLD, f"{HOLD_CELL} {HOLD} outside the window"),
+])
+def test_run_misses_where_one_sweep_crosses_elsewhere(tmp_path, monkeypatch, late, words):
     build = build_folder(tmp_path, monkeypatch)
-    monkeypatch.setattr(ngspice, "run_deck", fake_deck({SETUP: SETUP_NS + 3 * PS, REMOVAL: REMOVAL_NS}))
+    crossings = dict(TABLE_VALUES, **{late: TABLE_VALUES[late] + 3 * PS})
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck(crossings))
     assert sweep.main(["--build", str(build), "--spec", str(SPEC)]) == 1
     report = (build / "checks" / sweep.REPORT_NAME).read_text()
-    assert f"Result: FAIL, {SETUP} outside the window" in report
+    assert f"Result: FAIL, {words}" in report
+
+
+@pytest.mark.parametrize("offset_ps, status, verdict", [(0, 0, "pass"), (-1, 1, "MISS, outside the window")])
+def test_hold_crossing_one_step_below_the_table_value_misses(tmp_path, monkeypatch, offset_ps, status, verdict):
+    # The skews sit on the table value in 1 ps steps, so the nearest miss is a crossing one step below it,
+    # whose window ends 0.5 ps short of the value.
+    build = build_folder(tmp_path, monkeypatch)
+    crossings = dict(TABLE_VALUES, **{HOLD: HOLD_NS + offset_ps * PS})
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck(crossings))
+    assert sweep.run(build, SPEC) == status
+    report = (build / "checks" / sweep.REPORT_NAME).read_text()
+    line = next(line for line in report.splitlines() if line.startswith(f"{HOLD_CELL} {HOLD} rise_constraint:"))
+    print(line)
+    assert line.endswith(f"table -18.700 ps, window {-19.700 - 0.5 + offset_ps:+.3f} ps to "
+                         f"{-18.700 + 0.5 + offset_ps:+.3f} ps, {verdict}")
 
 
 def test_run_with_a_failed_deck_is_unusable(tmp_path, monkeypatch):
@@ -402,18 +506,71 @@ def test_run_without_constraint_tables_is_unusable(tmp_path, monkeypatch):
     assert "no constraints entry" in (build / "checks" / sweep.REPORT_NAME).read_text()
 
 
+@pytest.mark.parametrize("name", ["truncated.json", "text_value.json", "short_row.json"])
+def test_run_with_a_garbled_table_file_is_unusable(tmp_path, monkeypatch, name):
+    build = build_folder(tmp_path, monkeypatch)
+    shutil.copy(CASES / name, tables_file(build, HOLD_CELL))
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    assert sweep.run(build, SPEC) == 2
+    report = (build / "checks" / sweep.REPORT_NAME).read_text()
+    assert f"{HOLD_CELL} {HOLD} rise_constraint: FAIL, unusable" in report
+    assert f"Result: FAIL, {HOLD_CELL} {HOLD} not judged" in report
+
+
+def test_run_with_the_hold_table_left_out_is_unusable(tmp_path, monkeypatch):
+    build = build_folder(tmp_path, monkeypatch)
+    write_hold_tables(tables_file(build, HOLD_CELL), {"delays": {}, "constraints": {}})
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    assert sweep.run(build, SPEC) == 2
+    report = (build / "checks" / sweep.REPORT_NAME).read_text()
+    assert f"{HOLD} rise_constraint: no such constraint table" in report
+    assert f"{SETUP_CELL} {SETUP} rise_constraint: fails at" in report
+
+
 def test_run_without_a_build_is_unusable(tmp_path):
     assert sweep.run(tmp_path, SPEC) == 2
     report = (tmp_path / "checks" / sweep.REPORT_NAME).read_text()
-    assert "no such table file" in report
+    assert report.count("no such table file") == 2
     assert "Result: FAIL" in report
 
 
+@pytest.mark.parametrize("missing", list(PORTS))
+def test_run_without_one_cell_netlist_is_unusable(tmp_path, monkeypatch, missing):
+    build = build_folder(tmp_path, monkeypatch)
+    (build / CORNER / f"{missing}.sp").unlink()
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    assert sweep.run(build, SPEC) == 2
+    report = (build / "checks" / sweep.REPORT_NAME).read_text()
+    assert report.count("no such netlist") == 1
+    assert f"{missing}.sp: no such netlist" in report
+    assert "table +41.500 ps" in report and "table -18.700 ps" in report
+
+
 def test_run_without_a_netlist_is_unusable(tmp_path):
-    tables = tmp_path / "tables" / CORNER / f"{CELL}.json"
-    tables.parent.mkdir(parents=True)
-    shutil.copy(CASES / "tables.json", tables)
+    shutil.copy(CASES / "tables.json", tables_file(tmp_path, SETUP_CELL))
+    write_hold_tables(tables_file(tmp_path, HOLD_CELL))
     assert sweep.run(tmp_path, SPEC) == 2
     report = (tmp_path / "checks" / sweep.REPORT_NAME).read_text()
-    assert "no such netlist" in report
-    assert "table +41.500 ps" in report
+    assert report.count("no such netlist") == 2
+    assert "table +41.500 ps" in report and "table -18.700 ps" in report
+
+
+# Clock gate in ngspice
+
+def test_clock_gate_hold_deck_fails_early_and_passes_far(tmp_path):
+    ageing = spec.load(SPEC)
+    setting = cell_conditions(extracted_path(REPO / "build", HOLD_CELL), tmp_path / f"{HOLD_CELL}.sp",
+                              cells.load_cell(HOLD_CELL), kit.read_cell(HOLD_CELL), ageing.corner(CORNER),
+                              ageing, kit.read_header())
+    case, point = sweep.sweep_point(setting, HOLD)
+    rail, margin, factor = sweep.judging_limits(setting, case)
+
+    # Run GATE 0.5 ns ahead of CLK, where GCLK pulses, and at the far skew, where it stays low
+    skews = [-0.5, FAR_NS]
+    title = f"constraint_sweep test {HOLD_CELL} {HOLD}"
+    print(f"clock gate: {title}, skews {skews} ns", flush=True)
+    values = ngspice.run_deck(sweep.render(setting, point, skews, title), tmp_path / "run", "deck", label=title)
+    early, far = sweep.judge_skews(case.rule, sweep.measured_runs(values, point, skews), rail, margin, factor)
+    print(f"clock gate: {early.line()}\nclock gate: {far.line()}", flush=True)
+    assert not early.passed
+    assert far.passed

@@ -23,6 +23,10 @@ THRESHOLDS = {
 }
 RAMP_NS = 0.01 / 0.6
 PS = 0.001
+CASE_STEP_NS = 0.01
+FINE_STEP_NS = 0.002
+STEP_ERROR_NS = 0.002
+PLACED_NS = 2e-5
 
 
 def header():
@@ -54,7 +58,13 @@ def arc(setting, key, table):
 
 def gate_point(setting, key, start=None):
     constraint, case = arc(setting, key, "rise_constraint")
-    return constraints.constraint_point(setting, constraint, case, 0, 0.01, 0.01, start)
+    point = constraints.constraint_point(setting, constraint, case, 0, 0.01, 0.01, start)
+
+    # Hold the RC cases at a 10 ps step, where the integration error stays under 0.02 ps,
+    # so that these limits judge the bisection alone. The build's own step is judged on
+    # the flip-flop below.
+    point["max_step"] = f"{CASE_STEP_NS * 1e-9:.6e}"
+    return point
 
 
 def corners(text):
@@ -104,6 +114,61 @@ def test_edges_fit_the_window_at_either_end_of_the_reach(key, table, sign, relat
     assert len(values) == index + 4
     assert values[index + 1] == 1.8 * (1 - case.edge_level) and values[index + 3] == 1.8 * case.edge_level
     assert json.loads(json.dumps(point)) == point
+
+
+def placed_by_deck(point, skews, folder):
+    """(related start, constrained start, stop, end, from) in ns per skew, as the deck's own lines place them."""
+    deck = constraints.render(conditions(), [dict(point, name="p0")], "placement")
+    block = deck.split("  * Start the earlier edge")[1].split("  let transients")[0]
+    composes = [line for line in deck.splitlines() if line.startswith("compose ")]
+    place, edge = point["place"], point["edge"]
+    lines = ["* placement", f"V{place['related_pin']} {place['related_pin']} 0 PWL(0 0 1e-9 0)",
+             f"V{edge['pin']} {edge['pin']} 0 PWL(0 0 1e-9 0)",
+             f"R1 {place['related_pin']} 0 1k", f"R2 {edge['pin']} 0 1k", ".control", "op", *composes]
+    names = {"related": f"related_wave[{place['related_index']}]", "edge": f"edge_wave[{edge['index']}]",
+             "stop": "stop_time", "end": "end_time", "from": "from_time"}
+    for number, skew in enumerate(skews):
+        lines += [f"let skew = {skew * 1e-9:.9e}", "  * Start the earlier edge" + block]
+
+        # Print each time in ps after the set-up sequence, since echo keeps six digits
+        for name, vector in names.items():
+            lines += [f"let shown = ({vector} - {place['settled']}) * 1e12",
+                      f"echo LAGWEAR_VALUE s{number}.{name} $&shown"]
+    lines += ["echo LAGWEAR_DONE", ".endc", ".end", ""]
+    values = ngspice.run_deck("\n".join(lines), folder, "placement")
+    settled = float(place["settled"]) * 1e9
+    return [tuple(settled + values[f"s{number}.{name}"] / 1000 for name in names) for number in range(len(skews))]
+
+
+@pytest.mark.parametrize("key, table", [
+    ("D.CLK.setup_rising", "fall_constraint"),
+    ("D.CLK.hold_rising", "rise_constraint"),
+])
+@pytest.mark.parametrize("related, constrained", [(0.01, 1.5), (1.5, 0.01)])
+def test_deck_places_both_edges_for_each_skew(tmp_path, key, table, related, constrained):
+    setting = conditions()
+    constraint, case = arc(setting, key, table)
+    point = constraints.constraint_point(setting, constraint, case, 0, related, constrained)
+    sign = point["edge"]["sign"]
+    settled = (1 + len(case.steps)) * setting.settle_ns("Q", constraints.LOAD_PF)
+    settle = setting.settle_ns("Q", constraints.LOAD_PF)
+    related_ramp, constrained_ramp = related / 0.6, constrained / 0.6
+
+    # Take both ends of the reach, the skew where both edges start together, and one either side of it
+    tie = sign * (constrained_ramp / 2 - related_ramp / 2)
+    skews = [-constraints.REACH_NS, constraints.REACH_NS, tie, tie + 0.1, tie - 0.1, 0.0]
+    placed = placed_by_deck(point, skews, tmp_path)
+    for skew, (related_start, edge_start, stop, end, start) in zip(skews, placed):
+        print(f"{key} {table} slews {related} {constrained} skew {skew * 1000:+.1f} ps: related edge "
+              f"{related_start:.4f} ns, constrained edge {edge_start:.4f} ns, stop {stop:.4f} ns")
+        related_crossing = related_start + related_ramp / 2
+        crossing = edge_start + constrained_ramp / 2
+        assert crossing - related_crossing == pytest.approx(sign * skew, abs=PLACED_NS)
+        assert min(related_start, edge_start) == pytest.approx(settled, abs=PLACED_NS)
+        assert stop == pytest.approx(max(related_start + related_ramp, edge_start + constrained_ramp) + settle,
+                                     abs=PLACED_NS)
+        assert stop - end == pytest.approx(characterise.END_MARGIN_NS, abs=PLACED_NS)
+        assert start == pytest.approx(related_start, abs=PLACED_NS)
 
 
 def test_push_out_point_measures_from_the_trigger():
@@ -312,7 +377,14 @@ def test_dfrtp_setup_rise_point(tmp_path):
                                     ageing, kit.read_header())
     constraint, case = arc(setting, "D.CLK.setup_rising", "rise_constraint")
     point = constraints.constraint_point(setting, constraint, case, 0, 0.01, 0.01)
-    [(value, transients, reference)], seconds = constraints.run(setting, [point], tmp_path / "run", "dfrtp")
+
+    # Run the point again at a 2 ps step, which the build's step may not move by more than 2 ps
+    fine = dict(point, max_step=f"{FINE_STEP_NS * 1e-9:.6e}")
+    [(value, transients, reference), (fine_value, _, fine_reference)], seconds = constraints.run(
+        setting, [point, fine], tmp_path / "run", "dfrtp")
     print(f"dfrtp_4 setup rise at 0.01 ns and 0.01 ns: {value:.6f} ns from {transients} transients, "
-          f"reference {reference:.6f} ns, {seconds:.1f} CPU s")
+          f"reference {reference:.6f} ns, {seconds:.1f} CPU s; at a 2 ps step {fine_value:.6f} ns, "
+          f"reference {fine_reference:.6f} ns")
     assert 0.0 < value < 0.3 and 0.2 < reference < 0.6 and transients == 15
+    assert abs(value - fine_value) <= STEP_ERROR_NS
+    assert abs(reference - fine_reference) <= STEP_ERROR_NS

@@ -484,7 +484,11 @@ def test_left_out_table_fails(tmp_path, capsys):
     document = good()
     document["left_out"] = ["Q.CLK.rising_edge fall"]
     write(tmp_path, document)
-    expect_error(tmp_path, capsys, "left_out: names Q.CLK.rising_edge fall, tables that missed their probes")
+    assert check(tmp_path) == 1
+    assert f"Left out, not listed: {CELL} {CORNER} {ARC} fall, no pending row {key('fall')}" in capsys.readouterr().out
+    assert "Pending list: none read, so every left-out table fails" in report(tmp_path)
+    assert last_line(tmp_path).startswith("Result: FAIL, 0 of 2 tables missed")
+    assert last_line(tmp_path).endswith(", 0 of 1 left-out table listed")
 
 
 def test_empty_left_out_passes(tmp_path):
@@ -499,3 +503,123 @@ def test_left_out_that_is_not_a_list_fails(tmp_path, capsys):
     document["left_out"] = "Q.CLK.rising_edge fall"
     write(tmp_path, document)
     expect_error(tmp_path, capsys, "left_out: is not a list")
+
+
+# Left-out tables and the pending list
+
+REASON = "cell_fall misses its probes by 3.10 ps against 2.00 ps after the third refinement"
+
+
+def key(part, arc=ARC, cell=CELL, corner=CORNER):
+    return f"lagwear-check:left_out:{cell}/{corner}/{arc}/{part}"
+
+
+def pending_list(build, *keys):
+    path = Path(build) / "pending"
+    path.write_text("".join(f"{row} {REASON}\n" for row in keys))
+    return path
+
+
+def check_pending(build, pending):
+    status = unseen.main(["--cells", CELL, "--corners", CORNER, "--build", str(build), "--pending", str(pending)])
+    print(f"judged {CELL} {CORNER} against {pending}: exit {status}")
+    return status
+
+
+def left_out(*entries):
+    document = good()
+    document["left_out"] = list(entries)
+    return document
+
+
+def test_listed_left_out_table_passes(tmp_path, capsys):
+    write(tmp_path, left_out(f"{ARC} fall"))
+    assert check_pending(tmp_path, pending_list(tmp_path, key("fall"))) == 0
+    assert f"Left out, listed: {CELL} {CORNER} {ARC} fall: {REASON}" in capsys.readouterr().out
+    rows = [line for line in report(tmp_path).splitlines() if line.split()[3:5] == ["fall", "listed"]]
+    assert len(rows) == 1 and rows[0].split()[:3] == [CELL, CORNER, ARC] and rows[0].endswith(REASON)
+    assert last_line(tmp_path).startswith("Result: pass, 0 of 2 tables missed")
+    assert last_line(tmp_path).endswith(", 1 of 1 left-out table listed")
+
+
+@pytest.mark.parametrize("entries", [
+    [f"{ARC} fall", f"{SETUP} rise_constraint"],
+    [f"{SETUP} rise_constraint", f"{ARC} fall"],
+])
+def test_unlisted_left_out_table_fails_beside_a_listed_one(tmp_path, capsys, entries):
+    write(tmp_path, left_out(*entries))
+    assert check_pending(tmp_path, pending_list(tmp_path, key("fall"))) == 1
+    output = capsys.readouterr().out
+    assert f"Left out, listed: {CELL} {CORNER} {ARC} fall: " in output
+    assert (f"Left out, not listed: {CELL} {CORNER} {SETUP} rise_constraint, "
+            f"no pending row {key('rise_constraint', SETUP)}") in output
+    assert "1 left-out table NOT LISTED" in output
+    rows = [line.split() for line in report(tmp_path).splitlines() if line.endswith("NOT LISTED")]
+    assert rows == [[CELL, CORNER, SETUP, "rise_constraint", "NOT", "LISTED"]]
+    assert last_line(tmp_path).startswith("Result: FAIL, 0 of 2 tables missed")
+    assert last_line(tmp_path).endswith(", 1 of 2 left-out tables listed")
+
+
+def test_listed_left_out_table_does_not_excuse_a_miss(tmp_path):
+    document = shift(left_out(f"{ARC} fall"), "cell_rise", 3, 0.002001)
+    write(tmp_path, document)
+    assert check_pending(tmp_path, pending_list(tmp_path, key("fall"))) == 1
+    assert last_line(tmp_path).startswith("Result: FAIL, 1 of 2 tables missed")
+
+
+def test_stale_pending_row_fails(tmp_path, capsys):
+    write(tmp_path, left_out(f"{ARC} fall"))
+    assert check_pending(tmp_path, pending_list(tmp_path, key("fall"), key("rise"))) == 1
+    assert f"Fail: pending row without a left-out table, remove it: {key('rise')}" in capsys.readouterr().out
+    assert f"Fail: pending row without a left-out table, remove it: {key('rise')}" in report(tmp_path)
+    assert last_line(tmp_path).endswith(", 1 of 1 left-out table listed, 1 stale pending row")
+
+
+@pytest.mark.parametrize("cell, corner", [(CELL, OTHER_CORNER), (OTHER_CELL, CORNER)])
+def test_pending_row_of_another_cell_or_corner_is_ignored(tmp_path, capsys, cell, corner):
+    write(tmp_path, good())
+    assert check_pending(tmp_path, pending_list(tmp_path, key("fall", cell=cell, corner=corner))) == 0
+    assert "Fail: pending row" not in capsys.readouterr().out
+    assert last_line(tmp_path).startswith("Result: pass, 0 of 2 tables missed")
+
+
+@pytest.mark.parametrize("entry, problem", [
+    (ARC, f"left_out[0]: {ARC!r} is not an arc and a table part"),
+    (f"{ARC} fall rise", f"left_out[0]: '{ARC} fall rise' is not an arc and a table part"),
+    (None, "left_out[0]: None is not an arc and a table part"),
+])
+def test_garbled_left_out_entry_fails(tmp_path, capsys, entry, problem):
+    write(tmp_path, left_out(entry))
+    assert check_pending(tmp_path, pending_list(tmp_path, key("fall"))) == 2
+    assert problem in capsys.readouterr().err
+    assert last_line(tmp_path).startswith("Result: FAIL, stopped at an input error")
+
+
+def test_repeated_left_out_entry_fails(tmp_path, capsys):
+    write(tmp_path, left_out(f"{ARC} fall", f"{ARC} fall"))
+    assert check_pending(tmp_path, pending_list(tmp_path, key("fall"))) == 2
+    assert f"left_out[1]: repeats {ARC} fall" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, problem", [
+    (f"{key('fall')}\n", "has no reason"),
+    (f"left out {REASON}\n", "garbled key 'left'"),
+])
+def test_garbled_pending_list_fails(tmp_path, capsys, text, problem):
+    write(tmp_path, left_out(f"{ARC} fall"))
+    pending = Path(tmp_path) / "pending"
+    pending.write_text(text)
+    with pytest.raises(UnseenError, match=problem):
+        unseen.run(tmp_path, [CELL], [CORNER], pending=pending)
+    assert check_pending(tmp_path, pending) == 2
+    assert f"unseen: error: pending list {pending}:1: " in capsys.readouterr().err
+    assert last_line(tmp_path) == "Result: FAIL, stopped at an input error after 0 tables"
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    write(tmp_path, left_out(f"{ARC} fall"))
+    pending = Path(tmp_path) / "pending"
+    with pytest.raises(UnseenError, match="no pending list"):
+        unseen.run(tmp_path, [CELL], [CORNER], pending=pending)
+    assert check_pending(tmp_path, pending) == 2
+    assert f"unseen: error: pending list {pending}: no pending list" in capsys.readouterr().err

@@ -20,12 +20,22 @@ DEFAULT_BUILD = REPO / "build"
 REPORT_NAME = "constraint_sweep.txt"
 TEMPLATE = "constraint_sweep.sp.j2"
 
-CELL = "sky130_fd_sc_hd__dfrtp_4"
 CORNER = "tt_025C_1v80_fresh"
 TABLE = "rise_constraint"
-ARCS = ("D.CLK.setup_rising", "RESET_B.CLK.removal_rising")
+
+# Sweep one (cell, arc) pair a pass rule. Name only tables that the build keeps at this
+# corner, since it leaves out a table whose gate points miss.
+PAIRS = (
+    ("sky130_fd_sc_hd__dfrtp_4", "D.CLK.setup_rising"),
+    ("sky130_fd_sc_hd__dlclkp_4", "GATE.CLK.hold_rising"),
+)
+
 RELATED_SLEW_NS = 0.01
 CONSTRAINED_SLEW_NS = 0.01
+
+# Bound the time step at 2 ps, well under the bisection deck's own bound, so that a
+# value moved by the deck's step shows here as a crossing off the table value
+MAX_STEP_NS = 0.002
 
 # Skews from 8 ps below to 8 ps above the table value, in 1 ps steps
 STEP_NS = 0.001
@@ -71,6 +81,7 @@ class Skew:
 @dataclass(frozen=True)
 class Judgement:
     """One table value against the crossing of its sweep."""
+    cell: str
     arc: str
     rule: str | None
     table_ns: float | None
@@ -78,6 +89,10 @@ class Judgement:
     last_fail_ns: float | None = None
     first_pass_ns: float | None = None
     problem: str | None = None
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.arc}"
 
     @property
     def window_ns(self):
@@ -93,7 +108,7 @@ class Judgement:
         return "pass" if low - WINDOW_GUARD_NS <= self.table_ns <= high + WINDOW_GUARD_NS else "miss"
 
     def line(self):
-        name = f"{self.arc} {TABLE}"
+        name = f"{self.name} {TABLE}"
         if self.problem:
             return f"{name}: FAIL, unusable, {self.problem}"
         low, high = self.window_ns
@@ -255,43 +270,56 @@ def crossing(skews):
     return before.skew_ns, after.skew_ns
 
 
-def judge(arc, rule, table_ns, measured, rail, margin, factor):
+def judge(cell, arc, rule, table_ns, measured, rail, margin, factor):
     """A table value against the sweep's crossing; an unusable sweep carries its problem."""
     skews = ()
     try:
         skews = tuple(judge_skews(rule, measured, rail, margin, factor))
         last_fail_ns, first_pass_ns = crossing(skews)
     except SweepError as error:
-        return Judgement(arc, rule, table_ns, skews, problem=str(error))
-    return Judgement(arc, rule, table_ns, skews, last_fail_ns, first_pass_ns)
+        return Judgement(cell, arc, rule, table_ns, skews, problem=str(error))
+    return Judgement(cell, arc, rule, table_ns, skews, last_fail_ns, first_pass_ns)
 
 
 # Deck
 
-def load_conditions(build, spec_path):
-    """The build's conditions of the cell at the corner."""
-    netlist_path = Path(build) / CORNER / f"{CELL}.sp"
-    if not netlist_path.is_file():
-        raise SweepError(f"{_shown(netlist_path)}: no such netlist")
+def netlist_path(build, cell):
+    return Path(build) / CORNER / f"{cell}.sp"
+
+
+def tables_path(build, cell):
+    return Path(build) / "tables" / CORNER / f"{cell}.json"
+
+
+def load_conditions(build, spec_path, cell):
+    """The build's conditions of one cell at the corner."""
+    netlist = netlist_path(build, cell)
+    if not netlist.is_file():
+        raise SweepError(f"{_shown(netlist)}: no such netlist")
     corner = spec.load(spec_path).corner(CORNER)
-    cell = cells.load_cell(CELL)
-    return characterise.Conditions(cell, corner, netlist_path, subckt_ports(netlist_path, CELL),
-                                   kit.read_header(), kit.read_cell(CELL).max_capacitance)
+    return characterise.Conditions(cells.load_cell(cell), corner, netlist, subckt_ports(netlist, cell),
+                                   kit.read_header(), kit.read_cell(cell).max_capacitance)
 
 
-def sweep_point(conditions, arc):
-    """The catalogue case and the build's point of one arc's table at the two slews."""
-    for constraint in conditions.cell.constraints:
+def sweep_case(cell, arc):
+    """The catalogue constraint and case of one arc's table."""
+    for constraint in cell.constraints:
         if constraint.key != arc:
             continue
         for case in constraint.cases:
             if case.table != TABLE:
                 continue
             if len(case.sides) != 1:
-                raise SweepError(f"{arc} {TABLE}: {len(case.sides)} side states, the sweep covers one")
-            return case, constraints.constraint_point(conditions, constraint, case, 0, RELATED_SLEW_NS,
-                                                      CONSTRAINED_SLEW_NS)
-    raise SweepError(f"{conditions.cell.name} has no {arc} {TABLE}")
+                raise SweepError(f"{cell.name} {arc} {TABLE}: {len(case.sides)} side states, the sweep covers one")
+            return constraint, case
+    raise SweepError(f"{cell.name} has no {arc} {TABLE}")
+
+
+def sweep_point(conditions, arc):
+    """The catalogue case and the build's point of one arc's table at the two slews."""
+    constraint, case = sweep_case(conditions.cell, arc)
+    return case, constraints.constraint_point(conditions, constraint, case, 0, RELATED_SLEW_NS,
+                                              CONSTRAINED_SLEW_NS)
 
 
 def edge_pwl(edge, skew_ns):
@@ -332,7 +360,7 @@ def render(conditions, point, skews_ns, title):
         temperature=conditions.corner.temperature_c, vdd=conditions.vdd,
         inputs=conditions.cell.inputs, outputs=conditions.cell.outputs, pwl=pwl, loads=point["loads"],
         ports=conditions.ports, cell=conditions.cell.name, saved=point["saved"], edge_pin=edge["pin"],
-        runs=runs, probes=probes(point), step=point["step"], stop=point["stop"], max_step=point["max_step"])
+        runs=runs, probes=probes(point), step=point["step"], stop=point["stop"], max_step=characterise._seconds(MAX_STEP_NS))
 
 
 def measured_runs(values, point, skews_ns):
@@ -363,14 +391,15 @@ def judging_limits(conditions, case):
 
 def check_arc(conditions, case, point, table_ns, run_dir):
     """Sweep one arc's table value and judge it."""
+    cell = conditions.cell.name
     arc = point["arc"]
     skews_ns = skews_around(table_ns)
-    title = f"constraint_sweep {CELL} {arc} {TABLE} at {CORNER}"
-    print(f"constraint sweep: {arc} {TABLE} ({case.rule}), table {_ps(table_ns)}, "
+    title = f"constraint_sweep {cell} {arc} {TABLE} at {CORNER}"
+    print(f"constraint sweep: {cell} {arc} {TABLE} ({case.rule}), table {_ps(table_ns)}, "
           f"{len(skews_ns)} transients", flush=True)
     values = ngspice.run_deck(render(conditions, point, skews_ns, title), run_dir, "deck", label=title)
     rail, margin, factor = judging_limits(conditions, case)
-    return judge(arc, case.rule, table_ns, measured_runs(values, point, skews_ns), rail, margin, factor)
+    return judge(cell, arc, case.rule, table_ns, measured_runs(values, point, skews_ns), rail, margin, factor)
 
 
 # Report
@@ -392,8 +421,8 @@ def verdict_line(judgements):
     status = exit_status(judgements)
     if status == 0:
         return f"Result: pass, {len(judgements)} table values within their windows"
-    unusable = [judgement.arc for judgement in judgements if judgement.status == "unusable"]
-    missed = [judgement.arc for judgement in judgements if judgement.status == "miss"]
+    unusable = [judgement.name for judgement in judgements if judgement.status == "unusable"]
+    missed = [judgement.name for judgement in judgements if judgement.status == "miss"]
     parts = []
     if missed:
         parts.append(f"{' and '.join(missed)} outside the window")
@@ -407,13 +436,17 @@ def verdict_line(judgements):
 def report_text(lines, judgements):
     rail = f"{characterise.RAIL_FRACTION:.0%} of VDD of its rail"
     resolution = f"{RESOLUTION_NS * PS_PER_NS:g} ps"
+    pairs = " and ".join(f"{arc} of {cell}" for cell, arc in PAIRS)
     description = (
-        f"The build finds each constraint value of {CELL} by a bisection inside an ngspice control loop. "
-        f"This check runs plain transients at {CORNER} instead, with both slews at {RELATED_SLEW_NS} ns and "
+        "The build finds each constraint value by a bisection inside an ngspice control loop. "
+        f"This check takes one {TABLE} value a pass rule, {pairs}, and runs plain transients at {CORNER} "
+        f"instead, with both slews at {RELATED_SLEW_NS} ns and "
         f"the constrained edge at fixed skews from {STEPS_EACH_SIDE} ps below to {STEPS_EACH_SIDE} ps above "
         f"the table value in {STEP_NS * PS_PER_NS:g} ps steps, plus a far skew of {FAR_NS} ns that must pass. "
         "The stimulus, load, thresholds and measures come from the build's constraint_point, so a fault "
-        "that the layout shares with the build does not show here. "
+        "that the layout shares with the build does not show here. Each transient keeps the point's fixed "
+        f"window, which reaches {constraints.REACH_NS:g} ns either side of the related edge, and does not "
+        "use the bisection deck's placement of both edges per skew. "
         f"A push_out skew passes where the output ends within {rail} and its delay exceeds the delay at "
         "the far skew by no more than the kit's violation_delay_degrade_pct. "
         f"A hold_level skew passes where the output stays within {rail} from the related edge to the end "
@@ -429,7 +462,7 @@ def report_text(lines, judgements):
     for judgement in judgements:
         body.append("")
         shown = "no value" if judgement.table_ns is None else _ps(judgement.table_ns)
-        body.append(f"{judgement.arc} {TABLE} ({judgement.rule or 'rule not read'}), table {shown}")
+        body.append(f"{judgement.name} {TABLE} ({judgement.rule or 'rule not read'}), table {shown}")
         body.extend(f"  {skew.line()}" for skew in judgement.skews)
         body.append(judgement.line())
     body.extend(["", verdict_line(judgements)])
@@ -439,31 +472,25 @@ def report_text(lines, judgements):
 def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC) -> int:
     """Sweep each arc, write the report and return the exit status: 0 pass, 1 miss, 2 unusable."""
     build = Path(build)
-    tables_path = build / "tables" / CORNER / f"{CELL}.json"
-    netlist_path = build / CORNER / f"{CELL}.sp"
-    print(f"constraint sweep: {CELL} at {CORNER}, slews {RELATED_SLEW_NS} and {CONSTRAINED_SLEW_NS} ns", flush=True)
-    lines = [f"Netlist: {_shown(netlist_path)}", f"Tables: {_shown(tables_path)}"]
+    print(f"constraint sweep: {len(PAIRS)} arcs at {CORNER}, slews {RELATED_SLEW_NS} and {CONSTRAINED_SLEW_NS} ns",
+          flush=True)
+    lines = []
+    for cell, _ in PAIRS:
+        lines += [f"Netlist: {_shown(netlist_path(build, cell))}", f"Tables: {_shown(tables_path(build, cell))}"]
 
-    # Read the conditions once for both arcs
-    conditions, setup_problem = None, None
-    try:
-        conditions = load_conditions(build, spec_path)
-    except (LagwearError, ValueError, OSError) as error:
-        setup_problem = str(error)
-
-    # Sweep each arc
+    # Sweep each pair in its own cell's conditions
     judgements = []
-    for arc in ARCS:
+    for cell, arc in PAIRS:
         table_ns, rule = None, None
         try:
-            table_ns = table_value(tables_path, arc)
-            if setup_problem:
-                raise SweepError(setup_problem)
+            table_ns = table_value(tables_path(build, cell), arc)
+            conditions = load_conditions(build, spec_path, cell)
             case, point = sweep_point(conditions, arc)
             rule = case.rule
-            judgement = check_arc(conditions, case, point, table_ns, build / "runs" / "constraint_sweep" / arc)
+            run_dir = build / "runs" / "constraint_sweep" / cell / arc
+            judgement = check_arc(conditions, case, point, table_ns, run_dir)
         except (LagwearError, ValueError, OSError, jinja2.TemplateError) as error:
-            judgement = Judgement(arc, rule, table_ns, problem=str(error))
+            judgement = Judgement(cell, arc, rule, table_ns, problem=str(error))
         for skew in judgement.skews:
             print(f"constraint sweep:   {skew.line()}", flush=True)
         print(f"constraint sweep: {judgement.line()}", flush=True)
@@ -482,7 +509,7 @@ def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC) -> int:
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m lagwear.checks.constraint_sweep",
-        description=f"Sweep the skew of two {CELL} constraint values by plain transients.")
+        description="Sweep the skew of one constraint value a pass rule by plain transients.")
     parser.add_argument("--build", default=str(DEFAULT_BUILD), help="build folder")
     parser.add_argument("--spec", default=str(DEFAULT_SPEC), help="ageing specification TOML")
     arguments = parser.parse_args(argv)

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lagwear import grids
+from lagwear.checks.pending import PendingError, read_rows
 from lagwear.checks.report import aligned
 from lagwear.errors import LagwearError
 from lagwear.tables import Table
@@ -16,6 +17,7 @@ REPO = Path(__file__).resolve().parent.parent.parent
 DEFAULT_BUILD = REPO / "build"
 REPORT_NAME = "unseen.txt"
 PS_PER_NS = 1000.0
+LEFT_OUT_PREFIX = "lagwear-check:left_out:"
 
 # Match gate points to the thirds of the grid within one part in a million, so that a
 # build which prints its sweep values at 7 significant digits still matches.
@@ -23,7 +25,7 @@ MATCH_TOLERANCE = 1e-6
 
 
 class UnseenError(LagwearError, ValueError):
-    """A missing or garbled table file; the message names the file and the key."""
+    """A missing or garbled table file or pending list; the message names the file and the key."""
 
 
 @dataclass(frozen=True)
@@ -75,6 +77,32 @@ class Judged:
     @property
     def verdict(self):
         return "pass" if self.passed else "MISS"
+
+
+@dataclass(frozen=True)
+class LeftOut:
+    """A table that the build left out of the library, with its pending reason if the list names it."""
+    cell: str
+    corner: str
+    arc: str
+    part: str
+    reason: str | None = None
+
+    @property
+    def key(self):
+        return left_out_key(self.cell, self.corner, self.arc, self.part)
+
+    @property
+    def listed(self):
+        return self.reason is not None
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.corner} {self.arc} {self.part}"
+
+
+def left_out_key(cell, corner, arc, part):
+    return f"{LEFT_OUT_PREFIX}{cell}/{corner}/{arc}/{part}"
 
 
 def table_path(build, corner_name, cell_name):
@@ -234,25 +262,68 @@ def judge_tables(path, cell, corner, document, kind):
     return judged
 
 
-def judge_file(path, cell, corner):
-    """Every delay, transition and constraint table of one table file against its gate points.
+def read_left_out(path, document):
+    """The (arc, part) pairs that a table file names as left out of the library."""
+    entries = document.get("left_out", [])
+    if not isinstance(entries, list):
+        raise _fail(path, "left_out", "is not a list")
+    pairs = []
+    for position, entry in enumerate(entries):
+        # Split at the first space, since an arc name holds none
+        arc, _, part = entry.partition(" ") if isinstance(entry, str) else ("", "", "")
+        if not isinstance(entry, str) or entry.split() != [arc, part]:
+            raise _fail(path, _key("left_out", position), f"{entry!r} is not an arc and a table part "
+                                                          f"parted by one space")
+        if (arc, part) in pairs:
+            raise _fail(path, _key("left_out", position), f"repeats {entry}")
+        pairs.append((arc, part))
+    return pairs
+
+
+def read_file(path, cell, corner, listed=None):
+    """The judged tables of one table file and the tables it left out.
 
     A file may hold no constraints, as for a combinational cell or a cell whose
-    constraints are not built.
+    constraints are not built. A left-out table takes its reason from listed, a
+    dictionary of pending reasons by key.
     """
     document = read_document(path)
     delays = document.get("delays")
     if not isinstance(delays, dict) or not delays:
         raise _fail(path, "delays", "is missing or holds no arc")
+    listed = listed or {}
+    left = [LeftOut(cell, corner, arc, part, listed.get(left_out_key(cell, corner, arc, part)))
+            for arc, part in read_left_out(path, document)]
+    judged = judge_tables(path, cell, corner, document, DELAY) + judge_tables(path, cell, corner, document, CONSTRAINT)
+    return judged, left
 
-    # Refuse a file whose build left a table out, which the gate would otherwise not see
-    left_out = document.get("left_out", [])
-    if not isinstance(left_out, list):
-        raise _fail(path, "left_out", "is not a list")
-    if left_out:
-        raise _fail(path, "left_out", f"names {', '.join(map(str, left_out))}, tables that missed their "
-                                      f"probes after the last refinement and are not in the library")
-    return judge_tables(path, cell, corner, document, DELAY) + judge_tables(path, cell, corner, document, CONSTRAINT)
+
+def judge_file(path, cell, corner):
+    """Every delay, transition and constraint table of one table file against its gate points."""
+    return read_file(path, cell, corner)[0]
+
+
+def read_pending(path):
+    """Reasons of the pending rows for left-out tables, by key."""
+    try:
+        rows = read_rows(path)
+    except PendingError as error:
+        raise UnseenError(f"pending list {error}") from error
+    except (OSError, UnicodeDecodeError) as error:
+        raise UnseenError(f"pending list {_shown(path)}: cannot be read ({error})") from error
+    return {key: reason for key, reason in rows if key.startswith(LEFT_OUT_PREFIX)}
+
+
+def stale_rows(listed, left, cells, corners):
+    """Pending keys for the cells and corners of this run that name no left-out table."""
+    present = {item.key for item in left}
+    stale = []
+    for key in listed:
+        cell, _, rest = key[len(LEFT_OUT_PREFIX):].partition("/")
+        corner = rest.partition("/")[0]
+        if cell in cells and corner in corners and key not in present:
+            stale.append(key)
+    return stale
 
 
 # Report
@@ -275,14 +346,21 @@ def _where(item):
     return f"{item.arc} {item.table} {item.kind.at(point.slew, point.load)}"
 
 
-def progress_line(path, judged):
+def progress_line(path, judged, left=()):
     points = sum(len(item.points) for item in judged)
     missed = [item for item in judged if not item.passed]
+    unlisted = [item for item in left if not item.listed]
     top = _worst_of(judged)
-    verdict = f"MISS in {_count(len(missed), 'table')}" if missed else "pass"
-    return (f"{_shown(path)}: {_count(len(judged), 'table')}, {_count(points, 'point')}, "
-            f"worst {_ps(top.worst.error)} ps against {_ps(top.worst.bound)} ps "
-            f"(ratio {top.worst.ratio:.4f}) at {_where(top)}, {verdict}")
+    counts = f"{_count(len(judged), 'table')}, {_count(points, 'point')}"
+    if left:
+        counts += f", {len(left)} left out"
+    verdicts = []
+    if missed:
+        verdicts.append(f"MISS in {_count(len(missed), 'table')}")
+    if unlisted:
+        verdicts.append(f"{_count(len(unlisted), 'left-out table')} NOT LISTED")
+    return (f"{_shown(path)}: {counts}, worst {_ps(top.worst.error)} ps against {_ps(top.worst.bound)} ps "
+            f"(ratio {top.worst.ratio:.4f}) at {_where(top)}, {', '.join(verdicts) or 'pass'}")
 
 
 def miss_lines(judged):
@@ -296,13 +374,32 @@ def miss_lines(judged):
     return lines
 
 
-def verdict_line(judged):
+def left_out_lines(left):
+    return [f"Left out, listed: {item.name}: {item.reason}" if item.listed
+            else f"Left out, not listed: {item.name}, no pending row {item.key}" for item in left]
+
+
+def stale_lines(stale):
+    return [f"Fail: pending row without a left-out table, remove it: {key}" for key in stale]
+
+
+def passed(judged, left, stale):
+    return (bool(judged) and all(item.passed for item in judged)
+            and all(item.listed for item in left) and not stale)
+
+
+def verdict_line(judged, left=(), stale=()):
     missed = sum(1 for item in judged if not item.passed)
-    head = f"Result: {'FAIL' if missed or not judged else 'pass'}, {missed} of {_count(len(judged), 'table')} missed"
-    if not judged:
-        return head
-    top = _worst_of(judged)
-    return f"{head}, worst ratio {top.worst.ratio:.4f} ({top.cell} {top.corner} {_where(top)})"
+    verdict = "pass" if passed(judged, left, stale) else "FAIL"
+    line = f"Result: {verdict}, {missed} of {_count(len(judged), 'table')} missed"
+    if judged:
+        top = _worst_of(judged)
+        line += f", worst ratio {top.worst.ratio:.4f} ({top.cell} {top.corner} {_where(top)})"
+    if left:
+        line += f", {sum(1 for item in left if item.listed)} of {_count(len(left), 'left-out table')} listed"
+    if stale:
+        line += f", {_count(len(stale), 'stale pending row')}"
+    return line
 
 
 def _worst_columns(item):
@@ -311,7 +408,7 @@ def _worst_columns(item):
             f"{point.slew:g}", f"{point.load:g}")
 
 
-def report_text(build, judged, error=None):
+def report_text(build, judged, left=(), stale=(), pending=None, error=None):
     tables = [("cell", "corner", "arc", "table", "kind", "bound rule", "points", "misses", "worst (ps)",
                "bound (ps)", "ratio", "index_1", "index_2", "verdict")]
     for item in judged:
@@ -331,6 +428,12 @@ def report_text(build, judged, error=None):
         corners.append((cell, corner, str(len(items)), str(sum(len(item.points) for item in items)),
                         str(missed), *_worst_columns(_worst_of(items)), "MISS" if missed else "pass"))
 
+    # List the left-out tables with their pending reasons
+    dropped = [("cell", "corner", "arc", "part", "verdict", "pending reason")]
+    for item in left:
+        dropped.append((item.cell, item.corner, item.arc, item.part,
+                        "listed" if item.listed else "NOT LISTED", item.reason or ""))
+
     lines = [
         "Unseen-point accuracy gate, generated by lagwear.checks.unseen",
         "",
@@ -347,6 +450,11 @@ def report_text(build, judged, error=None):
         "of largest ratio over both kinds of table.",
         "The index_1 column holds the input slew of a delay table or the related pin slew of a constraint",
         "table, in ns. The index_2 column holds the output load in pF or the constrained pin slew in ns.",
+        "A table that the build left out of the library is excused only where the pending list holds the row",
+        f"{LEFT_OUT_PREFIX}CELL/CORNER/ARC/PART. An excused table is counted apart and neither passes nor fails.",
+        "A left-out table without that row fails the gate, and so does a row for a cell and corner judged here",
+        "whose table is not left out.",
+        f"Pending list: {_shown(pending) if pending is not None else 'none read, so every left-out table fails'}",
         "",
     ]
     if judged:
@@ -354,12 +462,17 @@ def report_text(build, judged, error=None):
         lines.append("")
         lines.extend(aligned(corners))
         lines.append("")
+    if left:
+        lines.extend(aligned(dropped))
+        lines.append("")
     lines.extend(miss_lines(judged))
+    lines.extend(left_out_lines(left))
+    lines.extend(stale_lines(stale))
     if error is not None:
         lines.append(f"Error: {error}")
         lines.append(f"Result: FAIL, stopped at an input error after {_count(len(judged), 'table')}")
     else:
-        lines.append(verdict_line(judged))
+        lines.append(verdict_line(judged, left, stale))
     return "\n".join(lines) + "\n"
 
 
@@ -371,7 +484,7 @@ def _write(out, text):
     print(f"unseen: report in {report}", flush=True)
 
 
-def run(build=DEFAULT_BUILD, cells=(), corners=(), out=None) -> bool:
+def run(build=DEFAULT_BUILD, cells=(), corners=(), out=None, pending=None) -> bool:
     """Judge every table of the cells and corners, write the report, return the verdict.
 
     An unusable input raises UnseenError after the report records it.
@@ -379,27 +492,36 @@ def run(build=DEFAULT_BUILD, cells=(), corners=(), out=None) -> bool:
     build = Path(build)
     out = build / "checks" if out is None else Path(out)
     print(f"unseen: {_count(len(cells), 'cell')}, {_count(len(corners), 'corner')}, "
-          f"tables in {_shown(build / 'tables')}", flush=True)
+          f"tables in {_shown(build / 'tables')}, "
+          f"pending list {_shown(pending) if pending is not None else 'not read'}", flush=True)
     judged = []
+    left = []
     try:
         if not cells:
             raise UnseenError("no cell asked for")
         if not corners:
             raise UnseenError("no corner asked for")
+        listed = {} if pending is None else read_pending(pending)
         for cell in cells:
             for corner in corners:
                 path = table_path(build, corner, cell)
-                found = judge_file(path, cell, corner)
+                found, dropped = read_file(path, cell, corner, listed)
                 judged.extend(found)
-                print(f"unseen: {progress_line(path, found)}", flush=True)
-                for line in miss_lines(found):
+                left.extend(dropped)
+                print(f"unseen: {progress_line(path, found, dropped)}", flush=True)
+                for line in miss_lines(found) + left_out_lines(dropped):
                     print(f"unseen: {line}", flush=True)
     except UnseenError as error:
-        _write(out, report_text(build, judged, str(error)))
+        _write(out, report_text(build, judged, left, pending=pending, error=str(error)))
         raise
-    _write(out, report_text(build, judged))
-    print(f"unseen: {verdict_line(judged)}", flush=True)
-    return bool(judged) and all(item.passed for item in judged)
+
+    # Hold the pending rows to the left-out tables
+    stale = stale_rows(listed, left, cells, corners)
+    for line in stale_lines(stale):
+        print(f"unseen: {line}", flush=True)
+    _write(out, report_text(build, judged, left, stale, pending))
+    print(f"unseen: {verdict_line(judged, left, stale)}", flush=True)
+    return passed(judged, left, stale)
 
 
 def _names(text):
@@ -415,13 +537,17 @@ def main(argv=None):
     parser.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
     parser.add_argument("--build", default=str(DEFAULT_BUILD), help="build folder")
     parser.add_argument("--out", default=None, help="folder for unseen.txt (default BUILD/checks)")
+    parser.add_argument("--pending", default=None,
+                        help="pending list whose lagwear-check:left_out rows excuse left-out tables "
+                             "(without it every left-out table fails)")
     arguments = parser.parse_args(argv)
     try:
-        passed = run(arguments.build, _names(arguments.cells), _names(arguments.corners), arguments.out)
+        verdict = run(arguments.build, _names(arguments.cells), _names(arguments.corners), arguments.out,
+                      arguments.pending)
     except UnseenError as error:
         print(f"unseen: error: {' '.join(str(error).split())}", file=sys.stderr, flush=True)
         return 2
-    return 0 if passed else 1
+    return 0 if verdict else 1
 
 
 if __name__ == "__main__":

@@ -29,9 +29,10 @@ let previous = 0
 {% for point in points %}
 {%- set bracket = point.bracket -%}
 {%- set judge = point.judge -%}
-{%- set edge = point.edge %}
+{%- set edge = point.edge -%}
+{%- set place = point.place %}
 * point {{ point.name }}: {{ point.arc }} {{ point.table }} side {{ point.side }}
-{% for pin, pwl in point.pwl.items() -%}
+{% for pin, pwl in point.pwl.items() if pin != place.related_pin -%}
 alter @V{{ pin }}[pwl] = [ {{ pwl }} ]
 {% endfor -%}
 {% for pin in outputs -%}
@@ -39,6 +40,7 @@ alter CLOAD_{{ pin }} {{ point.loads[pin] }}
 {% endfor -%}
 save {{ point.saved | join(' ') }}
 compose edge_wave values {{ edge.wave }}
+compose related_wave values {{ place.related_wave }}
 {% for probe in point.probes -%}
 let {{ probe.vector }} = -1e30
 {% endfor %}
@@ -86,15 +88,31 @@ while stage < 4
     let skew = (low + high) / 2
   end
 
-  * Place the constrained edge and run
-  let edge_wave[{{ edge.index }}] = {{ edge.base }} + ({{ edge.sign }}) * skew
+  * Start the earlier edge as the set-up sequence ends
+  let offset = ({{ edge.sign }}) * skew
+  let related_crossing = {{ place.settled }} + {{ place.related_lead }}
+  if {{ place.edge_lead }} - offset > {{ place.related_lead }}
+    let related_crossing = {{ place.settled }} + {{ place.edge_lead }} - offset
+  end
+  let related_wave[{{ place.related_index }}] = related_crossing - {{ place.related_lead }}
+  let related_wave[{{ place.related_index + 2 }}] = related_wave[{{ place.related_index }}] + {{ place.related_ramp }}
+  let edge_wave[{{ edge.index }}] = related_crossing + offset - {{ place.edge_lead }}
   let edge_wave[{{ edge.index + 2 }}] = edge_wave[{{ edge.index }}] + {{ edge.ramp }}
+  alter @V{{ place.related_pin }}[pwl] = related_wave
   alter @V{{ edge.pin }}[pwl] = edge_wave
+
+  * End the window when the later edge has settled
+  let stop_time = related_wave[{{ place.related_index + 2 }}] + {{ place.settle }}
+  if edge_wave[{{ edge.index + 2 }}] > related_wave[{{ place.related_index + 2 }}]
+    let stop_time = edge_wave[{{ edge.index + 2 }}] + {{ place.settle }}
+  end
+  let end_time = stop_time - {{ place.end_margin }}
+  let from_time = related_wave[{{ place.related_index }}]
   let transients = transients + 1
-  tran {{ point.step }} {{ point.stop }} 0 {{ point.max_step }}
+  tran {{ point.step }} $&stop_time 0 {{ point.max_step }}
 {% for probe in point.probes %}
   let {{ probe.vector }} = -1e30
-  meas tran {{ probe.vector }} {{ probe.text }}
+  meas tran {{ probe.vector }} {{ probe.deck_text }}
   let const.{{ probe.vector }} = {{ probe.vector }}
 {%- endfor %}
   setplot const

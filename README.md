@@ -11,7 +11,7 @@ On a fresh machine you need two commands.
 | Build the libraries (every cell, six corners) | `make lib` |
 | Run the tests (CI sample, signoff, own checks, pytest) | `make ci` |
 
-`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables, and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. Setup, hold, recovery and removal tables are built only for the cells you name, as in `make lib CONSTRAINT_CELLS=sky130_fd_sc_hd__dfrtp_4`, because dfrtp_4's took about 100 CPU minutes in a trial at one corner; `signoff/pending` says what of them is still open. `make ci` builds the CI sample afresh, runs the unseen-point accuracy gate, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
+`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. The constraint tables take most of the time, about 30 CPU minutes a corner for dfrtp_4. `make ci` builds the CI sample afresh (dfrtp_4 and dlclkp_4 at the four CI corners, their constraint tables at tt_025C_1v80_fresh), runs the unseen-point accuracy gate, the constraint skew sweep, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
 
 ## Tools you need
 
@@ -28,7 +28,7 @@ On a fresh machine you need two commands.
 
 | Target | What it does |
 |---|---|
-| `make sample` | characterises the CI sample at the four CI corners |
+| `make sample` | characterises the CI sample at the four CI corners, with constraint tables at the first |
 | `make samples` | copies the sample libraries to `lib/sample/` |
 | `make gate` | compares the sample's tables with direct runs at points off every grid |
 | `make gate-lib` | the same on the full build, constraint tables included |
