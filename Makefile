@@ -79,7 +79,7 @@ check-lib: venv
 
 # Second simulation of one dfrtp_4 constraint value per pass rule
 constraint-sweep: venv
-	$(PYTHON) -m lagwear.checks.constraint_sweep --build build
+	$(PYTHON) -m lagwear.checks.constraint_sweep --build build --pending signoff/pending
 
 # Refresh the committed samples from a sample build
 samples: sample

@@ -261,6 +261,47 @@ def test_exit_status_takes_the_worst_arc(first, second, status):
     assert sweep.exit_status([]) == 2
 
 
+# Pending rows
+
+def test_listed_miss_passes_and_an_unlisted_one_fails():
+    runs = measured("push_out", 0.03, 0.03)
+    miss = judged("push_out", 0.0306, runs)
+    good = sweep.judge("cell", "other arc", "push_out", 0.03, runs, VDD, MARGIN, FACTOR)
+    listed = {miss.key}
+    print(f"miss {miss.line()}, listed {listed}")
+    for order in ([miss, good], [good, miss]):
+        assert sweep.exit_status(order, listed) == 0
+        assert sweep.exit_status(order) == 1
+        assert sweep.verdict_line(order, listed).endswith("outside the window and listed as pending")
+
+
+def test_stale_pending_row_fails():
+    runs = measured("push_out", 0.03, 0.03)
+    good = judged("push_out", 0.03, runs)
+    assert sweep.exit_status([good], {good.key}) == 1
+    assert f"pending row {good.key} names a value within its window, remove it" in sweep.verdict_line(
+        [good], {good.key})
+
+
+def test_listed_row_does_not_excuse_an_unusable_value():
+    runs = measured("push_out", 0.03, 0.03)
+    unusable = judged("push_out", 0.03, {})
+    assert sweep.exit_status([unusable], {unusable.key}) == 2
+
+
+@pytest.mark.parametrize("text", ["lagwear-check:constraint_sweep:x\n", "bad key reason\n"])
+def test_garbled_pending_list_is_unusable(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(sweep.SweepError, match="pending list"):
+        sweep.read_pending(path)
+    assert sweep.run(tmp_path / "no build", pending_path=path) == 2
+
+
+def test_missing_pending_list_is_unusable(tmp_path):
+    assert sweep.run(tmp_path / "no build", pending_path=tmp_path / "no pending") == 2
+
+
 # Pairs
 
 def test_pairs_cover_each_rule_once():

@@ -575,6 +575,19 @@ def test_stale_pending_row_fails(tmp_path, capsys):
     assert last_line(tmp_path).endswith(", 1 of 1 left-out table listed, 1 stale pending row")
 
 
+def test_row_of_a_table_that_this_build_did_not_make_is_not_stale(tmp_path, capsys):
+    write(tmp_path, good())
+    assert check_pending(tmp_path, pending_list(tmp_path, key("rise_constraint", arc=SETUP))) == 0
+    assert "Fail: pending row" not in capsys.readouterr().out
+
+
+def test_row_of_a_constraint_table_in_the_library_is_stale(tmp_path, capsys):
+    write(tmp_path, constrained())
+    assert check_pending(tmp_path, pending_list(tmp_path, key("rise_constraint", arc=SETUP))) == 1
+    assert (f"Fail: pending row without a left-out table, remove it: {key('rise_constraint', arc=SETUP)}"
+            in capsys.readouterr().out)
+
+
 @pytest.mark.parametrize("cell, corner", [(CELL, OTHER_CORNER), (OTHER_CELL, CORNER)])
 def test_pending_row_of_another_cell_or_corner_is_ignored(tmp_path, capsys, cell, corner):
     write(tmp_path, good())

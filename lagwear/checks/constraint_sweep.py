@@ -11,6 +11,7 @@ from pathlib import Path
 import jinja2
 
 from lagwear import cells, characterise, constraints, kit, ngspice, spec
+from lagwear.checks import pending
 from lagwear.characterise import DECKS, subckt_ports
 from lagwear.errors import LagwearError
 
@@ -61,6 +62,7 @@ PS_PER_NS = 1000.0
 PS_PER_S = 1e12
 SLEW_MATCH_NS = 1e-9
 REPORT_WIDTH = 100
+PENDING_PREFIX = "lagwear-check:constraint_sweep:"
 
 
 class SweepError(ValueError):
@@ -95,6 +97,10 @@ class Judgement:
         return f"{self.cell} {self.arc}"
 
     @property
+    def key(self):
+        return pending_key(self.cell, self.arc)
+
+    @property
     def window_ns(self):
         if self.problem:
             return None
@@ -119,6 +125,27 @@ class Judgement:
 
 def _ps(ns):
     return f"{ns * PS_PER_NS:+.3f} ps"
+
+
+def pending_key(cell, arc):
+    return f"{PENDING_PREFIX}{cell}/{CORNER}/{arc}/{TABLE}"
+
+
+def read_pending(path):
+    """Keys of the pending rows that name a sweep miss; a missing or garbled list raises SweepError."""
+    try:
+        rows = pending.read_rows(path)
+    except pending.PendingError as error:
+        raise SweepError(f"pending list {error}") from error
+    except (OSError, UnicodeDecodeError) as error:
+        raise SweepError(f"pending list {path}: cannot be read ({error})") from error
+    return {key for key, _ in rows if key.startswith(PENDING_PREFIX)}
+
+
+def stale_keys(judgements, listed):
+    """Listed keys of judged pairs whose value now lies within its window."""
+    return sorted(judgement.key for judgement in judgements
+                  if judgement.status == "pass" and judgement.key in listed)
 
 
 def _is_number(value):
@@ -409,23 +436,35 @@ def _shown(path):
     return str(resolved.relative_to(REPO)) if resolved.is_relative_to(REPO) else str(path)
 
 
-def exit_status(judgements):
+def exit_status(judgements, listed=frozenset()):
+    """0 pass, 1 a miss that the pending list does not name or a stale row, 2 unusable."""
     if not judgements or any(judgement.status == "unusable" for judgement in judgements):
         return 2
-    if any(judgement.status == "miss" for judgement in judgements):
+    if any(judgement.status == "miss" and judgement.key not in listed for judgement in judgements):
+        return 1
+    if stale_keys(judgements, listed):
         return 1
     return 0
 
 
-def verdict_line(judgements):
-    status = exit_status(judgements)
+def verdict_line(judgements, listed=frozenset()):
+    status = exit_status(judgements, listed)
+    known = [judgement.name for judgement in judgements
+             if judgement.status == "miss" and judgement.key in listed]
     if status == 0:
-        return f"Result: pass, {len(judgements)} table values within their windows"
+        within = len(judgements) - len(known)
+        line = f"Result: pass, {within} table value{'' if within == 1 else 's'} within {'its window' if within == 1 else 'their windows'}"
+        if known:
+            line += f", {' and '.join(known)} outside the window and listed as pending"
+        return line
     unusable = [judgement.name for judgement in judgements if judgement.status == "unusable"]
-    missed = [judgement.name for judgement in judgements if judgement.status == "miss"]
+    missed = [judgement.name for judgement in judgements
+              if judgement.status == "miss" and judgement.key not in listed]
     parts = []
     if missed:
         parts.append(f"{' and '.join(missed)} outside the window")
+    for key in stale_keys(judgements, listed):
+        parts.append(f"pending row {key} names a value within its window, remove it")
     if unusable:
         parts.append(f"{' and '.join(unusable)} not judged")
     if not judgements:
@@ -433,7 +472,7 @@ def verdict_line(judgements):
     return "Result: FAIL, " + "; ".join(parts)
 
 
-def report_text(lines, judgements):
+def report_text(lines, judgements, listed=frozenset()):
     rail = f"{characterise.RAIL_FRACTION:.0%} of VDD of its rail"
     resolution = f"{RESOLUTION_NS * PS_PER_NS:g} ps"
     pairs = " and ".join(f"{arc} of {cell}" for cell, arc in PAIRS)
@@ -465,13 +504,22 @@ def report_text(lines, judgements):
         body.append(f"{judgement.name} {TABLE} ({judgement.rule or 'rule not read'}), table {shown}")
         body.extend(f"  {skew.line()}" for skew in judgement.skews)
         body.append(judgement.line())
-    body.extend(["", verdict_line(judgements)])
+    body.extend(["", verdict_line(judgements, listed)])
     return "\n".join(body) + "\n"
 
 
-def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC) -> int:
-    """Sweep each arc, write the report and return the exit status: 0 pass, 1 miss, 2 unusable."""
+def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None) -> int:
+    """Sweep each arc, write the report and return the exit status: 0 pass, 1 miss, 2 unusable.
+
+    With a pending list, a miss that the list names is reported and passes, and a
+    row whose value now lies within its window fails.
+    """
     build = Path(build)
+    try:
+        listed = read_pending(pending_path) if pending_path else set()
+    except SweepError as error:
+        print(f"constraint sweep: Result: FAIL, {error}", flush=True)
+        return 2
     print(f"constraint sweep: {len(PAIRS)} arcs at {CORNER}, slews {RELATED_SLEW_NS} and {CONSTRAINED_SLEW_NS} ns",
           flush=True)
     lines = []
@@ -500,10 +548,10 @@ def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC) -> int:
     out_dir = build / "checks"
     out_dir.mkdir(parents=True, exist_ok=True)
     report = out_dir / REPORT_NAME
-    report.write_text(report_text(lines, judgements))
-    print(f"constraint sweep: {verdict_line(judgements)}", flush=True)
+    report.write_text(report_text(lines, judgements, listed))
+    print(f"constraint sweep: {verdict_line(judgements, listed)}", flush=True)
     print(f"constraint sweep: report in {report}", flush=True)
-    return exit_status(judgements)
+    return exit_status(judgements, listed)
 
 
 def main(argv=None):
@@ -512,8 +560,9 @@ def main(argv=None):
         description="Sweep the skew of one constraint value a pass rule by plain transients.")
     parser.add_argument("--build", default=str(DEFAULT_BUILD), help="build folder")
     parser.add_argument("--spec", default=str(DEFAULT_SPEC), help="ageing specification TOML")
+    parser.add_argument("--pending", default=None, help="pending list whose rows excuse named misses")
     arguments = parser.parse_args(argv)
-    return run(arguments.build, arguments.spec)
+    return run(arguments.build, arguments.spec, arguments.pending)
 
 
 if __name__ == "__main__":

@@ -314,14 +314,25 @@ def read_pending(path):
     return {key: reason for key, reason in rows if key.startswith(LEFT_OUT_PREFIX)}
 
 
-def stale_rows(listed, left, cells, corners):
-    """Pending keys for the cells and corners of this run that name no left-out table."""
+def _names_part(item, part):
+    """Whether a judged table belongs to a left-out part, a constraint table or an output edge's pair."""
+    return item.table in (part, f"cell_{part}", f"{part}_transition")
+
+
+def stale_rows(listed, left, judged, cells, corners):
+    """Pending keys whose table stands in the library again at a cell and corner of this run.
+
+    A row whose table this build did not make, such as a constraint table at a corner
+    where the CI sample builds none, is not judged here.
+    """
     present = {item.key for item in left}
     stale = []
     for key in listed:
-        cell, _, rest = key[len(LEFT_OUT_PREFIX):].partition("/")
-        corner = rest.partition("/")[0]
-        if cell in cells and corner in corners and key not in present:
+        cell, corner, arc, part = (key[len(LEFT_OUT_PREFIX):].split("/") + ["", "", "", ""])[:4]
+        if cell not in cells or corner not in corners or key in present:
+            continue
+        if any((item.cell, item.corner, item.arc) == (cell, corner, arc) and _names_part(item, part)
+               for item in judged):
             stale.append(key)
     return stale
 
@@ -516,7 +527,7 @@ def run(build=DEFAULT_BUILD, cells=(), corners=(), out=None, pending=None) -> bo
         raise
 
     # Hold the pending rows to the left-out tables
-    stale = stale_rows(listed, left, cells, corners)
+    stale = stale_rows(listed, left, judged, cells, corners)
     for line in stale_lines(stale):
         print(f"unseen: {line}", flush=True)
     _write(out, report_text(build, judged, left, stale, pending))
