@@ -357,5 +357,7 @@ bounds, and read the deck and the tests. Its findings are K8 to K11.
        step.
      - The sweep runs at a 2 ps bound,
        ``tests/test_constraint_sweep.py::test_deck_runs_one_transient_a_skew``.
-       It still shares the set-up sequence, and its hold arc is dlclkp_4's,
-       since sdfxtp_1 is not in the CI sample.
+       On the CI sample it places dlclkp_4's hold value 1 to 2 ps on the safe
+       side of the crossing, outside its 0.5 ps window, and that miss stands
+       in ``signoff/pending``. It still shares the set-up sequence, and its
+       hold arc is dlclkp_4's, since sdfxtp_1 is not in the CI sample.

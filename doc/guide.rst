@@ -245,7 +245,8 @@ CI corners they would take about 150 CPU minutes, more than the CI budget.
 ``make constraint-sweep`` simulates one table value per pass rule again, as a
 row of plain transients at skews 1 ps apart around the value, with a 2 ps time
 step and a fixed window of 2 ns either side of the related edge. It passes when
-the rule changes from fail to pass within 0.5 ps of the table value.
+the rule changes from fail to pass within 0.5 ps of the table value, or when
+``signoff/pending`` names the miss.
 
 ==============  =====================================  ==========================================
 Rule            Cell and arc                           Table
@@ -260,14 +261,15 @@ Pending list
 ``signoff/pending`` lists everything that is not built or not met yet, one row
 a line, as a key followed by its reason.
 
-=================================================  ====================================================
-Key                                                Meaning
-=================================================  ====================================================
-``lagwear:liberty:CELL/CORNER/present``            a cell left out of the whole-library sign-off
-``lagwear-check:CHECK:CELL/CORNER/ARC/TABLE``      a table missed by ``aged_no_faster`` or ``temperature_order``
-``lagwear-check:left_out:CELL/CORNER/ARC/PART``     a table that the build left out, with its measured error
-``plan:PART:ITEM``                                 a part of the design that is not built yet
-=================================================  ====================================================
+========================================================  =============================================================
+Key                                                       Meaning
+========================================================  =============================================================
+``lagwear:liberty:CELL/CORNER/present``                   a cell left out of the whole-library sign-off
+``lagwear-check:CHECK:CELL/CORNER/ARC/TABLE``             a table missed by ``aged_no_faster`` or ``temperature_order``
+``lagwear-check:left_out:CELL/CORNER/ARC/PART``           a table that the build left out, with its measured error
+``lagwear-check:constraint_sweep:CELL/CORNER/ARC/TABLE``  a constraint value outside its sweep window
+``plan:PART:ITEM``                                        a part of the design that is not built yet
+========================================================  =============================================================
 
 ``make check`` fails on a missed table that the list does not name, and on a
 row whose table no longer misses. ``make gate`` does the same for left-out

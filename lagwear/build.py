@@ -214,7 +214,7 @@ def gate_judgements(conditions, plan, results):
 
 
 def constraint_steps(points, results):
-    """Bisection runs per constraint table, as {"ARC TABLE": [points, transients]} over its grid, probe and gate points."""
+    """Transients per constraint table, as {"ARC TABLE": [points, transients]} over its final grid, last probes and gate points."""
     steps = {}
     seen = set()
     for point in points:

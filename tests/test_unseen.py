@@ -575,6 +575,12 @@ def test_stale_pending_row_fails(tmp_path, capsys):
     assert last_line(tmp_path).endswith(", 1 of 1 left-out table listed, 1 stale pending row")
 
 
+def test_left_out_entry_of_a_table_still_in_the_file_fails(tmp_path, capsys):
+    write(tmp_path, left_out(f"{ARC} rise"))
+    assert check_pending(tmp_path, pending_list(tmp_path, key("rise"))) == 2
+    assert f"names {ARC} rise, whose table cell_rise the file still holds" in capsys.readouterr().err
+
+
 def test_row_of_a_table_that_this_build_did_not_make_is_not_stale(tmp_path, capsys):
     write(tmp_path, good())
     assert check_pending(tmp_path, pending_list(tmp_path, key("rise_constraint", arc=SETUP))) == 0

@@ -295,6 +295,13 @@ def read_file(path, cell, corner, listed=None):
     left = [LeftOut(cell, corner, arc, part, listed.get(left_out_key(cell, corner, arc, part)))
             for arc, part in read_left_out(path, document)]
     judged = judge_tables(path, cell, corner, document, DELAY) + judge_tables(path, cell, corner, document, CONSTRAINT)
+
+    # Refuse a left-out entry whose table the file still holds
+    for item in left:
+        for table in judged:
+            if table.arc == item.arc and _names_part(table, item.part):
+                raise _fail(path, "left_out", f"names {item.arc} {item.part}, whose table {table.table} "
+                                              f"the file still holds")
     return judged, left
 
 
