@@ -67,11 +67,11 @@ bench: extract
 # build left out passes only while the pending list names it.
 gate: venv
 	$(PYTHON) -m lagwear.checks.unseen --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" \
-	    --pending signoff/pending
+	    --pending signoff/pending --scope sample
 
 gate-lib: venv
 	$(PYTHON) -m lagwear.checks.unseen --cells "$(CELLS)" --corners "$(CORNERS)" --out build/checks/lib \
-	    --pending signoff/pending
+	    --pending signoff/pending --scope lib
 
 # Ageing order of every cell at every corner of the full build
 check-lib: venv

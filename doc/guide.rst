@@ -266,7 +266,7 @@ Key                                                       Meaning
 ========================================================  =============================================================
 ``lagwear:liberty:CELL/CORNER/present``                   a cell left out of the whole-library sign-off
 ``lagwear-check:CHECK:CELL/CORNER/ARC/TABLE``             a table missed by ``aged_no_faster`` or ``temperature_order``
-``lagwear-check:left_out:CELL/CORNER/ARC/PART``           a table that the build left out, with its measured error
+``lagwear-check:left_out:BUILD:CELL/CORNER/ARC/PART``     a table that the sample or lib build left out, with its error
 ``lagwear-check:constraint_sweep:CELL/CORNER/ARC/TABLE``  a constraint value outside its sweep window
 ``plan:PART:ITEM``                                        a part of the design that is not built yet
 ========================================================  =============================================================

@@ -510,8 +510,8 @@ def test_left_out_that_is_not_a_list_fails(tmp_path, capsys):
 REASON = "cell_fall misses its probes by 3.10 ps against 2.00 ps after the third refinement"
 
 
-def key(part, arc=ARC, cell=CELL, corner=CORNER):
-    return f"lagwear-check:left_out:{cell}/{corner}/{arc}/{part}"
+def key(part, arc=ARC, cell=CELL, corner=CORNER, scope="lib"):
+    return f"lagwear-check:left_out:{scope}:{cell}/{corner}/{arc}/{part}"
 
 
 def pending_list(build, *keys):
@@ -579,6 +579,26 @@ def test_left_out_entry_of_a_table_still_in_the_file_fails(tmp_path, capsys):
     write(tmp_path, left_out(f"{ARC} rise"))
     assert check_pending(tmp_path, pending_list(tmp_path, key("rise"))) == 2
     assert f"names {ARC} rise, whose table cell_rise the file still holds" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("scope, other", [("lib", "sample"), ("sample", "lib")])
+def test_rows_of_the_other_build_neither_excuse_nor_go_stale(tmp_path, capsys, scope, other):
+    write(tmp_path, left_out(f"{ARC} fall"))
+    pending = pending_list(tmp_path, key("fall", scope=other), key("rise", scope=other))
+    arguments = ["--cells", CELL, "--corners", CORNER, "--build", str(tmp_path), "--pending", str(pending)]
+    assert unseen.main(arguments + ["--scope", scope]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert f"no pending row {key('fall', scope=scope)}" in out and "Fail: pending row" not in out
+    pending = pending_list(tmp_path, key("fall", scope=scope), key("fall", scope=other))
+    assert unseen.main(arguments + ["--scope", scope]) == 0
+
+
+def test_unknown_scope_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        unseen.main(["--cells", CELL, "--corners", CORNER, "--build", str(tmp_path), "--scope", "full"])
+    with pytest.raises(unseen.UnseenError, match="scope 'full'"):
+        unseen.left_out_prefix("full")
 
 
 def test_row_of_a_table_that_this_build_did_not_make_is_not_stale(tmp_path, capsys):

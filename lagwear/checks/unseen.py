@@ -17,7 +17,7 @@ REPO = Path(__file__).resolve().parent.parent.parent
 DEFAULT_BUILD = REPO / "build"
 REPORT_NAME = "unseen.txt"
 PS_PER_NS = 1000.0
-LEFT_OUT_PREFIX = "lagwear-check:left_out:"
+SCOPES = ("sample", "lib")
 
 # Match gate points to the thirds of the grid within one part in a million, so that a
 # build which prints its sweep values at 7 significant digits still matches.
@@ -87,10 +87,11 @@ class LeftOut:
     arc: str
     part: str
     reason: str | None = None
+    scope: str = "lib"
 
     @property
     def key(self):
-        return left_out_key(self.cell, self.corner, self.arc, self.part)
+        return left_out_key(self.scope, self.cell, self.corner, self.arc, self.part)
 
     @property
     def listed(self):
@@ -101,8 +102,19 @@ class LeftOut:
         return f"{self.cell} {self.corner} {self.arc} {self.part}"
 
 
-def left_out_key(cell, corner, arc, part):
-    return f"{LEFT_OUT_PREFIX}{cell}/{corner}/{arc}/{part}"
+def left_out_prefix(scope):
+    """Key prefix of the pending rows of one build, the CI sample or the full library.
+
+    The two builds share cells and corners but not their grids, so a table may be left
+    out of one and stand in the other, and each keeps its own rows.
+    """
+    if scope not in SCOPES:
+        raise UnseenError(f"scope {scope!r} is not one of {', '.join(SCOPES)}")
+    return f"lagwear-check:left_out:{scope}:"
+
+
+def left_out_key(scope, cell, corner, arc, part):
+    return f"{left_out_prefix(scope)}{cell}/{corner}/{arc}/{part}"
 
 
 def table_path(build, corner_name, cell_name):
@@ -280,7 +292,7 @@ def read_left_out(path, document):
     return pairs
 
 
-def read_file(path, cell, corner, listed=None):
+def read_file(path, cell, corner, listed=None, scope="lib"):
     """The judged tables of one table file and the tables it left out.
 
     A file may hold no constraints, as for a combinational cell or a cell whose
@@ -292,7 +304,7 @@ def read_file(path, cell, corner, listed=None):
     if not isinstance(delays, dict) or not delays:
         raise _fail(path, "delays", "is missing or holds no arc")
     listed = listed or {}
-    left = [LeftOut(cell, corner, arc, part, listed.get(left_out_key(cell, corner, arc, part)))
+    left = [LeftOut(cell, corner, arc, part, listed.get(left_out_key(scope, cell, corner, arc, part)), scope)
             for arc, part in read_left_out(path, document)]
     judged = judge_tables(path, cell, corner, document, DELAY) + judge_tables(path, cell, corner, document, CONSTRAINT)
 
@@ -310,15 +322,15 @@ def judge_file(path, cell, corner):
     return read_file(path, cell, corner)[0]
 
 
-def read_pending(path):
-    """Reasons of the pending rows for left-out tables, by key."""
+def read_pending(path, scope="lib"):
+    """Reasons of the pending rows for left-out tables of one build, by key."""
     try:
         rows = read_rows(path)
     except PendingError as error:
         raise UnseenError(f"pending list {error}") from error
     except (OSError, UnicodeDecodeError) as error:
         raise UnseenError(f"pending list {_shown(path)}: cannot be read ({error})") from error
-    return {key: reason for key, reason in rows if key.startswith(LEFT_OUT_PREFIX)}
+    return {key: reason for key, reason in rows if key.startswith(left_out_prefix(scope))}
 
 
 def _names_part(item, part):
@@ -326,7 +338,7 @@ def _names_part(item, part):
     return item.table in (part, f"cell_{part}", f"{part}_transition")
 
 
-def stale_rows(listed, left, judged, cells, corners):
+def stale_rows(listed, left, judged, cells, corners, scope="lib"):
     """Pending keys whose table stands in the library again at a cell and corner of this run.
 
     A row whose table this build did not make, such as a constraint table at a corner
@@ -335,7 +347,7 @@ def stale_rows(listed, left, judged, cells, corners):
     present = {item.key for item in left}
     stale = []
     for key in listed:
-        cell, corner, arc, part = (key[len(LEFT_OUT_PREFIX):].split("/") + ["", "", "", ""])[:4]
+        cell, corner, arc, part = (key[len(left_out_prefix(scope)):].split("/") + ["", "", "", ""])[:4]
         if cell not in cells or corner not in corners or key in present:
             continue
         if any((item.cell, item.corner, item.arc) == (cell, corner, arc) and _names_part(item, part)
@@ -426,7 +438,7 @@ def _worst_columns(item):
             f"{point.slew:g}", f"{point.load:g}")
 
 
-def report_text(build, judged, left=(), stale=(), pending=None, error=None):
+def report_text(build, judged, left=(), stale=(), pending=None, error=None, scope="lib"):
     tables = [("cell", "corner", "arc", "table", "kind", "bound rule", "points", "misses", "worst (ps)",
                "bound (ps)", "ratio", "index_1", "index_2", "verdict")]
     for item in judged:
@@ -469,7 +481,7 @@ def report_text(build, judged, left=(), stale=(), pending=None, error=None):
         "The index_1 column holds the input slew of a delay table or the related pin slew of a constraint",
         "table, in ns. The index_2 column holds the output load in pF or the constrained pin slew in ns.",
         "A table that the build left out of the library is excused only where the pending list holds the row",
-        f"{LEFT_OUT_PREFIX}CELL/CORNER/ARC/PART. An excused table is counted apart and neither passes nor fails.",
+        f"{left_out_prefix(scope)}CELL/CORNER/ARC/PART. An excused table is counted apart and neither passes nor fails.",
         "A left-out table without that row fails the gate, and so does a row for a cell and corner judged here",
         "whose table is not left out.",
         f"Pending list: {_shown(pending) if pending is not None else 'none read, so every left-out table fails'}",
@@ -502,7 +514,7 @@ def _write(out, text):
     print(f"unseen: report in {report}", flush=True)
 
 
-def run(build=DEFAULT_BUILD, cells=(), corners=(), out=None, pending=None) -> bool:
+def run(build=DEFAULT_BUILD, cells=(), corners=(), out=None, pending=None, scope="lib") -> bool:
     """Judge every table of the cells and corners, write the report, return the verdict.
 
     An unusable input raises UnseenError after the report records it.
@@ -519,25 +531,25 @@ def run(build=DEFAULT_BUILD, cells=(), corners=(), out=None, pending=None) -> bo
             raise UnseenError("no cell asked for")
         if not corners:
             raise UnseenError("no corner asked for")
-        listed = {} if pending is None else read_pending(pending)
+        listed = {} if pending is None else read_pending(pending, scope)
         for cell in cells:
             for corner in corners:
                 path = table_path(build, corner, cell)
-                found, dropped = read_file(path, cell, corner, listed)
+                found, dropped = read_file(path, cell, corner, listed, scope)
                 judged.extend(found)
                 left.extend(dropped)
                 print(f"unseen: {progress_line(path, found, dropped)}", flush=True)
                 for line in miss_lines(found) + left_out_lines(dropped):
                     print(f"unseen: {line}", flush=True)
     except UnseenError as error:
-        _write(out, report_text(build, judged, left, pending=pending, error=str(error)))
+        _write(out, report_text(build, judged, left, pending=pending, error=str(error), scope=scope))
         raise
 
     # Hold the pending rows to the left-out tables
-    stale = stale_rows(listed, left, judged, cells, corners)
+    stale = stale_rows(listed, left, judged, cells, corners, scope)
     for line in stale_lines(stale):
         print(f"unseen: {line}", flush=True)
-    _write(out, report_text(build, judged, left, stale, pending))
+    _write(out, report_text(build, judged, left, stale, pending, scope=scope))
     print(f"unseen: {verdict_line(judged, left, stale)}", flush=True)
     return passed(judged, left, stale)
 
@@ -558,10 +570,12 @@ def main(argv=None):
     parser.add_argument("--pending", default=None,
                         help="pending list whose lagwear-check:left_out rows excuse left-out tables "
                              "(without it every left-out table fails)")
+    parser.add_argument("--scope", default="lib", choices=SCOPES,
+                        help="build whose pending rows apply, the CI sample or the full library (default lib)")
     arguments = parser.parse_args(argv)
     try:
         verdict = run(arguments.build, _names(arguments.cells), _names(arguments.corners), arguments.out,
-                      arguments.pending)
+                      arguments.pending, arguments.scope)
     except UnseenError as error:
         print(f"unseen: error: {' '.join(str(error).split())}", file=sys.stderr, flush=True)
         return 2
