@@ -47,3 +47,18 @@ def test_garbled_key_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert pending.main([str(tmp_path / "absent")]) == 1
+
+
+def test_reasons_keep_the_rows_of_one_prefix(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("lagwear-check:a:x first\nlagwear-check:b:y second\nlagwear-check:a:z third\n")
+    found = pending.reasons(path, "lagwear-check:a:")
+    print(f"rows of lagwear-check:a: {found}")
+    assert found == {"lagwear-check:a:x": "first", "lagwear-check:a:z": "third"}
+
+
+def test_unreadable_list_raises(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(b"lagwear-check:a:x \xff\xfe\n")
+    with pytest.raises(pending.PendingError, match="cannot be read"):
+        pending.read_rows(path)

@@ -134,12 +134,9 @@ def pending_key(cell, arc):
 def read_pending(path):
     """Keys of the pending rows that name a sweep miss; a missing or garbled list raises SweepError."""
     try:
-        rows = pending.read_rows(path)
+        return set(pending.reasons(path, PENDING_PREFIX))
     except pending.PendingError as error:
         raise SweepError(f"pending list {error}") from error
-    except (OSError, UnicodeDecodeError) as error:
-        raise SweepError(f"pending list {path}: cannot be read ({error})") from error
-    return {key for key, _ in rows if key.startswith(PENDING_PREFIX)}
 
 
 def stale_keys(judgements, listed):

@@ -23,8 +23,12 @@ def read_rows(path):
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"{path}: no pending list")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PendingError(f"{path}: cannot be read ({error})") from error
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
         key, _, reason = line.strip().partition(" ")
@@ -34,6 +38,11 @@ def read_rows(path):
             raise PendingError(f"{path}:{number}: {key} has no reason")
         rows.append((key, reason.strip()))
     return rows
+
+
+def reasons(path, prefix):
+    """Reasons of the rows whose key starts with prefix, by key; a missing or garbled list raises."""
+    return {key: reason for key, reason in read_rows(path) if key.startswith(prefix)}
 
 
 def accuracy_rows(rows):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lagwear import grids
-from lagwear.checks.pending import PendingError, read_rows
+from lagwear.checks.pending import PendingError, reasons
 from lagwear.checks.report import aligned
 from lagwear.errors import LagwearError
 from lagwear.tables import Table
@@ -325,12 +325,9 @@ def judge_file(path, cell, corner):
 def read_pending(path, scope="lib"):
     """Reasons of the pending rows for left-out tables of one build, by key."""
     try:
-        rows = read_rows(path)
+        return reasons(path, left_out_prefix(scope))
     except PendingError as error:
         raise UnseenError(f"pending list {error}") from error
-    except (OSError, UnicodeDecodeError) as error:
-        raise UnseenError(f"pending list {_shown(path)}: cannot be read ({error})") from error
-    return {key: reason for key, reason in rows if key.startswith(left_out_prefix(scope))}
 
 
 def _names_part(item, part):
