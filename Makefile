@@ -24,7 +24,7 @@ SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh
 CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
                     sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2
 
-.PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep sweep check test signoff signoff-sample ci clean
+.PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep constraint-sweep-lib sweep check test signoff signoff-sample ci clean
 
 all: lib
 
@@ -50,11 +50,12 @@ lib: extract
 	    $(LAGWEAR) merge build/liberty/$$corner.lib build/liberty/$$corner/*.lib || exit 1; \
 	done
 
+# Keep the sample's tables and Liberty files in build/sample, apart from the full build's
 sample: extract
-	$(LAGWEAR) lib --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --spec $(SPEC) \
+	$(LAGWEAR) lib --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --spec $(SPEC) --out build/sample \
 	    --constraints "$(SAMPLE_CONSTRAINT_CELLS)" --constraint-corners "$(SAMPLE_CONSTRAINT_CORNERS)"
 	@for corner in $(SAMPLE_CORNERS); do \
-	    $(LAGWEAR) merge build/sample/$$corner.lib $(foreach cell,$(SAMPLE_CELLS),build/liberty/$$corner/$(cell).lib) || exit 1; \
+	    $(LAGWEAR) merge build/sample/$$corner.lib $(foreach cell,$(SAMPLE_CELLS),build/sample/liberty/$$corner/$(cell).lib) || exit 1; \
 	done
 
 # Time every cell and corner from an empty cache
@@ -66,7 +67,7 @@ bench: extract
 # Unseen-point accuracy gate on the sample and on the full build. A table that the
 # build left out passes only while the pending list names it.
 gate: venv
-	$(PYTHON) -m lagwear.checks.unseen --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" \
+	$(PYTHON) -m lagwear.checks.unseen --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --build build/sample \
 	    --pending signoff/pending --scope sample
 
 gate-lib: venv
@@ -77,9 +78,12 @@ gate-lib: venv
 check-lib: venv
 	$(LAGWEAR) check --cells "$(CELLS)" --corners "$(CORNERS)" --pending signoff/pending
 
-# Second simulation of one dfrtp_4 constraint value per pass rule
+# Second simulation of one constraint value per pass rule, on the sample and on the full build
 constraint-sweep: venv
-	$(PYTHON) -m lagwear.checks.constraint_sweep --build build --pending signoff/pending
+	$(PYTHON) -m lagwear.checks.constraint_sweep --results build/sample --pending signoff/pending
+
+constraint-sweep-lib: venv
+	$(PYTHON) -m lagwear.checks.constraint_sweep --pending signoff/pending
 
 # Refresh the committed samples from a sample build
 samples: sample
@@ -89,10 +93,10 @@ sweep: venv
 	$(LAGWEAR) sweep --spec $(SPEC) --out build/checks
 
 check: venv
-	$(LAGWEAR) check --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --pending signoff/pending
-	$(PYTHON) -m lagwear.checks.library_names --out build/checks \
-	    build/sample/*.lib $(foreach corner,$(SAMPLE_CORNERS),build/liberty/$(corner)/*.lib)
-	$(PYTHON) -m lagwear.checks.capacitance
+	$(LAGWEAR) check --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --build build/sample --pending signoff/pending
+	$(PYTHON) -m lagwear.checks.library_names --out build/sample/checks \
+	    build/sample/*.lib $(foreach corner,$(SAMPLE_CORNERS),build/sample/liberty/$(corner)/*.lib)
+	$(PYTHON) -m lagwear.checks.capacitance --results build/sample
 
 test: venv
 	$(VENV)/bin/pytest -q
@@ -100,7 +104,7 @@ test: venv
 signoff: lib
 	$(MAKE) --no-print-directory gate-lib
 	$(MAKE) --no-print-directory check-lib
-	$(MAKE) --no-print-directory constraint-sweep
+	$(MAKE) --no-print-directory constraint-sweep-lib
 	signoff run signoff/lagwear.toml
 
 signoff-sample:

@@ -55,6 +55,7 @@ Path                                   Contents
 ``build/liberty/CORNER/CELL.lib``      one-cell library
 ``build/liberty/CORNER.lib``           merged library of the corner
 ``build/sample/CORNER.lib``            merged library of the CI sample
+``build/sample/liberty``, ``tables``   the CI sample's one-cell libraries and tables
 ``build/tables/CORNER/CELL.json``      every table and its gate values in full precision
 ``build/checks``                       reports of the shift sweep and the own checks
 ``build/runs``                         decks and ngspice output, one folder a deck
@@ -184,7 +185,8 @@ The gate points of the final grid are stored with each table in
 under the same bound, and a table that misses at a corner is left out of that
 corner's library and listed in ``left_out``. ``make gate`` (the CI sample) and
 ``make gate-lib`` (the full build) judge the tables again from the JSON files
-and write ``build/checks/unseen.txt``. They fail on any table that misses, and
+and write ``unseen.txt`` under ``build/sample/checks`` and
+``build/checks/lib``. They fail on any table that misses, and
 on a left-out table that ``signoff/pending`` does not name. The gate never
 moves a grid.
 
@@ -246,7 +248,8 @@ CI corners they would take about 150 CPU minutes, more than the CI budget.
 row of plain transients at skews 1 ps apart around the value, with a 2 ps time
 step and a fixed window of 2 ns either side of the related edge. It passes when
 the rule changes from fail to pass within 0.5 ps of the table value, or when
-``signoff/pending`` names the miss.
+``signoff/pending`` names the miss. ``make constraint-sweep-lib`` does the same
+on the full build's tables, and ``make signoff`` runs it.
 
 ==============  =====================================  ==========================================
 Rule            Cell and arc                           Table

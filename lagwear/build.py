@@ -359,14 +359,16 @@ def _judge(conditions, tables, points, results):
 
 
 def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=None, cache=None,
-                    bench=None, constraint_cells=None, constraint_corners=None):
+                    bench=None, constraint_cells=None, constraint_corners=None, out=None):
     """Characterise every cell at every corner, refine its grids and write its Liberty file.
 
     constraint_cells names the cells whose constraint tables are built, and
-    constraint_corners the corners where they are; None builds them all.
+    constraint_corners the corners where they are; None builds them all. The
+    tables and Liberty files go under out, which defaults to the build folder.
     """
     began = time.monotonic()
     build = Path(build)
+    out = build if out is None else Path(out)
     ageing = spec.load(spec_path)
     header = kit.read_header()
     areas = kit.read_areas()
@@ -541,12 +543,12 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
                                                   in entry.constraint_rounds.items()}
                 data["constraint_steps"] = constraint_steps(
                     plan["walks"] + plan["constraint_probes"] + plan["constraint_gates"], results)
-            data_path = build / "tables" / corner.name / f"{cell.name}.json"
+            data_path = out / "tables" / corner.name / f"{cell.name}.json"
             data_path.parent.mkdir(parents=True, exist_ok=True)
             data_path.write_text(json.dumps(data, indent=1))
             text = liberty.render(cell, corner, header, areas[cell.name], tables, capacitances,
                                   left_out={arc for arc, _ in dropped_delays}, constraints=limits)
-            target = build / "liberty" / corner.name / f"{cell.name}.lib"
+            target = out / "liberty" / corner.name / f"{cell.name}.lib"
             size = liberty.write(target, text)
             written.append(target)
             print(f"  wrote {target} ({size} bytes)", flush=True)

@@ -16,7 +16,8 @@ def command_lib(arguments):
     build.build_libraries(_words(arguments.cells), _words(arguments.corners), arguments.spec,
                           arguments.build, arguments.jobs, arguments.cache, arguments.bench,
                           None if arguments.constraints is None else _words(arguments.constraints),
-                          None if arguments.constraint_corners is None else _words(arguments.constraint_corners))
+                          None if arguments.constraint_corners is None else _words(arguments.constraint_corners),
+                          arguments.out)
     return 0
 
 
@@ -51,6 +52,7 @@ def parser():
     lib.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
     lib.add_argument("--spec", default=DEFAULT_SPEC, help="ageing specification")
     lib.add_argument("--build", default="build", help="build folder")
+    lib.add_argument("--out", default=None, help="folder for the tables and Liberty files (default: BUILD)")
     lib.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     lib.add_argument("--cache", default=None, help="cache folder (default: BUILD/cache)")
     lib.add_argument("--bench", default=None, help="write transients, model loads and CPU time to this file")

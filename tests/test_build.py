@@ -352,7 +352,7 @@ class SurfaceNgspice:
         return values, 0.01
 
 
-def run_inverter(tmp_path, monkeypatch, rise_delay):
+def run_inverter(tmp_path, monkeypatch, rise_delay, out=None):
     surfaces = {**FALL, ("rise", "delay"): rise_delay, ("rise", "transition"): RISE_TRANSITION}
     fake = SurfaceNgspice(surfaces)
     monkeypatch.setattr(ngspice, "run_deck_timed", fake)
@@ -371,10 +371,11 @@ def run_inverter(tmp_path, monkeypatch, rise_delay):
     (target / "extracted").mkdir(parents=True)
     (target / "extracted" / f"{INV}.spice").write_text(INVERTER)
     print(f"building {INV} at {CORNER} with made-up surfaces")
-    written = build.build_libraries([INV], [CORNER], SPEC, build=target, jobs=2, cache=tmp_path / "cache")
-    assert written == [target / "liberty" / CORNER / f"{INV}.lib"]
+    written = build.build_libraries([INV], [CORNER], SPEC, build=target, jobs=2, cache=tmp_path / "cache", out=out)
+    results = target if out is None else out
+    assert written == [results / "liberty" / CORNER / f"{INV}.lib"]
     print(f"{len(runs)} runs of {runs} points in {fake.decks} decks")
-    data = json.loads((target / "tables" / CORNER / f"{INV}.json").read_text())
+    data = json.loads((results / "tables" / CORNER / f"{INV}.json").read_text())
     return data, written[0].read_text(), surfaces, runs
 
 
@@ -393,6 +394,16 @@ def check_tables(data, surfaces, names):
             grids.gate_set(table["index_1"], table["index_2"]))
         for slew, load, value in gate[name]:
             assert value == pytest.approx(surface(slew, load), rel=1e-5)
+
+
+def test_build_writes_tables_and_liberty_to_its_output_folder(tmp_path, monkeypatch):
+    out = tmp_path / "sample"
+    data, text, _, _ = run_inverter(tmp_path, monkeypatch, bend, out=out)
+    assert data["delays"][INV_ARC]
+    assert f'cell ("{INV}")' in text
+    assert (tmp_path / "build" / CORNER / f"{INV}.sp").is_file()
+    assert not (tmp_path / "build" / "tables").exists()
+    assert not (tmp_path / "build" / "liberty").exists()
 
 
 def test_build_refines_a_bent_table_until_its_probes_pass(tmp_path, monkeypatch):

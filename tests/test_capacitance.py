@@ -243,3 +243,15 @@ def test_run_with_a_library_but_no_netlist_fails(tmp_path):
     report = (tmp_path / "checks" / capacitance.REPORT_NAME).read_text()
     assert "no measured rise capacitance" in report
     assert "no such netlist" in report
+
+
+def test_run_reads_the_library_from_the_results_folder(tmp_path):
+    library = tmp_path / "build" / "liberty" / capacitance.CORNER / f"{capacitance.CELL}.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text(liberty_text())
+    results = tmp_path / "sample"
+    assert not capacitance.main(["--build", str(tmp_path / "build"), "--spec", str(SPEC),
+                                 "--results", str(results)]) == 0
+    report = (results / "checks" / capacitance.REPORT_NAME).read_text()
+    assert f"Liberty: {results / 'liberty' / capacitance.CORNER / capacitance.CELL}.lib" in report
+    assert "cannot read the library" in report

@@ -500,6 +500,28 @@ def test_run_passes_where_each_sweep_crosses_at_its_table_value(tmp_path, monkey
         assert f"Tables: {build / 'tables' / CORNER / cell}.json" in report
 
 
+def test_run_reads_tables_from_a_results_folder(tmp_path, monkeypatch):
+    build = build_folder(tmp_path / "build", monkeypatch)
+    results = tmp_path / "sample"
+    for cell in PORTS:
+        tables_file(results, cell).write_text(tables_file(build, cell).read_text())
+        tables_file(build, cell).unlink()
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    print(f"sweeping with tables in {results}")
+    assert sweep.main(["--build", str(build), "--spec", str(SPEC), "--results", str(results)]) == 0
+    report = (results / "checks" / sweep.REPORT_NAME).read_text()
+    for cell in PORTS:
+        assert f"Netlist: {build / CORNER / cell}.sp" in report
+        assert f"Tables: {results / 'tables' / CORNER / cell}.json" in report
+
+
+def test_run_with_an_empty_results_folder_is_unusable(tmp_path, monkeypatch):
+    build = build_folder(tmp_path / "build", monkeypatch)
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    assert sweep.run(build, SPEC, results=tmp_path / "sample") == 2
+    assert "not judged" in (tmp_path / "sample" / "checks" / sweep.REPORT_NAME).read_text()
+
+
 @pytest.mark.parametrize("late, words", [
     (SETUP, f"{SETUP_CELL} {SETUP} outside the window"),
     (HOLD, f"{HOLD_CELL} {HOLD} outside the window"),

@@ -289,10 +289,14 @@ def verdict_line(edges, problems):
     return "Result: FAIL, " + "; ".join(parts)
 
 
-def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC) -> bool:
-    """Simulate the pin, compare it with the one-cell library, write the report, return the verdict."""
+def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, results=None) -> bool:
+    """Simulate the pin, compare it with the one-cell library, write the report, return the verdict.
+
+    results is the folder holding the build's liberty folder, by default the build folder.
+    """
     build = Path(build)
-    liberty_path = build / "liberty" / CORNER / f"{CELL}.lib"
+    results = build if results is None else Path(results)
+    liberty_path = results / "liberty" / CORNER / f"{CELL}.lib"
     netlist_path = build / CORNER / f"{CELL}.sp"
     run_dir = build / "runs" / "capacitance_rc"
     print(f"capacitance rc: {CELL} pin {PIN} at {CORNER}, R {RESISTANCE_OHM / 1e3:g} kohm", flush=True)
@@ -334,7 +338,7 @@ def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC) -> bool:
         print(f"capacitance rc: Fail: {problem}", flush=True)
 
     # Write the report
-    out_dir = build / "checks"
+    out_dir = results / "checks"
     out_dir.mkdir(parents=True, exist_ok=True)
     report = out_dir / REPORT_NAME
     report.write_text(report_text(lines, edges, problems))
@@ -349,8 +353,9 @@ def main(argv=None):
         description=f"Measure pin {PIN} of {CELL} by an RC step and compare it with the library.")
     parser.add_argument("--build", default=str(DEFAULT_BUILD), help="build folder")
     parser.add_argument("--spec", default=str(DEFAULT_SPEC), help="ageing specification TOML")
+    parser.add_argument("--results", default=None, help="folder holding the liberty folder (default: BUILD)")
     arguments = parser.parse_args(argv)
-    return 0 if run(arguments.build, arguments.spec) else 1
+    return 0 if run(arguments.build, arguments.spec, arguments.results) else 1
 
 
 if __name__ == "__main__":

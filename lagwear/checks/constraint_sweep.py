@@ -505,13 +505,15 @@ def report_text(lines, judgements, listed=frozenset()):
     return "\n".join(body) + "\n"
 
 
-def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None) -> int:
+def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None, results=None) -> int:
     """Sweep each arc, write the report and return the exit status: 0 pass, 1 miss, 2 unusable.
 
     With a pending list, a miss that the list names is reported and passes, and a
-    row whose value now lies within its window fails.
+    row whose value now lies within its window fails. results is the folder
+    holding the build's tables folder, by default the build folder.
     """
     build = Path(build)
+    results = build if results is None else Path(results)
     try:
         listed = read_pending(pending_path) if pending_path else set()
     except SweepError as error:
@@ -521,14 +523,14 @@ def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None) -> int:
           flush=True)
     lines = []
     for cell, _ in PAIRS:
-        lines += [f"Netlist: {_shown(netlist_path(build, cell))}", f"Tables: {_shown(tables_path(build, cell))}"]
+        lines += [f"Netlist: {_shown(netlist_path(build, cell))}", f"Tables: {_shown(tables_path(results, cell))}"]
 
     # Sweep each pair in its own cell's conditions
     judgements = []
     for cell, arc in PAIRS:
         table_ns, rule = None, None
         try:
-            table_ns = table_value(tables_path(build, cell), arc)
+            table_ns = table_value(tables_path(results, cell), arc)
             conditions = load_conditions(build, spec_path, cell)
             case, point = sweep_point(conditions, arc)
             rule = case.rule
@@ -542,7 +544,7 @@ def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None) -> int:
         judgements.append(judgement)
 
     # Write the report
-    out_dir = build / "checks"
+    out_dir = results / "checks"
     out_dir.mkdir(parents=True, exist_ok=True)
     report = out_dir / REPORT_NAME
     report.write_text(report_text(lines, judgements, listed))
@@ -558,8 +560,9 @@ def main(argv=None):
     parser.add_argument("--build", default=str(DEFAULT_BUILD), help="build folder")
     parser.add_argument("--spec", default=str(DEFAULT_SPEC), help="ageing specification TOML")
     parser.add_argument("--pending", default=None, help="pending list whose rows excuse named misses")
+    parser.add_argument("--results", default=None, help="folder holding the tables folder (default: BUILD)")
     arguments = parser.parse_args(argv)
-    return run(arguments.build, arguments.spec, arguments.pending)
+    return run(arguments.build, arguments.spec, arguments.pending, arguments.results)
 
 
 if __name__ == "__main__":
