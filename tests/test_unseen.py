@@ -567,6 +567,35 @@ def test_listed_left_out_table_does_not_excuse_a_miss(tmp_path):
     assert last_line(tmp_path).startswith("Result: FAIL, 1 of 2 tables missed")
 
 
+def test_file_with_every_delay_table_left_out_judges_its_constraints(tmp_path, capsys):
+    document = with_value(with_value(constrained(), ("delays",), {}), ("gate",), {})
+    document["left_out"] = [f"{ARC} rise"]
+    write(tmp_path, document)
+    assert check_pending(tmp_path, pending_list(tmp_path, key("rise"))) == 0
+    assert last_line(tmp_path).startswith("Result: pass, 0 of 2 tables missed")
+
+
+def test_file_with_every_constraint_table_left_out_judges_its_delays(tmp_path):
+    document = with_value(with_value(constrained(), ("constraints",), {}), ("constraint_gate",), {})
+    document["left_out"] = [f"{SETUP} rise_constraint", f"{HOLD} rise_constraint"]
+    write(tmp_path, document)
+    pending = pending_list(tmp_path, key("rise_constraint", SETUP), key("rise_constraint", HOLD))
+    assert check_pending(tmp_path, pending) == 0
+    assert last_line(tmp_path).startswith("Result: pass, 0 of 2 tables missed")
+
+
+@pytest.mark.parametrize("emptied, entry, problem", [
+    ("delays", f"{SETUP} rise_constraint", "delays: is missing or holds no arc"),
+    ("constraints", f"{ARC} rise", "constraints: is not an object of arcs or holds none"),
+])
+def test_empty_tables_of_the_kind_not_left_out_fail(tmp_path, capsys, emptied, entry, problem):
+    document = with_value(constrained(), (emptied,), {})
+    document["left_out"] = [entry]
+    write(tmp_path, document)
+    assert check(tmp_path) == 2
+    assert problem in capsys.readouterr().err
+
+
 def test_stale_pending_row_fails(tmp_path, capsys):
     write(tmp_path, left_out(f"{ARC} fall"))
     assert check_pending(tmp_path, pending_list(tmp_path, key("fall"), key("rise"))) == 1

@@ -237,10 +237,14 @@ def check_gate_set(path, key, table, measured, kind):
                                f"the first at {kind.at(*missing[0])}")
 
 
-def judge_tables(path, cell, corner, document, kind):
-    """Every table of one kind in a table file against its gate points."""
+def judge_tables(path, cell, corner, document, kind, emptied=False):
+    """Every table of one kind in a table file against its gate points.
+
+    emptied allows an empty object of arcs, for a file whose tables of this kind
+    were all left out.
+    """
     tables = document.get(kind.tables, {})
-    if not isinstance(tables, dict) or (kind.tables in document and not tables):
+    if not isinstance(tables, dict) or (kind.tables in document and not tables and not emptied):
         raise _fail(path, kind.tables, "is not an object of arcs or holds none")
     gate = document.get(kind.gate, {} if not tables else None)
     if not isinstance(gate, dict):
@@ -300,13 +304,16 @@ def read_file(path, cell, corner, listed=None, scope="lib"):
     dictionary of pending reasons by key.
     """
     document = read_document(path)
-    delays = document.get("delays")
-    if not isinstance(delays, dict) or not delays:
-        raise _fail(path, "delays", "is missing or holds no arc")
     listed = listed or {}
     left = [LeftOut(cell, corner, arc, part, listed.get(left_out_key(scope, cell, corner, arc, part)), scope)
             for arc, part in read_left_out(path, document)]
-    judged = judge_tables(path, cell, corner, document, DELAY) + judge_tables(path, cell, corner, document, CONSTRAINT)
+    limits_left = any(_constraint_part(item.part) for item in left)
+    delays_left = any(not _constraint_part(item.part) for item in left)
+    delays = document.get("delays")
+    if not isinstance(delays, dict) or (not delays and not delays_left):
+        raise _fail(path, "delays", "is missing or holds no arc")
+    judged = (judge_tables(path, cell, corner, document, DELAY, delays_left)
+              + judge_tables(path, cell, corner, document, CONSTRAINT, limits_left))
 
     # Refuse a left-out entry whose table the file still holds
     for item in left:
@@ -328,6 +335,10 @@ def read_pending(path, scope="lib"):
         return reasons(path, left_out_prefix(scope))
     except PendingError as error:
         raise UnseenError(f"pending list {error}") from error
+
+
+def _constraint_part(part):
+    return part in ("rise_constraint", "fall_constraint")
 
 
 def _names_part(item, part):
