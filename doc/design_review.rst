@@ -359,5 +359,7 @@ bounds, and read the deck and the tests. Its findings are K8 to K11.
        ``tests/test_constraint_sweep.py::test_deck_runs_one_transient_a_skew``.
        On the CI sample it places dlclkp_4's hold value 1 to 2 ps on the safe
        side of the crossing, outside its 0.5 ps window, and that miss stands
-       in ``signoff/pending``. It still shares the set-up sequence, and its
-       hold arc is dlclkp_4's, since sdfxtp_1 is not in the CI sample.
+       in ``signoff/pending``. dfrtp_4's ``D.CLK.hold_rising`` is swept as
+       well, a hold with a data step whose output falls
+       (``tests/test_constraint_sweep.py::test_data_hold_pair_pushes_q_out``).
+       The sweep still shares the set-up sequence with the bisection.

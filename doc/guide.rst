@@ -244,9 +244,10 @@ with the delay tables. The CI sample builds those of dfrtp_4 and dlclkp_4 at
 tt_025C_1v80_fresh only (``SAMPLE_CONSTRAINT_CORNERS``), because at the four
 CI corners they would take about 150 CPU minutes, more than the CI budget.
 
-``make constraint-sweep`` simulates one table value per pass rule again, as a
-row of plain transients at skews 1 ps apart around the value, with a 2 ps time
-step and a fixed window of 2 ns either side of the related edge. It passes when
+``make constraint-sweep`` simulates one table value per pass rule again, and
+dfrtp_4's data hold as well, as a row of plain transients at skews 1 ps apart
+around the value, with a 2 ps time step and a fixed window of 2 ns either side
+of the related edge. It passes when
 the rule changes from fail to pass within 0.5 ps of the table value, or when
 ``signoff/pending`` names the miss. ``make constraint-sweep-lib`` does the same
 on the full build's tables, and ``make signoff`` runs it.
@@ -255,6 +256,7 @@ on the full build's tables, and ``make signoff`` runs it.
 Rule            Cell and arc                           Table
 ==============  =====================================  ==========================================
 ``push_out``    dfrtp_4 ``D.CLK.setup_rising``         rise_constraint at slews 0.01 and 0.01 ns
+``push_out``    dfrtp_4 ``D.CLK.hold_rising``          rise_constraint at slews 0.01 and 0.01 ns
 ``hold_level``  dlclkp_4 ``GATE.CLK.hold_rising``      rise_constraint at slews 0.01 and 0.01 ns
 ==============  =====================================  ==========================================
 

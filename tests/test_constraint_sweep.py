@@ -17,6 +17,7 @@ SPEC = REPO / "ageing" / "bti_worst_case.toml"
 CORNER = sweep.CORNER
 SETUP_CELL = "sky130_fd_sc_hd__dfrtp_4"
 SETUP = "D.CLK.setup_rising"
+DATA_HOLD = "D.CLK.hold_rising"
 HOLD_CELL = "sky130_fd_sc_hd__dlclkp_4"
 HOLD = "GATE.CLK.hold_rising"
 PS = 0.001
@@ -35,6 +36,7 @@ REFERENCE_S = 300e-12
 # Table values of tables.json at 0.01 ns
 SETUP_NS = 0.0415
 SETUP_FALL_NS = 0.0688
+DATA_HOLD_NS = -0.0226
 
 # Clock gate tables with every corner different, hold value at 0.01 ns
 HOLD_NS = -0.0187
@@ -61,12 +63,13 @@ def hold_level_run(passed, rail=0.0):
     return {"maximum": 1.2, "minimum": rail - 0.01, "after": VDD}
 
 
-def measured(rule, table_ns, threshold_ns):
+def measured(rule, table_ns, threshold_ns, rail=None):
     """A hand-made sweep around table_ns that passes from threshold_ns up."""
+    rail = (VDD if rule == "push_out" else 0.0) if rail is None else rail
     made = push_out_run if rule == "push_out" else hold_level_run
-    runs = {skew: made(skew >= threshold_ns - 1e-9) for skew in sweep.skews_around(table_ns)}
+    runs = {skew: made(skew >= threshold_ns - 1e-9, rail=rail) for skew in sweep.skews_around(table_ns)}
     if rule == "push_out":
-        runs[FAR_NS] = {"after": VDD, "delay": REFERENCE_S}
+        runs[FAR_NS] = {"after": rail, "delay": REFERENCE_S}
     return runs
 
 
@@ -304,11 +307,16 @@ def test_missing_pending_list_is_unusable(tmp_path):
 
 # Pairs
 
-def test_pairs_cover_each_rule_once():
+def test_pairs_cover_each_rule_and_a_hold_with_a_data_step():
     rules = [sweep.sweep_case(cells.load_cell(cell), arc)[1].rule for cell, arc in sweep.PAIRS]
     print(f"pairs: {list(zip(sweep.PAIRS, rules))}")
-    assert sorted(rules) == sorted(constraints.VALUE_NAMES)
-    assert sweep.PAIRS == ((SETUP_CELL, SETUP), (HOLD_CELL, HOLD))
+    assert set(rules) == set(constraints.VALUE_NAMES)
+    assert sweep.PAIRS == ((SETUP_CELL, SETUP), (SETUP_CELL, DATA_HOLD), (HOLD_CELL, HOLD))
+
+
+def test_data_hold_pair_pushes_q_out():
+    _, case = sweep.sweep_case(cells.load_cell(SETUP_CELL), DATA_HOLD)
+    assert (case.rule, case.output, case.edge_pin) == ("push_out", "Q", "D")
 
 
 def test_hold_pair_keeps_gclk_low():
@@ -331,6 +339,8 @@ def write_hold_tables(path, data=None):
 
 @pytest.mark.parametrize("arc, table, related, constrained, value", [
     (SETUP, "rise_constraint", 0.01, 0.01, SETUP_NS),
+    (DATA_HOLD, "rise_constraint", 0.01, 0.01, DATA_HOLD_NS),
+    (DATA_HOLD, "rise_constraint", 0.5, 0.5, 0.0089),
     (SETUP, "rise_constraint", 0.01, 0.5, 0.0872),
     (SETUP, "rise_constraint", 0.5, 0.01, 0.0123),
     (SETUP, "fall_constraint", 0.01, 0.01, SETUP_FALL_NS),
@@ -358,7 +368,7 @@ def test_hold_table_left_out_by_the_build_is_refused(tmp_path):
     ("missing.json", SETUP, "no such table file"),
     ("truncated.json", SETUP, "cannot read the tables"),
     ("no_constraints.json", SETUP, "no constraints entry"),
-    ("tables.json", "D.CLK.hold_rising", "no such constraint table"),
+    ("tables.json", "RESET_B.CLK.recovery_rising", "no such constraint table"),
     ("text_value.json", SETUP, "is not a number"),
     ("short_row.json", SETUP, "do not match index_1 by index_2"),
     ("other_slews.json", SETUP, "holds 0 slews of 0.01 ns"),
@@ -457,16 +467,18 @@ def test_garbled_ngspice_output_is_refused():
 
 # Whole check without ngspice
 
-TABLE_VALUES = {SETUP: SETUP_NS, HOLD: HOLD_NS}
+TABLE_VALUES = {SETUP: SETUP_NS, DATA_HOLD: DATA_HOLD_NS, HOLD: HOLD_NS}
+RULES = {SETUP: "push_out", DATA_HOLD: "push_out", HOLD: "hold_level"}
+
+# Q ends low after the data hold case and high after the set-up case
+RAILS = {SETUP: VDD, DATA_HOLD: 0.0, HOLD: 0.0}
 
 
 def fake_deck(crossings):
     """A run_deck stand-in whose sweep around each pair's table value crosses where given."""
     def run_deck(text, run_dir, deck_name="deck", label=None):
-        arc = SETUP if f"{SETUP_CELL} {SETUP}" in label else HOLD
-        assert arc == SETUP or f"{HOLD_CELL} {HOLD}" in label
-        rule = "push_out" if arc == SETUP else "hold_level"
-        runs = measured(rule, TABLE_VALUES[arc], crossings[arc])
+        [arc] = [arc for cell, arc in sweep.PAIRS if f"{cell} {arc}" in label]
+        runs = measured(RULES[arc], TABLE_VALUES[arc], crossings[arc], RAILS[arc])
         return {f"s{number}.{name}": value for number, skew in enumerate(sorted(runs))
                 for name, value in runs[skew].items()}
     return run_deck
@@ -491,8 +503,10 @@ def test_run_passes_where_each_sweep_crosses_at_its_table_value(tmp_path, monkey
     assert sweep.run(build, SPEC) == 0
     report = (build / "checks" / sweep.REPORT_NAME).read_text()
     print(report)
-    assert "Result: pass, 2 table values within their windows" in report
+    assert "Result: pass, 3 table values within their windows" in report
     assert f"{SETUP_CELL} {SETUP} rise_constraint (push_out), table +41.500 ps" in report
+    assert f"{SETUP_CELL} {DATA_HOLD} rise_constraint (push_out), table -22.600 ps" in report
+    assert f"{SETUP_CELL} {DATA_HOLD} rise_constraint: fails at -23.600 ps, passes at -22.600 ps" in report
     assert f"{HOLD_CELL} {HOLD} rise_constraint (hold_level), table -18.700 ps" in report
     assert f"{HOLD_CELL} {HOLD} rise_constraint: fails at -19.700 ps, passes at -18.700 ps" in report
     for cell in PORTS:
@@ -524,6 +538,7 @@ def test_run_with_an_empty_results_folder_is_unusable(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("late, words", [
     (SETUP, f"{SETUP_CELL} {SETUP} outside the window"),
+    (DATA_HOLD, f"{SETUP_CELL} {DATA_HOLD} outside the window"),
     (HOLD, f"{HOLD_CELL} {HOLD} outside the window"),
 ])
 def test_run_misses_where_one_sweep_crosses_elsewhere(tmp_path, monkeypatch, late, words):
@@ -593,7 +608,7 @@ def test_run_with_the_hold_table_left_out_is_unusable(tmp_path, monkeypatch):
 def test_run_without_a_build_is_unusable(tmp_path):
     assert sweep.run(tmp_path, SPEC) == 2
     report = (tmp_path / "checks" / sweep.REPORT_NAME).read_text()
-    assert report.count("no such table file") == 2
+    assert report.count("no such table file") == len(sweep.PAIRS)
     assert "Result: FAIL" in report
 
 
@@ -604,7 +619,7 @@ def test_run_without_one_cell_netlist_is_unusable(tmp_path, monkeypatch, missing
     monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
     assert sweep.run(build, SPEC) == 2
     report = (build / "checks" / sweep.REPORT_NAME).read_text()
-    assert report.count("no such netlist") == 1
+    assert report.count("no such netlist") == [cell for cell, _ in sweep.PAIRS].count(missing)
     assert f"{missing}.sp: no such netlist" in report
     assert "table +41.500 ps" in report and "table -18.700 ps" in report
 
@@ -614,7 +629,7 @@ def test_run_without_a_netlist_is_unusable(tmp_path):
     write_hold_tables(tables_file(tmp_path, HOLD_CELL))
     assert sweep.run(tmp_path, SPEC) == 2
     report = (tmp_path / "checks" / sweep.REPORT_NAME).read_text()
-    assert report.count("no such netlist") == 2
+    assert report.count("no such netlist") == len(sweep.PAIRS)
     assert "table +41.500 ps" in report and "table -18.700 ps" in report
 
 

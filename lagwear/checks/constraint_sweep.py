@@ -24,10 +24,12 @@ TEMPLATE = "constraint_sweep.sp.j2"
 CORNER = "tt_025C_1v80_fresh"
 TABLE = "rise_constraint"
 
-# Sweep one (cell, arc) pair a pass rule. Name only tables that the build keeps at this
-# corner, since it leaves out a table whose gate points miss.
+# Sweep one (cell, arc) pair a pass rule, and the flip-flop's data hold, whose skew is
+# negative and whose output falls. Name only tables that the build keeps at this corner,
+# since it leaves out a table whose gate points miss.
 PAIRS = (
     ("sky130_fd_sc_hd__dfrtp_4", "D.CLK.setup_rising"),
+    ("sky130_fd_sc_hd__dfrtp_4", "D.CLK.hold_rising"),
     ("sky130_fd_sc_hd__dlclkp_4", "GATE.CLK.hold_rising"),
 )
 
