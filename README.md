@@ -28,16 +28,17 @@ On a fresh machine you need two commands.
 
 | Target | What it does |
 |---|---|
-| `make sample` | characterises the CI sample at the four CI corners, with constraint tables at the first |
+| `make sample` | characterises the CI sample at the four CI corners, with constraint tables at the first, into `build/sample` |
 | `make samples` | copies the sample libraries to `lib/sample/` |
 | `make gate` | compares the sample's tables with direct runs at points off every grid |
 | `make gate-lib` | the same on the full build, constraint tables included |
 | `make check-lib` | runs the ageing order checks on the full build |
-| `make constraint-sweep` | checks one constraint value per pass rule by a sweep of plain transients |
+| `make constraint-sweep` | checks one constraint value per pass rule, and dfrtp_4's data hold, by a sweep of plain transients on the sample |
+| `make constraint-sweep-lib` | the same on the full build |
 | `make bench` | builds everything from an empty cache and reports transients, model loads and CPU time per cell and corner |
 | `make sweep` | runs the Id-Vg check of the shift mechanism |
 | `make check` | runs the ageing order, library name and capacitance checks on the sample |
-| `make signoff` | builds everything, runs the gate and the ageing order checks on it and then `signoff run signoff/lagwear.toml` |
+| `make signoff` | builds everything, runs the gate, the ageing order checks and the constraint sweep on it and then `signoff run signoff/lagwear.toml` |
 | `make test` | runs pytest |
 
 Results are cached per table point under `build/cache` by joblib, so a second build runs only what changed. `doc/guide.rst` is the user guide, `doc/ageing.rst` describes the ageing model, and `doc/design_review.rst` lists the design review findings with what covers each.
