@@ -3,12 +3,14 @@
 import argparse
 import json
 import math
+import os
 import sys
 import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
+import joblib
 
 from lagwear import cells, characterise, constraints, kit, ngspice, spec
 from lagwear.checks import pending
@@ -428,6 +430,20 @@ def check_arc(conditions, case, point, table_ns, run_dir):
     return judge(cell, arc, case.rule, table_ns, measured_runs(values, point, skews_ns), rail, margin, factor)
 
 
+def sweep_pair(build, results, spec_path, cell, arc):
+    """Sweep one pair in its own cell's conditions; a failure is a judgement with its problem."""
+    table_ns, rule = None, None
+    try:
+        table_ns = table_value(tables_path(results, cell), arc)
+        conditions = load_conditions(build, spec_path, cell)
+        case, point = sweep_point(conditions, arc)
+        rule = case.rule
+        run_dir = build / "runs" / "constraint_sweep" / cell / arc
+        return check_arc(conditions, case, point, table_ns, run_dir)
+    except (LagwearError, ValueError, OSError, jinja2.TemplateError) as error:
+        return Judgement(cell, arc, rule, table_ns, problem=str(error))
+
+
 # Report
 
 def _shown(path):
@@ -527,23 +543,14 @@ def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None, results=
     for cell, _ in PAIRS:
         lines += [f"Netlist: {_shown(netlist_path(build, cell))}", f"Tables: {_shown(tables_path(results, cell))}"]
 
-    # Sweep each pair in its own cell's conditions
-    judgements = []
-    for cell, arc in PAIRS:
-        table_ns, rule = None, None
-        try:
-            table_ns = table_value(tables_path(results, cell), arc)
-            conditions = load_conditions(build, spec_path, cell)
-            case, point = sweep_point(conditions, arc)
-            rule = case.rule
-            run_dir = build / "runs" / "constraint_sweep" / cell / arc
-            judgement = check_arc(conditions, case, point, table_ns, run_dir)
-        except (LagwearError, ValueError, OSError, jinja2.TemplateError) as error:
-            judgement = Judgement(cell, arc, rule, table_ns, problem=str(error))
+    # Sweep the pairs side by side, one ngspice run each
+    jobs = min(len(PAIRS), os.cpu_count() or 1)
+    judgements = joblib.Parallel(n_jobs=jobs, prefer="threads")(
+        joblib.delayed(sweep_pair)(build, results, spec_path, cell, arc) for cell, arc in PAIRS)
+    for judgement in judgements:
         for skew in judgement.skews:
             print(f"constraint sweep:   {skew.line()}", flush=True)
         print(f"constraint sweep: {judgement.line()}", flush=True)
-        judgements.append(judgement)
 
     # Write the report
     out_dir = results / "checks"
