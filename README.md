@@ -11,7 +11,7 @@ On a fresh machine you need two commands.
 | Build the libraries (every cell, six corners) | `make lib` |
 | Run the tests (CI sample, signoff, own checks, pytest) | `make ci` |
 
-`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. The constraint tables take most of the time, about 40 CPU minutes a corner for dfrtp_4 and 48 for dfbbn_2 in the last full build. edfxtp_1, whose DE tables refine to grids of up to 14 x 13, needs about 53,000 transients a corner, some 140 CPU minutes at the 0.16 s a transient of its last run. `make ci` builds the CI sample afresh (dfrtp_4 and dlclkp_4 at the four CI corners, their constraint tables at tt_025C_1v80_fresh), runs the unseen-point accuracy gate, the constraint skew sweep, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
+`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. The constraint tables take most of the time, about 40 CPU minutes a corner for dfrtp_4 and 48 for dfbbn_2 in the last full build. edfxtp_1 and sdfxtp_1, whose enable and scan tables refine to grids of up to 14 x 13, need about 53,000 and 55,000 transients a corner, some 140 and 125 CPU minutes at the 0.16 and 0.13 s a transient of their last runs. `make ci` builds the CI sample afresh (dfrtp_4 and dlclkp_4 at the four CI corners, their constraint tables at tt_025C_1v80_fresh), runs the unseen-point accuracy gate, the constraint skew sweep, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
 
 ## Tools you need
 
