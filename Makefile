@@ -6,6 +6,10 @@ PYTHON := $(VENV)/bin/python
 LAGWEAR := $(PYTHON) -m lagwear.cli
 SPEC := ageing/bti_worst_case.toml
 
+# Give SCHEDULER a Dask scheduler address to run the decks on its workers
+SCHEDULER ?=
+CLUSTER := $(if $(SCHEDULER),--scheduler $(SCHEDULER))
+
 CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
          sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2 \
          sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__xor2_1
@@ -13,8 +17,8 @@ CORNERS := tt_025C_1v80_fresh tt_025C_1v80_1y tt_025C_1v80_10y \
            tt_125C_1v80_fresh tt_125C_1v80_1y tt_125C_1v80_10y
 
 # The CI sample keeps the flip-flop with reset and the clock gate at the four CI
-# corners. It builds their constraint tables at one corner only, since those take
-# about 40 CPU minutes a corner for the two cells.
+# corners. It builds their constraint tables at one corner only, since at four
+# corners they would not fit the CI budget.
 SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
 SAMPLE_CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
@@ -33,7 +37,7 @@ venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -e '.[test,cluster]'
 	touch $@
 
 # Extract each kit layout with capacitance
@@ -45,7 +49,7 @@ extract: venv
 # Characterise and merge per corner
 lib: extract
 	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC) \
-	    --constraints "$(CONSTRAINT_CELLS)"
+	    --constraints "$(CONSTRAINT_CELLS)" $(CLUSTER)
 	@for corner in $(CORNERS); do \
 	    $(LAGWEAR) merge build/liberty/$$corner.lib build/liberty/$$corner/*.lib || exit 1; \
 	done
@@ -62,7 +66,7 @@ sample: extract
 bench: extract
 	rm -rf build/bench
 	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC) \
-	    --constraints "$(CONSTRAINT_CELLS)" --cache build/bench/cache --bench build/bench/bench.txt
+	    --constraints "$(CONSTRAINT_CELLS)" --cache build/bench/cache --bench build/bench/bench.txt $(CLUSTER)
 
 # Unseen-point accuracy gate on the sample and on the full build. A table that the
 # build left out passes only while the pending list names it.

@@ -7,7 +7,8 @@ from bisect import bisect_right
 from pathlib import Path
 
 from lagwear import cells as catalogue
-from lagwear import characterise, constraints, grids, kit, liberty, netlist, spec
+from lagwear import characterise, constraints, deck, grids, kit, liberty, netlist, ngspice, spec
+from lagwear import runner as runners
 from lagwear.checks.report import aligned
 from lagwear.errors import LagwearError
 from lagwear.tables import Table
@@ -33,7 +34,7 @@ def cell_netlist_path(build, corner_name, cell_name):
 def cell_conditions(source, target, cell, kit_cell, corner, ageing, header):
     """Write the cell's netlist for one corner and return what its decks need."""
     netlist.write_cell_netlist(source, target, cell.name, corner, ageing, cell.inputs)
-    return characterise.Conditions(cell, corner, target, characterise.subckt_ports(target, cell.name),
+    return deck.Conditions(cell, corner, target, deck.subckt_ports(target, cell.name),
                                    header, kit_cell.max_capacitance)
 
 
@@ -64,20 +65,20 @@ def capacitance_points(conditions):
 def _judge_levels(conditions, point, values):
     """Raise unless the output starts and ends at the right rails."""
     vdd = conditions.vdd
-    limit = characterise.RAIL_FRACTION * vdd
+    limit = deck.RAIL_FRACTION * vdd
     where = (f"{conditions.cell.name} {conditions.corner.name} {point['arc']} "
              f"{point['output']} side {point['side']} slew {point['slew_ns']} load {point['load_pf']}")
 
     # Refuse a value that is not a number before any comparison, which a NaN would pass
     for name in ("before", "after"):
         if not math.isfinite(values[name]):
-            raise characterise.ngspice.NgspiceError(f"{where}: {name} is {values[name]}")
+            raise ngspice.NgspiceError(f"{where}: {name} is {values[name]}")
     start_rail, end_rail = (0.0, vdd) if point["output"] == "rise" else (vdd, 0.0)
     if abs(values["before"] - start_rail) > limit:
-        raise characterise.ngspice.NgspiceError(
+        raise ngspice.NgspiceError(
             f"{where}: output at {values['before']:.3f} V before the edge")
     if abs(values["after"] - end_rail) > limit:
-        raise characterise.ngspice.NgspiceError(
+        raise ngspice.NgspiceError(
             f"{where}: output at {values['after']:.3f} V at the end of the window")
 
 
@@ -93,7 +94,7 @@ def slowest_values(conditions, points, results):
         key = (point["arc"], point["output"], point["slew_ns"], point["load_pf"])
         for name in ("delay", "transition"):
             if not math.isfinite(values[name]):
-                raise characterise.ngspice.NgspiceError(
+                raise ngspice.NgspiceError(
                     f"{conditions.cell.name} {conditions.corner.name} {point['arc']} side {point['side']} "
                     f"slew {point['slew_ns']} load {point['load_pf']}: {name} is {values[name]}")
         delay = (values["delay"] * 1e9, point["side"])
@@ -171,7 +172,7 @@ def largest_constraints(points, results):
         key = (point["arc"], point["table"], point["related_slew_ns"], point["constrained_slew_ns"])
         value = results[point["key"]]["value"]
         if not math.isfinite(value):
-            raise characterise.ngspice.NgspiceError(f"{constraints.describe(point)}: value is {value}")
+            raise ngspice.NgspiceError(f"{constraints.describe(point)}: value is {value}")
         largest[key] = max(value, largest.get(key, value))
     return largest
 
@@ -333,15 +334,14 @@ class Cell:
                 points.append(point)
         return points
 
-    def check_points(self, conditions, slowest):
-        """Probe and gate points of the current grids, in the side states that matter."""
-        probes, gates = [], []
+    def check_points(self, conditions, slowest, make_set):
+        """Probe or gate points of the current delay grids, in the side states that matter."""
+        points = []
         for arc, case, key in self.cases():
             grid = self.grids[key]
             sides = None if slowest is None else _neighbour_sides(slowest, arc.key, case.output, grid)
-            probes.extend(table_points(conditions, arc, case, grids.probe_set(*grid), sides))
-            gates.extend(table_points(conditions, arc, case, grids.gate_set(*grid), sides))
-        return probes, gates
+            points.extend(table_points(conditions, arc, case, make_set(*grid), sides))
+        return points
 
 
 def _judge(conditions, tables, points, results):
@@ -359,20 +359,45 @@ def _judge(conditions, tables, points, results):
 
 
 def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=None, cache=None,
-                    bench=None, constraint_cells=None, constraint_corners=None, out=None):
+                    bench=None, constraint_cells=None, constraint_corners=None, out=None, scheduler=None):
     """Characterise every cell at every corner, refine its grids and write its Liberty file.
 
     constraint_cells names the cells whose constraint tables are built, and
     constraint_corners the corners where they are; None builds them all. The
     tables and Liberty files go under out, which defaults to the build folder.
+    With a scheduler address the decks run on that Dask cluster.
     """
     began = time.monotonic()
     build = Path(build)
     out = build if out is None else Path(out)
+
+    # Connect first, so that a scheduler that does not answer leaves nothing behind
+    runner = runners.Runner(build, jobs, cache, scheduler)
+    try:
+        header = kit.read_header()
+        cells = prepare_cells(cell_names, corner_names, spec_path, build, header,
+                              constraint_cells, constraint_corners)
+        results = {}
+        planned, missed = refine_grids(cells, runner, results)
+        simulate_gates(cells, planned, runner, results)
+        left_out = probe_misses(missed)
+        dropped = gate_misses(cells, planned, results, left_out)
+        written = write_outputs(cells, planned, results, dropped, header, kit.read_areas(), out)
+    finally:
+        runner.close()
+
+    # Report the work
+    elapsed = time.monotonic() - began
+    print(f"lagwear: {runner.transients} transients and {runner.model_loads} model loads run, "
+          f"{runner.cached} points from the cache, {elapsed:.1f} s", flush=True)
+    if bench:
+        write_bench(bench, cells, runner, elapsed)
+    return written
+
+
+def prepare_cells(cell_names, corner_names, spec_path, build, header, constraint_cells, constraint_corners):
+    """Judge the corners and cells, then write each cell's netlist at every corner."""
     ageing = spec.load(spec_path)
-    header = kit.read_header()
-    areas = kit.read_areas()
-    runner = characterise.Runner(build, jobs, cache)
 
     # Judge the corners and cells before any netlist is read
     corners = [ageing.corner(name) for name in corner_names]
@@ -395,59 +420,51 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
         wanted = constraint_cells is None or cell.name in constraint_cells
         cells.append(Cell(cell, kit_cell, conditions, wanted, constraint_corners))
     print(f"lagwear: {len(cells)} cells, {len(corners)} corners", flush=True)
+    return cells
 
-    # Refine each grid until its probes pass, at most ROUNDS times
-    results = {}
+
+def _each(cells):
+    for entry in cells:
+        for conditions in entry.conditions:
+            yield entry, conditions, (entry.cell.name, conditions.corner.name)
+
+
+def refine_grids(cells, runner, results):
+    """Simulate the grids and probes, refining each grid until its probes pass, at most ROUNDS times.
+
+    Return the plan of every cell and corner and the probe misses of the last round.
+    """
     for round_number in range(grids.ROUNDS + 1):
-        # Simulate the grids, with the probe and gate points of cells that have one side state
+        # Simulate the grids, with the probe points of cells that have one side state
         print(f"lagwear: round {round_number + 1}, grid points", flush=True)
         planned = {}
-        for entry in cells:
-            for conditions in entry.conditions:
-                plan = {"grid": entry.grid_points(conditions), "walks": entry.constraint_walks(conditions, results)}
-                if entry.one_side:
-                    plan["probes"], plan["gates"] = entry.check_points(conditions, None)
-                planned[(entry.cell.name, conditions.corner.name)] = plan
-        results.update(runner.run([
-            (conditions, sum((plan.get(part, []) for part in ("grid", "probes", "gates", "walks")), []))
-            for entry in cells for conditions in entry.conditions
-            for plan in [planned[(entry.cell.name, conditions.corner.name)]]]))
+        for entry, conditions, key in _each(cells):
+            plan = {"grid": entry.grid_points(conditions), "walks": entry.constraint_walks(conditions, results),
+                    "probes": []}
+            if entry.one_side:
+                plan["probes"] = entry.check_points(conditions, None, grids.probe_set)
+            planned[key] = plan
+        results.update(runner.run([(conditions, planned[key]["grid"] + planned[key]["probes"] + planned[key]["walks"])
+                                   for _, conditions, key in _each(cells)]))
 
-        # Simulate the other probe and gate points, which start from the grid results
-        print(f"lagwear: round {round_number + 1}, probe and gate points", flush=True)
-        for entry in cells:
-            for conditions in entry.conditions:
-                plan = planned[(entry.cell.name, conditions.corner.name)]
-                if not entry.one_side:
-                    slowest = slowest_values(conditions, plan["grid"], results)
-                    plan["probes"], plan["gates"] = entry.check_points(conditions, slowest)
-                plan["constraint_probes"] = entry.constraint_checks(
-                    conditions, plan["walks"], results, grids.probe_set)
-        results.update(runner.run([
-            (conditions, sum((plan[part] for part in ("probes", "gates", "constraint_probes")
-                              if not (part in ("probes", "gates") and entry.one_side)), []))
-            for entry in cells for conditions in entry.conditions
-            for plan in [planned[(entry.cell.name, conditions.corner.name)]]]))
+        # Simulate the other probe points, which start from the grid results
+        print(f"lagwear: round {round_number + 1}, probe points", flush=True)
+        later = []
+        for entry, conditions, key in _each(cells):
+            plan = planned[key]
+            points = []
+            if not entry.one_side:
+                slowest = slowest_values(conditions, plan["grid"], results)
+                plan["probes"] = entry.check_points(conditions, slowest, grids.probe_set)
+                points.extend(plan["probes"])
+            plan["constraint_probes"] = entry.constraint_checks(conditions, plan["walks"], results, grids.probe_set)
+            later.append((conditions, points + plan["constraint_probes"]))
+        results.update(runner.run(later))
 
         # Judge the probes and refine where one missed at any corner
-        missed = {}
-        for entry in cells:
-            for conditions in entry.conditions:
-                plan = planned[(entry.cell.name, conditions.corner.name)]
-                tables, _ = assemble(conditions, plan["grid"], results)
-                judged = [("delay", arc, output, name, points) for (arc, output, name), points
-                          in _judge(conditions, tables, plan["probes"], results).items()]
-                if plan["walks"]:
-                    limits = constraint_tables(plan["walks"], results)
-                    judged.extend(("constraint", arc, table, table, points) for (arc, table), points
-                                  in judge_constraints(limits, plan["constraint_probes"], results).items())
-                for kind, arc, part, name, points in judged:
-                    for point in points:
-                        if point.missed:
-                            missed.setdefault((entry, (kind, arc, part)), []).append(
-                                (name, conditions.corner.name, point))
+        missed = probe_judgements(cells, planned, results)
         if not missed or round_number == grids.ROUNDS:
-            break
+            return planned, missed
         for (entry, (kind, arc, part)), found in missed.items():
             grid_map, rounds = ((entry.grids, entry.rounds) if kind == "delay"
                                 else (entry.constraint_grids, entry.constraint_rounds))
@@ -457,16 +474,40 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
             print(f"  refine {entry.cell.name} {arc} {part}: {len(found)} probe misses, "
                   f"grid now {len(first)} x {len(second)}", flush=True)
 
-    # Simulate the constraint gate points of the final grids once
-    print("lagwear: constraint gate points", flush=True)
-    for entry in cells:
-        for conditions in entry.conditions:
-            plan = planned[(entry.cell.name, conditions.corner.name)]
-            plan["constraint_gates"] = entry.constraint_checks(conditions, plan["walks"], results, grids.gate_set)
-    results.update(runner.run([(conditions, planned[(entry.cell.name, conditions.corner.name)]["constraint_gates"])
-                               for entry in cells for conditions in entry.conditions]))
 
-    # Leave out every table whose probes still miss
+def probe_judgements(cells, planned, results):
+    """Probe misses per (cell entry, (kind, arc, part)), as (table name, corner name, Point)."""
+    missed = {}
+    for entry, conditions, key in _each(cells):
+        plan = planned[key]
+        tables, _ = assemble(conditions, plan["grid"], results)
+        judged = [("delay", arc, output, name, points) for (arc, output, name), points
+                  in _judge(conditions, tables, plan["probes"], results).items()]
+        if plan["walks"]:
+            limits = constraint_tables(plan["walks"], results)
+            judged.extend(("constraint", arc, table, table, points) for (arc, table), points
+                          in judge_constraints(limits, plan["constraint_probes"], results).items())
+        for kind, arc, part, name, points in judged:
+            for point in points:
+                if point.missed:
+                    missed.setdefault((entry, (kind, arc, part)), []).append((name, conditions.corner.name, point))
+    return missed
+
+
+def simulate_gates(cells, planned, runner, results):
+    """Simulate the delay and constraint gate points of the final grids once."""
+    print("lagwear: gate points", flush=True)
+    for entry, conditions, key in _each(cells):
+        plan = planned[key]
+        slowest = None if entry.one_side else slowest_values(conditions, plan["grid"], results)
+        plan["gates"] = entry.check_points(conditions, slowest, grids.gate_set)
+        plan["constraint_gates"] = entry.constraint_checks(conditions, plan["walks"], results, grids.gate_set)
+    results.update(runner.run([(conditions, planned[key]["gates"] + planned[key]["constraint_gates"])
+                               for _, conditions, key in _each(cells)]))
+
+
+def probe_misses(missed):
+    """Tables whose probes still miss after the last round, per cell, with their worst point."""
     left_out = {}
     for (entry, key), found in missed.items():
         name, corner_name, point = max(found, key=lambda item: item[2].ratio)
@@ -474,92 +515,93 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
         print(f"lagwear: left out {entry.cell.name} {key[1]} {key[2]}: {name} at {corner_name} misses by "
               f"{point.error * 1000:.2f} ps against {point.bound * 1000:.2f} ps at {point.slew:g} ns, "
               f"{point.load:g}", flush=True)
+    return left_out
 
-    # Leave out, at its corner, every other table whose gate points miss
-    gate_misses = {}
-    for entry in cells:
-        for conditions in entry.conditions:
-            plan = planned[(entry.cell.name, conditions.corner.name)]
-            for kind, arc, part, name, points in gate_judgements(conditions, plan, results):
-                if (kind, arc, part) in left_out.get(entry.cell.name, {}):
-                    continue
-                point = grids.worst(points)
-                if point.missed:
-                    gate_misses.setdefault((entry.cell.name, conditions.corner.name), {})[(kind, arc, part)] = point
-                    print(f"lagwear: left out {entry.cell.name} {arc} {part} at {conditions.corner.name}: "
-                          f"gate point of {name} misses by {point.error * 1000:.2f} ps against "
-                          f"{point.bound * 1000:.2f} ps at {point.slew:g} ns, {point.load:g}", flush=True)
 
-    # Write the tables, gate values and libraries
+def gate_misses(cells, planned, results, left_out):
+    """Tables to leave out per (cell, corner): those whose probes missed, and those whose gate points miss there."""
+    dropped = {}
+    for entry, conditions, key in _each(cells):
+        dropped[key] = list(left_out.get(entry.cell.name, {}))
+        for kind, arc, part, name, points in gate_judgements(conditions, planned[key], results):
+            if (kind, arc, part) in left_out.get(entry.cell.name, {}):
+                continue
+            point = grids.worst(points)
+            if point.missed:
+                dropped[key].append((kind, arc, part))
+                print(f"lagwear: left out {entry.cell.name} {arc} {part} at {conditions.corner.name}: "
+                      f"gate point of {name} misses by {point.error * 1000:.2f} ps against "
+                      f"{point.bound * 1000:.2f} ps at {point.slew:g} ns, {point.load:g}", flush=True)
+    return dropped
+
+
+def write_outputs(cells, planned, results, dropped, header, areas, out):
+    """Write the tables with their gate values, and the Liberty file, of every cell and corner."""
     written = []
-    for entry in cells:
-        for conditions in entry.conditions:
-            plan = planned[(entry.cell.name, conditions.corner.name)]
-            dropped = [*left_out.get(entry.cell.name, {}),
-                       *gate_misses.get((entry.cell.name, conditions.corner.name), {})]
-            dropped_delays = {(arc, part) for kind, arc, part in dropped if kind == "delay"}
-            dropped_limits = {(arc, part) for kind, arc, part in dropped if kind == "constraint"}
-            tables, capacitances = assemble(conditions, plan["grid"], results)
-            for arc_key, output in dropped_delays:
-                for name in DELAY_NAMES[output]:
-                    tables[arc_key].pop(name)
-                if not tables[arc_key]:
-                    tables.pop(arc_key)
-            gate = {}
-            for (arc_key, output, slew, load), (delay, transition) in slowest_values(
-                    conditions, plan["gates"], results).items():
-                if (arc_key, output) in dropped_delays:
-                    continue
-                delay_name, transition_name = DELAY_NAMES[output]
-                gate.setdefault(arc_key, {}).setdefault(delay_name, []).append([slew, load, delay[0]])
-                gate[arc_key].setdefault(transition_name, []).append([slew, load, transition[0]])
-            cell, corner = conditions.cell, conditions.corner
-            data = {
-                "delays": {arc: {name: _table_json(table) for name, table in named.items()}
-                           for arc, named in tables.items()},
-                "capacitances": {pin: list(pair) for pin, pair in capacitances.items()},
-                "gate": gate,
-                "refinements": {f"{arc} {output}": count for (arc, output), count in entry.rounds.items()},
-                "left_out": [f"{arc} {part}" for _, arc, part in dropped],
-            }
-
-            # Add the constraint tables and their gate values
-            limits = {}
-            if plan["walks"]:
-                limits = constraint_tables(plan["walks"], results)
-                for arc_key, table in dropped_limits:
-                    limits[arc_key].pop(table)
-                    if not limits[arc_key]:
-                        limits.pop(arc_key)
-                limit_gate = {}
-                for (arc_key, table, slew, other), value in largest_constraints(
-                        plan["constraint_gates"], results).items():
-                    if (arc_key, table) not in dropped_limits:
-                        limit_gate.setdefault(arc_key, {}).setdefault(table, []).append([slew, other, value])
-                data["constraints"] = {arc: {name: _table_json(table) for name, table in named.items()}
-                                       for arc, named in limits.items()}
-                data["constraint_gate"] = limit_gate
-                data["constraint_refinements"] = {f"{arc} {table}": count for (arc, table), count
-                                                  in entry.constraint_rounds.items()}
-                data["constraint_steps"] = constraint_steps(
-                    plan["walks"] + plan["constraint_probes"] + plan["constraint_gates"], results)
-            data_path = out / "tables" / corner.name / f"{cell.name}.json"
-            data_path.parent.mkdir(parents=True, exist_ok=True)
-            data_path.write_text(json.dumps(data, indent=1))
-            text = liberty.render(cell, corner, header, areas[cell.name], tables, capacitances,
-                                  left_out={arc for arc, _ in dropped_delays}, constraints=limits)
-            target = out / "liberty" / corner.name / f"{cell.name}.lib"
-            size = liberty.write(target, text)
-            written.append(target)
-            print(f"  wrote {target} ({size} bytes)", flush=True)
-
-    # Report the work
-    elapsed = time.monotonic() - began
-    print(f"lagwear: {runner.transients} transients and {runner.model_loads} model loads run, "
-          f"{runner.cached} points from the cache, {elapsed:.1f} s", flush=True)
-    if bench:
-        write_bench(bench, cells, runner, elapsed)
+    for entry, conditions, key in _each(cells):
+        plan = planned[key]
+        data, tables, capacitances, limits = table_data(entry, conditions, plan, results, dropped[key])
+        cell, corner = conditions.cell, conditions.corner
+        data_path = out / "tables" / corner.name / f"{cell.name}.json"
+        data_path.parent.mkdir(parents=True, exist_ok=True)
+        data_path.write_text(json.dumps(data, indent=1))
+        dropped_delays = {arc for kind, arc, _ in dropped[key] if kind == "delay"}
+        text = liberty.render(cell, corner, header, areas[cell.name], tables, capacitances,
+                              left_out=dropped_delays, constraints=limits)
+        target = out / "liberty" / corner.name / f"{cell.name}.lib"
+        size = liberty.write(target, text)
+        written.append(target)
+        print(f"  wrote {target} ({size} bytes)", flush=True)
     return written
+
+
+def table_data(entry, conditions, plan, results, dropped):
+    """The JSON record of one cell and corner, and the tables that its Liberty file holds."""
+    dropped_delays = {(arc, part) for kind, arc, part in dropped if kind == "delay"}
+    dropped_limits = {(arc, part) for kind, arc, part in dropped if kind == "constraint"}
+    tables, capacitances = assemble(conditions, plan["grid"], results)
+    for arc_key, output in dropped_delays:
+        for name in DELAY_NAMES[output]:
+            tables[arc_key].pop(name)
+        if not tables[arc_key]:
+            tables.pop(arc_key)
+    gate = {}
+    for (arc_key, output, slew, load), (delay, transition) in slowest_values(
+            conditions, plan["gates"], results).items():
+        if (arc_key, output) in dropped_delays:
+            continue
+        delay_name, transition_name = DELAY_NAMES[output]
+        gate.setdefault(arc_key, {}).setdefault(delay_name, []).append([slew, load, delay[0]])
+        gate[arc_key].setdefault(transition_name, []).append([slew, load, transition[0]])
+    data = {
+        "delays": {arc: {name: _table_json(table) for name, table in named.items()}
+                   for arc, named in tables.items()},
+        "capacitances": {pin: list(pair) for pin, pair in capacitances.items()},
+        "gate": gate,
+        "refinements": {f"{arc} {output}": count for (arc, output), count in entry.rounds.items()},
+        "left_out": [f"{arc} {part}" for _, arc, part in dropped],
+    }
+
+    # Add the constraint tables and their gate values
+    limits = {}
+    if plan["walks"]:
+        limits = constraint_tables(plan["walks"], results)
+        for arc_key, table in dropped_limits:
+            limits[arc_key].pop(table)
+            if not limits[arc_key]:
+                limits.pop(arc_key)
+        limit_gate = {}
+        for (arc_key, table, slew, other), value in largest_constraints(plan["constraint_gates"], results).items():
+            if (arc_key, table) not in dropped_limits:
+                limit_gate.setdefault(arc_key, {}).setdefault(table, []).append([slew, other, value])
+        data["constraints"] = {arc: {name: _table_json(table) for name, table in named.items()}
+                               for arc, named in limits.items()}
+        data["constraint_gate"] = limit_gate
+        data["constraint_refinements"] = {f"{arc} {table}": count for (arc, table), count
+                                          in entry.constraint_rounds.items()}
+        data["constraint_steps"] = constraint_steps(
+            plan["walks"] + plan["constraint_probes"] + plan["constraint_gates"], results)
+    return data, tables, capacitances, limits
 
 
 def write_bench(path, cells, runner, elapsed):

@@ -17,7 +17,7 @@ def command_lib(arguments):
                           arguments.build, arguments.jobs, arguments.cache, arguments.bench,
                           None if arguments.constraints is None else _words(arguments.constraints),
                           None if arguments.constraint_corners is None else _words(arguments.constraint_corners),
-                          arguments.out)
+                          arguments.out, arguments.scheduler)
     return 0
 
 
@@ -60,6 +60,8 @@ def parser():
                      help="cells whose constraint tables are built (default: every cell)")
     lib.add_argument("--constraint-corners", default=None,
                      help="corners where constraint tables are built (default: every corner)")
+    lib.add_argument("--scheduler", default=None,
+                     help="address of a Dask scheduler whose workers run the decks (default: local threads)")
     lib.set_defaults(handler=command_lib)
 
     merge = commands.add_parser("merge", help="merge one-cell libraries of a corner into one library")

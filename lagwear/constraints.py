@@ -1,11 +1,9 @@
 """Setup, hold, recovery and removal runs"""
 
 import math
-import re
-from pathlib import Path
 
-from lagwear import characterise, ngspice
-from lagwear.characterise import _seconds
+from lagwear import deck, ngspice
+from lagwear.deck import seconds
 
 TEMPLATE = "constraint.sp.j2"
 
@@ -66,14 +64,14 @@ def constraint_point(conditions, constraint, case, side, related_slew_ns, constr
     start = _check_start(start, where)
     sequence = (case.start,) + case.steps + case.sides[side]
     settle = conditions.settle_ns(case.output, LOAD_PF)
-    stimulus = characterise.Stimulus(case.start, vdd)
+    stimulus = deck.Stimulus(case.start, vdd)
 
     # Apply the set-up sequence
     at = 0.0
     for vector in sequence[1:]:
         at += settle
         for pin, level in vector.items():
-            stimulus.move(pin, level, at, characterise.STEP_RAMP_NS)
+            stimulus.move(pin, level, at, deck.STEP_RAMP_NS)
     settled = at + settle
     for pin, level in ((case.edge_pin, case.edge_level), (case.related_pin, case.related_level)):
         if stimulus.levels[pin] == level:
@@ -95,14 +93,14 @@ def constraint_point(conditions, constraint, case, side, related_slew_ns, constr
     # Leave two placeholder corners for the constrained edge, which the deck sets per skew
     edge_wave = stimulus.waves[case.edge_pin]
     before_level = stimulus.levels[case.edge_pin] * vdd
-    corners = " ".join(f"{_seconds(t)} {v:.4f}" for t, v in edge_wave)
+    corners = " ".join(f"{seconds(t)} {v:.4f}" for t, v in edge_wave)
     edge = {
         "pin": case.edge_pin,
         "wave": f"{corners} 0 {before_level:.4f} 0 {case.edge_level * vdd:.4f}",
         "index": 2 * len(edge_wave),
-        "base": _seconds(related_crossing - constrained_lead),
+        "base": seconds(related_crossing - constrained_lead),
         "sign": -1 if constraint.before else 1,
-        "ramp": _seconds(constrained_ramp),
+        "ramp": seconds(constrained_ramp),
     }
     pwl = {pin: text for pin, text in stimulus.pwl().items() if pin != case.edge_pin}
 
@@ -112,22 +110,22 @@ def constraint_point(conditions, constraint, case, side, related_slew_ns, constr
         "related_pin": case.related_pin,
         "related_wave": related_wave,
         "related_index": 2 * related_corners,
-        "related_lead": _seconds(related_lead),
-        "related_ramp": _seconds(related_ramp),
-        "edge_lead": _seconds(constrained_lead),
-        "settled": _seconds(settled),
-        "settle": _seconds(settle),
-        "end_margin": _seconds(characterise.END_MARGIN_NS),
+        "related_lead": seconds(related_lead),
+        "related_ramp": seconds(related_ramp),
+        "edge_lead": seconds(constrained_lead),
+        "settled": seconds(settled),
+        "settle": seconds(settle),
+        "end_margin": seconds(deck.END_MARGIN_NS),
     }
 
     # Measure the output
     output = case.output
     out_word = "rise" if case.level else "fall"
-    end = _seconds(stop - characterise.END_MARGIN_NS)
+    end = seconds(stop - deck.END_MARGIN_NS)
     if case.rule == "push_out":
         trigger_level = case.related_level if case.trigger == case.related_pin else case.edge_level
         trigger_word = "rise" if trigger_level else "fall"
-        td = _seconds(settled)
+        td = seconds(settled)
         measures = [
             ("after", "find v({output}) at={end}"),
             ("delay", f"trig v({case.trigger}) val={conditions.level(f'input_threshold_pct_{trigger_word}'):.6f} "
@@ -159,25 +157,25 @@ def constraint_point(conditions, constraint, case, side, related_slew_ns, constr
         "edge": edge,
         "loads": {pin: f"{LOAD_PF * 1e-12:.6e}" for pin in cell.outputs},
         "saved": [f"v({pin})" for pin in cell.inputs] + [f"v({output})"],
-        "step": _seconds(0.001),
-        "stop": _seconds(stop),
-        "max_step": _seconds(MAX_STEP_NS),
+        "step": seconds(0.001),
+        "stop": seconds(stop),
+        "max_step": seconds(MAX_STEP_NS),
         "window_ns": stop - settled,
         "bracket": {
-            "reach": _seconds(REACH_NS),
-            "half_width": _seconds(HALF_WIDTH_NS),
+            "reach": seconds(REACH_NS),
+            "half_width": seconds(HALF_WIDTH_NS),
             "pushes": PUSHES,
-            "resolution": _seconds(RESOLUTION_NS - RESOLUTION_GUARD_NS),
+            "resolution": seconds(RESOLUTION_NS - RESOLUTION_GUARD_NS),
             "halvings": HALVINGS,
         },
         "judge": {
             "rail": f"{case.level * vdd:.6f}",
-            "margin": f"{characterise.RAIL_FRACTION * vdd:.6f}",
+            "margin": f"{deck.RAIL_FRACTION * vdd:.6f}",
             "factor": f"{1.0 + header.violation_delay_degrade_pct / 100.0:.6f}",
         },
         "place": place,
         "probes": [{"name": name, "vector": f"m{index}",
-                    "text": text.format(output=output, start=_seconds(related_start), end=end),
+                    "text": text.format(output=output, start=seconds(related_start), end=end),
                     "deck_text": text.format(output=output, start="$&from_time", end="$&end_time")}
                    for index, (name, text) in enumerate(measures)],
         "measures": [{"name": name} for name in VALUE_NAMES[case.rule]],
@@ -195,12 +193,7 @@ def render(conditions, points, title):
         if (before["arc"], before["table"]) != (point["arc"], point["table"]):
             raise ValueError(f"{describe(point)}: starts from the previous point, "
                              f"which is {before['arc']} {before['table']}")
-    template = characterise._environment().get_template(TEMPLATE)
-    return template.render(
-        title=title, models=str(ngspice.model_library()), netlist=str(Path(conditions.netlist).resolve()),
-        temperature=conditions.corner.temperature_c, vdd=conditions.vdd,
-        inputs=conditions.cell.inputs, outputs=conditions.cell.outputs,
-        ports=conditions.ports, cell=conditions.cell.name, points=points)
+    return deck.render(TEMPLATE, conditions, points, title)
 
 
 def describe(point):
@@ -230,22 +223,15 @@ def read_point(point, values):
     return value, int(transients), reference
 
 
-def run(conditions, points, run_dir, title):
-    """Run the points in one deck; return their (value_ns, transients, reference_ns) and the CPU seconds."""
+def deck_text(conditions, points, title):
+    """Deck text of the points in order, each named by its place in the deck."""
     for number, point in enumerate(points):
         point["name"] = f"p{number}"
+    return render(conditions, points, title)
 
-    # Name the arc and point of any failed measure or bracket
-    try:
-        values, seconds = ngspice.run_deck_timed(render(conditions, points, title), run_dir, "deck", label=title)
-    except ngspice.NgspiceError as error:
-        def name_point(match):
-            number = int(match.group(1))
-            if number >= len(points):
-                return match.group(0)
-            return f"{describe(points[number])} ({match.group(2)})"
-        raise ngspice.NgspiceError(re.sub(r"\bp(\d+)\.(\w+)", name_point, str(error))) from error
 
+def read_results(points, values):
+    """(value_ns, transients, reference_ns) of each point of a deck."""
     results = []
     for point in points:
         measured = {}
@@ -254,4 +240,14 @@ def run(conditions, points, run_dir, title):
             if label in values:
                 measured[measure["name"]] = values[label]
         results.append(read_point(point, measured))
-    return results, seconds
+    return results
+
+
+def run(conditions, points, run_dir, title):
+    """Run the points in one deck; return their (value_ns, transients, reference_ns) and the CPU seconds."""
+    names = {}
+    text = deck_text(conditions, points, title)
+    for point in points:
+        names[point["name"]] = describe(point)
+    _, values, seconds_used = ngspice.run_points(0, text, run_dir, title, names)
+    return read_results(points, values), seconds_used

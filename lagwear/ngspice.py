@@ -111,6 +111,22 @@ def run_deck_timed(deck_text, run_dir, deck_name="deck", label=None):
     return parse_output(text, f"{label} ({deck_path})"), seconds
 
 
+def run_points(index, deck_text, run_dir, title, names):
+    """Run one deck of table points; return its index, values and CPU seconds.
+
+    This runs on a cluster worker too, so it takes and returns plain data. A failure
+    names the table point of each deck point that it mentions.
+    """
+    try:
+        values, seconds = run_deck_timed(deck_text, run_dir, "deck", label=title)
+    except NgspiceError as error:
+        def name_point(match):
+            name = match.group(1)
+            return f"{names[name]} ({match.group(2)})" if name in names else match.group(0)
+        raise NgspiceError(re.sub(r"\b(p\d+)\.(\w+)", name_point, str(error))) from error
+    return index, values, seconds
+
+
 def ngspice_version():
     result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     match = re.search(r"ngspice-(\S+)", result.stdout)

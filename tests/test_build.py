@@ -2,6 +2,7 @@
 
 import bisect
 import dataclasses
+import itertools
 import json
 import math
 import re
@@ -10,7 +11,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from lagwear import build, cells, characterise, grids, kit, liberty, ngspice
+from lagwear import build, cells, grids, kit, liberty, ngspice
+from lagwear import runner as runners
 from lagwear.ngspice import NgspiceError
 from test_characterise import conditions
 
@@ -190,7 +192,8 @@ def test_check_points_one_side_cell_plans_each_pair_once():
     setting = inverter_conditions()
     entry = build.Cell(setting.cell, kit_cell(setting.cell), [setting], constraints_wanted=False)
     assert entry.one_side
-    probes, gates = entry.check_points(setting, None)
+    probes = entry.check_points(setting, None, grids.probe_set)
+    gates = entry.check_points(setting, None, grids.gate_set)
     pairs = {"probes": planned_pairs(probes), "gates": planned_pairs(gates)}
     print(f"inv_1: {len(probes)} probe and {len(gates)} gate points")
     assert len(probes) == 2 * 4 and len(gates) == 2 * 8
@@ -203,7 +206,8 @@ def test_check_points_multi_side_plans_neighbour_sides():
     setting = conditions()
     entry = build.Cell(setting.cell, kit_cell(setting.cell), [setting], constraints_wanted=False)
     assert not entry.one_side
-    probes, gates = entry.check_points(setting, reset_slowest())
+    probes = entry.check_points(setting, reset_slowest(), grids.probe_set)
+    gates = entry.check_points(setting, reset_slowest(), grids.gate_set)
     pairs = {"probes": planned_pairs(probes), "gates": planned_pairs(gates)}
     check_sets(pairs, [(CLOCK, "rise"), (CLOCK, "fall"), (RESET, "fall")])
     for name in pairs:
@@ -358,14 +362,14 @@ def run_inverter(tmp_path, monkeypatch, rise_delay, out=None):
     monkeypatch.setattr(ngspice, "run_deck_timed", fake)
     monkeypatch.setattr(ngspice, "base_key", lambda netlist, template: "base")
 
-    # Count the runs, two a round and one for the constraint gate points
+    # Keep the points of each run, two a round and one for the gate points
     runs = []
-    original = characterise.Runner.run
+    original = runners.Runner.run
 
     def counted(self, jobs_list):
-        runs.append(sum(len(points) for _, points in jobs_list))
+        runs.append([point for _, points in jobs_list for point in points])
         return original(self, jobs_list)
-    monkeypatch.setattr(characterise.Runner, "run", counted)
+    monkeypatch.setattr(runners.Runner, "run", counted)
 
     target = tmp_path / "build"
     (target / "extracted").mkdir(parents=True)
@@ -374,7 +378,7 @@ def run_inverter(tmp_path, monkeypatch, rise_delay, out=None):
     written = build.build_libraries([INV], [CORNER], SPEC, build=target, jobs=2, cache=tmp_path / "cache", out=out)
     results = target if out is None else out
     assert written == [results / "liberty" / CORNER / f"{INV}.lib"]
-    print(f"{len(runs)} runs of {runs} points in {fake.decks} decks")
+    print(f"{len(runs)} runs of {[len(points) for points in runs]} points in {fake.decks} decks")
     data = json.loads((results / "tables" / CORNER / f"{INV}.json").read_text())
     return data, written[0].read_text(), surfaces, runs
 
@@ -412,7 +416,7 @@ def test_build_refines_a_bent_table_until_its_probes_pass(tmp_path, monkeypatch)
     rounds = (len(runs) - 1) // 2
     refinements = rounds - 1
     assert len(runs) == 2 * rounds + 1 and 1 <= refinements <= grids.ROUNDS
-    assert runs[-1] == 0
+    assert data["refinements"] == {f"{INV_ARC} rise": refinements, f"{INV_ARC} fall": 0}
     assert data["refinements"] == {f"{INV_ARC} rise": refinements, f"{INV_ARC} fall": 0}
     assert data["left_out"] == []
 
@@ -442,6 +446,31 @@ def test_build_leaves_out_a_table_that_misses_after_the_last_round(tmp_path, mon
     assert "cell_rise" not in text and "rise_transition" not in text
     assert "cell_fall" in text and "fall_transition" in text
     assert 'related_pin : "A";' in text
+
+
+def _is_third(value, axis):
+    return any(math.isclose(value, low + part * (high - low) / 3, rel_tol=1e-9)
+               for low, high in itertools.combinations(axis, 2) for part in (1, 2))
+
+
+def test_delay_gate_points_run_once_after_the_last_round(tmp_path, monkeypatch):
+    data, _, _, runs = run_inverter(tmp_path, monkeypatch, bend)
+    axes = {output: (data["delays"][INV_ARC][f"cell_{output}"]["index_1"],
+                     data["delays"][INV_ARC][f"cell_{output}"]["index_2"]) for output in ("rise", "fall")}
+    expected = sorted(pair for grid in axes.values() for pair in grids.gate_set(*grid))
+    print(f"{len(runs)} runs, {len(expected)} gate points of the final grids")
+    assert data["refinements"][f"{INV_ARC} rise"] >= 1
+
+    # Check that the last run holds exactly the final gate points
+    assert sorted((point["slew_ns"], point["load_pf"]) for point in runs[-1]) == expected
+
+    # Check that no earlier run holds a gate point of any grid that the rounds had
+    for number, points in enumerate(runs[:-1]):
+        for point in points:
+            if point["kind"] != "delay":
+                continue
+            slews, loads = axes[point["output"]]
+            assert not (_is_third(point["slew_ns"], slews) and _is_third(point["load_pf"], loads)), (number, point)
 
 
 # Constraint steps
@@ -492,7 +521,7 @@ def test_unknown_constraint_corner_is_refused_before_any_netlist(tmp_path):
 
 def test_build_leaves_out_a_table_whose_gate_points_miss(tmp_path, monkeypatch):
     data, text, surfaces, runs = run_inverter(tmp_path, monkeypatch, gate_bump)
-    print(f"runs {runs}, left out {data['left_out']}")
+    print(f"runs {[len(points) for points in runs]}, left out {data['left_out']}")
     assert data["refinements"] == {f"{INV_ARC} rise": 0, f"{INV_ARC} fall": 0}
     assert data["left_out"] == [f"{INV_ARC} rise"]
 
@@ -539,3 +568,26 @@ def test_write_bench_counts_a_cell_without_runs_as_zero(tmp_path):
     build.write_bench(tmp_path / "bench.txt", entries, SimpleNamespace(jobs=1, usage={}), 0.0)
     rows = [line.split() for line in (tmp_path / "bench.txt").read_text().splitlines()[1:3]]
     assert rows == [["inv", "fresh", "0", "0", "0.0", "4", "0.00"], ["all", "0", "0", "0.0", "4", "0.00"]]
+
+
+# Leave-out steps
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_probe_misses_keep_the_worst_point_in_either_order(order, capsys):
+    entry = build.Cell(cells.load_cell(INV), kit.read_cell(INV), [], constraints_wanted=False)
+    small = grids.Point(0.1, 0.002, 0.100, 0.1055, 0.0055, 0.005)
+    large = grids.Point(0.3, 0.004, 0.200, 0.2130, 0.0130, 0.010)
+    found = [("cell_rise", "tt_025C_1v80_fresh", small), ("cell_rise", "tt_125C_1v80_10y", large)][::order]
+    left_out = build.probe_misses({(entry, ("delay", INV_ARC, "rise")): found})
+    print(capsys.readouterr().out.strip())
+    assert left_out == {INV: {("delay", INV_ARC, "rise"): ("cell_rise", "tt_125C_1v80_10y", large)}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraint_table_keeps_the_largest_case_in_either_order(order):
+    cases = [{"arc": "DE.CLK.setup_rising", "table": "rise_constraint", "related_slew_ns": 0.01,
+              "constrained_slew_ns": 0.5, "key": key} for key in ("de_q0", "de_q1")][::order]
+    results = {"de_q0": {"value": 0.1213}, "de_q1": {"value": 0.1379}}
+    largest = build.largest_constraints(cases, results)
+    print(f"largest {largest}")
+    assert largest == {("DE.CLK.setup_rising", "rise_constraint", 0.01, 0.5): 0.1379}

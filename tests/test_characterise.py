@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from lagwear import build, cells, characterise
+from lagwear import build, cells, characterise, deck
 from lagwear.ngspice import NgspiceError
 
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"
@@ -22,13 +22,13 @@ def conditions(netlist=Path("unused.sp")):
         threshold=THRESHOLDS.__getitem__,
         driver_waveform=SimpleNamespace(full_swing_ns=lambda slew: slew / 0.6))
     corner = SimpleNamespace(name="tt_025C_1v80_fresh", vdd=1.8, temperature_c=25)
-    return characterise.Conditions(cells.load_cell(DFRTP), corner, netlist, (), header, {"Q": 0.5})
+    return deck.Conditions(cells.load_cell(DFRTP), corner, netlist, (), header, {"Q": 0.5})
 
 
 # Stimulus
 
 def test_stimulus_pwl():
-    stimulus = characterise.Stimulus({"A": 0, "B": 1}, 1.8)
+    stimulus = deck.Stimulus({"A": 0, "B": 1}, 1.8)
     assert stimulus.move("A", 1, 1.5, 0.02)
     assert not stimulus.move("A", 1, 3.0, 0.02)
     assert stimulus.move("A", 0, 3.0, 0.5)
@@ -49,11 +49,11 @@ def test_clock_to_q_rise_point():
     point = characterise.delay_point(setting, arc, case, 0, 0.5, 0.01)
 
     # Check that RESET_B rises after one settle time and CLK after two
-    settle = characterise.SETTLE_NS + characterise.SETTLE_NS_AT_MAX_LOAD * 0.01 / 0.5
+    settle = deck.SETTLE_NS + deck.SETTLE_NS_AT_MAX_LOAD * 0.01 / 0.5
     assert settle == pytest.approx(1.64)
     ramp = 0.5 / 0.6
     edge = 2 * settle
-    reset_end = settle + characterise.STEP_RAMP_NS
+    reset_end = settle + deck.STEP_RAMP_NS
     assert edge > reset_end
     assert point["pwl"]["RESET_B"] == (
         f"0.000000e+00 0.0000 {settle * 1e-9:.6e} 0.0000 {reset_end * 1e-9:.6e} 1.8000")
@@ -77,7 +77,7 @@ def test_clock_to_q_rise_point():
     assert measures["transition"] == (f"trig v(Q) val=0.360000 {td} rise=1 "
                                       f"targ v(Q) val=1.440000 {td} rise=1")
     after = float(measures["after"].split("at=")[1])
-    assert after == pytest.approx((edge + window - characterise.END_MARGIN_NS) * 1e-9, rel=1e-6)
+    assert after == pytest.approx((edge + window - deck.END_MARGIN_NS) * 1e-9, rel=1e-6)
     assert len({m["vector"] for m in point["measures"]}) == len(measures)
 
 
@@ -190,6 +190,6 @@ def test_assemble_judges_every_side():
 
 def test_settle_needs_the_output_max_capacitance():
     setting = conditions()
-    assert setting.settle_ns("Q", 0.5) == pytest.approx(characterise.SETTLE_NS + characterise.SETTLE_NS_AT_MAX_LOAD)
+    assert setting.settle_ns("Q", 0.5) == pytest.approx(deck.SETTLE_NS + deck.SETTLE_NS_AT_MAX_LOAD)
     with pytest.raises(ValueError, match="no max_capacitance for Q_N"):
         setting.settle_ns("Q_N", 0.1)

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from lagwear import build, cells, characterise, constraints, kit, ngspice, spec
+from lagwear import build, cells, constraints, deck, kit, ngspice, spec
 from lagwear.ngspice import NgspiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,13 +37,13 @@ def header():
 
 def conditions(cell_name=DFRTP, netlist_path=Path("unused.sp"), ports=()):
     corner = SimpleNamespace(name=CORNER, vdd=1.8, temperature_c=25)
-    return characterise.Conditions(cells.load_cell(cell_name), corner, netlist_path, ports, header(),
+    return deck.Conditions(cells.load_cell(cell_name), corner, netlist_path, ports, header(),
                                    {"Q": 0.551157})
 
 
 def gate_conditions(netlist_name):
     path = CASES / netlist_name
-    setting = conditions(netlist_path=path, ports=characterise.subckt_ports(path, "gate"))
+    setting = conditions(netlist_path=path, ports=deck.subckt_ports(path, "gate"))
     return dataclasses.replace(setting, cell=cells.load(CASES / "gate.toml"), max_loads={"Q": 0.5, "W": 0.5, "N": 0.5})
 
 
@@ -167,7 +167,7 @@ def test_deck_places_both_edges_for_each_skew(tmp_path, key, table, related, con
         assert min(related_start, edge_start) == pytest.approx(settled, abs=PLACED_NS)
         assert stop == pytest.approx(max(related_start + related_ramp, edge_start + constrained_ramp) + settle,
                                      abs=PLACED_NS)
-        assert stop - end == pytest.approx(characterise.END_MARGIN_NS, abs=PLACED_NS)
+        assert stop - end == pytest.approx(deck.END_MARGIN_NS, abs=PLACED_NS)
         assert start == pytest.approx(related_start, abs=PLACED_NS)
 
 

@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from lagwear import characterise, ngspice
+from lagwear import characterise, deck, ngspice
+from lagwear import runner as runners
 from test_characterise import conditions
 
 SLEWS = (0.01, 0.5)
@@ -51,7 +52,7 @@ def grid_points(setting, slews=SLEWS, loads=LOADS):
 
 
 def run(tmp_path, setting, points):
-    runner = characterise.Runner(tmp_path / "build", jobs=2)
+    runner = runners.Runner(tmp_path / "build", jobs=2)
     results = runner.run([(setting, points)])
     return runner, [results[point["key"]] for point in points]
 
@@ -92,8 +93,8 @@ def test_changed_netlist_misses(tmp_path, fake, setting):
 
 def test_changed_template_misses(tmp_path, fake, setting, monkeypatch):
     run(tmp_path, setting, grid_points(setting))
-    original = characterise.template_text
-    monkeypatch.setattr(characterise, "template_text", lambda name: original(name) + " ")
+    original = deck.template_text
+    monkeypatch.setattr(deck, "template_text", lambda name: original(name) + " ")
     runner, _ = run(tmp_path, setting, grid_points(setting))
     assert runner.cached == 0 and runner.transients == 4
 
@@ -130,7 +131,7 @@ def test_deck_without_a_measure_stores_nothing(tmp_path, setting, monkeypatch):
 
 
 def test_point_key_ignores_name_and_key(tmp_path, fake, setting):
-    runner = characterise.Runner(tmp_path / "build", jobs=1)
+    runner = runners.Runner(tmp_path / "build", jobs=1)
     point = grid_points(setting)[0]
     key = runner.point_key(setting, point, "delay.sp.j2")
     point.update(key=key, name="p7")
@@ -149,7 +150,7 @@ def walk_point(index, start="previous", table="rise_constraint"):
 
 
 def test_walk_keys_follow_their_predecessor(tmp_path, fake, setting):
-    runner = characterise.Runner(tmp_path / "build", jobs=1)
+    runner = runners.Runner(tmp_path / "build", jobs=1)
     first, second = walk_point(0), walk_point(1)
     first["key"] = runner.point_key(setting, first, "constraint.sp.j2")
     second["after"] = first["key"]
@@ -167,7 +168,7 @@ def test_walks_keep_order_and_start_after_a_cached_point():
         if index:
             point["after"] = f"k{index - 1}"
     print("k1 is cached, so k2 starts from its value")
-    walks = characterise._walks([points[0], points[2], points[3]], {"k1": {"value": 0.123}})
+    walks = runners._walks([points[0], points[2], points[3]], {"k1": {"value": 0.123}})
     assert [[point["key"] for point in walk] for walk in walks] == [["k0"], ["k2", "k3"]]
     assert walks[1][0]["start"] == 0.123 and walks[1][1]["start"] == "previous"
     assert points[2]["start"] == "previous" and walks[1][0]["key"] == "k2"
@@ -177,10 +178,10 @@ def test_walk_without_its_predecessor_is_refused():
     point = walk_point(1)
     point.update(key="k1", after="k0")
     with pytest.raises(ValueError, match="point before"):
-        characterise._walks([point], {})
+        runners._walks([point], {})
 
 
 def test_walk_from_another_table_is_refused(tmp_path, fake, setting):
-    runner = characterise.Runner(tmp_path / "build", jobs=1)
+    runner = runners.Runner(tmp_path / "build", jobs=1)
     with pytest.raises(ValueError, match="another walk"):
         runner.run([(setting, [walk_point(0), walk_point(1, table="fall_constraint")])])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lagwear import build, cells, characterise, constraints, kit, ngspice, spec
+from lagwear import build, cells, constraints, deck, kit, ngspice, spec
 from lagwear.checks import constraint_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,15 +61,15 @@ def pulse_point(point):
 
 def sweep(setting, point, value_ns, folder):
     """{skew_ns: (peak, after)} from above the value down to the first deck where GCLK does not rise."""
-    quiet = characterise.RAIL_FRACTION * setting.vdd
+    quiet = deck.RAIL_FRACTION * setting.vdd
     measured = {}
-    for deck in range(MAX_DECKS):
-        first = STEPS_ABOVE - deck * SKEWS_PER_DECK
+    for number in range(MAX_DECKS):
+        first = STEPS_ABOVE - number * SKEWS_PER_DECK
         skews = [round(value_ns + (first - step) * STEP_NS, SKEW_DIGITS) for step in range(SKEWS_PER_DECK)]
-        print(f"runt sweep: deck {deck}, skews {skews[0] * 1000:+.3f} to {skews[-1] * 1000:+.3f} ps", flush=True)
-        title = f"runt sweep {CELL} {ARC} {TABLE} deck {deck}"
+        print(f"runt sweep: deck {number}, skews {skews[0] * 1000:+.3f} to {skews[-1] * 1000:+.3f} ps", flush=True)
+        title = f"runt sweep {CELL} {ARC} {TABLE} deck {number}"
         values = ngspice.run_deck(constraint_sweep.render(setting, point, skews, title),
-                                  folder / f"deck{deck}", "deck", label=title)
+                                  folder / f"deck{number}", "deck", label=title)
         for skew, figures in constraint_sweep.measured_runs(values, point, skews).items():
             measured[skew] = (figures["peak"], figures["after"])
             print(f"runt sweep:   skew {skew * 1000:+9.3f} ps: peak {figures['peak']:.4f} V, "
@@ -81,7 +81,7 @@ def sweep(setting, point, value_ns, folder):
 
 def is_runt(peak, after, vdd):
     # A pulse that reaches 90% of VDD and falls back also ends below 90%, so one test covers both
-    margin = characterise.RAIL_FRACTION * vdd
+    margin = deck.RAIL_FRACTION * vdd
     return peak > margin and after < vdd - margin
 
 
@@ -107,7 +107,7 @@ def measured(tmp_path_factory):
 def test_sweep_reaches_a_skew_where_gclk_does_not_rise(measured):
     vdd, value_ns, skews = measured
     lowest = min(skews)
-    assert skews[lowest][0] <= characterise.RAIL_FRACTION * vdd
+    assert skews[lowest][0] <= deck.RAIL_FRACTION * vdd
     assert max(skews) >= value_ns + STEPS_ABOVE * STEP_NS - 1e-9
 
 
@@ -132,4 +132,4 @@ def test_gclk_ends_at_the_rail_at_the_value(measured):
     vdd, value_ns, skews = measured
     peak, after = skews[round(value_ns, SKEW_DIGITS)]
     print(f"runt pulse: at the value {value_ns * 1000:+.3f} ps GCLK peaks at {peak:.4f} V and ends at {after:.4f} V")
-    assert abs(after - vdd) <= characterise.RAIL_FRACTION * vdd
+    assert abs(after - vdd) <= deck.RAIL_FRACTION * vdd

@@ -10,8 +10,8 @@ import jinja2
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from lagwear import cells, ngspice, spec
-from lagwear.characterise import DECKS, END_MARGIN_NS, subckt_ports
+from lagwear import cells, deck, ngspice, spec
+from lagwear.deck import END_MARGIN_NS, seconds, subckt_ports
 
 REPO = Path(__file__).resolve().parent.parent.parent
 DEFAULT_SPEC = REPO / "ageing" / "bti_worst_case.toml"
@@ -163,10 +163,6 @@ def judge(liberty_text, measured, cell_name=CELL, pin_name=PIN):
 
 # Deck
 
-def _seconds(ns):
-    return f"{ns * 1e-9:.6e}"
-
-
 def timeline():
     """Times in ns of the rising step, the falling step and the end of the run."""
     rise_at = START_NS
@@ -178,11 +174,11 @@ def timeline():
 def measures(pin_name):
     rise_at, fall_at, stop = timeline()
     texts = [
-        ("low_before_rise", f"find v({pin_name}) at={_seconds(rise_at)}"),
-        ("high_before_fall", f"find v({pin_name}) at={_seconds(fall_at)}"),
-        ("low_at_end", f"find v({pin_name}) at={_seconds(stop - END_MARGIN_NS)}"),
-        ("rise_charge", f"integ resistor_current from={_seconds(rise_at)} to={_seconds(fall_at)}"),
-        ("fall_charge", f"integ resistor_current from={_seconds(fall_at)} to={_seconds(stop)}"),
+        ("low_before_rise", f"find v({pin_name}) at={seconds(rise_at)}"),
+        ("high_before_fall", f"find v({pin_name}) at={seconds(fall_at)}"),
+        ("low_at_end", f"find v({pin_name}) at={seconds(stop - END_MARGIN_NS)}"),
+        ("rise_charge", f"integ resistor_current from={seconds(rise_at)} to={seconds(fall_at)}"),
+        ("fall_charge", f"integ resistor_current from={seconds(fall_at)} to={seconds(stop)}"),
     ]
     return [{"name": name, "vector": f"m{index}", "text": text} for index, (name, text) in enumerate(texts)]
 
@@ -194,17 +190,14 @@ def render(cell, corner, netlist_path, pin_name, resistance_ohm):
     rise_at, fall_at, stop = timeline()
     wave = [(0.0, 0.0), (rise_at, 0.0), (rise_at + STEP_RAMP_NS, vdd),
             (fall_at, vdd), (fall_at + STEP_RAMP_NS, 0.0)]
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True)
-    return environment.get_template(TEMPLATE).render(
+    return deck.environment().get_template(TEMPLATE).render(
         title=f"RC step capacitance of {cell.name} pin {pin_name} at {corner.name}",
         models=str(ngspice.model_library()), netlist=str(Path(netlist_path).resolve()),
         temperature=corner.temperature_c, vdd=vdd, held=held,
-        step_pwl=" ".join(f"{_seconds(t)} {v:.4f}" for t, v in wave),
+        step_pwl=" ".join(f"{seconds(t)} {v:.4f}" for t, v in wave),
         pin=pin_name, ports=subckt_ports(netlist_path, cell.name), cell=cell.name,
         runs=[{"name": "r0", "ohms": f"{resistance_ohm:.6g}"}],
-        step=_seconds(PRINT_STEP_NS), stop=_seconds(stop), max_step=_seconds(MAX_STEP_NS),
+        step=seconds(PRINT_STEP_NS), stop=seconds(stop), max_step=seconds(MAX_STEP_NS),
         measures=measures(pin_name))
 
 

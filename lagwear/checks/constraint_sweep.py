@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import sys
 import textwrap
 from dataclasses import dataclass
@@ -12,9 +11,10 @@ from pathlib import Path
 import jinja2
 import joblib
 
-from lagwear import cells, characterise, constraints, kit, ngspice, spec
+from lagwear import cells, constraints, deck, kit, ngspice, spec
 from lagwear.checks import pending
-from lagwear.characterise import DECKS, subckt_ports
+from lagwear.runner import usable_cores
+from lagwear.deck import subckt_ports
 from lagwear.errors import LagwearError
 
 REPO = Path(__file__).resolve().parent.parent.parent
@@ -325,7 +325,7 @@ def load_conditions(build, spec_path, cell):
     if not netlist.is_file():
         raise SweepError(f"{_shown(netlist)}: no such netlist")
     corner = spec.load(spec_path).corner(CORNER)
-    return characterise.Conditions(cells.load_cell(cell), corner, netlist, subckt_ports(netlist, cell),
+    return deck.Conditions(cells.load_cell(cell), corner, netlist, subckt_ports(netlist, cell),
                                    kit.read_header(), kit.read_cell(cell).max_capacitance)
 
 
@@ -380,15 +380,12 @@ def render(conditions, point, skews_ns, title):
     runs = [{"name": run_name(number), "skew_ps": f"{skew * PS_PER_NS:+.3f}", "edge_pwl": edge_pwl(edge, skew)}
             for number, skew in enumerate(skews_ns)]
     pwl = dict(point["pwl"], **{edge["pin"]: runs[0]["edge_pwl"]})
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True)
-    return environment.get_template(TEMPLATE).render(
+    return deck.environment().get_template(TEMPLATE).render(
         title=title, models=str(ngspice.model_library()), netlist=str(Path(conditions.netlist).resolve()),
         temperature=conditions.corner.temperature_c, vdd=conditions.vdd,
         inputs=conditions.cell.inputs, outputs=conditions.cell.outputs, pwl=pwl, loads=point["loads"],
         ports=conditions.ports, cell=conditions.cell.name, saved=point["saved"], edge_pin=edge["pin"],
-        runs=runs, probes=probes(point), step=point["step"], stop=point["stop"], max_step=characterise._seconds(MAX_STEP_NS))
+        runs=runs, probes=probes(point), step=point["step"], stop=point["stop"], max_step=deck.seconds(MAX_STEP_NS))
 
 
 def measured_runs(values, point, skews_ns):
@@ -413,7 +410,7 @@ def measured_runs(values, point, skews_ns):
 def judging_limits(conditions, case):
     """Rail, rail margin and push-out factor of the case at the corner."""
     vdd = conditions.vdd
-    return (case.level * vdd, characterise.RAIL_FRACTION * vdd,
+    return (case.level * vdd, deck.RAIL_FRACTION * vdd,
             1.0 + conditions.header.violation_delay_degrade_pct / 100.0)
 
 
@@ -488,7 +485,7 @@ def verdict_line(judgements, listed=frozenset()):
 
 
 def report_text(lines, judgements, listed=frozenset()):
-    rail = f"{characterise.RAIL_FRACTION:.0%} of VDD of its rail"
+    rail = f"{deck.RAIL_FRACTION:.0%} of VDD of its rail"
     resolution = f"{RESOLUTION_NS * PS_PER_NS:g} ps"
     pairs = " and ".join(f"{arc} of {cell}" for cell, arc in PAIRS)
     description = (
@@ -544,7 +541,7 @@ def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None, results=
         lines += [f"Netlist: {_shown(netlist_path(build, cell))}", f"Tables: {_shown(tables_path(results, cell))}"]
 
     # Sweep the pairs side by side, one ngspice run each
-    jobs = min(len(PAIRS), os.cpu_count() or 1)
+    jobs = min(len(PAIRS), usable_cores())
     judgements = joblib.Parallel(n_jobs=jobs, prefer="threads")(
         joblib.delayed(sweep_pair)(build, results, spec_path, cell, arc) for cell, arc in PAIRS)
     for judgement in judgements:

@@ -1,20 +1,18 @@
 """Id-Vg sweep check of the shift mechanism"""
 
 import argparse
-import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-import jinja2
+import joblib
 
-from lagwear import netlist, ngspice, spec
+from lagwear import deck, netlist, ngspice, spec
 from lagwear.checks.report import aligned
+from lagwear.runner import usable_cores
 
 REPO = Path(__file__).resolve().parent.parent.parent
-DECKS = REPO / "lagwear" / "decks"
 TEMPLATE = "idvg.sp.j2"
 DEFAULT_OUT = REPO / "build" / "checks"
 DEFAULT_RUNS = REPO / "build" / "runs" / "shift_sweep"
@@ -211,9 +209,7 @@ def plan_temperature(ageing, temperature_c):
 
 
 def render_deck(plan, reference_c, library):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
-        trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    environment = deck.environment(trim_blocks=True, lstrip_blocks=True)
     extrapolation = f", extrapolated above {reference_c:g} C" if plan.extrapolated else ""
     sweeps = []
     for device_type, source, gate, sign in (("nmos", "Vgn", "gn", 1), ("pmos", "Vgp", "gp", -1)):
@@ -339,10 +335,9 @@ def run(spec_path, out_dir, temperatures=None, runs_dir=DEFAULT_RUNS):
           f"fresh and {plans[0].age_name}", flush=True)
 
     # Run one deck a temperature, each ngspice on one thread
-    workers = max(1, min(len(plans), os.cpu_count() or 1))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda plan: run_temperature(plan, ageing.reference_c, runs_dir),
-                                plans))
+    jobs = min(len(plans), usable_cores())
+    results = joblib.Parallel(n_jobs=jobs, prefer="threads")(
+        joblib.delayed(run_temperature)(plan, ageing.reference_c, runs_dir) for plan in plans)
     rows = [row for result in results for row in result]
 
     # Print and write the table

@@ -1,0 +1,100 @@
+"""Deck conditions and stimulus"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from lagwear import ngspice
+
+DECKS = Path(__file__).resolve().parent / "decks"
+
+# Edges of the set-up sequence are sharp, and each step settles for a fixed time
+# plus a time in proportion to the load's share of the output's max_capacitance.
+# At max_capacitance the output slew nears the kit's 1.5 ns max_transition, so
+# 7 ns lets the slowest output come within 10% of its rail.
+STEP_RAMP_NS = 0.02
+SETTLE_NS = 1.5
+SETTLE_NS_AT_MAX_LOAD = 7.0
+RAIL_FRACTION = 0.1
+
+# Read the final level a little before the end, where ngspice may not land exactly.
+END_MARGIN_NS = 0.001
+
+
+@dataclass
+class Conditions:
+    """What a deck needs from the corner and the kit header."""
+    cell: object
+    corner: object
+    netlist: Path
+    ports: tuple
+    header: object
+    max_loads: dict
+
+    def settle_ns(self, output, load_pf):
+        if output not in self.max_loads:
+            raise ValueError(f"{self.cell.name}: no max_capacitance for {output}")
+        return SETTLE_NS + SETTLE_NS_AT_MAX_LOAD * load_pf / self.max_loads[output]
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def level(self, name):
+        return self.header.threshold(name) * self.vdd
+
+
+def subckt_ports(netlist_path, cell_name):
+    for line in Path(netlist_path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell_name:
+            return tuple(words[2:])
+    raise ngspice.NgspiceError(f"{netlist_path}: no .subckt {cell_name}")
+
+
+def environment(**options):
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True, **options)
+
+
+def template_text(name):
+    return (DECKS / name).read_text()
+
+
+def seconds(ns):
+    return f"{ns * 1e-9:.6e}"
+
+
+class Stimulus:
+    """Piecewise-linear sources for every input, built step by step."""
+
+    def __init__(self, start, vdd):
+        self.vdd = vdd
+        self.levels = dict(start)
+        self.waves = {pin: [(0.0, level * vdd)] for pin, level in start.items()}
+
+    def move(self, pin, level, at_ns, ramp_ns):
+        if self.levels[pin] == level:
+            return False
+        self.waves[pin].append((at_ns, self.levels[pin] * self.vdd))
+        self.waves[pin].append((at_ns + ramp_ns, level * self.vdd))
+        self.levels[pin] = level
+        return True
+
+    def pwl(self):
+        text = {}
+        for pin, wave in self.waves.items():
+            text[pin] = " ".join(f"{seconds(t)} {v:.4f}" for t, v in wave)
+        return text
+
+
+def render(template_name, conditions, points, title):
+    """Deck text of one cell and corner from a template."""
+    template = environment().get_template(template_name)
+    return template.render(
+        title=title, models=str(ngspice.model_library()), netlist=str(Path(conditions.netlist).resolve()),
+        temperature=conditions.corner.temperature_c, vdd=conditions.vdd,
+        inputs=conditions.cell.inputs, outputs=conditions.cell.outputs,
+        ports=conditions.ports, cell=conditions.cell.name, points=points)

@@ -1,0 +1,215 @@
+"""Deck runs"""
+
+import contextlib
+import math
+import os
+import time
+from pathlib import Path
+
+import joblib
+
+from lagwear import characterise, constraints, deck, ngspice
+from lagwear.errors import LagwearError
+
+MIN_POINTS_PER_DECK = 30
+TEMPLATES = {"delay": characterise.TEMPLATE, "constraint": constraints.TEMPLATE}
+
+# Give up on a scheduler that does not answer within this time. It bounds a network
+# connection only, never a simulation.
+CONNECT_SECONDS = 20
+
+
+class RunnerError(LagwearError):
+    pass
+
+
+def usable_cores():
+    """Cores that this process may run on, which taskset can narrow."""
+    return len(os.sched_getaffinity(0))
+
+
+def connect(address):
+    """A client of the Dask scheduler at address."""
+    try:
+        from distributed import Client
+    except ImportError as error:
+        raise RunnerError("--scheduler needs the cluster extra (pip install '.[cluster]')") from error
+    try:
+        return Client(address, timeout=CONNECT_SECONDS, set_as_default=False)
+    except (OSError, TimeoutError, ValueError) as error:
+        raise RunnerError(f"no Dask scheduler answers at {address}: {' '.join(str(error).split())}") from error
+
+
+class Runner:
+    """Runs the points that the cache lacks, in decks shared out over the cores or a cluster."""
+
+    def __init__(self, build, jobs=None, cache=None, scheduler=None):
+        self.build = Path(build)
+        self.client = connect(scheduler) if scheduler else None
+        if self.client is not None:
+            cores = sum(self.client.nthreads().values())
+            if not cores:
+                raise RunnerError(f"the Dask scheduler at {scheduler} has no workers")
+        else:
+            cores = usable_cores()
+        self.store = ngspice.PointStore(cache or self.build / "cache")
+        self.jobs = jobs or cores
+        self.transients = 0
+        self.model_loads = 0
+        self.cached = 0
+        self.usage = {}
+        self._base = {}
+
+    def close(self):
+        if self.client is not None:
+            self.client.close()
+            self.client = None
+
+    def point_key(self, conditions, point, template_name):
+        memo = (str(conditions.netlist), template_name)
+        if memo not in self._base:
+            self._base[memo] = ngspice.base_key(
+                Path(conditions.netlist).read_text(), deck.template_text(template_name))
+
+        # Leave out the deck name and the key itself, which a run adds to the point.
+        body = {key: value for key, value in point.items() if key not in ("name", "key")}
+        return joblib.hash({"base": self._base[memo], "temperature": conditions.corner.temperature_c,
+                            "point": body})
+
+    def run(self, jobs_list):
+        """Run a list of (conditions, points); return values per point key.
+
+        A constraint point whose start is "previous" follows the point before it in
+        the list, and its key holds that point's key.
+        """
+        results = {}
+        uncached = []
+        for conditions, points in jobs_list:
+            pending = {"delay": [], "constraint": []}
+            before = None
+            for point in points:
+                kind = "constraint" if point["kind"] == "constraint" else "delay"
+                if point.get("start") == "previous" and "after" not in point:
+                    if before is None or _chain(before) != _chain(point):
+                        raise ValueError(f"{conditions.cell.name}: a point starts from a point of another walk")
+                    point["after"] = before["key"]
+                point["key"] = self.point_key(conditions, point, TEMPLATES[kind])
+                stored = self.store.get(point["key"], [measure["name"] for measure in point["measures"]])
+                if stored is None:
+                    pending[kind].append(point)
+                else:
+                    results[point["key"]] = stored
+                    self.cached += 1
+                before = point
+            uncached.append((conditions, pending))
+
+        # Split each cell and corner into equal decks, so that every core is busy
+        # and a model load serves as many points as it can. A constraint walk stays
+        # whole and in order.
+        total = sum(len(chunk) for _, pending in uncached for chunk in pending.values())
+        size = max(MIN_POINTS_PER_DECK, math.ceil(total / self.jobs))
+        decks = []
+        for conditions, pending in uncached:
+            count = math.ceil(len(pending["delay"]) / size)
+            for index in range(count):
+                decks.append((conditions, pending["delay"][index::count], f"{index + 1}/{count}"))
+            walks = _walks(pending["constraint"], results)
+            count = min(math.ceil(len(pending["constraint"]) / size), len(walks))
+            shares = [[] for _ in range(count)]
+            for walk in sorted(walks, key=len, reverse=True):
+                min(shares, key=len).extend(walk)
+            for index, share in enumerate(shares):
+                decks.append((conditions, share, f"c{index + 1}/{count}"))
+
+        # Run the decks, one ngspice thread each, and store each point as its deck ends
+        began = time.monotonic()
+        done = 0
+        with self._backend():
+            parallel = joblib.Parallel(n_jobs=self.jobs, prefer="threads", return_as="generator_unordered")
+            for index, values, cpu in parallel(self._rendered(decks)):
+                conditions, chunk, part = decks[index]
+                done += len(chunk)
+                self._keep(conditions, chunk, _measured(chunk, values, _title(conditions, part)), cpu, results)
+                print(f"  {conditions.cell.name} {conditions.corner.name} deck {part}: {len(chunk)} points "
+                      f"in {cpu:.1f} CPU s, {done} of {total} run, {self.transients} transients, "
+                      f"{time.monotonic() - began:.1f} s", flush=True)
+        return results
+
+    def _keep(self, conditions, chunk, measured_list, cpu, results):
+        """Store each point of a deck and count its work."""
+        transients = 0
+        for point, measured in zip(chunk, measured_list):
+            self.store.put(point["key"], measured)
+            results[point["key"]] = measured
+            transients += int(measured.get("transients", 1))
+        self.model_loads += 1
+        self.transients += transients
+        usage = self.usage.setdefault((conditions.cell.name, conditions.corner.name), [0, 0, 0.0])
+        usage[0] += transients
+        usage[1] += 1
+        usage[2] += cpu
+
+    def _rendered(self, decks):
+        """A call for each deck with its text, run folder, title and point names."""
+        for index, (conditions, chunk, part) in enumerate(decks):
+            title = _title(conditions, part)
+            run_dir = (self.build.resolve() / "runs" / conditions.corner.name
+                       / f"{conditions.cell.name}.{part.split('/')[0]}")
+            if chunk[0]["kind"] == "constraint":
+                text = constraints.deck_text(conditions, chunk, title)
+                names = {point["name"]: constraints.describe(point) for point in chunk}
+            else:
+                text = characterise.deck_text(conditions, chunk, title)
+                names = {}
+            yield joblib.delayed(ngspice.run_points)(index, text, str(run_dir), title, names)
+
+    def _backend(self):
+        if self.client is None:
+            return contextlib.nullcontext()
+        return joblib.parallel_config(backend="dask", client=self.client)
+
+
+def _title(conditions, part):
+    return f"{conditions.cell.name}.{conditions.corner.name}.{part.split('/')[0]}"
+
+
+def _measured(chunk, values, title):
+    """Values of each point of a deck, refused before anything is stored if one is missing."""
+    if chunk[0]["kind"] == "constraint":
+        measured_list = []
+        for point, (value, transients, reference) in zip(chunk, constraints.read_results(chunk, values)):
+            measured = {"value": value, "transients": float(transients)}
+            if reference is not None:
+                measured["reference"] = reference
+            measured_list.append(measured)
+        return measured_list
+    for point in chunk:
+        for measure in point["measures"]:
+            label = f"{point['name']}.{measure['name']}"
+            if label not in values:
+                raise ngspice.NgspiceError(f"{title}: no value for {label}")
+    return [{measure["name"]: values[f"{point['name']}.{measure['name']}"] for measure in point["measures"]}
+            for point in chunk]
+
+
+def _chain(point):
+    return (point["arc"], point["table"], point.get("case"), point["side"])
+
+
+def _walks(points, results):
+    """Split pending constraint points into walks that must run in order in one deck.
+
+    A point that follows a cached point runs as a copy that starts from that point's
+    stored value, so that its key stays that of the walk.
+    """
+    walks = []
+    for point in points:
+        if point.get("start") == "previous":
+            if walks and walks[-1][-1]["key"] == point["after"]:
+                walks[-1].append(point)
+                continue
+            if point["after"] not in results:
+                raise ValueError(f"{point['cell']} {point['arc']}: the point before a walk's point is missing")
+            point = dict(point, start=results[point["after"]]["value"])
+        walks.append([point])
+    return walks
