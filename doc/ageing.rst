@@ -103,9 +103,9 @@ Each transistor therefore takes the stress fraction of the net on its gate for
 its own device type, and you give each input a pMOS and an nMOS fraction. One
 number sets both.
 
-The default is 1 for both device types on every input. This is the convention
-of worst-case aged libraries, although no real input holds both levels at once.
-A transistor whose gate is on an internal net is taken as fully stressed
+The default is 1 for both device types on every input, the specification's
+stated stress case, although no real input holds both levels at once. A
+transistor whose gate is on an internal net is taken as fully stressed
 (s = 1), because this release does not derive internal fractions from the
 cell's states.
 
@@ -114,9 +114,11 @@ that opposes the switching one moves the switching threshold, and at slow input
 edges a cell aged on one device type only can be slower than one aged on both.
 A probe at 125 C and 10 years found inv_1 54 ps slower with pMOS-only stress
 than with both types aged, at a 1.5 ns slew and 0.5 fF, and the dfrtp_4 clock
-to Q delay 20 ps slower with nMOS-only stress on its inputs. Until the library
-keeps the slowest of the stress variants at each point, treat its aged tables
-as the convention's values and not as a worst case.
+to Q delay 20 ps slower with nMOS-only stress on its inputs. The libraries
+therefore carry the specification's stress case and are not a worst case or a
+bound. The single-type profiles are data for the derate study, which writes no
+library from them. A bound for paths needs each transistor's stress derived
+from the states that the cell holds, which is left to the duty-cycle release.
 
 How the shift reaches the netlist
 ---------------------------------

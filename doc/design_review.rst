@@ -31,10 +31,17 @@ the table names the row of ``signoff/pending`` that lists the part.
        move. Definitions that signoff does not share go in ``[models] differs``.
      - Every ``[[constraint.case]]`` in ``cells/`` names ``push_out`` or
        ``hold_level``, and ``lagwear/decks/constraint.sp.j2`` judges it.
-       ``tests/test_constraints.py`` holds each rule just inside and just past
-       its limit on small test circuits. signoff has not judged a built
-       constraint table yet, so ``[models] differs`` names nothing. Pending row
-       ``plan:constraints:full_build``.
+       Tests hold each rule on small test circuits, with the limit inside the
+       last bracket
+       (``tests/test_constraints.py::test_push_out_limit_lies_inside_the_last_bracket``,
+       ``tests/test_constraints.py::test_hold_level_limit_lies_inside_the_last_bracket``)
+       and the output just inside and just past its rail
+       (``tests/test_constraints.py::test_output_just_inside_the_rail_passes``,
+       ``tests/test_constraints.py::test_output_just_past_the_rail_fails``).
+       In ``make signoff`` at 83a3954, signoff's arcs check held the
+       constraint tables of all six cells at their grid points and passed
+       every one (arcs 1,191 of 1,191), so ``[models] differs`` names
+       nothing.
    * - R2
      - A failed ``meas`` inside a control loop passes silently and keeps the
        previous value.
@@ -42,54 +49,74 @@ the table names the row of ``signoff/pending`` that lists the part.
      - A sentinel before each ``meas``, a test after it, and a fatal token that
        the parser treats as an error. Expected non-events are judged by output
        level.
-     - The delay and Id-Vg decks set a sentinel before every ``meas`` and print
-       ``LAGWEAR_FAIL`` when it survives. ``parse_output`` in
+     - Every deck in ``lagwear/decks`` sets a sentinel before each ``meas``.
+       The delay, constraint, capacitance and Id-Vg decks print
+       ``LAGWEAR_FAIL`` when it survives, and ``parse_output`` in
        ``lagwear/ngspice.py`` raises on that token and on a missing
-       ``LAGWEAR_DONE``. ``tests/test_ngspice.py`` runs a deck whose stimulus
-       never reaches the measured level. The delay engine judges expected
-       non-events by the output level before the edge and at the end of the
-       window (``_judge_levels`` in ``lagwear/build.py``).
+       ``LAGWEAR_DONE``
+       (``tests/test_ngspice.py::test_run_deck_meas_that_never_triggers_raises``,
+       ``tests/test_ngspice.py::test_missing_done_raises``). The build judges
+       a delay point's expected non-events by the output level before the
+       edge and at the end of the window
+       (``tests/test_characterise.py::test_levels_just_outside_raise``). A
+       constraint point whose output never switches stops the deck with the
+       point named
+       (``tests/test_constraints.py::test_output_that_never_switches_fails``).
    * - R3
      - The kit's 3 x 3 constraint grid misses the 5 ps interpolation bound.
      - high
      - Constraint grids are refined like delay grids, keeping the kit's three
        points.
-     - Constraint grids start on the kit's 3 x 3 and refine with the delay
-       grids under a 5 ps bound (``lagwear/build.py``). On dfrtp_4 at
-       tt_025C_1v80_fresh every table missed a probe in its first round and grew
-       to 4 x 4 or 5 x 5. Not yet run on the full build, pending row
-       ``plan:constraints:full_build``.
+     - Constraint grids start on the kit's 3 x 3 and are refined with the
+       delay grids under a 5 ps bound
+       (``tests/test_grids.py::test_constraint_bound_just_past_5_ps``). Every
+       constraint table of the full build grew past 3 x 3. In ``make
+       signoff`` at 83a3954, ``make gate-lib`` judged the 633 tables of the
+       library with no miss. The 39 constraint tables that still missed after
+       three rounds, or at their gate points, are left out of their corners'
+       libraries and listed in ``signoff/pending``.
    * - R4
      - Plain kit netlists miss the 25% kit median bound.
      - high
      - Characterise the capacitance-extracted kit layout from ``signoff
        extract``, and hold the fresh 25 C median to 10% with a ``[[goal]]``.
      - The engine characterises the netlist that ``signoff extract`` writes
-       (``make extract``). On the CI sample, signoff's reference check measured
-       a fresh 25 C kit median error of 2.78% (``signoff run
-       signoff/sample.toml``). A ``[[goal]]`` on
-       ``kit_median_error_tt_025C_1v80_fresh_extracted_pct`` holds it to 10%.
+       (``make extract``). A ``[[goal]]`` on
+       ``kit_median_error_tt_025C_1v80_fresh_extracted_pct`` holds the fresh
+       25 C kit median error to 10% in both signoff configurations. The goal and signoff's reference check
+       passed on the full library in ``make signoff`` at 83a3954 and on the
+       CI sample in ``.ci/run`` at 83a3954.
    * - R5
      - The CI budget left out the model loads.
      - high
      - One ngspice process per cell and corner, a warm-started bisection,
        windows sized per point, and stage times printed by CI, with the sample
        sized from them.
-     - The engine runs one ngspice process per cell and corner on two cores,
-       and splits a cell and corner into equal decks of at least 30 points
-       only where more cores would otherwise idle. Windows are sized per point.
-       ``make ci`` prints each stage's time through ``tools/timed``, and a
-       build prints its transients, model loads and time. The bisection is not
-       built yet.
+     - Each deck holds points of one cell and corner and loads the models
+       once. The runner splits a cell and corner into equal decks of at least
+       30 points only where more cores would otherwise idle. The constraint
+       search is a bisection inside the deck, and each later point of a walk
+       starts from the previous value with a bracket of plus and minus 32 ps
+       (``lagwear/constraints.py``,
+       ``tests/test_constraints.py::test_walk_and_pushes_use_their_counts``).
+       Windows are sized per point. ``make ci`` prints each stage's time
+       through ``tools/timed``, and a build prints its transients, model loads
+       and time. The sample was cut to dfrtp_4 and dlclkp_4, with constraint
+       tables at one corner (K8). ``.ci/run`` on two cores took 2,841 s at
+       16bfda2 while other builds held the other six cores, over the 45
+       minutes at which the budget asks for a smaller sample or a faster
+       engine. Pending row ``plan:ci:two_core_time``.
    * - R6
      - A pending row under a configuration that does not judge the cell covers
        nothing.
      - medium
      - Write each miss under every configuration that judges that cell at that
        corner, and only there.
-     - Rows of ``signoff/pending`` are keyed
-       ``lagwear:liberty:CELL/*/present`` for the whole-library configuration
-       only, since the sample holds only built cells.
+     - Every cell of both configurations is built, so ``signoff/pending``
+       holds no ``present`` row, and signoff's liberty check passed 186 of
+       186 items in ``make signoff`` at 83a3954. A cell left out of the
+       whole library would stand as ``lagwear:liberty:CELL/CORNER/present``,
+       and under the sample's name only where the sample holds the cell.
    * - R7
      - Grid refinement would turn gate points into grid points and leave aged
        points without a fresh twin.
@@ -97,13 +124,15 @@ the table names the row of ``signoff/pending`` that lists the part.
      - One grid per table, shared by all corners and ages. Interval midpoints
        steer refinement, and a disjoint gate set at one third and two thirds
        of each final interval never moves a grid. At most 3 rounds.
-     - ``lagwear/build.py`` refines one grid per output edge, shared by every
-       corner of the build, from probe midpoints, at most three rounds. The
-       gate set takes the points one third and two thirds along the diagonal
-       of every cell of the final grid.
+     - The build refines one grid per delay output edge and per constraint
+       table, shared by every corner of the build, from probe midpoints, at
+       most three rounds
+       (``tests/test_build.py::test_build_refines_a_bent_table_until_its_probes_pass``).
+       The gate set takes the points one third and two thirds along the
+       diagonal of every cell of the final grid.
        ``tests/test_grids.py::test_no_gate_point_equals_a_grid_or_probe_point``
-       holds the sets apart, ``tests/test_build.py`` runs the rounds and the
-       left-out case, and ``make gate`` judges the gate set in CI.
+       holds the sets apart. ``make gate`` judges the gate set in CI, and
+       ``make gate-lib`` on the full build.
    * - R8
      - The cache key named the model library by its path only, so a changed
        model or ngspice went unseen.
@@ -114,25 +143,34 @@ the table names the row of ``signoff/pending`` that lists the part.
      - ``lagwear/ngspice.py`` keys each point by the deck template, the netlist
        content, the content of every model file that the ``tt`` section
        reaches, and the ngspice and Lagwear versions
-       (``tests/test_ngspice.py``). ``[[rebuilt]]`` in
-       ``signoff/sample.toml`` holds ``lib/sample`` to a fresh build.
+       (``tests/test_ngspice.py::test_base_key_changes_with_one_model_byte``,
+       ``tests/test_runner.py::test_changed_netlist_misses``).
+       ``[[rebuilt]]`` in ``signoff/sample.toml`` holds ``lib/sample`` to a
+       fresh build, and passed in ``.ci/run`` at 83a3954.
    * - R9
      - The dfbbn_2 library would exceed 50 KB.
      - medium
      - Each table on its own grid, power tables on the kit grid, four decimals
        in ns, and a size check in the writer while it chooses grids.
-     - ``lagwear/liberty.py`` refuses a file over 50 KB
-       (``tests/test_liberty.py``). The dfrtp_4 file is about 10 KB. dfbbn_2
-       is not built (pending row
-       ``lagwear:liberty:sky130_fd_sc_hd__dfbbn_2/*/present``).
+     - ``lagwear/liberty.py`` writes times with four decimals and refuses a
+       file over 50 KB (``tests/test_liberty.py::test_size_limit``). It checks
+       the size once the grids are chosen and does not choose grids by size. The full
+       build wrote dfbbn_2's one-cell file at all six corners, with its
+       refined delay and constraint grids, and the writer refused none
+       (``make signoff`` at 83a3954). Power tables are not written yet, so
+       their share of the limit is not shown (pending row
+       ``plan:power:internal_and_leakage``).
    * - R10
      - Refinement reran whole tables and had no round limit.
      - medium
      - Cache per table point, so only new points run. At most 3 rounds, after
        which the table is listed as a miss.
-     - Points are cached one by one, so a rerun simulates only new points.
-       Refinement rounds are not built (pending row
-       ``plan:grids:refinement``).
+     - Points are cached one by one, so a rerun simulates only new points
+       (``tests/test_runner.py::test_added_grid_point_runs_alone``). After the
+       third round a table whose probes still miss is left out of the library
+       and named in ``left_out``
+       (``tests/test_build.py::test_build_leaves_out_a_table_that_misses_after_the_last_round``),
+       and the gate fails unless ``signoff/pending`` lists it (K3).
    * - R11
      - Specify blocks per age had no defined netlist to match.
      - low
@@ -144,15 +182,19 @@ the table names the row of ``signoff/pending`` that lists the part.
      - Aged no faster compares differences in ps. The study reports ratios
        only where the fresh delay is positive and lists the rest.
      - The ageing order checks compare differences in ps
-       (``lagwear/checks/ageing_order.py``, ``tests/test_ageing_order.py``).
+       (``lagwear/checks/ageing_order.py``,
+       ``tests/test_ageing_order.py::test_negative_fresh_delay_is_judged_as_a_difference``).
        The study is not built (pending row ``plan:study:derate``).
    * - R13
      - One stress fraction per input overstates one of the two device types.
      - low
      - The spec gives a pMOS and an nMOS fraction per input. One number sets
-       both, and the default of 1 is stated as the worst-case convention.
+       both, and the default of 1 for both is stated as the specification's
+       stress case.
      - The ageing spec takes a pMOS and an nMOS fraction per input, and one
-       number sets both (``lagwear/spec.py``, ``tests/test_spec.py``).
+       number sets both (``lagwear/spec.py``,
+       ``tests/test_spec.py::test_pin_stress_number_sets_both_device_types``,
+       ``tests/test_spec.py::test_pin_stress_table_sets_each_device_type``).
    * - C1
      - The clock gate's hold rule passes a truncated GCLK pulse. On dlclkp_4,
        GATE falling just before the latch closes gives a runt pulse on GCLK,
@@ -163,22 +205,25 @@ the table names the row of ``signoff/pending`` that lists the part.
        normal falling delay. A truncated pulse is a test case.
      - The dlclkp_4 cases where GCLK must pulse use ``push_out``, which fails a
        skew unless GCLK ends within 10% of VDD at the end of the run, while CLK
-       is still high. ``tests/test_runt_pulse.py`` sweeps GATE falling after CLK
-       on dlclkp_4 at tt_025C_1v80_fresh and 0.01 ns slews, finds the skews
+       is still high. ``tests/test_runt_pulse.py`` sweeps GATE falling after
+       CLK on dlclkp_4 at tt_025C_1v80_fresh and 0.01 ns slews, finds the skews
        where GCLK makes a runt pulse, and holds them all below the hold value
-       that the bisection gives.
+       that the bisection gives
+       (``tests/test_runt_pulse.py::test_every_runt_skew_lies_below_the_value``).
    * - C2
      - The CI budget leaves out the simulations of the accuracy gate. 10
        constraint tables x 64 gate points x 4 corners x 7 steps x 0.39 s come
        to 116 min of CPU.
      - high
-     - Count the gate's runs in the CI budget before the gate is built. That
-       budget is still to be set.
-     - The delay gate's runs are part of the sample build stage, whose time
-       ``make ci`` prints, and ``make bench`` counts them per cell and corner.
-       The constraint gate is built, but its runs do not fit the CI budget,
-       so the CI sample builds no constraint table (K1). Pending row
-       ``plan:constraints:ci_sample``.
+     - Count the gate's runs in the CI budget before the gate is built.
+     - The delay and constraint gate points run in the sample build stage,
+       whose time ``make ci`` prints, and ``make bench`` counts every
+       transient per cell and corner. The CI sample builds the constraint
+       tables of dfrtp_4 and dlclkp_4 at tt_025C_1v80_fresh, and ``make
+       gate`` judges them (K1). ``.ci/run`` on two cores at 16bfda2 took
+       2,841 s, 2,468 s of it in the sample build, while other builds held the
+       remaining six cores. Pending rows ``plan:constraints:ci_sample`` and
+       ``plan:ci:two_core_time``.
    * - C3
      - Constraint searches leave out side states, so SCE and DE limits can be
        optimistic. DE falling before CLK has no pass rule for setup.
@@ -187,10 +232,19 @@ the table names the row of ``signoff/pending`` that lists the part.
        value and keep the largest. Give DE falling before CLK a setup pass
        rule.
      - The DE and SCE tables of edfxtp_1 and sdfxtp_1 have one case for each
-       output state with the selected data away from Q, and the table keeps
-       the largest. DE falling before CLK has a ``hold_level`` setup rule.
-       ``tests/test_cells.py`` reads the cases. Not yet run on the full build,
-       pending row ``plan:constraints:full_build``.
+       output state with the selected data away from Q, and the build keeps
+       the largest value over the cases. DE falling before CLK has a
+       ``hold_level`` setup rule.
+       ``tests/test_cells.py::test_every_catalogued_constraint_has_cases``
+       reads the cases, and
+       ``tests/test_build.py::test_constraint_table_keeps_the_largest_case_in_either_order``
+       holds a table to the largest of its cases. The full build made both cells' tables at all six corners, and
+       ``make gate-lib`` judged them in ``make signoff`` at 83a3954.
+       edfxtp_1's DE setup fall table, whose cases use ``hold_level``, still
+       misses the 5 ps bound after three rounds and is left out at every
+       corner. Its DE setup rise table is left out at four corners and
+       sdfxtp_1's SCE setup fall table at tt_125C_1v80_10y. Each stands in
+       ``signoff/pending``.
    * - C4
      - Full stress on both device types is not the worst case. The failing case
        is inv_1 with its input held low for 10 years at 125 C, measured with a
@@ -203,9 +257,20 @@ the table names the row of ``signoff/pending`` that lists the part.
        18.5 to 19.7 ps slower than both at a 1.5 ns clock slew. The library is
        therefore not a worst-case bound at slow input edges.
      - high
-     - Build pMOS-only and nMOS-only stress variants and keep the slowest per
-       point.
-     - ``plan:ageing:single_type_stress``, pending
+     - The written libraries carry the specification's stated stress profile
+       and are called the specification's stress case, never a worst case or
+       a bound. The pMOS-only, nMOS-only and inputs-nMOS-only profiles are
+       study data. The derate study simulates them at 10 years, 25 C and
+       125 C and reports how far each lies from the stated profile, in ``make
+       study``, outside CI. No profile writes a library or runs in CI. A
+       profile library would fail the ageing order checks by construction,
+       and profile corners would fit neither CI's per-corner checks nor its
+       budget. The slowest profile would not bound a path either, because
+       neighbouring stages of a path see opposite stress.
+     - Not covered yet, since the study is not built. The guide and the
+       README call the aged libraries the specification's stress case.
+       Pending rows ``plan:ageing:single_type_stress`` and
+       ``plan:study:derate``.
    * - C5
      - The aged-no-faster check rejects correct results, as it did on the first
        build. On dfrtp_4 the RESET_B to Q ``fall_transition`` at a slew of
@@ -220,10 +285,13 @@ the table names the row of ``signoff/pending`` that lists the part.
        run and reported, is a design change that needs its own review first.
      - Still open and listed. Every missed table stands in
        ``signoff/pending`` under ``lagwear-check:aged_no_faster:...`` or
-       ``lagwear-check:temperature_order:...`` with its worst point. All of
-       them are transition tables, and no delay table of the nine cells misses
-       either check. ``make check`` fails CI on any miss of the sample that is
-       not listed, and ``make check-lib`` does the same on the full build.
+       ``lagwear-check:temperature_order:...`` with its worst point. All 73
+       rows are transition tables, and no delay table of the nine cells
+       misses either check. ``make check`` fails CI on any miss of the sample
+       that is not listed and on a row whose table no longer misses
+       (``tests/test_ageing_order.py::test_run_holds_misses_to_the_pending_list``),
+       and ``make check-lib`` does the same on the full build. It passed with
+       the 73 rows in ``make signoff`` at 83a3954.
    * - C6
      - The sequential views have no minimum pulse width.
      - medium
@@ -259,14 +327,17 @@ Its findings are K1 to K7.
        enough. Leaving them out does not meet the requirement.
      - Covered at one corner. The CI sample builds the constraint tables of
        dfrtp_4 and dlclkp_4 at tt_025C_1v80_fresh, and ``make gate`` judges
-       them. At the other three CI corners they would not fit the budget
-       (K8). Pending row ``plan:constraints:ci_sample``.
+       them in every CI run. At the other three CI corners they would not fit
+       the budget (K8). Pending row ``plan:constraints:ci_sample``.
    * - K2
      - No target ran the skew sweep on a built table.
      - high
      - Run the sweep on the full build.
-     - ``make constraint-sweep``, part of ``make signoff`` and of CI, which
-       sweeps the CI sample's tables at tt_025C_1v80_fresh.
+     - ``make constraint-sweep`` sweeps the CI sample's tables in CI, and
+       ``make constraint-sweep-lib``, part of ``make signoff``, sweeps the full
+       build's, both at tt_025C_1v80_fresh. In ``make signoff`` at 83a3954 it
+       passed, with dfrtp_4's setup and data hold values inside their windows
+       and dlclkp_4's hold value outside and listed (K11).
    * - K3
      - A constraint table whose probes still miss after three rounds left the
        library quietly, and the gate could not see it.
@@ -274,15 +345,19 @@ Its findings are K1 to K7.
      - Fail the gate on any table that the build left out.
      - ``lagwear/checks/unseen.py`` fails on a left-out table unless
        ``signoff/pending`` names it with its error, and on a row whose table
-       is no longer left out. ``tests/test_unseen.py``.
+       is no longer left out
+       (``tests/test_unseen.py::test_unlisted_left_out_table_fails_beside_a_listed_one``,
+       ``tests/test_unseen.py::test_stale_pending_row_fails``). In ``make
+       signoff`` at 83a3954, ``make gate-lib`` found all 39 left-out tables of
+       the full build listed.
    * - K4
      - Gate points ran in every round, although only the last round's are
        used, which wasted 38% of a refined 3 x 3 table's constraint points.
      - medium
      - Simulate gate points once, after the last round.
-     - Done for constraint gate points. Delay gate points still run in every
-       round, which saves a model load per cell and corner and wastes the gate
-       points of the few refined delay tables.
+     - ``simulate_gates`` in ``lagwear/build.py`` runs the delay and
+       constraint gate points of the final grids once, after the last round
+       (``tests/test_build.py::test_delay_gate_points_run_once_after_the_last_round``).
    * - K5
      - Chained cache keys made every refinement re-simulate nearly all of a
        table's earlier grid points, because the walk order changed.
@@ -296,8 +371,12 @@ Its findings are K1 to K7.
        0.01 ns one value moved by 0.98 ps.
      - low
      - State the measured worst.
-     - The bound is now 20 ps (K8 to K11). The source and the guide state its
-       measured worst of 1.95 ps.
+     - The bound is now 20 ps (K8 to K11).
+       ``tests/test_constraints.py::test_dfrtp_setup_rise_point`` runs a
+       dfrtp_4 point at 0.01 ns slews with a 20 ps and a 2 ps bound and holds
+       the two values within 2 ps. The comparison of both bounds over more points was
+       not recorded with its command and commit, so no measured worst is
+       stated.
    * - K7
      - The bisection stopped at a bracket of exactly 0.5 ps, where the
        requirement says under 0.5 ps.
@@ -355,11 +434,12 @@ bounds, and read the deck and the tests. Its findings are K8 to K11.
      - medium
      - Give the sweep its own 2 ps step, and a hold arc of a cell with a data
        step.
-     - The sweep runs at a 2 ps bound,
-       ``tests/test_constraint_sweep.py::test_deck_runs_one_transient_a_skew``.
-       On the CI sample it places dlclkp_4's hold value 1 to 2 ps on the safe
-       side of the crossing, outside its 0.5 ps window, and that miss stands
-       in ``signoff/pending``. dfrtp_4's ``D.CLK.hold_rising`` is swept as
-       well, a hold with a data step whose output falls
+     - The sweep runs at a 2 ps bound
+       (``tests/test_constraint_sweep.py::test_deck_runs_one_transient_a_skew``).
+       It places dlclkp_4's hold value on the safe side of the crossing,
+       outside its 0.5 ps window, on the CI sample and on the full build
+       (``make signoff`` at 83a3954), and that miss stands in
+       ``signoff/pending`` with its values. dfrtp_4's ``D.CLK.hold_rising`` is
+       swept as well, a hold with a data step whose output falls
        (``tests/test_constraint_sweep.py::test_data_hold_pair_pushes_q_out``).
        The sweep still shares the set-up sequence with the bisection.

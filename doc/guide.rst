@@ -13,6 +13,16 @@ the threshold shift that the ageing model gives that transistor, and it is
 0 V in a fresh netlist, so fresh and aged decks differ only in source values.
 ``doc/ageing.rst`` describes the model and the sources.
 
+The aged libraries carry the stress profile that the ageing specification
+states. The shipped specification stresses both device types fully at every
+input, and every gate on an internal net is taken as fully stressed. The
+libraries are the specification's stress case, not a worst case or a bound,
+since at a slow input edge a cell aged on one device type only can be slower.
+The pMOS-only, nMOS-only and inputs-nMOS-only profiles are data for the derate
+study only, which will run them outside CI in ``make study`` and write no
+library from them. Neither the study nor the profiles are built yet
+(``plan:ageing:single_type_stress``, ``plan:study:derate``).
+
 Each deck holds points of one cell at one corner and runs as one ``ngspice -b``
 process with one thread, so the device models load once per deck.
 ``joblib.Parallel`` runs as many decks at once as ``--jobs`` says, by default
@@ -213,19 +223,19 @@ run one settle time after the later one. A run therefore lasts only as long as
 its skew needs.
 
 The time step is bounded at 20 ps. The bound, not the edges, sets the number
-of time points, so a run costs in proportion to its length. On 40 points of
-dfrtp_4 and dlclkp_4 (every table, four slew pairs, tt_025C_1v80_fresh), the
-20 ps bound moved no value by more than 1.95 ps from a run at a 2 ps bound.
+of time points, so a run costs in proportion to its length. A test runs a
+dfrtp_4 setup point at this bound and at 2 ps and holds the two values within
+2 ps. The skew sweep below checks one value per pass rule at a 2 ps bound.
 
-=============  ==================================================================
-Rule           A skew passes when
-=============  ==================================================================
-``push_out``   the output ends within 10% of VDD of ``level`` and its delay from
-               the trigger edge is at most 10% (the kit's
-               ``violation_delay_degrade_pct``) above the delay at a 2 ns skew
-``hold_level`` the output stays within 10% of VDD of ``level`` from the related
-               edge to the end of the run
-=============  ==================================================================
+==============  ==================================================================
+Rule            A skew passes when
+==============  ==================================================================
+``push_out``    the output ends within 10% of VDD of ``level`` and its delay from
+                the trigger edge is at most 10% (the kit's
+                ``violation_delay_degrade_pct``) above the delay at a 2 ns skew
+``hold_level``  the output stays within 10% of VDD of ``level`` from the related
+                edge to the end of the run
+==============  ==================================================================
 
 The search runs inside the deck. The first point of each case's walk over the
 grid starts from a bracket of plus and minus 2 ns, and each later point from
@@ -242,7 +252,7 @@ last round. ``make lib`` builds the constraint tables of the six sequential
 cells (``CONSTRAINT_CELLS``) at every corner, and ``make gate-lib`` judges them
 with the delay tables. The CI sample builds those of dfrtp_4 and dlclkp_4 at
 tt_025C_1v80_fresh only (``SAMPLE_CONSTRAINT_CORNERS``), because at the four
-CI corners they would take about 150 CPU minutes, more than the CI budget.
+CI corners they would not fit the CI budget (``plan:constraints:ci_sample``).
 
 ``make constraint-sweep`` simulates one table value per pass rule again, and
 dfrtp_4's data hold as well, as a row of plain transients at skews 1 ps apart
@@ -259,6 +269,21 @@ Rule            Cell and arc                           Table
 ``push_out``    dfrtp_4 ``D.CLK.hold_rising``          rise_constraint at slews 0.01 and 0.01 ns
 ``hold_level``  dlclkp_4 ``GATE.CLK.hold_rising``      rise_constraint at slews 0.01 and 0.01 ns
 ==============  =====================================  ==========================================
+
+Runs on a Dask cluster
+----------------------
+
+With ``lagwear lib --scheduler ADDRESS`` the decks run on the workers of your
+Dask cluster instead of local threads. Lagwear connects to the scheduler as a
+client through joblib's Dask backend. It renders each deck, hands the text to a
+worker, and gets back the printed values and the CPU time, so the cache, the
+tables and the libraries stay on the client. The worker writes the deck and its
+ngspice output to the deck's run folder under ``build/runs``, so the build
+folder must lie on a file system that the workers share, at the same path, and
+each worker needs ngspice, sky130A at the same ``PDK_ROOT`` and the same
+``lagwear`` package. Decks are split among the cluster's worker threads as they
+are among local cores, and the tables come out the same as from a local build
+(``tests/test_cluster.py``).
 
 Pending list
 ------------

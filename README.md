@@ -1,6 +1,6 @@
 # Lagwear
 
-Lagwear writes fresh and BTI-aged timing views of sky130_fd_sc_hd sequential cells from its own ngspice runs. It ages each transistor of the kit's capacitance-extracted cell layout by a threshold shift, simulates every arc in ngspice, and writes one Liberty library per corner. The corners are process tt at 1.8 V, at 25 C and 125 C, fresh, after 1 year and after 10 years.
+Lagwear writes fresh and BTI-aged timing views of sky130_fd_sc_hd sequential cells from its own ngspice runs. It ages each transistor of the kit's capacitance-extracted cell layout by a threshold shift, simulates every arc in ngspice, and writes one Liberty library per corner. The corners are process tt at 1.8 V, at 25 C and 125 C, fresh, after 1 year and after 10 years. The aged libraries carry the stress that the ageing specification states, full stress on both device types by default. They are the specification's stress case, not a worst case or a bound.
 
 ## Commands
 
@@ -11,7 +11,7 @@ On a fresh machine you need two commands.
 | Build the libraries (every cell, six corners) | `make lib` |
 | Run the tests (CI sample, signoff, own checks, pytest) | `make ci` |
 
-`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. The constraint tables take most of the time, about 40 CPU minutes a corner for dfrtp_4 and 48 for dfbbn_2 in the last full build. edfxtp_1 and sdfxtp_1, whose enable and scan tables refine to grids of up to 14 x 13, need about 53,000 and 55,000 transients a corner, some 140 and 125 CPU minutes at the 0.16 and 0.13 s a transient of their last runs. `make ci` builds the CI sample afresh (dfrtp_4 and dlclkp_4 at the four CI corners, their constraint tables at tt_025C_1v80_fresh), runs the unseen-point accuracy gate, the constraint skew sweep, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
+`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib` and the merged `build/liberty/CORNER.lib`. The constraint tables take most of the time. edfxtp_1 and sdfxtp_1, whose enable and scan tables refine to grids of up to 14 x 13, need about 53,000 and 55,000 transients a corner, some 140 and 125 CPU minutes at the 0.157 and 0.134 s a transient that their builds measured (`lagwear lib --cells CELL --constraints CELL` at the six corners, at 3e0b68e). `make ci` builds the CI sample afresh (dfrtp_4 and dlclkp_4 at the four CI corners, their constraint tables at tt_025C_1v80_fresh), runs the unseen-point accuracy gate, the constraint skew sweep, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
 
 ## Tools you need
 
@@ -23,6 +23,20 @@ On a fresh machine you need two commands.
 | Python 3.11 | the `lagwear` package and its tests |
 
 `signoff` is the project's sign-off. It reads every library in OpenSTA and Yosys, compares the fresh 25 C tables with the kit and simulates the tables again. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Runs on a Dask cluster
+
+`lagwear lib --scheduler ADDRESS`, or `make lib SCHEDULER=ADDRESS`, runs the decks on the workers of a Dask cluster that you already run, for example one that dask-jobqueue starts on SLURM, LSF or PBS. Lagwear connects to its scheduler as a client through joblib's Dask backend and serves nothing itself. The client keeps the cache and writes every table and library. A worker takes a rendered deck, runs ngspice in the deck's run folder and returns the measured values. `make venv` installs the `cluster` extra (`distributed`). Each worker needs the following.
+
+| Need | Reason |
+|---|---|
+| ngspice 45 on its PATH | it runs the deck |
+| sky130A at the same `PDK_ROOT` | the deck names the model library by its full path |
+| the build folder on a shared file system, at the same path | the deck includes the cell netlist by path, and the worker writes the run folder there |
+| the `lagwear` package of the same version | the worker runs Lagwear's deck function |
+| one thread a core | each ngspice run uses one thread |
+
+Without `--scheduler` the decks run on local threads, one a usable core. A scheduler that does not answer within 20 s stops the command with one line and exit status 2, before anything is written.
 
 ## Other targets
 
