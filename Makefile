@@ -17,18 +17,17 @@ CORNERS := tt_025C_1v80_fresh tt_025C_1v80_1y tt_025C_1v80_10y \
            tt_125C_1v80_fresh tt_125C_1v80_1y tt_125C_1v80_10y
 
 # The CI sample keeps the flip-flop with reset and the clock gate at the four CI
-# corners. It builds their constraint tables at one corner only, since at four
-# corners they would not fit the CI budget.
+# corners, with their constraint tables.
 SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
 SAMPLE_CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
-SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh
+SAMPLE_CONSTRAINT_CORNERS := $(SAMPLE_CORNERS)
 
 # Cells whose setup, hold, recovery and removal tables the full build makes
 CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
                     sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2
 
-.PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep constraint-sweep-lib sweep check test signoff signoff-sample ci clean
+.PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep constraint-sweep-lib sweep numerics check test signoff signoff-sample ci clean
 
 all: lib
 
@@ -84,10 +83,11 @@ check-lib: venv
 
 # Second simulation of one constraint value per pass rule, on the sample and on the full build
 constraint-sweep: venv
-	$(PYTHON) -m lagwear.checks.constraint_sweep --results build/sample --pending signoff/pending
+	$(PYTHON) -m lagwear.checks.constraint_sweep --results build/sample --corners "$(SAMPLE_CORNERS)" \
+	    --pending signoff/pending
 
 constraint-sweep-lib: venv
-	$(PYTHON) -m lagwear.checks.constraint_sweep --pending signoff/pending
+	$(PYTHON) -m lagwear.checks.constraint_sweep --corners "$(CORNERS)" --pending signoff/pending
 
 # Refresh the committed samples from a sample build
 samples: sample
@@ -95,6 +95,10 @@ samples: sample
 
 sweep: venv
 	$(LAGWEAR) sweep --spec $(SPEC) --out build/checks
+
+# Numerical error of constraint values against a reference run, written to the committed report
+numerics: extract
+	$(PYTHON) -m lagwear.checks.constraint_numerics --out doc/constraint_numerics.md
 
 check: venv
 	$(LAGWEAR) check --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --build build/sample --pending signoff/pending

@@ -443,3 +443,107 @@ bounds, and read the deck and the tests. Its findings are K8 to K11.
        swept as well, a hold with a data step whose output falls
        (``tests/test_constraint_sweep.py::test_data_hold_pair_pushes_q_out``).
        The sweep still shares the set-up sequence with the bisection.
+
+Review of the settled-state engine
+----------------------------------
+
+The engine that starts each constraint run from a settled state was given, with
+the constraint requirements and the plan, to one reviewer who had no part in
+it. The plan settled each case's state once per deck and set it as initial
+conditions, ran without a global step bound, shared one push-out reference per
+related slew, and opened each bracket at a prediction from the neighbouring
+values. The reviewer ran decks of all six sequential cells, mostly at
+tt_125C_1v80_10y, replayed the bracket rules on the committed tables, and read
+the deck. Its findings are E1 to E9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 28 32
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - E1
+     - A shared reference with the set-up ramp is wrong where the delay is
+       timed from the constrained pin. On dlxtn_2 ``D.GATE_N.setup_rising``
+       at tt_125C_1v80_10y the D to Q reference is 390.7 ps with a 0.02 ns
+       ramp and 563.0 ps at a 1.5 ns constrained slew, so no skew passes.
+     - high
+     - Such a reference keeps the point's own constrained ramp and is shared
+       only by points with both slews equal.
+     - ``constraint_point`` in ``lagwear/constraints.py``;
+       ``tests/test_constraints.py::test_reference_is_shared_by_points_that_differ_in_constrained_slew_only``
+       and ``tests/test_constraints.py::test_reference_timed_from_the_constrained_pin_keeps_its_ramp``.
+   * - E2
+     - Without a bound ngspice takes the step up to the window over 50, and a
+       hold glitch between two long steps is missed. dlclkp_4
+       ``GATE.CLK.hold_rising`` at slews 1.5 and 0.01 ns came out 0.50 ps
+       optimistic, and a dlxtn_2 hold glitch of 206 mV read as 139 mV.
+     - high
+     - Every run has an explicit bound, chosen with its tolerance by the
+       numerical study, and the study lists the four kit slew corners of each
+       pass rule at tt_125C_1v80_10y.
+     - ``PRODUCTION`` in ``lagwear/constraints.py`` and
+       ``doc/constraint_numerics.md``.
+   * - E3
+     - A ``reset`` puts every altered source and load back, so a settled run
+       after a reset would see the template's inputs and a 1 fF load.
+     - high
+     - Apply every wave and load again after each reset, and read each load
+       back with a fail token when it differs.
+     - ``lagwear/decks/constraint.sp.j2``;
+       ``tests/test_constraints.py::test_settled_route_gives_the_value_from_time_zero``.
+   * - E4
+     - Reference settings can stop with "Timestep too small" at the end of a
+       slow constrained ramp.
+     - medium
+     - A stopped run fails and names the point. The study's reference must
+       complete at every listed point.
+     - ``lagwear/ngspice.py`` refuses a failed control statement
+       (``tests/test_ngspice.py::test_failed_control_statement_raises``), and
+       every run of ``make numerics`` completed.
+   * - E5
+     - At 1.2 CPU s a point the four-corner CI sample does not fit 45 minutes
+       on two cores.
+     - high
+     - Measure the sample's cost with the new engine, and keep the corners
+       that fit, with the rest listed.
+     - ``plan:constraints:ci_sample`` and ``plan:ci:two_core_time`` with the
+       measured figures.
+   * - E6
+     - Points that a refinement adds miss a prediction from the earlier grid
+       by 11 ps at the median, so they cost about 9 transients each.
+     - medium
+     - A new grid line runs through the probes of the cells that it splits, so
+       its points are corrected by the miss of the probes beside them, and a
+       point where a probe ran takes its value.
+     - ``_refined_prediction`` in ``lagwear/build.py``;
+       ``tests/test_build.py::test_refined_prediction_takes_a_probe_and_corrects_by_its_line``.
+   * - E7
+     - A prediction from a table that keeps the largest of its cases can miss a
+       case by over 100 ps (sdfxtp_1 SCE).
+     - medium
+     - Each case and side is predicted from its own values only.
+     - ``Cell.constraint_walks`` and ``Cell.constraint_checks`` in
+       ``lagwear/build.py``.
+   * - E8
+     - The 0.1 ns lead before the earlier edge moves sdfxtp_1's clock to Q by
+       up to 0.72 ps, so a reference run without it counts that as numerical
+       error.
+     - low
+     - Runs from time zero wait the same lead after the set-up sequence.
+     - ``tests/test_constraints.py::test_edges_fit_the_window_at_either_end_of_the_reach``.
+   * - E9
+     - A prediction from a value in the same deck used every digit, and one
+       from the cache the six that ngspice prints.
+     - low
+     - The deck rounds each value up to 0.01 ps before it prints it or a later
+       point uses it.
+     - ``lagwear/decks/constraint.sp.j2``.
+
+The reviewer also found that the initial conditions reproduced runs from time
+zero to 0.001 ps of delay on every cell, including the transparent latch,
+dfbbn_2 with set and reset, and hold cases, and that the 16-halving limit never
+binds.

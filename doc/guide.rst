@@ -214,18 +214,30 @@ edge comes that much before the related edge, for hold and removal that much
 after it, so in every table a larger skew is safer and the value is the
 smallest skew that passes. A negative value is written as it is.
 
-Each point runs one case's set-up sequence, then the related edge with the
-point's related-pin slew and the constrained edge with its own slew. Every
-output drives 0.5 fF, since the tables have no load axis, and skews stay within
-2 ns of the related edge. For each skew the deck places both edges again, so
-that the earlier one starts as the set-up sequence has settled, and ends the
-run one settle time after the later one. A run therefore lasts only as long as
-its skew needs.
+Each point starts from the state that its case's set-up sequence leaves the
+cell in. The deck settles each state once: it takes the plain operating point
+of the case's first vector, sets it as the initial conditions of every net of
+the cell, and runs the set-up sequence, each step settling for the output's
+settle time. It then keeps the voltage of every net at the end. Every run of a
+point starts at time zero from those voltages, set as ``.ic`` values through
+``alterparam`` and ``reset``, with each input at its settled level. The earlier
+of the two edges starts 0.1 ns later, the related edge has the point's
+related-pin slew and the constrained edge its own slew, and the run ends one
+settle time after the later edge. Every output drives 0.5 fF, since the tables
+have no load axis, and skews stay within 2 ns of the related edge. A run from
+time zero through the whole sequence, with the same 0.1 ns lead, gives the same
+value to 0.1 ps (``tests/test_constraints.py``), and the study of the next
+paragraph and the skew sweep run that way.
 
-The time step is bounded at 20 ps. The bound, not the edges, sets the number
-of time points, so a run costs in proportion to its length. A test runs a
-dfrtp_4 setup point at this bound and at 2 ps and holds the two values within
-2 ps. The skew sweep below checks one value per pass rule at a 2 ps bound.
+The time step bound and the tolerances are those of ``PRODUCTION`` in
+``lagwear/constraints.py``, chosen by the numerical study ``make numerics``.
+The study bisects every case and side of a fixed list of points to 0.01 ps at
+several settings and at a reference run from time zero with a 1 ps bound and a
+tighter ``reltol``, and ``doc/constraint_numerics.md`` reports each setting's
+error and cost. The list holds the worst probe or gate point of every table
+that an earlier build left out, and the four kit slew corners of each pass rule
+at tt_125C_1v80_10y. The production settings stay within 0.5 ps of the
+reference at every point of it.
 
 ==============  ==================================================================
 Rule            A skew passes when
@@ -237,22 +249,39 @@ Rule            A skew passes when
                 edge to the end of the run
 ==============  ==================================================================
 
-The search runs inside the deck. The first point of each case's walk over the
-grid starts from a bracket of plus and minus 2 ns, and each later point from
-the previous point's value plus and minus 32 ps. An end that does not fail or
-pass is pushed out by doubling, at most six times, and a bracket that never
-straddles stops the build with the arc and point named. Bisection stops when
-the bracket is under 0.5 ps wide or after 16 halvings, and the passing end is
-the value. Probe and gate points start from the value at the lower grid corner
-of their cell. A table keeps the largest value over its cases and side states.
+The search runs inside the deck and opens at a prediction of the value. It
+judges the predicted skew, then takes a first step towards the other side, and
+pushes that end by doubling its distance from the prediction, at most six
+times, before it tries the end of the reach. A bracket that never straddles
+stops the build with the arc and point named. Bisection stops when the bracket
+is under 0.5 ps wide or after 16 halvings, and the passing end, rounded up to
+0.01 ps, is the value. Each case and side is predicted from its own values.
+
+=====================================================  ==========================================  ===========
+Point                                                  Prediction                                  First step
+=====================================================  ==========================================  ===========
+first point of a walk in the first round               none, judged at 0                           2 ns
+first-round point with one earlier neighbour           that neighbour's value                      16 ps
+other first-round points                               extrapolated along the row, or carrying     4 ps
+                                                       the step from the row above
+point that a refinement adds                           the earlier grid, corrected by the probes   0.98 ps
+                                                       on its new grid line, or its probe's value
+probe and gate points                                  the grid, quadratic in each axis            0.98 ps
+=====================================================  ==========================================  ===========
+
+A first step of 0.98 ps needs one halving to get under the resolution. The
+push-out reference, the delay at a skew of 2 ns, runs once a deck for each state
+and related slew, with the constrained edge on the 0.02 ns set-up ramp. Where
+the delay is timed from the constrained pin, as on a latch's data pin, the
+reference keeps the point's own constrained ramp instead. A table keeps the
+largest value over its cases and side states.
 
 Constraint grids start on the kit's 3 x 3 grid and are refined like delay
 grids, with an absolute bound of 5 ps. Their gate points run once, after the
 last round. ``make lib`` builds the constraint tables of the six sequential
 cells (``CONSTRAINT_CELLS``) at every corner, and ``make gate-lib`` judges them
-with the delay tables. The CI sample builds those of dfrtp_4 and dlclkp_4 at
-tt_025C_1v80_fresh only (``SAMPLE_CONSTRAINT_CORNERS``), because at the four
-CI corners they would not fit the CI budget (``plan:constraints:ci_sample``).
+with the delay tables. ``make bench`` reports the constraint points of each
+cell and corner with their transients and CPU time per point.
 
 ``make constraint-sweep`` simulates one table value per pass rule again, and
 dfrtp_4's data hold as well, as a row of plain transients at skews 1 ps apart

@@ -228,6 +228,76 @@ def constraint_steps(points, results):
     return steps
 
 
+def _rounded(value):
+    """A slew as refinement rounds the index values that it inserts."""
+    return float(f"{value:.{grids.INDEX_DIGITS}g}")
+
+
+def _point_id(walk, slew, other):
+    return f"{walk[0]}|{walk[1]}|{walk[2]}|{slew!r}|{other!r}"
+
+
+def _known_table(known):
+    """A Table of values known at every point of a grid, or None where no full grid of two by two is known."""
+    slews = sorted({slew for slew, _ in known})
+    others = sorted({other for _, other in known})
+    if len(slews) < 2 or len(others) < 2 or len(known) != len(slews) * len(others):
+        return None
+    return Table(tuple(slews), tuple(others), tuple(tuple(known[(s, o)] for o in others) for s in slews))
+
+
+def _refined_prediction(earlier, probed, slew, other):
+    """Value of a grid point that a refinement adds, from the earlier grid and the probes of its case.
+
+    A new grid line runs through the probes of the cells that it splits, so the
+    prediction from the earlier grid is corrected by the mean miss of the probes on
+    that line next to the point. A point where a probe ran takes its value.
+    """
+    def probe(s, o):
+        return probed.get((_rounded(s), _rounded(o)))
+
+    if probe(slew, other) is not None:
+        return probe(slew, other)
+    base = grids.predict(earlier, slew, other)
+    slews, others = earlier.index_1, earlier.index_2
+    beside = []
+    if slew not in slews and other in others:
+        column = others.index(other)
+        beside = [(slew, (low + high) / 2) for low, high in zip(others, others[1:])][max(column - 1, 0):column + 1]
+    elif other not in others and slew in slews:
+        row = slews.index(slew)
+        beside = [((low + high) / 2, other) for low, high in zip(slews, slews[1:])][max(row - 1, 0):row + 1]
+    misses = [probe(s, o) - grids.predict(earlier, s, o) for s, o in beside if probe(s, o) is not None]
+    return base + sum(misses) / len(misses) if misses else base
+
+
+def _walk_prediction(before, row, column, slews, others, name):
+    """Prediction of a first-round grid point from the points that its walk ran before it.
+
+    Along the first row the value is extrapolated in the constrained slew. On later
+    rows the first point extrapolates the two rows above it, and each further point
+    carries the step from the row above along its row.
+    """
+    if not before:
+        return None
+    if len(before) == 1:
+        return constraints.prediction([(name(*before[0]), 1.0)], 0.0, constraints.ONE_POINT_STEP_NS)
+    if row == 0:
+        near, far = before[-1][1], before[-2][1]
+        share = (others[column] - others[near]) / (others[near] - others[far])
+        return constraints.prediction([(name(0, near), 1.0 + share), (name(0, far), -share)], 0.0,
+                                      constraints.EXTRAPOLATED_STEP_NS)
+    if before[-1][0] == row:
+        beside = before[-1][1]
+        return constraints.prediction([(name(row, beside), 1.0), (name(row - 1, column), 1.0),
+                                       (name(row - 1, beside), -1.0)], 0.0, constraints.EXTRAPOLATED_STEP_NS)
+    if row == 1:
+        return constraints.prediction([(name(0, column), 1.0)], 0.0, constraints.ONE_POINT_STEP_NS)
+    share = (slews[row] - slews[row - 1]) / (slews[row - 1] - slews[row - 2])
+    return constraints.prediction([(name(row - 1, column), 1.0 + share), (name(row - 2, column), -share)], 0.0,
+                                  constraints.EXTRAPOLATED_STEP_NS)
+
+
 def _table_json(table):
     return {"index_1": table.index_1, "index_2": table.index_2, "values": table.values}
 
@@ -249,6 +319,7 @@ class Cell:
         self.constraint_grids = {}
         self.constraint_rounds = {}
         self.constraint_points = {}
+        self.constraint_probes = {}
         if constraints_wanted:
             for constraint in cell.constraints:
                 for case in constraint.cases:
@@ -280,59 +351,74 @@ class Cell:
                         yield constraint, number, case, side
 
     def constraint_walks(self, conditions, results):
-        """Grid points of every constraint case and side.
+        """Grid points of every constraint case and side, each with a prediction of its value.
 
-        The first round walks each grid in one order, each point starting from the one
-        before it. A point that a refinement adds starts from the nearest earlier grid
-        value, and earlier points keep their keys, so that only new points run.
+        The first round walks each grid in one order and predicts each point from the
+        points before it. A point that a refinement adds is predicted from the earlier
+        grid, or takes the value of the probe at its slews, and earlier points keep
+        their keys, so that only new points run.
         """
         points = []
         if not self.constraints_at(conditions):
             return points
-        stored = self.constraint_points.setdefault(conditions.corner.name, {})
+        corner = conditions.corner.name
+        stored = self.constraint_points.setdefault(corner, {})
+        probed = self.constraint_probes.get(corner, {})
         for constraint, number, case, side in self.constraint_cases():
             slews, others = self.constraint_grids[(constraint.key, case.table)]
             walk = (constraint.key, number, side)
-            known = {coordinates[3:]: point for coordinates, point in stored.items() if coordinates[:3] == walk}
-            first = True
-            for row, slew in enumerate(slews):
-                for other in (others if row % 2 == 0 else tuple(reversed(others))):
-                    if (slew, other) in known:
-                        point = known[(slew, other)]
-                    else:
-                        if known:
-                            nearest = min(known, key=lambda pair: (abs(math.log(pair[0] / slew)),
-                                                                   abs(math.log(pair[1] / other))))
-                            start = results[known[nearest]["key"]]["value"]
-                        else:
-                            start = None if first else "previous"
-                        point = constraints.constraint_point(conditions, constraint, case, side, slew, other,
-                                                             start)
-                        point["case"] = number
-                        stored[walk + (slew, other)] = point
-                    points.append(point)
-                    first = False
+            known = {coordinates[3:]: results[point["key"]]["value"]
+                     for coordinates, point in stored.items() if coordinates[:3] == walk}
+            earlier = _known_table(known)
+            order = [(row, column) for row in range(len(slews))
+                     for column in (range(len(others)) if row % 2 == 0 else reversed(range(len(others))))]
+            for place, (row, column) in enumerate(order):
+                slew, other = slews[row], others[column]
+                if walk + (slew, other) in stored:
+                    points.append(stored[walk + (slew, other)])
+                    continue
+                if earlier is not None:
+                    own = {coordinates[3:]: value for coordinates, value in probed.items() if coordinates[:3] == walk}
+                    predicted = constraints.prediction((), _refined_prediction(earlier, own, slew, other),
+                                                       constraints.NARROW_STEP_NS)
+                else:
+                    predicted = _walk_prediction(order[:place], row, column, slews, others,
+                                                 lambda r, c: _point_id(walk, slews[r], others[c]))
+                point = constraints.constraint_point(conditions, constraint, case, side, slew, other, predicted)
+                point["case"] = number
+                point["id"] = _point_id(walk, slew, other)
+                stored[walk + (slew, other)] = point
+                points.append(point)
         return points
 
     def constraints_at(self, conditions):
         return self.constraint_corners is None or conditions.corner.name in self.constraint_corners
 
     def constraint_checks(self, conditions, grid_points, results, make_set):
-        """Probe or gate points of the constraint grids, each started from its nearest grid value."""
+        """Probe or gate points of the constraint grids, each predicted from its case's grid values."""
         if not self.constraints_at(conditions):
             return []
-        known = {(p["arc"], p["case"], p["side"], p["related_slew_ns"], p["constrained_slew_ns"]):
-                 results[p["key"]]["value"] for p in grid_points}
+        known = {}
+        for point in grid_points:
+            walk = (point["arc"], point["case"], point["side"])
+            known.setdefault(walk, {})[(point["related_slew_ns"], point["constrained_slew_ns"])] = \
+                results[point["key"]]["value"]
         points = []
         for constraint, number, case, side in self.constraint_cases():
             slews, others = self.constraint_grids[(constraint.key, case.table)]
+            table = _known_table(known[(constraint.key, number, side)])
             for slew, other in make_set(slews, others):
-                nearest = (constraint.key, number, side, _below(slews, slew), _below(others, other))
-                point = constraints.constraint_point(conditions, constraint, case, side, slew, other,
-                                                     known[nearest])
+                predicted = constraints.prediction((), grids.predict(table, slew, other), constraints.NARROW_STEP_NS)
+                point = constraints.constraint_point(conditions, constraint, case, side, slew, other, predicted)
                 point["case"] = number
                 points.append(point)
         return points
+
+    def keep_probes(self, conditions, probes, results):
+        """Remember the probe values of one corner, which predict the grid points that a refinement adds."""
+        self.constraint_probes[conditions.corner.name] = {
+            (point["arc"], point["case"], point["side"], _rounded(point["related_slew_ns"]),
+             _rounded(point["constrained_slew_ns"])): results[point["key"]]["value"] for point in probes}
 
     def check_points(self, conditions, slowest, make_set):
         """Probe or gate points of the current delay grids, in the side states that matter."""
@@ -460,6 +546,8 @@ def refine_grids(cells, runner, results):
             plan["constraint_probes"] = entry.constraint_checks(conditions, plan["walks"], results, grids.probe_set)
             later.append((conditions, points + plan["constraint_probes"]))
         results.update(runner.run(later))
+        for entry, conditions, key in _each(cells):
+            entry.keep_probes(conditions, planned[key]["constraint_probes"], results)
 
         # Judge the probes and refine where one missed at any corner
         missed = probe_judgements(cells, planned, results)
@@ -608,22 +696,29 @@ def write_bench(path, cells, runner, elapsed):
     """Transients, model loads and CPU time per cell and corner against the table points.
 
     A table point is a grid point of one output edge's delay and transition tables, or
-    of one constraint table.
+    of one constraint table. A constraint point is one run of a constraint deck, at a
+    grid, probe or gate point, and its CPU time holds its share of the model loads.
     """
-    rows = [["cell", "corner", "transients", "model loads", "CPU s", "table points", "transients per point"]]
-    total = [0, 0, 0.0, 0]
+    def ratio(numerator, denominator, digits=2):
+        return f"{numerator / denominator:.{digits}f}" if denominator else "-"
+
+    rows = [["cell", "corner", "transients", "model loads", "CPU s", "table points", "transients per point",
+             "constraint points", "transients per constraint point", "CPU s per constraint point"]]
+    total = [0, 0, 0.0, 0, 0, 0, 0.0]
     for entry in cells:
         table_points = sum(len(first) * len(second) for first, second in
                            [*entry.grids.values(), *getattr(entry, "constraint_grids", {}).values()])
         for conditions in entry.conditions:
-            transients, loads, cpu = runner.usage.get((entry.cell.name, conditions.corner.name), (0, 0, 0.0))
-            rows.append([entry.cell.name, conditions.corner.name, str(transients), str(loads),
-                         f"{cpu:.1f}", str(table_points),
-                         f"{transients / table_points:.2f}" if table_points else "-"])
-            for index, value in enumerate((transients, loads, cpu, table_points)):
+            transients, loads, cpu, points, limit_transients, limit_cpu = runner.usage.get(
+                (entry.cell.name, conditions.corner.name), (0, 0, 0.0, 0, 0, 0.0))
+            rows.append([entry.cell.name, conditions.corner.name, str(transients), str(loads), f"{cpu:.1f}",
+                         str(table_points), ratio(transients, table_points), str(points),
+                         ratio(limit_transients, points), ratio(limit_cpu, points, 3)])
+            for index, value in enumerate((transients, loads, cpu, table_points, points, limit_transients,
+                                           limit_cpu)):
                 total[index] += value
     rows.append(["all", "", str(total[0]), str(total[1]), f"{total[2]:.1f}", str(total[3]),
-                 f"{total[0] / total[3]:.2f}" if total[3] else "-"])
+                 ratio(total[0], total[3]), str(total[4]), ratio(total[5], total[4]), ratio(total[6], total[4], 3)])
     text = "\n".join(aligned(rows)) + f"\n\nWall time {elapsed:.1f} s on {runner.jobs} parallel runs.\n"
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

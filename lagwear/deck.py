@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from lagwear import ngspice
+from lagwear import netlist, ngspice
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
@@ -98,3 +98,33 @@ def render(template_name, conditions, points, title):
         temperature=conditions.corner.temperature_c, vdd=conditions.vdd,
         inputs=conditions.cell.inputs, outputs=conditions.cell.outputs,
         ports=conditions.ports, cell=conditions.cell.name, points=points)
+
+
+def state_nets(conditions):
+    """Parameter and node of every net that a settled state holds: the outputs and the cell's own nets.
+
+    Inputs and supplies follow their sources, and the gate node behind each series
+    source follows its net, so none of them takes an initial condition.
+    """
+    subckt = netlist.read_subckt(conditions.netlist, conditions.cell.name)
+    outputs = {pin.lower() for pin in conditions.cell.outputs}
+    found = set(outputs)
+    for item in subckt.body:
+        if isinstance(item, netlist.Transistor):
+            found.update(node.lower() for node in (item.drain, item.source))
+            continue
+        words = item.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0].lower() not in "bcrvl":
+            raise ValueError(f"{conditions.netlist}: cannot read the nets of {item!r}")
+        found.update(word.lower() for word in words[1:3])
+    driven = {pin.lower() for pin in subckt.ports} - outputs
+    gates = {transistor.gate.lower() for transistor in subckt.transistors}
+    nets = []
+    for net in sorted(found - driven - gates - {"0"}):
+        if not net.replace("_", "").isalnum():
+            raise ValueError(f"{conditions.netlist}: net {net!r} cannot name a parameter")
+        node = net if net in outputs else f"xcell.{net}"
+        nets.append({"parameter": f"ic_{net}", "node": f"v({node})", "vector": f"st_{net}"})
+    return nets

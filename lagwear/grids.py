@@ -173,3 +173,46 @@ def refine(index_1, index_2, missed_points):
     if not slews:
         return index_1, index_2
     return tuple(sorted({*index_1, *slews})), tuple(sorted({*index_2, *loads}))
+
+
+def _lagrange(axis, value):
+    """Indices and weights of the nearest three values of axis (two where it has two) at value."""
+    if len(axis) == 2:
+        low, high = axis
+        share = (value - low) / (high - low)
+        return [(0, 1.0 - share), (1, share)]
+    interval = min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)
+    first = interval - 1 if interval > 0 and (interval == len(axis) - 2
+                                              or value - axis[interval - 1] < axis[interval + 2] - value) \
+        else interval
+    nodes = range(first, first + 3)
+    weights = []
+    for node in nodes:
+        weight = 1.0
+        for other in nodes:
+            if other != node:
+                weight *= (value - axis[other]) / (axis[node] - axis[other])
+        weights.append((node, weight))
+    return weights
+
+
+def prediction_weights(index_1, index_2, slew, load):
+    """Weights of grid values that predict the value at (slew, load), as {(row, column): weight}.
+
+    The prediction is quadratic in each axis through the three grid values nearest
+    the point, linear where an axis has two, and it is never used beyond the grid.
+    """
+    index_1, index_2 = _axis(index_1), _axis(index_2)
+    if not (index_1[0] <= slew <= index_1[-1] and index_2[0] <= load <= index_2[-1]):
+        raise ValueError(f"point {slew:g}, {load:g} lies outside the grid")
+    weights = {}
+    for row, row_weight in _lagrange(index_1, slew):
+        for column, column_weight in _lagrange(index_2, load):
+            weights[(row, column)] = row_weight * column_weight
+    return weights
+
+
+def predict(table: Table, slew, load):
+    """The value at (slew, load) that prediction_weights give from a table."""
+    return sum(weight * table.values[row][column]
+               for (row, column), weight in prediction_weights(table.index_1, table.index_2, slew, load).items())

@@ -22,6 +22,11 @@ _FAIL_LINE = re.compile(rf"^{FAIL_TOKEN}\s*(\S*)")
 # ngspice drops an element line it cannot read with this warning and still exits 0.
 _IGNORED_LINE = re.compile(r"^Warning: .* ignored!?$")
 
+# A control statement that fails, such as a let from a vector that the current plot
+# lacks, prints one of these and the deck goes on with the old value. A failed meas
+# prints its own error, which the deck's sentinel judges.
+_CONTROL_ERROR = re.compile(r"^(Error(?!: measure )|Warning from checkvalid)")
+
 
 class NgspiceError(LagwearError, RuntimeError):
     pass
@@ -51,6 +56,8 @@ def parse_output(text, deck_name):
         line = line.strip()
         if _IGNORED_LINE.match(line):
             raise NgspiceError(f"{deck_name}: ngspice ignored a line: {line}")
+        if _CONTROL_ERROR.match(line):
+            raise NgspiceError(f"{deck_name}: a control statement failed: {line}")
         if line.startswith(FAIL_TOKEN):
             failures.append(_FAIL_LINE.match(line).group(1) or "(unnamed)")
             continue
@@ -106,7 +113,9 @@ def run_deck_timed(deck_text, run_dir, deck_name="deck", label=None):
     if process.returncode != 0:
         errors = [line.strip() for line in text.splitlines() if line.lower().startswith("error")]
         reason = errors[-1] if errors else "no error line"
-        raise NgspiceError(f"{label}: ngspice exit {process.returncode} ({reason}), "
+        failures = [match.group(1) for line in text.splitlines() if (match := _FAIL_LINE.match(line.strip()))]
+        failed = f", after failed measures {', '.join(failures[:8])}" if failures else ""
+        raise NgspiceError(f"{label}: ngspice exit {process.returncode} ({reason}){failed}, "
                            f"output in {output_path}")
     return parse_output(text, f"{label} ({deck_path})"), seconds
 

@@ -79,28 +79,27 @@ class Runner:
     def run(self, jobs_list):
         """Run a list of (conditions, points); return values per point key.
 
-        A constraint point whose start is "previous" follows the point before it in
-        the list, and its key holds that point's key.
+        A constraint point whose prediction names earlier points by their ids runs
+        after them, and its key holds their keys.
         """
         results = {}
         uncached = []
         for conditions, points in jobs_list:
             pending = {"delay": [], "constraint": []}
-            before = None
+            keys = {}
             for point in points:
                 kind = "constraint" if point["kind"] == "constraint" else "delay"
-                if point.get("start") == "previous" and "after" not in point:
-                    if before is None or _chain(before) != _chain(point):
-                        raise ValueError(f"{conditions.cell.name}: a point starts from a point of another walk")
-                    point["after"] = before["key"]
+                if kind == "constraint":
+                    _name_terms(conditions, point, keys)
                 point["key"] = self.point_key(conditions, point, TEMPLATES[kind])
+                if "id" in point:
+                    keys[point["id"]] = point["key"]
                 stored = self.store.get(point["key"], [measure["name"] for measure in point["measures"]])
                 if stored is None:
                     pending[kind].append(point)
                 else:
                     results[point["key"]] = stored
                     self.cached += 1
-                before = point
             uncached.append((conditions, pending))
 
         # Split each cell and corner into equal decks, so that every core is busy
@@ -144,10 +143,14 @@ class Runner:
             transients += int(measured.get("transients", 1))
         self.model_loads += 1
         self.transients += transients
-        usage = self.usage.setdefault((conditions.cell.name, conditions.corner.name), [0, 0, 0.0])
+        usage = self.usage.setdefault((conditions.cell.name, conditions.corner.name), [0, 0, 0.0, 0, 0, 0.0])
         usage[0] += transients
         usage[1] += 1
         usage[2] += cpu
+        if chunk[0]["kind"] == "constraint":
+            usage[3] += len(chunk)
+            usage[4] += transients
+            usage[5] += cpu
 
     def _rendered(self, decks):
         """A call for each deck with its text, run folder, title and point names."""
@@ -192,24 +195,52 @@ def _measured(chunk, values, title):
             for point in chunk]
 
 
-def _chain(point):
-    return (point["arc"], point["table"], point.get("case"), point["side"])
+def _name_terms(conditions, point, keys):
+    """Give a prediction the keys of the earlier points that its terms name."""
+    prediction = point["prediction"]
+    if "keys" in prediction:
+        return
+    missing = [name for name, _ in prediction["terms"] if name not in keys]
+    if missing:
+        raise ValueError(f"{conditions.cell.name}: a prediction names {missing[0]}, which comes later or not at all")
+    prediction["keys"] = [keys[name] for name, _ in prediction["terms"]]
 
 
 def _walks(points, results):
     """Split pending constraint points into walks that must run in order in one deck.
 
-    A point that follows a cached point runs as a copy that starts from that point's
-    stored value, so that its key stays that of the walk.
+    A point whose prediction names pending points joins their walk. A term whose
+    point is cached becomes part of the offset of a copy, so that the point keeps
+    its key.
     """
     walks = []
+    owner = {}
     for point in points:
-        if point.get("start") == "previous":
-            if walks and walks[-1][-1]["key"] == point["after"]:
-                walks[-1].append(point)
-                continue
-            if point["after"] not in results:
-                raise ValueError(f"{point['cell']} {point['arc']}: the point before a walk's point is missing")
-            point = dict(point, start=results[point["after"]]["value"])
-        walks.append([point])
-    return walks
+        prediction = point["prediction"]
+        terms, keys, offset = [], [], prediction["offset"]
+        for term, key in zip(prediction["terms"], prediction["keys"]):
+            if key in results:
+                offset += term[1] * results[key]["value"]
+            elif key in owner:
+                terms.append(term)
+                keys.append(key)
+            else:
+                raise ValueError(f"{point['cell']} {point['arc']}: the point {term[0]} of a prediction is missing")
+        if len(terms) != len(prediction["terms"]):
+            point = dict(point, prediction=dict(prediction, terms=terms, keys=keys, offset=offset))
+
+        # Join the walks of the pending points that the prediction names
+        joined = sorted({owner[key] for key in keys})
+        if not joined:
+            walks.append([point])
+            number = len(walks) - 1
+        else:
+            number = joined[0]
+            for other in joined[1:]:
+                walks[number].extend(walks[other])
+                for moved in walks[other]:
+                    owner[moved["key"]] = number
+                walks[other] = []
+            walks[number].append(point)
+        owner[point["key"]] = number
+    return [walk for walk in walks if walk]

@@ -11,8 +11,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from lagwear import build, cells, grids, kit, liberty, ngspice
+from lagwear import build, cells, constraints, grids, kit, liberty, ngspice
 from lagwear import runner as runners
+from lagwear.tables import Table
 from lagwear.ngspice import NgspiceError
 from test_characterise import conditions
 
@@ -543,21 +544,22 @@ def test_write_bench_rows_and_total(tmp_path, capsys):
 
     # Give the flip-flop 12 + 4 table points and the inverter 49
     entries = [entry("dff", [(3, 4), (2, 2)], ["fresh", "aged"]), entry("inv", [(7, 7)], ["fresh"])]
-    runner = SimpleNamespace(jobs=4, usage={("dff", "fresh"): [40, 2, 3.3], ("dff", "aged"): [24, 1, 1.5],
-                                            ("inv", "fresh"): [98, 3, 0.5]})
+    runner = SimpleNamespace(jobs=4, usage={("dff", "fresh"): [40, 2, 3.3, 5, 20, 2.0],
+                                            ("dff", "aged"): [24, 1, 1.5, 0, 0, 0.0],
+                                            ("inv", "fresh"): [98, 3, 0.5, 0, 0, 0.0]})
     path = tmp_path / "bench" / "bench.txt"
     build.write_bench(path, entries, runner, 12.34)
     text = path.read_text()
     assert capsys.readouterr().out == text
 
     lines = text.splitlines()
-    assert lines[0].split() == ["cell", "corner", "transients", "model", "loads", "CPU", "s", "table",
-                                "points", "transients", "per", "point"]
+    assert lines[0].split()[:12] == ["cell", "corner", "transients", "model", "loads", "CPU", "s", "table",
+                                     "points", "transients", "per", "point"]
     assert [line.split() for line in lines[1:5]] == [
-        ["dff", "fresh", "40", "2", "3.3", "16", "2.50"],
-        ["dff", "aged", "24", "1", "1.5", "16", "1.50"],
-        ["inv", "fresh", "98", "3", "0.5", "49", "2.00"],
-        ["all", "162", "6", "5.3", "81", "2.00"],
+        ["dff", "fresh", "40", "2", "3.3", "16", "2.50", "5", "4.00", "0.400"],
+        ["dff", "aged", "24", "1", "1.5", "16", "1.50", "0", "-", "-"],
+        ["inv", "fresh", "98", "3", "0.5", "49", "2.00", "0", "-", "-"],
+        ["all", "162", "6", "5.3", "81", "2.00", "5", "4.00", "0.400"],
     ]
     assert lines[5:] == ["", "Wall time 12.3 s on 4 parallel runs."]
 
@@ -567,7 +569,8 @@ def test_write_bench_counts_a_cell_without_runs_as_zero(tmp_path):
                                conditions=[SimpleNamespace(corner=SimpleNamespace(name="fresh"))])]
     build.write_bench(tmp_path / "bench.txt", entries, SimpleNamespace(jobs=1, usage={}), 0.0)
     rows = [line.split() for line in (tmp_path / "bench.txt").read_text().splitlines()[1:3]]
-    assert rows == [["inv", "fresh", "0", "0", "0.0", "4", "0.00"], ["all", "0", "0", "0.0", "4", "0.00"]]
+    assert rows == [["inv", "fresh", "0", "0", "0.0", "4", "0.00", "0", "-", "-"],
+                    ["all", "0", "0", "0.0", "4", "0.00", "0", "-", "-"]]
 
 
 # Leave-out steps
@@ -591,3 +594,43 @@ def test_constraint_table_keeps_the_largest_case_in_either_order(order):
     largest = build.largest_constraints(cases, results)
     print(f"largest {largest}")
     assert largest == {("DE.CLK.setup_rising", "rise_constraint", 0.01, 0.5): 0.1379}
+
+
+# Constraint predictions
+
+def test_walk_predictions_follow_the_snake_order():
+    slews, others = (0.01, 0.5, 1.5), (0.01, 0.5, 1.5)
+    order = [(0, 0), (0, 1), (0, 2), (1, 2), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2)]
+
+    def name(row, column):
+        return f"{row}{column}"
+    made = [build._walk_prediction(order[:place], row, column, slews, others, name)
+            for place, (row, column) in enumerate(order)]
+    for (row, column), predicted in zip(order, made):
+        print(f"({row}, {column}): {predicted}")
+    assert made[0] is None
+    assert made[1]["terms"] == [["00", 1.0]] and made[1]["step"] == constraints.ONE_POINT_STEP_NS
+    assert made[2]["terms"] == [["01", pytest.approx(3.0408163)], ["00", pytest.approx(-2.0408163)]]
+    assert made[3]["terms"] == [["02", 1.0]] and made[3]["step"] == constraints.ONE_POINT_STEP_NS
+    assert made[4]["terms"] == [["12", 1.0], ["01", 1.0], ["02", -1.0]]
+    assert made[6]["terms"] == [["10", pytest.approx(3.0408163)], ["00", pytest.approx(-2.0408163)]]
+    assert made[8]["terms"] == [["21", 1.0], ["12", 1.0], ["11", -1.0]]
+    assert all(predicted["step"] == constraints.EXTRAPOLATED_STEP_NS for predicted in made[4:])
+
+
+def test_refined_prediction_takes_a_probe_and_corrects_by_its_line():
+    earlier = Table((0.01, 0.5, 1.5), (0.01, 0.5, 1.5),
+                    ((0.10, 0.12, 0.15), (0.13, 0.16, 0.20), (0.17, 0.21, 0.27)))
+    probed = {(0.255, 0.255): 0.150, (0.255, 1.0): 0.190}
+    print(f"probes {probed}")
+
+    # Check the probe's own point and a point on the new row between two probes
+    assert build._refined_prediction(earlier, probed, 0.255, 0.255) == 0.150
+    base = grids.predict(earlier, 0.255, 0.5)
+    misses = [0.150 - grids.predict(earlier, 0.255, 0.255), 0.190 - grids.predict(earlier, 0.255, 1.0)]
+    assert build._refined_prediction(earlier, probed, 0.255, 0.5) == pytest.approx(base + sum(misses) / 2)
+
+    # Check a point on the new row at the edge, next to one probe, and one with no probe on its line
+    assert build._refined_prediction(earlier, probed, 0.255, 0.01) == pytest.approx(
+        grids.predict(earlier, 0.255, 0.01) + misses[0])
+    assert build._refined_prediction(earlier, probed, 1.0, 0.5) == pytest.approx(grids.predict(earlier, 1.0, 0.5))

@@ -14,7 +14,8 @@ from lagwear.checks.constraint_sweep import FAR_NS, SENTINEL, SweepError
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "constraint_sweep"
 SPEC = REPO / "ageing" / "bti_worst_case.toml"
-CORNER = sweep.CORNER
+CORNER = "tt_025C_1v80_fresh"
+AGED_CORNER = "tt_125C_1v80_10y"
 SETUP_CELL = "sky130_fd_sc_hd__dfrtp_4"
 SETUP = "D.CLK.setup_rising"
 DATA_HOLD = "D.CLK.hold_rising"
@@ -38,17 +39,26 @@ SETUP_NS = 0.0415
 SETUP_FALL_NS = 0.0688
 DATA_HOLD_NS = -0.0226
 
+# Table values of tables_125C_10y.json at 0.01 ns
+AGED_SETUP_NS = 0.0493
+AGED_DATA_HOLD_NS = -0.0268
+
 # Clock gate tables with every corner different, hold value at 0.01 ns
 HOLD_NS = -0.0187
-HOLD_TABLES = {
-    "delays": {},
-    "constraints": {
-        HOLD: {
-            "rise_constraint": {"index_1": [0.01, 0.5], "index_2": [0.01, 0.5],
-                                "values": [[HOLD_NS, -0.0542], [0.1466, 0.1108]]},
+AGED_HOLD_NS = -0.0161
+
+
+def hold_tables(values):
+    return {
+        "delays": {},
+        "constraints": {
+            HOLD: {"rise_constraint": {"index_1": [0.01, 0.5], "index_2": [0.01, 0.5], "values": values}},
         },
-    },
-}
+    }
+
+
+HOLD_TABLES = hold_tables([[HOLD_NS, -0.0542], [0.1466, 0.1108]])
+AGED_HOLD_TABLES = hold_tables([[AGED_HOLD_NS, -0.0497], [0.1592, 0.1226]])
 
 
 def push_out_run(passed, reference_s=REFERENCE_S, rail=VDD):
@@ -75,7 +85,7 @@ def measured(rule, table_ns, threshold_ns, rail=None):
 
 def judged(rule, table_ns, runs, rail=None):
     rail = (VDD if rule == "push_out" else 0.0) if rail is None else rail
-    return sweep.judge("cell", "arc", rule, table_ns, runs, rail, MARGIN, FACTOR)
+    return sweep.judge("cell", CORNER, "arc", rule, table_ns, runs, rail, MARGIN, FACTOR)
 
 
 def test_skews_run_8_ps_either_side_then_the_far_skew():
@@ -266,16 +276,32 @@ def test_exit_status_takes_the_worst_arc(first, second, status):
 
 # Pending rows
 
+def test_pending_key_names_the_corner():
+    runs = measured("push_out", 0.03, 0.03)
+    aged = sweep.judge("cell", AGED_CORNER, "arc", "push_out", 0.03, runs, VDD, MARGIN, FACTOR)
+    assert aged.key == f"lagwear-check:constraint_sweep:cell/{AGED_CORNER}/arc/rise_constraint"
+    assert aged.key != judged("push_out", 0.03, runs).key
+    assert aged.name == f"cell {AGED_CORNER} arc"
+
+
 def test_listed_miss_passes_and_an_unlisted_one_fails():
     runs = measured("push_out", 0.03, 0.03)
     miss = judged("push_out", 0.0306, runs)
-    good = sweep.judge("cell", "other arc", "push_out", 0.03, runs, VDD, MARGIN, FACTOR)
+    good = sweep.judge("cell", CORNER, "other arc", "push_out", 0.03, runs, VDD, MARGIN, FACTOR)
     listed = {miss.key}
     print(f"miss {miss.line()}, listed {listed}")
     for order in ([miss, good], [good, miss]):
         assert sweep.exit_status(order, listed) == 0
         assert sweep.exit_status(order) == 1
         assert sweep.verdict_line(order, listed).endswith("outside the window and listed as pending")
+
+
+def test_row_of_another_corner_does_not_excuse_a_miss():
+    runs = measured("push_out", 0.03, 0.03)
+    miss = judged("push_out", 0.0306, runs)
+    other = sweep.pending_key("cell", AGED_CORNER, "arc")
+    assert sweep.exit_status([miss], {other}) == 1
+    assert sweep.verdict_line([miss], {other}) == f"Result: FAIL, cell {CORNER} arc outside the window"
 
 
 def test_stale_pending_row_fails():
@@ -287,7 +313,6 @@ def test_stale_pending_row_fails():
 
 
 def test_listed_row_does_not_excuse_an_unusable_value():
-    runs = measured("push_out", 0.03, 0.03)
     unusable = judged("push_out", 0.03, {})
     assert sweep.exit_status([unusable], {unusable.key}) == 2
 
@@ -303,6 +328,34 @@ def test_garbled_pending_list_is_unusable(tmp_path, text):
 
 def test_missing_pending_list_is_unusable(tmp_path):
     assert sweep.run(tmp_path / "no build", pending_path=tmp_path / "no pending") == 2
+
+
+# Corners
+
+def test_corners_split_on_spaces_and_commas():
+    assert sweep.corner_names(f" {CORNER},{AGED_CORNER}  tt_025C_1v80_1y, ") == [
+        CORNER, AGED_CORNER, "tt_025C_1v80_1y"]
+    assert sweep.corner_names(" , ") == []
+
+
+def test_default_corners_are_the_ci_corners():
+    assert sweep.CI_CORNERS == ("tt_025C_1v80_fresh", "tt_025C_1v80_10y", "tt_125C_1v80_fresh", "tt_125C_1v80_10y")
+    assert [corner.name for corner in sweep.spec_corners(SPEC, sweep.CI_CORNERS)] == list(sweep.CI_CORNERS)
+
+
+@pytest.mark.parametrize("names, words", [
+    ([], "no corner named"),
+    ([CORNER, "tt_025C_1v80_5y"], "corner 'tt_025C_1v80_5y' is not in the spec"),
+    ([AGED_CORNER, CORNER, AGED_CORNER], f"corner {AGED_CORNER} named more than once"),
+])
+def test_unusable_corner_list_is_refused(names, words):
+    with pytest.raises(SweepError, match=words):
+        sweep.spec_corners(SPEC, names)
+
+
+def test_corners_of_a_missing_spec_are_refused(tmp_path):
+    with pytest.raises(SweepError):
+        sweep.spec_corners(tmp_path / "no spec.toml", [CORNER])
 
 
 # Pairs
@@ -337,16 +390,19 @@ def write_hold_tables(path, data=None):
     return path
 
 
-@pytest.mark.parametrize("arc, table, related, constrained, value", [
-    (SETUP, "rise_constraint", 0.01, 0.01, SETUP_NS),
-    (DATA_HOLD, "rise_constraint", 0.01, 0.01, DATA_HOLD_NS),
-    (DATA_HOLD, "rise_constraint", 0.5, 0.5, 0.0089),
-    (SETUP, "rise_constraint", 0.01, 0.5, 0.0872),
-    (SETUP, "rise_constraint", 0.5, 0.01, 0.0123),
-    (SETUP, "fall_constraint", 0.01, 0.01, SETUP_FALL_NS),
+@pytest.mark.parametrize("name, arc, table, related, constrained, value", [
+    ("tables.json", SETUP, "rise_constraint", 0.01, 0.01, SETUP_NS),
+    ("tables.json", DATA_HOLD, "rise_constraint", 0.01, 0.01, DATA_HOLD_NS),
+    ("tables.json", DATA_HOLD, "rise_constraint", 0.5, 0.5, 0.0089),
+    ("tables.json", SETUP, "rise_constraint", 0.01, 0.5, 0.0872),
+    ("tables.json", SETUP, "rise_constraint", 0.5, 0.01, 0.0123),
+    ("tables.json", SETUP, "fall_constraint", 0.01, 0.01, SETUP_FALL_NS),
+    ("tables_125C_10y.json", SETUP, "rise_constraint", 0.01, 0.01, AGED_SETUP_NS),
+    ("tables_125C_10y.json", DATA_HOLD, "rise_constraint", 0.01, 0.01, AGED_DATA_HOLD_NS),
+    ("tables_125C_10y.json", SETUP, "rise_constraint", 0.5, 0.01, 0.0171),
 ])
-def test_table_value_read_by_arc_and_slews(arc, table, related, constrained, value):
-    assert sweep.table_value(CASES / "tables.json", arc, table, related, constrained) == value
+def test_table_value_read_by_arc_and_slews(name, arc, table, related, constrained, value):
+    assert sweep.table_value(CASES / name, arc, table, related, constrained) == value
 
 
 @pytest.mark.parametrize("related, constrained, value", [
@@ -378,6 +434,12 @@ def test_missing_or_garbled_table_is_refused(name, arc, words):
         sweep.table_value(CASES / name, arc)
 
 
+def test_tables_and_netlists_are_found_by_corner(tmp_path):
+    tables = tmp_path / "tables" / AGED_CORNER / f"{HOLD_CELL}.json"
+    assert sweep.tables_path(tmp_path, AGED_CORNER, HOLD_CELL) == tables
+    assert sweep.netlist_path(tmp_path, AGED_CORNER, HOLD_CELL) == tmp_path / AGED_CORNER / f"{HOLD_CELL}.sp"
+
+
 # Deck
 
 EDGE = {"pin": "D", "wave": "0.000000e+00 0.0000 1.0e-09 0.0000 1.02e-09 1.8000 0 1.8000 0 0.0000",
@@ -400,24 +462,40 @@ def test_edge_before_the_set_up_corners_is_refused():
         sweep.edge_pwl(dict(EDGE, index=4), 0.04)
 
 
-def write_netlist(folder, cell):
-    netlist = folder / CORNER / f"{cell}.sp"
+SPEC_CORNERS = [corner.name for corner in spec.load(SPEC).corners]
+
+
+def write_netlist(folder, corner, cell):
+    netlist = folder / corner / f"{cell}.sp"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(f".subckt {cell} {PORTS[cell]}\n.ends\n")
 
 
-def conditions(tmp_path, monkeypatch, cell=SETUP_CELL):
+def conditions(tmp_path, monkeypatch, cell=SETUP_CELL, corner=CORNER):
     monkeypatch.setattr(ngspice, "model_library", lambda: Path("/models/sky130.lib.spice"))
-    for each in PORTS:
-        write_netlist(tmp_path, each)
-    return sweep.load_conditions(tmp_path, SPEC, cell)
+    for name in SPEC_CORNERS:
+        for each in PORTS:
+            write_netlist(tmp_path, name, each)
+    return sweep.load_conditions(tmp_path, spec.load(SPEC).corner(corner), cell)
 
 
-def test_conditions_are_those_of_the_named_cell(tmp_path, monkeypatch):
-    setting = conditions(tmp_path, monkeypatch, HOLD_CELL)
+@pytest.mark.parametrize("corner, temperature", [(CORNER, 25.0), (AGED_CORNER, 125.0)])
+def test_conditions_are_those_of_the_named_cell_and_corner(tmp_path, monkeypatch, corner, temperature):
+    setting = conditions(tmp_path, monkeypatch, HOLD_CELL, corner)
     assert setting.cell.name == HOLD_CELL
-    assert Path(setting.netlist) == tmp_path / CORNER / f"{HOLD_CELL}.sp"
+    assert setting.corner.name == corner
+    assert setting.corner.temperature_c == temperature
+    assert Path(setting.netlist) == tmp_path / corner / f"{HOLD_CELL}.sp"
     assert list(setting.ports) == PORTS[HOLD_CELL].split()
+
+
+def test_deck_takes_the_temperature_of_its_corner(tmp_path, monkeypatch):
+    for corner, temperature in ((CORNER, "25.0"), (AGED_CORNER, "125.0")):
+        setting = conditions(tmp_path, monkeypatch, HOLD_CELL, corner)
+        _, point = sweep.sweep_point(setting, HOLD)
+        deck = sweep.render(setting, point, sweep.skews_around(HOLD_NS), "test deck")
+        assert f"\n.temp {temperature}\n" in deck
+        assert f'.include "{tmp_path / corner / HOLD_CELL}.sp"' in deck
 
 
 @pytest.mark.parametrize("cell, arc, rule, names", [
@@ -431,8 +509,8 @@ def test_deck_runs_one_transient_a_skew(tmp_path, monkeypatch, cell, arc, rule, 
     skews = sweep.skews_around(SETUP_NS)
     deck = sweep.render(setting, point, skews, "test deck")
     assert deck.count("\ntran ") == len(skews)
-    assert deck.count(f"\ntran {point['step']} {point['stop']} 0 2.000000e-12\n") == len(skews)
-    assert point["max_step"] != "2.000000e-12"
+    assert deck.count(f"\ntran 1.000000e-12 {point['stop']} 0 2.000000e-12\n") == len(skews)
+    assert point["state"] is None and point["tran"]["bound"] != " 0 2.000000e-12"
     assert deck.count(f"alter @V{case.edge_pin}[pwl]") == len(skews)
     assert "while" not in deck
     assert "$&from_time" not in deck and "$&end_time" not in deck
@@ -468,86 +546,206 @@ def test_garbled_ngspice_output_is_refused():
 # Whole check without ngspice
 
 TABLE_VALUES = {SETUP: SETUP_NS, DATA_HOLD: DATA_HOLD_NS, HOLD: HOLD_NS}
+AGED_TABLE_VALUES = {SETUP: AGED_SETUP_NS, DATA_HOLD: AGED_DATA_HOLD_NS, HOLD: AGED_HOLD_NS}
 RULES = {SETUP: "push_out", DATA_HOLD: "push_out", HOLD: "hold_level"}
 
 # Q ends low after the data hold case and high after the set-up case
 RAILS = {SETUP: VDD, DATA_HOLD: 0.0, HOLD: 0.0}
 
+# The aged hot corner has tables of its own, and the other corners copies of the fresh ones
+TABLE_FILES = {AGED_CORNER: ("tables_125C_10y.json", AGED_HOLD_TABLES)}
 
-def fake_deck(crossings):
-    """A run_deck stand-in whose sweep around each pair's table value crosses where given."""
+
+def table_values(corner):
+    return AGED_TABLE_VALUES if corner == AGED_CORNER else TABLE_VALUES
+
+
+def fake_deck(offsets_ps=None, run_dirs=None):
+    """A run_deck stand-in whose sweep crosses at each table value, or offsets_ps[(corner, arc)] from it."""
+    offsets_ps = offsets_ps or {}
+
     def run_deck(text, run_dir, deck_name="deck", label=None):
-        [arc] = [arc for cell, arc in sweep.PAIRS if f"{cell} {arc}" in label]
-        runs = measured(RULES[arc], TABLE_VALUES[arc], crossings[arc], RAILS[arc])
+        _, cell, corner, arc, _ = label.split()
+        assert (cell, arc) in sweep.PAIRS
+        if run_dirs is not None:
+            run_dirs.append(run_dir)
+        table_ns = table_values(corner)[arc]
+        crossing_ns = table_ns + offsets_ps.get((corner, arc), 0) * PS
+        runs = measured(RULES[arc], table_ns, crossing_ns, RAILS[arc])
         return {f"s{number}.{name}": value for number, skew in enumerate(sorted(runs))
                 for name, value in runs[skew].items()}
     return run_deck
 
 
-def tables_file(folder, cell):
-    path = folder / "tables" / CORNER / f"{cell}.json"
+def tables_file(folder, corner, cell):
+    path = folder / "tables" / corner / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     return path
 
 
-def build_folder(tmp_path, monkeypatch, name="tables.json"):
+def write_tables(folder, corners=sweep.CI_CORNERS):
+    for corner in corners:
+        name, hold = TABLE_FILES.get(corner, ("tables.json", HOLD_TABLES))
+        shutil.copy(CASES / name, tables_file(folder, corner, SETUP_CELL))
+        write_hold_tables(tables_file(folder, corner, HOLD_CELL), hold)
+
+
+def build_folder(tmp_path, monkeypatch, corners=sweep.CI_CORNERS):
     conditions(tmp_path, monkeypatch)
-    shutil.copy(CASES / name, tables_file(tmp_path, SETUP_CELL))
-    write_hold_tables(tables_file(tmp_path, HOLD_CELL))
+    write_tables(tmp_path, corners)
     return tmp_path
+
+
+def report_of(folder):
+    report = (folder / "checks" / sweep.REPORT_NAME).read_text()
+    print(report)
+    return report
+
+
+def judgement_line(report, cell, corner, arc):
+    [line] = [line for line in report.splitlines() if line.startswith(f"{cell} {corner} {arc} rise_constraint:")]
+    return line
 
 
 def test_run_passes_where_each_sweep_crosses_at_its_table_value(tmp_path, monkeypatch):
     build = build_folder(tmp_path, monkeypatch)
-    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    run_dirs = []
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck(run_dirs=run_dirs))
     assert sweep.run(build, SPEC) == 0
-    report = (build / "checks" / sweep.REPORT_NAME).read_text()
-    print(report)
-    assert "Result: pass, 3 table values within their windows" in report
-    assert f"{SETUP_CELL} {SETUP} rise_constraint (push_out), table +41.500 ps" in report
-    assert f"{SETUP_CELL} {DATA_HOLD} rise_constraint (push_out), table -22.600 ps" in report
-    assert f"{SETUP_CELL} {DATA_HOLD} rise_constraint: fails at -23.600 ps, passes at -22.600 ps" in report
-    assert f"{HOLD_CELL} {HOLD} rise_constraint (hold_level), table -18.700 ps" in report
-    assert f"{HOLD_CELL} {HOLD} rise_constraint: fails at -19.700 ps, passes at -18.700 ps" in report
-    for cell in PORTS:
-        assert f"Netlist: {build / CORNER / cell}.sp" in report
-        assert f"Tables: {build / 'tables' / CORNER / cell}.json" in report
+    report = report_of(build)
+    assert "Result: pass, 12 table values within their windows" in report
+    assert f"Corners: {', '.join(sweep.CI_CORNERS)}" in report
+    assert f"Netlists: {build}/CORNER/CELL.sp" in report
+    assert f"Tables: {build}/tables/CORNER/CELL.json" in report
+    assert judgement_line(report, SETUP_CELL, CORNER, SETUP).startswith(
+        f"{SETUP_CELL} {CORNER} {SETUP} rise_constraint: fails at +40.500 ps, passes at +41.500 ps, table +41.500 ps")
+    assert judgement_line(report, SETUP_CELL, AGED_CORNER, SETUP).startswith(
+        f"{SETUP_CELL} {AGED_CORNER} {SETUP} rise_constraint: fails at +48.300 ps, passes at +49.300 ps")
+    assert judgement_line(report, SETUP_CELL, CORNER, DATA_HOLD).startswith(
+        f"{SETUP_CELL} {CORNER} {DATA_HOLD} rise_constraint: fails at -23.600 ps, passes at -22.600 ps")
+    assert judgement_line(report, HOLD_CELL, AGED_CORNER, HOLD).startswith(
+        f"{HOLD_CELL} {AGED_CORNER} {HOLD} rise_constraint: fails at -17.100 ps, passes at -16.100 ps")
+    for corner in sweep.CI_CORNERS:
+        for cell, arc in sweep.PAIRS:
+            assert judgement_line(report, cell, corner, arc).endswith(", pass")
+
+    # Keep the skews of passing values out of the report
+    assert "  skew " not in report
+    assert sorted(run_dirs) == sorted(build / "runs" / "constraint_sweep" / corner / cell / arc
+                                      for corner in sweep.CI_CORNERS for cell, arc in sweep.PAIRS)
+
+
+@pytest.mark.parametrize("cores, jobs", [(2, 2), (64, 12)])
+def test_runs_spread_over_the_usable_cores(tmp_path, monkeypatch, capsys, cores, jobs):
+    build = build_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck())
+    monkeypatch.setattr(sweep, "usable_cores", lambda: cores)
+    assert sweep.run(build, SPEC) == 0
+    first = capsys.readouterr().out.splitlines()[0]
+    assert first.endswith(f", 12 runs on {jobs} cores")
+    assert f"3 arcs at 4 corners ({', '.join(sweep.CI_CORNERS)})" in first
 
 
 def test_run_reads_tables_from_a_results_folder(tmp_path, monkeypatch):
     build = build_folder(tmp_path / "build", monkeypatch)
     results = tmp_path / "sample"
-    for cell in PORTS:
-        tables_file(results, cell).write_text(tables_file(build, cell).read_text())
-        tables_file(build, cell).unlink()
-    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    for corner in sweep.CI_CORNERS:
+        for cell in PORTS:
+            tables_file(results, corner, cell).write_text(tables_file(build, corner, cell).read_text())
+            tables_file(build, corner, cell).unlink()
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck())
     print(f"sweeping with tables in {results}")
     assert sweep.main(["--build", str(build), "--spec", str(SPEC), "--results", str(results)]) == 0
-    report = (results / "checks" / sweep.REPORT_NAME).read_text()
-    for cell in PORTS:
-        assert f"Netlist: {build / CORNER / cell}.sp" in report
-        assert f"Tables: {results / 'tables' / CORNER / cell}.json" in report
+    report = report_of(results)
+    assert f"Netlists: {build}/CORNER/CELL.sp" in report
+    assert f"Tables: {results}/tables/CORNER/CELL.json" in report
 
 
 def test_run_with_an_empty_results_folder_is_unusable(tmp_path, monkeypatch):
     build = build_folder(tmp_path / "build", monkeypatch)
-    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck())
     assert sweep.run(build, SPEC, results=tmp_path / "sample") == 2
-    assert "not judged" in (tmp_path / "sample" / "checks" / sweep.REPORT_NAME).read_text()
+    assert "not judged" in report_of(tmp_path / "sample")
 
 
-@pytest.mark.parametrize("late, words", [
-    (SETUP, f"{SETUP_CELL} {SETUP} outside the window"),
-    (DATA_HOLD, f"{SETUP_CELL} {DATA_HOLD} outside the window"),
-    (HOLD, f"{HOLD_CELL} {HOLD} outside the window"),
-])
-def test_run_misses_where_one_sweep_crosses_elsewhere(tmp_path, monkeypatch, late, words):
+@pytest.mark.parametrize("late, cell", [(SETUP, SETUP_CELL), (DATA_HOLD, SETUP_CELL), (HOLD, HOLD_CELL)])
+def test_run_misses_where_one_sweep_crosses_elsewhere(tmp_path, monkeypatch, late, cell):
     build = build_folder(tmp_path, monkeypatch)
-    crossings = dict(TABLE_VALUES, **{late: TABLE_VALUES[late] + 3 * PS})
-    monkeypatch.setattr(ngspice, "run_deck", fake_deck(crossings))
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck({(CORNER, late): 3}))
     assert sweep.main(["--build", str(build), "--spec", str(SPEC)]) == 1
-    report = (build / "checks" / sweep.REPORT_NAME).read_text()
-    assert f"Result: FAIL, {words}" in report
+    assert report_of(build).endswith(f"\nResult: FAIL, {cell} {CORNER} {late} outside the window\n")
+
+
+@pytest.mark.parametrize("corners", [[CORNER, AGED_CORNER], [AGED_CORNER, CORNER]])
+@pytest.mark.parametrize("missed", [CORNER, AGED_CORNER])
+def test_two_corners_where_one_misses(tmp_path, monkeypatch, corners, missed):
+    build = build_folder(tmp_path, monkeypatch, corners)
+    passed = next(corner for corner in corners if corner != missed)
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck({(missed, SETUP): 3}))
+    pending = tmp_path / "pending"
+    command = ["--build", str(build), "--spec", str(SPEC), "--corners", ",".join(corners), "--pending", str(pending)]
+
+    # Fail on the miss while no row names it, and while a row names the other corner
+    for rows in ([], [passed]):
+        pending.write_text("".join(f"{sweep.pending_key(SETUP_CELL, corner, SETUP)} earlier sweep\n"
+                                   for corner in rows))
+        assert sweep.main(command) == 1
+        report = report_of(build)
+        assert f"Result: FAIL, {SETUP_CELL} {missed} {SETUP} outside the window" in report
+        assert judgement_line(report, SETUP_CELL, missed, SETUP).endswith("MISS, outside the window")
+        assert judgement_line(report, SETUP_CELL, passed, SETUP).endswith(", pass")
+        assert f"\n{SETUP_CELL} {missed} {SETUP} rise_constraint (push_out), table " in report
+        assert f"\n{SETUP_CELL} {passed} {SETUP} rise_constraint (push_out)" not in report
+        assert report.count("  skew ") == 18
+
+    # Pass once the row names the missed corner
+    key = f"lagwear-check:constraint_sweep:{SETUP_CELL}/{missed}/{SETUP}/rise_constraint"
+    pending.write_text(f"{key} the sweep crosses 3 ps above the table value\n")
+    assert sweep.main(command) == 0
+    assert report_of(build).endswith(
+        f"\nResult: pass, 5 table values within their windows, {SETUP_CELL} {missed} {SETUP} outside the window "
+        f"and listed as pending\n")
+
+
+def test_stale_row_at_one_corner_only(tmp_path, monkeypatch):
+    corners = [CORNER, AGED_CORNER]
+    build = build_folder(tmp_path, monkeypatch, corners)
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck({(CORNER, HOLD): 3}))
+    fresh = sweep.pending_key(HOLD_CELL, CORNER, HOLD)
+    aged = sweep.pending_key(HOLD_CELL, AGED_CORNER, HOLD)
+    unswept = sweep.pending_key(HOLD_CELL, "tt_025C_1v80_1y", HOLD)
+    pending = tmp_path / "pending"
+    pending.write_text(f"{fresh} earlier sweep\n{aged} earlier sweep\n{unswept} earlier sweep\n")
+    assert sweep.run(build, SPEC, pending, corners=corners) == 1
+    verdict = report_of(build).splitlines()[-1]
+    assert verdict == f"Result: FAIL, pending row {aged} names a value within its window, remove it"
+
+
+def test_unknown_corner_fails_in_one_line(tmp_path, monkeypatch, capsys):
+    build = build_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck())
+    assert sweep.main(["--build", str(build), "--spec", str(SPEC), "--corners", f"{CORNER} tt_025C_1v80_5y"]) == 2
+    [line] = capsys.readouterr().out.splitlines()
+    print(line)
+    assert line.startswith("constraint sweep: Result: FAIL, ")
+    assert "corner 'tt_025C_1v80_5y' is not in the spec" in line
+    assert not (build / "checks" / sweep.REPORT_NAME).exists()
+
+
+@pytest.mark.parametrize("text", ["", " , ", ","])
+def test_empty_corner_list_fails(tmp_path, monkeypatch, capsys, text):
+    build = build_folder(tmp_path, monkeypatch)
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck())
+    assert sweep.main(["--build", str(build), "--spec", str(SPEC), "--corners", text]) == 2
+    assert capsys.readouterr().out.splitlines() == ["constraint sweep: Result: FAIL, no corner named"]
+    assert not (build / "checks" / sweep.REPORT_NAME).exists()
+
+
+def test_repeated_corner_fails(tmp_path, monkeypatch, capsys):
+    build = build_folder(tmp_path, monkeypatch)
+    assert sweep.main(["--build", str(build), "--spec", str(SPEC), "--corners", f"{CORNER},{CORNER}"]) == 2
+    assert capsys.readouterr().out.splitlines() == [
+        f"constraint sweep: Result: FAIL, corner {CORNER} named more than once"]
 
 
 @pytest.mark.parametrize("offset_ps, status, verdict", [(0, 0, "pass"), (-1, 1, "MISS, outside the window")])
@@ -555,12 +753,9 @@ def test_hold_crossing_one_step_below_the_table_value_misses(tmp_path, monkeypat
     # The skews sit on the table value in 1 ps steps, so the nearest miss is a crossing one step below it,
     # whose window ends 0.5 ps short of the value.
     build = build_folder(tmp_path, monkeypatch)
-    crossings = dict(TABLE_VALUES, **{HOLD: HOLD_NS + offset_ps * PS})
-    monkeypatch.setattr(ngspice, "run_deck", fake_deck(crossings))
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck({(CORNER, HOLD): offset_ps}))
     assert sweep.run(build, SPEC) == status
-    report = (build / "checks" / sweep.REPORT_NAME).read_text()
-    line = next(line for line in report.splitlines() if line.startswith(f"{HOLD_CELL} {HOLD} rise_constraint:"))
-    print(line)
+    line = judgement_line(report_of(build), HOLD_CELL, CORNER, HOLD)
     assert line.endswith(f"table -18.700 ps, window {-19.700 - 0.5 + offset_ps:+.3f} ps to "
                          f"{-18.700 + 0.5 + offset_ps:+.3f} ps, {verdict}")
 
@@ -572,64 +767,88 @@ def test_run_with_a_failed_deck_is_unusable(tmp_path, monkeypatch):
         raise ngspice.NgspiceError(f"{label}: failed measures s3.after")
     monkeypatch.setattr(ngspice, "run_deck", failed)
     assert sweep.run(build, SPEC) == 2
-    report = (build / "checks" / sweep.REPORT_NAME).read_text()
-    assert "failed measures s3.after" in report
+    report = report_of(build)
+    assert f"constraint_sweep {HOLD_CELL} {AGED_CORNER} {HOLD} rise_constraint: failed measures s3.after" in report
     assert "not judged" in report
 
 
-def test_run_without_constraint_tables_is_unusable(tmp_path, monkeypatch):
-    build = build_folder(tmp_path, monkeypatch, "no_constraints.json")
-    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+def test_run_without_constraint_tables_at_one_corner_is_unusable(tmp_path, monkeypatch):
+    build = build_folder(tmp_path, monkeypatch)
+    shutil.copy(CASES / "no_constraints.json", tables_file(build, AGED_CORNER, SETUP_CELL))
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck())
     assert sweep.run(build, SPEC) == 2
-    assert "no constraints entry" in (build / "checks" / sweep.REPORT_NAME).read_text()
+    report = report_of(build)
+    assert report.count("no constraints entry") == 2
+    assert judgement_line(report, SETUP_CELL, AGED_CORNER, SETUP).startswith(
+        f"{SETUP_CELL} {AGED_CORNER} {SETUP} rise_constraint: FAIL, unusable, "
+        f"{build}/tables/{AGED_CORNER}/{SETUP_CELL}.json: no constraints entry")
+    assert judgement_line(report, SETUP_CELL, CORNER, SETUP).endswith(", pass")
 
 
 @pytest.mark.parametrize("name", ["truncated.json", "text_value.json", "short_row.json"])
 def test_run_with_a_garbled_table_file_is_unusable(tmp_path, monkeypatch, name):
     build = build_folder(tmp_path, monkeypatch)
-    shutil.copy(CASES / name, tables_file(build, HOLD_CELL))
-    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    shutil.copy(CASES / name, tables_file(build, CORNER, HOLD_CELL))
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck())
     assert sweep.run(build, SPEC) == 2
-    report = (build / "checks" / sweep.REPORT_NAME).read_text()
-    assert f"{HOLD_CELL} {HOLD} rise_constraint: FAIL, unusable" in report
-    assert f"Result: FAIL, {HOLD_CELL} {HOLD} not judged" in report
+    report = report_of(build)
+    assert f"{HOLD_CELL} {CORNER} {HOLD} rise_constraint: FAIL, unusable" in report
+    assert report.endswith(f"\nResult: FAIL, {HOLD_CELL} {CORNER} {HOLD} not judged\n")
 
 
-def test_run_with_the_hold_table_left_out_is_unusable(tmp_path, monkeypatch):
+@pytest.mark.parametrize("left_out", [CORNER, AGED_CORNER])
+def test_run_with_the_hold_table_left_out_at_one_corner_is_unusable(tmp_path, monkeypatch, left_out):
     build = build_folder(tmp_path, monkeypatch)
-    write_hold_tables(tables_file(build, HOLD_CELL), {"delays": {}, "constraints": {}})
-    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    write_hold_tables(tables_file(build, left_out, HOLD_CELL), {"delays": {}, "constraints": {}})
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck())
     assert sweep.run(build, SPEC) == 2
-    report = (build / "checks" / sweep.REPORT_NAME).read_text()
-    assert f"{HOLD} rise_constraint: no such constraint table" in report
-    assert f"{SETUP_CELL} {SETUP} rise_constraint: fails at" in report
+    report = report_of(build)
+    assert report.count("no such constraint table") == 1
+    assert f"{left_out}/{HOLD_CELL}.json {HOLD} rise_constraint: no such constraint table" in report
+    assert report.endswith(f"\nResult: FAIL, {HOLD_CELL} {left_out} {HOLD} not judged\n")
+    for corner in sweep.CI_CORNERS:
+        assert judgement_line(report, SETUP_CELL, corner, SETUP).endswith(", pass")
+
+
+@pytest.mark.parametrize("missing", [CORNER, AGED_CORNER])
+def test_run_without_the_tables_of_one_corner_is_unusable(tmp_path, monkeypatch, missing):
+    build = build_folder(tmp_path, monkeypatch, [corner for corner in sweep.CI_CORNERS if corner != missing])
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck())
+    assert sweep.run(build, SPEC) == 2
+    report = report_of(build)
+    assert report.count("no such table file") == len(sweep.PAIRS)
+    for cell, arc in sweep.PAIRS:
+        assert judgement_line(report, cell, missing, arc).endswith(
+            f"{build}/tables/{missing}/{cell}.json: no such table file")
+    unjudged = " and ".join(f"{cell} {missing} {arc}" for cell, arc in sweep.PAIRS)
+    assert report.endswith(f"\nResult: FAIL, {unjudged} not judged\n")
 
 
 def test_run_without_a_build_is_unusable(tmp_path):
     assert sweep.run(tmp_path, SPEC) == 2
-    report = (tmp_path / "checks" / sweep.REPORT_NAME).read_text()
-    assert report.count("no such table file") == len(sweep.PAIRS)
+    report = report_of(tmp_path)
+    assert report.count("no such table file") == len(sweep.PAIRS) * len(sweep.CI_CORNERS)
     assert "Result: FAIL" in report
 
 
 @pytest.mark.parametrize("missing", list(PORTS))
-def test_run_without_one_cell_netlist_is_unusable(tmp_path, monkeypatch, missing):
+def test_run_without_one_cell_netlist_at_one_corner_is_unusable(tmp_path, monkeypatch, missing):
     build = build_folder(tmp_path, monkeypatch)
-    (build / CORNER / f"{missing}.sp").unlink()
-    monkeypatch.setattr(ngspice, "run_deck", fake_deck(TABLE_VALUES))
+    (build / AGED_CORNER / f"{missing}.sp").unlink()
+    monkeypatch.setattr(ngspice, "run_deck", fake_deck())
     assert sweep.run(build, SPEC) == 2
-    report = (build / "checks" / sweep.REPORT_NAME).read_text()
-    assert report.count("no such netlist") == [cell for cell, _ in sweep.PAIRS].count(missing)
-    assert f"{missing}.sp: no such netlist" in report
-    assert "table +41.500 ps" in report and "table -18.700 ps" in report
+    report = report_of(build)
+    assert report.count(f"{AGED_CORNER}/{missing}.sp: no such netlist") == [
+        cell for cell, _ in sweep.PAIRS].count(missing)
+    assert report.count("no such netlist") == report.count(f"{AGED_CORNER}/{missing}.sp: no such netlist")
+    assert "table +49.300 ps" in report and "table -16.100 ps" in report
 
 
 def test_run_without_a_netlist_is_unusable(tmp_path):
-    shutil.copy(CASES / "tables.json", tables_file(tmp_path, SETUP_CELL))
-    write_hold_tables(tables_file(tmp_path, HOLD_CELL))
+    write_tables(tmp_path)
     assert sweep.run(tmp_path, SPEC) == 2
-    report = (tmp_path / "checks" / sweep.REPORT_NAME).read_text()
-    assert report.count("no such netlist") == len(sweep.PAIRS)
+    report = report_of(tmp_path)
+    assert report.count("no such netlist") == len(sweep.PAIRS) * len(sweep.CI_CORNERS)
     assert "table +41.500 ps" in report and "table -18.700 ps" in report
 
 

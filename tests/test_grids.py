@@ -316,3 +316,42 @@ def test_no_gate_point_equals_a_grid_or_probe_point():
     assert not {load for _, load in gate} & set(index_2)
     assert not {slew for slew, _ in gate} & {slew for probe in probes for slew, _ in probe}
     assert not {load for _, load in gate} & {load for probe in probes for _, load in probe}
+
+
+# Predictions
+
+def quadratic(slew, load):
+    return 0.03 + 0.2 * slew - 0.05 * slew * slew + 3.0 * load + 40.0 * load * load + 0.7 * slew * load
+
+
+def quadratic_table(slews, loads):
+    return Table(tuple(slews), tuple(loads), tuple(tuple(quadratic(s, c) for c in loads) for s in slews))
+
+
+@pytest.mark.parametrize("slew, load", [
+    (0.3, 0.004), (0.03, 0.0011), (1.2, 0.009), (1.4999, 0.0099), (0.6, 0.0006),
+])
+def test_prediction_is_exact_on_a_quadratic_off_the_grid(slew, load):
+    table = quadratic_table((0.01, 0.1, 0.5, 1.0, 1.5), (0.0005, 0.002, 0.005, 0.01))
+    predicted = grids.predict(table, slew, load)
+    print(f"slew {slew} load {load}: predicted {predicted:.9f}, surface {quadratic(slew, load):.9f}")
+    assert predicted == pytest.approx(quadratic(slew, load), abs=1e-12)
+
+
+def test_prediction_is_bilinear_on_two_by_two():
+    table = Table((0.0, 1.0), (0.0, 2.0), ((1.0, 3.0), (5.0, 11.0)))
+    assert grids.predict(table, 0.25, 0.5) == pytest.approx(1.0 + 0.25 * 4.0 + 0.25 * 2.0 + 0.25 * 0.25 * 4.0)
+
+
+@pytest.mark.parametrize("slew, load", [(0.005, 0.001), (1.6, 0.001), (0.1, 0.0004), (0.1, 0.011)])
+def test_prediction_outside_the_grid_raises(slew, load):
+    table = quadratic_table((0.01, 0.1, 0.5), (0.0005, 0.005, 0.01))
+    with pytest.raises(ValueError, match="outside the grid"):
+        grids.predict(table, slew, load)
+
+
+def test_prediction_weights_in_the_last_interval_take_the_last_three_values():
+    weights = grids.prediction_weights((0.01, 0.1, 0.5, 1.5), (0.0005, 0.01), 1.2, 0.006)
+    print(weights)
+    assert {row for row, _ in weights} == {1, 2, 3}
+    assert sum(weights.values()) == pytest.approx(1.0)

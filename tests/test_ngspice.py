@@ -201,3 +201,19 @@ def test_run_deck_syntax_error_raises(tmp_path):
 def test_run_deck_ignored_element_raises(tmp_path):
     with pytest.raises(NgspiceError, match="ignored a line"):
         run_case("ignored_element.sp", tmp_path)
+
+
+@pytest.mark.parametrize("line", [
+    "Warning from checkvalid: vector xcell.a_1108_47 is not available or has zero length.",
+    'Error: RHS "v(xcell.a_1108_47)" invalid',
+    "Error: &m2: no such variable.",
+])
+def test_failed_control_statement_raises(line):
+    with pytest.raises(ngspice.NgspiceError, match="a control statement failed"):
+        ngspice.parse_output(f"LAGWEAR_VALUE p0.value 1.0\n{line}\nLAGWEAR_DONE\n", "deck")
+
+
+def test_failed_measure_is_left_to_the_sentinel():
+    values = ngspice.parse_output("Error: measure  m1  trig(TARG) : out of interval\n"
+                                  "LAGWEAR_VALUE p0.value 1.0\nLAGWEAR_DONE\n", "deck")
+    assert values == {"p0.value": 1.0}

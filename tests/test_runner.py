@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from lagwear import characterise, deck, ngspice
+from lagwear import characterise, constraints, deck, ngspice
 from lagwear import runner as runners
 from test_characterise import conditions
 
@@ -142,46 +142,61 @@ def test_point_key_ignores_name_and_key(tmp_path, fake, setting):
 
 # Constraint walks
 
-def walk_point(index, start="previous", table="rise_constraint"):
+def walk_point(index, terms=(), table="rise_constraint"):
     return {"kind": "constraint", "cell": "cell", "corner": "corner", "arc": "D.CLK.setup_rising",
-            "table": table, "case": 0, "side": 0, "start": None if index == 0 else start,
+            "table": table, "case": 0, "side": 0, "id": f"w{index}",
+            "prediction": constraints.prediction(terms, 0.0, constraints.EXTRAPOLATED_STEP_NS),
             "related_slew_ns": 0.01, "constrained_slew_ns": 0.01 * (index + 1),
             "measures": [{"name": "value"}, {"name": "transients"}]}
 
 
-def test_walk_keys_follow_their_predecessor(tmp_path, fake, setting):
+def test_prediction_keys_follow_the_points_they_name(tmp_path, fake, setting):
     runner = runners.Runner(tmp_path / "build", jobs=1)
-    first, second = walk_point(0), walk_point(1)
+    first, second = walk_point(0), walk_point(1, [("w0", 1.0)])
+    keys = {}
     first["key"] = runner.point_key(setting, first, "constraint.sp.j2")
-    second["after"] = first["key"]
+    keys["w0"] = first["key"]
+    runners._name_terms(setting, second, keys)
     key = runner.point_key(setting, second, "constraint.sp.j2")
-    other = walk_point(0)
-    other["constrained_slew_ns"] = 0.5
-    second["after"] = runner.point_key(setting, other, "constraint.sp.j2")
-    assert runner.point_key(setting, second, "constraint.sp.j2") != key
+    other = walk_point(1, [("w0", 1.0)])
+    runners._name_terms(setting, other, {"w0": "another key"})
+    print(f"keys {key} and {runner.point_key(setting, other, 'constraint.sp.j2')}")
+    assert second["prediction"]["keys"] == [first["key"]]
+    assert runner.point_key(setting, other, "constraint.sp.j2") != key
 
 
-def test_walks_keep_order_and_start_after_a_cached_point():
-    points = [walk_point(index) for index in range(4)]
+def test_prediction_naming_a_later_point_is_refused(setting):
+    with pytest.raises(ValueError, match="names w3, which comes later or not at all"):
+        runners._name_terms(setting, walk_point(1, [("w3", 1.0)]), {"w0": "k0"})
+
+
+def test_walks_join_pending_points_and_fold_cached_ones_into_the_offset():
+    points = [walk_point(0), walk_point(1, [("w0", 1.0)]), walk_point(2, [("w1", 2.0), ("w0", -1.0)]),
+              walk_point(3), walk_point(4, [("w3", 1.0)])]
     for index, point in enumerate(points):
         point["key"] = f"k{index}"
-        if index:
-            point["after"] = f"k{index - 1}"
-    print("k1 is cached, so k2 starts from its value")
-    walks = runners._walks([points[0], points[2], points[3]], {"k1": {"value": 0.123}})
-    assert [[point["key"] for point in walk] for walk in walks] == [["k0"], ["k2", "k3"]]
-    assert walks[1][0]["start"] == 0.123 and walks[1][1]["start"] == "previous"
-    assert points[2]["start"] == "previous" and walks[1][0]["key"] == "k2"
+        point["prediction"]["keys"] = [f"k{int(name[1:])}" for name, _ in point["prediction"]["terms"]]
+    print("k0 is cached, so k1 folds its value into its offset and k2 keeps its term of k1")
+    walks = runners._walks(points[1:], {"k0": {"value": 0.123}})
+    assert [[point["key"] for point in walk] for walk in walks] == [["k1", "k2"], ["k3", "k4"]]
+    assert walks[0][0]["prediction"]["terms"] == [] and walks[0][0]["prediction"]["offset"] == 0.123
+    assert walks[0][1]["prediction"]["terms"] == [["w1", 2.0]]
+    assert walks[0][1]["prediction"]["offset"] == pytest.approx(-0.123)
+    assert points[1]["prediction"]["terms"] == [["w0", 1.0]] and walks[0][0]["key"] == "k1"
 
 
-def test_walk_without_its_predecessor_is_refused():
-    point = walk_point(1)
-    point.update(key="k1", after="k0")
-    with pytest.raises(ValueError, match="point before"):
+def test_walks_merge_where_a_point_names_two_walks():
+    points = [walk_point(0), walk_point(1), walk_point(2, [("w0", 1.0), ("w1", 1.0)])]
+    for index, point in enumerate(points):
+        point["key"] = f"k{index}"
+        point["prediction"]["keys"] = [f"k{int(name[1:])}" for name, _ in point["prediction"]["terms"]]
+    walks = runners._walks(points, {})
+    assert [[point["key"] for point in walk] for walk in walks] == [["k0", "k1", "k2"]]
+
+
+def test_walk_without_the_point_it_names_is_refused():
+    point = walk_point(1, [("w0", 1.0)])
+    point.update(key="k1")
+    point["prediction"]["keys"] = ["k0"]
+    with pytest.raises(ValueError, match="point w0 of a prediction is missing"):
         runners._walks([point], {})
-
-
-def test_walk_from_another_table_is_refused(tmp_path, fake, setting):
-    runner = runners.Runner(tmp_path / "build", jobs=1)
-    with pytest.raises(ValueError, match="another walk"):
-        runner.run([(setting, [walk_point(0), walk_point(1, table="fall_constraint")])])

@@ -35,7 +35,7 @@ def clock_gate_conditions(folder):
                                  ageing, kit.read_header())
 
 
-def hold_fall_point(setting):
+def hold_fall_point(setting, settled=True):
     for constraint in setting.cell.constraints:
         if constraint.key != ARC:
             continue
@@ -43,7 +43,7 @@ def hold_fall_point(setting):
             if case.table == TABLE:
                 assert (case.rule, case.output, case.level) == ("push_out", OUTPUT, 1)
                 return constraints.constraint_point(setting, constraint, case, 0, RELATED_SLEW_NS,
-                                                    CONSTRAINED_SLEW_NS)
+                                                    CONSTRAINED_SLEW_NS, settled=settled)
     raise KeyError(f"{CELL} has no {ARC} {TABLE}")
 
 
@@ -99,8 +99,8 @@ def measured(tmp_path_factory):
     print(f"runt pulse: value {value_ns * 1000:+.3f} ps from {transients} transients, "
           f"reference {reference_ns * 1000:.3f} ps, {seconds:.1f} CPU s", flush=True)
 
-    # Sweep fixed skews from above the value down
-    skews = sweep(setting, pulse_point(point), value_ns, folder)
+    # Sweep fixed skews from above the value down, each run from time zero
+    skews = sweep(setting, pulse_point(hold_fall_point(setting, settled=False)), value_ns, folder)
     return setting.vdd, value_ns, skews
 
 

@@ -23,12 +23,14 @@ DEFAULT_BUILD = REPO / "build"
 REPORT_NAME = "constraint_sweep.txt"
 TEMPLATE = "constraint_sweep.sp.j2"
 
-CORNER = "tt_025C_1v80_fresh"
 TABLE = "rise_constraint"
 
+# Corners of the CI sample's constraint tables
+CI_CORNERS = ("tt_025C_1v80_fresh", "tt_025C_1v80_10y", "tt_125C_1v80_fresh", "tt_125C_1v80_10y")
+
 # Sweep one (cell, arc) pair a pass rule, and the flip-flop's data hold, whose skew is
-# negative and whose output falls. Name only tables that the build keeps at this corner,
-# since it leaves out a table whose gate points miss.
+# negative and whose output falls. Name only tables that the build keeps at every corner
+# swept, since it leaves out a table whose gate points miss.
 PAIRS = (
     ("sky130_fd_sc_hd__dfrtp_4", "D.CLK.setup_rising"),
     ("sky130_fd_sc_hd__dfrtp_4", "D.CLK.hold_rising"),
@@ -41,6 +43,7 @@ CONSTRAINED_SLEW_NS = 0.01
 # Bound the time step at 2 ps, well under the bisection deck's own bound, so that a
 # value moved by the deck's step shows here as a crossing off the table value
 MAX_STEP_NS = 0.002
+PRINT_STEP_NS = 0.001
 
 # Skews from 8 ps below to 8 ps above the table value, in 1 ps steps
 STEP_NS = 0.001
@@ -86,8 +89,9 @@ class Skew:
 
 @dataclass(frozen=True)
 class Judgement:
-    """One table value against the crossing of its sweep."""
+    """One table value at one corner against the crossing of its sweep."""
     cell: str
+    corner: str
     arc: str
     rule: str | None
     table_ns: float | None
@@ -98,11 +102,11 @@ class Judgement:
 
     @property
     def name(self):
-        return f"{self.cell} {self.arc}"
+        return f"{self.cell} {self.corner} {self.arc}"
 
     @property
     def key(self):
-        return pending_key(self.cell, self.arc)
+        return pending_key(self.cell, self.corner, self.arc)
 
     @property
     def window_ns(self):
@@ -131,8 +135,8 @@ def _ps(ns):
     return f"{ns * PS_PER_NS:+.3f} ps"
 
 
-def pending_key(cell, arc):
-    return f"{PENDING_PREFIX}{cell}/{CORNER}/{arc}/{TABLE}"
+def pending_key(cell, corner, arc):
+    return f"{PENDING_PREFIX}{cell}/{corner}/{arc}/{TABLE}"
 
 
 def read_pending(path):
@@ -298,33 +302,54 @@ def crossing(skews):
     return before.skew_ns, after.skew_ns
 
 
-def judge(cell, arc, rule, table_ns, measured, rail, margin, factor):
+def judge(cell, corner, arc, rule, table_ns, measured, rail, margin, factor):
     """A table value against the sweep's crossing; an unusable sweep carries its problem."""
     skews = ()
     try:
         skews = tuple(judge_skews(rule, measured, rail, margin, factor))
         last_fail_ns, first_pass_ns = crossing(skews)
     except SweepError as error:
-        return Judgement(cell, arc, rule, table_ns, skews, problem=str(error))
-    return Judgement(cell, arc, rule, table_ns, skews, last_fail_ns, first_pass_ns)
+        return Judgement(cell, corner, arc, rule, table_ns, skews, problem=str(error))
+    return Judgement(cell, corner, arc, rule, table_ns, skews, last_fail_ns, first_pass_ns)
+
+
+# Corners
+
+def corner_names(text):
+    """Corner names from text separated by spaces or commas."""
+    return text.replace(",", " ").split()
+
+
+def spec_corners(spec_path, names):
+    """The spec's corners of names, in order; none, a repeat or an unknown name raises SweepError."""
+    names = list(names)
+    if not names:
+        raise SweepError("no corner named")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise SweepError(f"corner {', '.join(repeated)} named more than once")
+    try:
+        ageing = spec.load(spec_path)
+        return [ageing.corner(name) for name in names]
+    except (LagwearError, ValueError, OSError) as error:
+        raise SweepError(str(error)) from error
 
 
 # Deck
 
-def netlist_path(build, cell):
-    return Path(build) / CORNER / f"{cell}.sp"
+def netlist_path(build, corner, cell):
+    return Path(build) / corner / f"{cell}.sp"
 
 
-def tables_path(build, cell):
-    return Path(build) / "tables" / CORNER / f"{cell}.json"
+def tables_path(build, corner, cell):
+    return Path(build) / "tables" / corner / f"{cell}.json"
 
 
-def load_conditions(build, spec_path, cell):
-    """The build's conditions of one cell at the corner."""
-    netlist = netlist_path(build, cell)
+def load_conditions(build, corner, cell):
+    """The build's conditions of one cell at one of the spec's corners."""
+    netlist = netlist_path(build, corner.name, cell)
     if not netlist.is_file():
         raise SweepError(f"{_shown(netlist)}: no such netlist")
-    corner = spec.load(spec_path).corner(CORNER)
     return deck.Conditions(cells.load_cell(cell), corner, netlist, subckt_ports(netlist, cell),
                                    kit.read_header(), kit.read_cell(cell).max_capacitance)
 
@@ -347,7 +372,7 @@ def sweep_point(conditions, arc):
     """The catalogue case and the build's point of one arc's table at the two slews."""
     constraint, case = sweep_case(conditions.cell, arc)
     return case, constraints.constraint_point(conditions, constraint, case, 0, RELATED_SLEW_NS,
-                                              CONSTRAINED_SLEW_NS)
+                                              CONSTRAINED_SLEW_NS, settled=False)
 
 
 def edge_pwl(edge, skew_ns):
@@ -385,7 +410,8 @@ def render(conditions, point, skews_ns, title):
         temperature=conditions.corner.temperature_c, vdd=conditions.vdd,
         inputs=conditions.cell.inputs, outputs=conditions.cell.outputs, pwl=pwl, loads=point["loads"],
         ports=conditions.ports, cell=conditions.cell.name, saved=point["saved"], edge_pin=edge["pin"],
-        runs=runs, probes=probes(point), step=point["step"], stop=point["stop"], max_step=deck.seconds(MAX_STEP_NS))
+        runs=runs, probes=probes(point), step=deck.seconds(PRINT_STEP_NS), stop=point["stop"],
+        max_step=deck.seconds(MAX_STEP_NS))
 
 
 def measured_runs(values, point, skews_ns):
@@ -417,28 +443,30 @@ def judging_limits(conditions, case):
 def check_arc(conditions, case, point, table_ns, run_dir):
     """Sweep one arc's table value and judge it."""
     cell = conditions.cell.name
+    corner = conditions.corner.name
     arc = point["arc"]
     skews_ns = skews_around(table_ns)
-    title = f"constraint_sweep {cell} {arc} {TABLE} at {CORNER}"
-    print(f"constraint sweep: {cell} {arc} {TABLE} ({case.rule}), table {_ps(table_ns)}, "
+    title = f"constraint_sweep {cell} {corner} {arc} {TABLE}"
+    print(f"constraint sweep: {cell} {corner} {arc} {TABLE} ({case.rule}), table {_ps(table_ns)}, "
           f"{len(skews_ns)} transients", flush=True)
     values = ngspice.run_deck(render(conditions, point, skews_ns, title), run_dir, "deck", label=title)
     rail, margin, factor = judging_limits(conditions, case)
-    return judge(cell, arc, case.rule, table_ns, measured_runs(values, point, skews_ns), rail, margin, factor)
+    return judge(cell, corner, arc, case.rule, table_ns, measured_runs(values, point, skews_ns),
+                 rail, margin, factor)
 
 
-def sweep_pair(build, results, spec_path, cell, arc):
-    """Sweep one pair in its own cell's conditions; a failure is a judgement with its problem."""
+def sweep_pair(build, results, corner, cell, arc):
+    """Sweep one pair at one corner in its own cell's conditions; a failure is a judgement with its problem."""
     table_ns, rule = None, None
     try:
-        table_ns = table_value(tables_path(results, cell), arc)
-        conditions = load_conditions(build, spec_path, cell)
+        table_ns = table_value(tables_path(results, corner.name, cell), arc)
+        conditions = load_conditions(build, corner, cell)
         case, point = sweep_point(conditions, arc)
         rule = case.rule
-        run_dir = build / "runs" / "constraint_sweep" / cell / arc
+        run_dir = build / "runs" / "constraint_sweep" / corner.name / cell / arc
         return check_arc(conditions, case, point, table_ns, run_dir)
     except (LagwearError, ValueError, OSError, jinja2.TemplateError) as error:
-        return Judgement(cell, arc, rule, table_ns, problem=str(error))
+        return Judgement(cell, corner.name, arc, rule, table_ns, problem=str(error))
 
 
 # Report
@@ -484,14 +512,19 @@ def verdict_line(judgements, listed=frozenset()):
     return "Result: FAIL, " + "; ".join(parts)
 
 
+def heading(judgement):
+    shown = "no value" if judgement.table_ns is None else _ps(judgement.table_ns)
+    return f"{judgement.name} {TABLE} ({judgement.rule or 'rule not read'}), table {shown}"
+
+
 def report_text(lines, judgements, listed=frozenset()):
     rail = f"{deck.RAIL_FRACTION:.0%} of VDD of its rail"
     resolution = f"{RESOLUTION_NS * PS_PER_NS:g} ps"
     pairs = " and ".join(f"{arc} of {cell}" for cell, arc in PAIRS)
     description = (
         "The build finds each constraint value by a bisection inside an ngspice control loop. "
-        f"This check takes one {TABLE} value a pass rule, {pairs}, and runs plain transients at {CORNER} "
-        f"instead, with both slews at {RELATED_SLEW_NS} ns and "
+        f"This check takes one {TABLE} value a pass rule, {pairs}, and runs plain transients at each corner "
+        f"below instead, with both slews at {RELATED_SLEW_NS} ns and "
         f"the constrained edge at fixed skews from {STEPS_EACH_SIDE} ps below to {STEPS_EACH_SIDE} ps above "
         f"the table value in {STEP_NS * PS_PER_NS:g} ps steps, plus a far skew of {FAR_NS} ns that must pass. "
         "The stimulus, load, thresholds and measures come from the build's constraint_point, so a fault "
@@ -502,26 +535,28 @@ def report_text(lines, judgements, listed=frozenset()):
         "the far skew by no more than the kit's violation_delay_degrade_pct. "
         f"A hold_level skew passes where the output stays within {rail} from the related edge to the end "
         "of the run. The sweep must change from fail to pass exactly once, and the table value must lie "
-        f"from {resolution} below the last failing skew to {resolution} above the first passing skew.")
+        f"from {resolution} below the last failing skew to {resolution} above the first passing skew. "
+        "Each value takes one line below, and the skews follow for each value outside its window or not judged.")
     body = [
         "Constraint values by a skew sweep, generated by lagwear.checks.constraint_sweep",
         "",
         *textwrap.wrap(description, REPORT_WIDTH),
         "",
         *lines,
+        "",
+        *(judgement.line() for judgement in judgements),
     ]
+
+    # List the skews of each value that does not pass
     for judgement in judgements:
-        body.append("")
-        shown = "no value" if judgement.table_ns is None else _ps(judgement.table_ns)
-        body.append(f"{judgement.name} {TABLE} ({judgement.rule or 'rule not read'}), table {shown}")
-        body.extend(f"  {skew.line()}" for skew in judgement.skews)
-        body.append(judgement.line())
+        if judgement.status != "pass":
+            body.extend(["", heading(judgement), *(f"  {skew.line()}" for skew in judgement.skews)])
     body.extend(["", verdict_line(judgements, listed)])
     return "\n".join(body) + "\n"
 
 
-def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None, results=None) -> int:
-    """Sweep each arc, write the report and return the exit status: 0 pass, 1 miss, 2 unusable.
+def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None, results=None, corners=CI_CORNERS) -> int:
+    """Sweep each arc at each corner, write the report and return the exit status: 0 pass, 1 miss, 2 unusable.
 
     With a pending list, a miss that the list names is reported and passes, and a
     row whose value now lies within its window fails. results is the folder
@@ -531,20 +566,25 @@ def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None, results=
     results = build if results is None else Path(results)
     try:
         listed = read_pending(pending_path) if pending_path else set()
+        swept = spec_corners(spec_path, corners)
     except SweepError as error:
         print(f"constraint sweep: Result: FAIL, {error}", flush=True)
         return 2
-    print(f"constraint sweep: {len(PAIRS)} arcs at {CORNER}, slews {RELATED_SLEW_NS} and {CONSTRAINED_SLEW_NS} ns",
-          flush=True)
-    lines = []
-    for cell, _ in PAIRS:
-        lines += [f"Netlist: {_shown(netlist_path(build, cell))}", f"Tables: {_shown(tables_path(results, cell))}"]
+    names = [corner.name for corner in swept]
+    runs = [(corner, cell, arc) for corner in swept for cell, arc in PAIRS]
+    jobs = min(len(runs), usable_cores())
+    print(f"constraint sweep: {len(PAIRS)} arcs at {len(swept)} corner{'' if len(swept) == 1 else 's'} "
+          f"({', '.join(names)}), slews {RELATED_SLEW_NS} and {CONSTRAINED_SLEW_NS} ns, "
+          f"{len(runs)} runs on {jobs} core{'' if jobs == 1 else 's'}", flush=True)
+    lines = [f"Corners: {', '.join(names)}",
+             f"Netlists: {_shown(netlist_path(build, 'CORNER', 'CELL'))}",
+             f"Tables: {_shown(tables_path(results, 'CORNER', 'CELL'))}"]
 
-    # Sweep the pairs side by side, one ngspice run each
-    jobs = min(len(PAIRS), usable_cores())
+    # Sweep every pair at every corner side by side, one ngspice run a core
     judgements = joblib.Parallel(n_jobs=jobs, prefer="threads")(
-        joblib.delayed(sweep_pair)(build, results, spec_path, cell, arc) for cell, arc in PAIRS)
+        joblib.delayed(sweep_pair)(build, results, corner, cell, arc) for corner, cell, arc in runs)
     for judgement in judgements:
+        print(f"constraint sweep: {heading(judgement)}", flush=True)
         for skew in judgement.skews:
             print(f"constraint sweep:   {skew.line()}", flush=True)
         print(f"constraint sweep: {judgement.line()}", flush=True)
@@ -562,13 +602,16 @@ def run(build=DEFAULT_BUILD, spec_path=DEFAULT_SPEC, pending_path=None, results=
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m lagwear.checks.constraint_sweep",
-        description="Sweep the skew of one constraint value a pass rule by plain transients.")
+        description="Sweep the skew of one constraint value a pass rule by plain transients at each corner.")
     parser.add_argument("--build", default=str(DEFAULT_BUILD), help="build folder")
     parser.add_argument("--spec", default=str(DEFAULT_SPEC), help="ageing specification TOML")
     parser.add_argument("--pending", default=None, help="pending list whose rows excuse named misses")
     parser.add_argument("--results", default=None, help="folder holding the tables folder (default: BUILD)")
+    parser.add_argument("--corners", default=" ".join(CI_CORNERS),
+                        help="corner names, separated by spaces or commas (default: the four CI corners)")
     arguments = parser.parse_args(argv)
-    return run(arguments.build, arguments.spec, arguments.pending, arguments.results)
+    return run(arguments.build, arguments.spec, arguments.pending, arguments.results,
+               corner_names(arguments.corners))
 
 
 if __name__ == "__main__":

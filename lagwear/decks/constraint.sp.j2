@@ -2,6 +2,7 @@
 .lib "{{ models }}" tt
 .option scale=1e-6
 .include "{{ netlist }}"
+.option {{ options }}
 .temp {{ temperature }}
 
 * Supplies
@@ -18,71 +19,188 @@ V{{ pin }} {{ pin }} 0 PWL(0 0 1e-9 0)
 CLOAD_{{ pin }} {{ pin }} 0 1e-15
 {% endfor -%}
 XCELL {{ ports | join(' ') }} {{ cell }}
-
+{% if nets %}
+* Initial conditions of a settled state, set by alterparam before each run from it
+{% for net in nets -%}
+.param {{ net.parameter }}=0
+{% endfor -%}
+{% for net in nets -%}
+.ic {{ net.node }}={ {{- net.parameter -}} }
+{% endfor -%}
+{% endif %}
 * Vectors made by let belong to the current plot and go with destroy, so the
 * search state lives in the const plot. Each transient's measures are copied
 * there, into vectors that exist before the copy, since let makes no new
 * vector in another plot.
 .control
 set noaskquit
-let previous = 0
-{% for point in points %}
+{% for state in states -%}
+{% set number = loop.index -%}
+let settled{{ number }} = 0
+{% for net in nets -%}
+let st{{ number }}_{{ loop.index }} = -1e30
+{% endfor -%}
+{% endfor -%}
+{% for net in nets -%}
+let op{{ loop.index }} = -1e30
+{% endfor -%}
+let settled_at = -1e30
+{% for reference in references -%}
+let ref{{ loop.index }} = 0
+{% endfor -%}
+{% for point, plan in points -%}
+let v_{{ point.name }} = 0
+{% endfor -%}
+{% for point, plan in points %}
 {%- set bracket = point.bracket -%}
 {%- set judge = point.judge -%}
 {%- set edge = point.edge -%}
-{%- set place = point.place %}
+{%- set place = point.place -%}
+{%- set tran = point.tran -%}
+{%- set prediction = point.prediction %}
 * point {{ point.name }}: {{ point.arc }} {{ point.table }} side {{ point.side }}
+let transients = 0
+{%- if plan.settle %}
+{%- set number = states.index(plan.settle.id) + 1 %}
+
+* Settle state {{ plan.settle.id }} from the plain operating point of its first vector
+{% for pin, wave in plan.settle.waves.items() -%}
+alter @V{{ pin }}[pwl] = [ {{ wave }} ]
+{% endfor -%}
+{% for pin, load in plan.settle.loads.items() -%}
+alter CLOAD_{{ pin }} {{ load }}
+{% endfor -%}
+{% for net in nets -%}
+let op{{ loop.index }} = -1e30
+{% endfor -%}
+let settled_at = -1e30
+save {% for net in nets %}{{ net.node }} {% endfor %}
+op
+{% for net in nets -%}
+let const.op{{ loop.index }} = {{ net.node }}
+{% endfor -%}
+setplot const
+destroy all
+{% for net in nets -%}
+alterparam {{ net.parameter }} = $&op{{ loop.index }}
+{% endfor -%}
+reset
+{% for pin, wave in plan.settle.waves.items() -%}
+alter @V{{ pin }}[pwl] = [ {{ wave }} ]
+{% endfor -%}
+{% for pin, load in plan.settle.loads.items() -%}
+alter CLOAD_{{ pin }} {{ load }}
+{% endfor -%}
+let loads_wrong = 0
+{% for pin, load in plan.settle.loads.items() -%}
+let load = @CLOAD_{{ pin }}[capacitance]
+if abs(load - {{ load }}) > 1e-21
+  let loads_wrong = 1
+end
+{% endfor -%}
+save {% for net in nets %}{{ net.node }} {% endfor %}
+tran {{ tran.step }} {{ plan.settle.settled }}{{ tran.bound }}
+let const.settled_at = time[length(time) - 1]
+{% for net in nets -%}
+let const.st{{ number }}_{{ loop.index }} = {{ net.node }}[length(time) - 1]
+{% endfor -%}
+setplot const
+destroy all
+let transients = 1
+
+* Refuse a settled run that ended early or left a value unread
+let unread = 0
+{% for net in nets -%}
+if op{{ loop.index }} = -1e30 or st{{ number }}_{{ loop.index }} = -1e30
+  let unread = 1
+end
+{% endfor -%}
+if abs(settled_at - {{ plan.settle.settled }}) > 1e-15 or unread = 1 or loads_wrong = 1
+  echo LAGWEAR_FAIL {{ point.name }}.settle
+else
+  let settled{{ number }} = 1
+end
+{%- endif %}
+{%- if plan.apply %}
+{%- set number = states.index(plan.apply) + 1 %}
+
+* Start from state {{ plan.apply }}
+{% for net in nets -%}
+alterparam {{ net.parameter }} = $&st{{ number }}_{{ loop.index }}
+{% endfor -%}
+reset
+{%- endif %}
 {% for pin, pwl in point.pwl.items() if pin != place.related_pin -%}
 alter @V{{ pin }}[pwl] = [ {{ pwl }} ]
 {% endfor -%}
 {% for pin in outputs -%}
 alter CLOAD_{{ pin }} {{ point.loads[pin] }}
 {% endfor -%}
+
+* Read each load back, since a reset puts every altered value back
+let loads_wrong = 0
+{% for pin in outputs -%}
+let load = @CLOAD_{{ pin }}[capacitance]
+if abs(load - {{ point.loads[pin] }}) > 1e-21
+  let loads_wrong = 1
+end
+{% endfor -%}
+if loads_wrong = 1
+  echo LAGWEAR_FAIL {{ point.name }}.load
+end
 save {{ point.saved | join(' ') }}
 compose edge_wave values {{ edge.wave }}
 compose related_wave values {{ place.related_wave }}
 {% for probe in point.probes -%}
 let {{ probe.vector }} = -1e30
 {% endfor %}
-* Open the bracket
+* Open the bracket at the prediction
 let reach = {{ bracket.reach }}
-{% if point.start is none -%}
-let origin = 0
+let origin = {{ "%.6e" | format(prediction.offset * 1e-9) }}
+{%- for name, weight in plan.terms %} + ({{ "%.9g" | format(weight) }}) * v_{{ name }}{% endfor %}
+if origin < -reach
+  let origin = -reach
+end
+if origin > reach
+  let origin = reach
+end
+let distance = {{ "%.6e" | format(prediction.step * 1e-9) }}
 let low = -reach
 let high = reach
-{% else -%}
-{% if point.start == "previous" -%}
-let origin = previous
-{% else -%}
-let origin = {{ "%.6e" | format(point.start * 1e-9) }}
-{% endif -%}
-let low = origin - {{ bracket.half_width }}
-let high = origin + {{ bracket.half_width }}
-if low < -reach
-  let low = -reach
-end
-if high > reach
-  let high = reach
-end
-{% endif -%}
-let reference = 0
+let low_known = 0
 let high_known = 0
 let pushes = 0
 let halvings = 0
-let transients = 0
+let next = origin
+let stage = 1
+{%- if point.reference %}
+{%- set reference = references.index(point.reference.id) + 1 %}
+let reference = ref{{ reference }}
+if reference = 0
+  let stage = 0
+end
+{%- endif %}
+{%- if point.state %}
+if settled{{ states.index(point.state.id) + 1 }} = 0
+  echo LAGWEAR_FAIL {{ point.name }}.state
+  let stage = 5
+end
+{%- endif %}
 
-* Stages: 0 reference, 1 low end, 2 high end, 3 bisection, 4 done, 5 error
-let stage = {{ 0 if point.rule == "push_out" else 1 }}
+* Stages: 0 reference, 1 predicted skew, 2 a step or push from it, 3 bisection, 4 done, 5 error
 while stage < 4
   let judged = stage
+  let edge_ramp = {{ edge.ramp }}
+  let edge_lead = {{ place.edge_lead }}
   if judged = 0
     let skew = reach
+{%- if point.reference %}
+    let edge_ramp = {{ point.reference.ramp }}
+    let edge_lead = {{ point.reference.lead }}
+{%- endif %}
   end
-  if judged = 1
-    let skew = low
-  end
-  if judged = 2
-    let skew = high
+  if judged = 1 or judged = 2
+    let skew = next
   end
   if judged = 3
     let skew = (low + high) / 2
@@ -91,13 +209,13 @@ while stage < 4
   * Start the earlier edge as the set-up sequence ends
   let offset = ({{ edge.sign }}) * skew
   let related_crossing = {{ place.settled }} + {{ place.related_lead }}
-  if {{ place.edge_lead }} - offset > {{ place.related_lead }}
-    let related_crossing = {{ place.settled }} + {{ place.edge_lead }} - offset
+  if edge_lead - offset > {{ place.related_lead }}
+    let related_crossing = {{ place.settled }} + edge_lead - offset
   end
   let related_wave[{{ place.related_index }}] = related_crossing - {{ place.related_lead }}
   let related_wave[{{ place.related_index + 2 }}] = related_wave[{{ place.related_index }}] + {{ place.related_ramp }}
-  let edge_wave[{{ edge.index }}] = related_crossing + offset - {{ place.edge_lead }}
-  let edge_wave[{{ edge.index + 2 }}] = edge_wave[{{ edge.index }}] + {{ edge.ramp }}
+  let edge_wave[{{ edge.index }}] = related_crossing + offset - edge_lead
+  let edge_wave[{{ edge.index + 2 }}] = edge_wave[{{ edge.index }}] + edge_ramp
   alter @V{{ place.related_pin }}[pwl] = related_wave
   alter @V{{ edge.pin }}[pwl] = edge_wave
 
@@ -109,7 +227,7 @@ while stage < 4
   let end_time = stop_time - {{ place.end_margin }}
   let from_time = related_wave[{{ place.related_index }}]
   let transients = transients + 1
-  tran {{ point.step }} $&stop_time 0 {{ point.max_step }}
+  tran {{ tran.step }} $&stop_time{{ tran.bound }}
 {% for probe in point.probes %}
   let {{ probe.vector }} = -1e30
   meas tran {{ probe.vector }} {{ probe.deck_text }}
@@ -167,47 +285,51 @@ while stage < 4
   * Move the bracket
   if stage < 5
     if judged = 0
+{%- if point.reference %}
+      let ref{{ references.index(point.reference.id) + 1 }} = reference
+{%- endif %}
       let stage = 1
-      if high = reach
-        let high_known = 1
-      end
     end
-    if judged = 1
+    if judged = 1 or judged = 2
       if passed = 1
-        let high = low
+        let high = skew
         let high_known = 1
-        if pushes < {{ bracket.pushes }} and low > -reach
-          let low = origin - 2 * (origin - low)
-          if low < -reach
-            let low = -reach
-          end
-          let pushes = pushes + 1
-        else
-          echo LAGWEAR_FAIL {{ point.name }}.bracket
-          let stage = 5
-        end
       else
-        if high_known = 1
-          let stage = 3
-        else
-          let stage = 2
-        end
+        let low = skew
+        let low_known = 1
       end
-    end
-    if judged = 2
-      if passed = 1
+      if high_known = 1 and low_known = 1
         let stage = 3
       else
-        let low = high
-        if pushes < {{ bracket.pushes }} and high < reach
-          let high = origin + 2 * (high - origin)
-          if high > reach
-            let high = reach
-          end
+        * Step away from the prediction, push by doubling the distance, then try the reach
+        if judged = 2
           let pushes = pushes + 1
+          let distance = 2 * distance
+          if pushes > {{ bracket.pushes }}
+            let distance = 2 * reach
+          end
+        end
+        if high_known = 1
+          let next = origin - distance
+          if next < -reach
+            let next = -reach
+          end
+          if skew = -reach
+            echo LAGWEAR_FAIL {{ point.name }}.bracket
+            let stage = 5
+          end
         else
-          echo LAGWEAR_FAIL {{ point.name }}.bracket
-          let stage = 5
+          let next = origin + distance
+          if next > reach
+            let next = reach
+          end
+          if skew = reach
+            echo LAGWEAR_FAIL {{ point.name }}.bracket
+            let stage = 5
+          end
+        end
+        if stage < 5
+          let stage = 2
         end
       end
     end
@@ -227,16 +349,18 @@ while stage < 4
   end
 end
 
-* Report the passing end
+* Report the passing end, rounded up to 0.01 ps so that the printed value and a
+* later point's prediction from it agree in every digit
 if stage = 4
-  let value = high * 1e9
+  let kept = ceil(high * 1e14) / 1e14
+  let value = kept * 1e9
   echo LAGWEAR_VALUE {{ point.name }}.value $&value
   echo LAGWEAR_VALUE {{ point.name }}.transients $&transients
 {%- if point.rule == "push_out" %}
   let reference = reference * 1e9
   echo LAGWEAR_VALUE {{ point.name }}.reference $&reference
 {%- endif %}
-  let previous = high
+  let v_{{ point.name }} = kept
 end
 {% endfor %}
 echo LAGWEAR_DONE

@@ -51,6 +51,7 @@ Without `--scheduler` the decks run on local threads, one a usable core. A sched
 | `make constraint-sweep-lib` | the same on the full build |
 | `make bench` | builds everything from an empty cache and reports transients, model loads and CPU time per cell and corner |
 | `make sweep` | runs the Id-Vg check of the shift mechanism |
+| `make numerics` | compares constraint values at the production settings with a reference run at a 1 ps step bound, over the points listed in `lagwear/checks/constraint_numerics.toml`, and writes `doc/constraint_numerics.md` |
 | `make check` | runs the ageing order, library name and capacitance checks on the sample |
 | `make signoff` | builds everything, runs the gate, the ageing order checks and the constraint sweep on it and then `signoff run signoff/lagwear.toml` |
 | `make test` | runs pytest |
