@@ -17,11 +17,12 @@ CORNERS := tt_025C_1v80_fresh tt_025C_1v80_1y tt_025C_1v80_10y \
            tt_125C_1v80_fresh tt_125C_1v80_1y tt_125C_1v80_10y
 
 # The CI sample keeps the flip-flop with reset and the clock gate at the four CI
-# corners, with their constraint tables.
+# corners. It builds their constraint tables at one corner only, since at four
+# corners they would not fit the CI budget.
 SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
 SAMPLE_CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
-SAMPLE_CONSTRAINT_CORNERS := $(SAMPLE_CORNERS)
+SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh
 
 # Cells whose setup, hold, recovery and removal tables the full build makes
 CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
@@ -83,7 +84,7 @@ check-lib: venv
 
 # Second simulation of one constraint value per pass rule, on the sample and on the full build
 constraint-sweep: venv
-	$(PYTHON) -m lagwear.checks.constraint_sweep --results build/sample --corners "$(SAMPLE_CORNERS)" \
+	$(PYTHON) -m lagwear.checks.constraint_sweep --results build/sample --corners "$(SAMPLE_CONSTRAINT_CORNERS)" \
 	    --pending signoff/pending
 
 constraint-sweep-lib: venv

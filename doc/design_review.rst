@@ -95,10 +95,10 @@ the table names the row of ``signoff/pending`` that lists the part.
      - Each deck holds points of one cell and corner and loads the models
        once. The runner splits a cell and corner into equal decks of at least
        30 points only where more cores would otherwise idle. The constraint
-       search is a bisection inside the deck, and each later point of a walk
-       starts from the previous value with a bracket of plus and minus 32 ps
-       (``lagwear/constraints.py``,
-       ``tests/test_constraints.py::test_walk_and_pushes_use_their_counts``).
+       search is a bisection inside the deck that opens at a prediction from
+       the neighbouring values, and each run starts from the case's settled
+       state (E1 to E9, ``lagwear/constraints.py``,
+       ``tests/test_constraints.py::test_predictions_pushes_and_shared_runs_use_their_counts``).
        Windows are sized per point. ``make ci`` prints each stage's time
        through ``tools/timed``, and a build prints its transients, model loads
        and time. The sample was cut to dfrtp_4 and dlclkp_4, with constraint
@@ -333,11 +333,12 @@ Its findings are K1 to K7.
      - No target ran the skew sweep on a built table.
      - high
      - Run the sweep on the full build.
-     - ``make constraint-sweep`` sweeps the CI sample's tables in CI, and
-       ``make constraint-sweep-lib``, part of ``make signoff``, sweeps the full
-       build's, both at tt_025C_1v80_fresh. In ``make signoff`` at 83a3954 it
-       passed, with dfrtp_4's setup and data hold values inside their windows
-       and dlclkp_4's hold value outside and listed (K11).
+     - ``make constraint-sweep`` sweeps the CI sample's tables in CI at the
+       corner where the sample holds them, and ``make constraint-sweep-lib``,
+       part of ``make signoff``, sweeps the full build's at all six corners
+       (``--corners``). On a sample built with constraint tables at the four
+       CI corners (``lagwear lib --constraint-corners`` with the four, at
+       fc63d1f), all 12 values lay inside their windows.
    * - K3
      - A constraint table whose probes still miss after three rounds left the
        library quietly, and the gate could not see it.
@@ -365,25 +366,26 @@ Its findings are K1 to K7.
      - Keep earlier points' keys and start added points from the nearest
        earlier grid value.
      - ``Cell.constraint_walks`` in ``lagwear/build.py`` and
-       ``tests/test_runner.py::test_walks_keep_order_and_start_after_a_cached_point``.
+       ``tests/test_runner.py::test_walks_join_pending_points_and_fold_cached_ones_into_the_offset``.
+       An added point is predicted from the earlier grid and the probes (E6).
    * - K6
      - The 10 ps step bound was checked at slews of 0.5 and 1.5 ns only. At
        0.01 ns one value moved by 0.98 ps.
      - low
      - State the measured worst.
-     - The bound is now 20 ps (K8 to K11).
-       ``tests/test_constraints.py::test_dfrtp_setup_rise_point`` runs a
-       dfrtp_4 point at 0.01 ns slews with a 20 ps and a 2 ps bound and holds
-       the two values within 2 ps. The comparison of both bounds over more points was
-       not recorded with its command and commit, so no measured worst is
-       stated.
+     - ``make numerics`` measures the error of every listed point at the
+       production settings against a reference run at a 1 ps bound, and
+       ``PRODUCTION`` in ``lagwear/constraints.py`` states the worst
+       (``doc/constraint_numerics.md``).
+       ``tests/test_constraints.py::test_production_settings_stay_within_half_a_picosecond``
+       holds two dfrtp_4 points to the reference in CI.
    * - K7
      - The bisection stopped at a bracket of exactly 0.5 ps, where the
        requirement says under 0.5 ps.
      - low
      - Stop strictly under 0.5 ps.
      - ``lagwear/constraints.py`` and
-       ``tests/test_constraints.py::test_walk_and_pushes_use_their_counts``.
+       ``tests/test_constraints.py::test_bracket_model_counts``.
 
 Review of the faster constraint engine
 --------------------------------------
@@ -435,14 +437,14 @@ bounds, and read the deck and the tests. Its findings are K8 to K11.
      - Give the sweep its own 2 ps step, and a hold arc of a cell with a data
        step.
      - The sweep runs at a 2 ps bound
-       (``tests/test_constraint_sweep.py::test_deck_runs_one_transient_a_skew``).
-       It places dlclkp_4's hold value on the safe side of the crossing,
-       outside its 0.5 ps window, on the CI sample and on the full build
-       (``make signoff`` at 83a3954), and that miss stands in
-       ``signoff/pending`` with its values. dfrtp_4's ``D.CLK.hold_rising`` is
-       swept as well, a hold with a data step whose output falls
+       (``tests/test_constraint_sweep.py::test_deck_runs_one_transient_a_skew``)
+       and from time zero through the set-up sequence, while the bisection
+       starts from the settled state, so the two share the case but not the
+       route. dfrtp_4's ``D.CLK.hold_rising`` is swept as well, a hold with a
+       data step whose output falls
        (``tests/test_constraint_sweep.py::test_data_hold_pair_pushes_q_out``).
-       The sweep still shares the set-up sequence with the bisection.
+       dlclkp_4's hold value, which the 20 ps engine placed outside its
+       window, lies inside it with the settled-state engine.
 
 Review of the settled-state engine
 ----------------------------------

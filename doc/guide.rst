@@ -281,15 +281,19 @@ grids, with an absolute bound of 5 ps. Their gate points run once, after the
 last round. ``make lib`` builds the constraint tables of the six sequential
 cells (``CONSTRAINT_CELLS``) at every corner, and ``make gate-lib`` judges them
 with the delay tables. ``make bench`` reports the constraint points of each
-cell and corner with their transients and CPU time per point.
+cell and corner with their transients and CPU time per point. The CI sample
+builds the constraint tables of dfrtp_4 and dlclkp_4 at tt_025C_1v80_fresh
+only (``SAMPLE_CONSTRAINT_CORNERS``), since at the four CI corners they would
+not fit the CI budget (``plan:constraints:ci_sample``).
 
 ``make constraint-sweep`` simulates one table value per pass rule again, and
 dfrtp_4's data hold as well, as a row of plain transients at skews 1 ps apart
-around the value, with a 2 ps time step and a fixed window of 2 ns either side
-of the related edge. It passes when
-the rule changes from fail to pass within 0.5 ps of the table value, or when
-``signoff/pending`` names the miss. ``make constraint-sweep-lib`` does the same
-on the full build's tables, and ``make signoff`` runs it.
+around the value, each run from time zero with a 2 ps time step and a fixed
+window of 2 ns either side of the related edge. It runs at every corner where
+the sample holds constraint tables, and ``make constraint-sweep-lib`` at every
+corner of the full build, which ``make signoff`` runs. A value passes when the
+rule changes from fail to pass within 0.5 ps of it, or when ``signoff/pending``
+names the miss.
 
 ==============  =====================================  ==========================================
 Rule            Cell and arc                           Table
