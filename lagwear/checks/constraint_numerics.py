@@ -175,7 +175,7 @@ def report_text(rows, costs, command, commit):
         f"{constraints.REFERENCE.reltol:g}. The error is the distance from the reference, and the "
         f"production settings may reach {LIMIT_NS * 1000:g} ps.",
         "",
-        "| Settings | Route | Worst error (ps) | Worst point | CPU s a transient |",
+        "| Settings | Route | Worst error (ps) | Worst point | CPU s a transient, model loads included |",
         "|---|---|---|---|---|",
     ]
     for name in [*names, "reference"]:
