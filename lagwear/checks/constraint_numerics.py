@@ -226,7 +226,7 @@ def run(points_path, out_path, jobs=None, spec_path=DEFAULT_SPEC, command="make 
     points = load_points(points_path)
     ageing = spec.load(spec_path)
     header = kit.read_header()
-    folder = Path(out_path).resolve().parent / "numerics"
+    folder = REPO / "build" / "checks" / "numerics"
     jobs = jobs or usable_cores()
 
     # Gather the cases and sides of each cell and corner
