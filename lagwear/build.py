@@ -160,11 +160,6 @@ def kit_constraint_grid(kit_cell, constraint, table):
     return tuple(grid.index_1), tuple(grid.index_2)
 
 
-def _below(axis, value):
-    """The grid value at the low end of the interval that holds value."""
-    return axis[min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)]
-
-
 def largest_constraints(points, results):
     """Per (arc, table, related slew, constrained slew): the largest value over cases and sides, in ns."""
     largest = {}
