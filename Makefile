@@ -28,7 +28,8 @@ SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh
 CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
                     sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2
 
-.PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep constraint-sweep-lib sweep numerics check test signoff signoff-sample ci clean
+.PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep constraint-sweep-lib \
+        playback playback-lib sweep numerics check test signoff signoff-sample ci clean
 
 all: lib
 
@@ -46,13 +47,14 @@ extract: venv
 	    test -f build/extracted/$$cell.spice || signoff extract signoff/lagwear.toml $$cell || exit 1; \
 	done
 
-# Characterise and merge per corner
+# Characterise, merge per corner and write the Verilog models
 lib: extract
 	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC) \
 	    --constraints "$(CONSTRAINT_CELLS)" $(CLUSTER)
 	@for corner in $(CORNERS); do \
 	    $(LAGWEAR) merge build/liberty/$$corner.lib build/liberty/$$corner/*.lib || exit 1; \
 	done
+	$(LAGWEAR) verilog --cells "$(CELLS)" --corners "$(CORNERS)"
 
 # Keep the sample's tables and Liberty files in build/sample, apart from the full build's
 sample: extract
@@ -61,6 +63,7 @@ sample: extract
 	@for corner in $(SAMPLE_CORNERS); do \
 	    $(LAGWEAR) merge build/sample/$$corner.lib $(foreach cell,$(SAMPLE_CELLS),build/sample/liberty/$$corner/$(cell).lib) || exit 1; \
 	done
+	$(LAGWEAR) verilog --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --out build/sample
 
 # Time every cell and corner from an empty cache
 bench: extract
@@ -90,9 +93,20 @@ constraint-sweep: venv
 constraint-sweep-lib: venv
 	$(PYTHON) -m lagwear.checks.constraint_sweep --corners "$(CORNERS)" --pending signoff/pending
 
+# Play back the Verilog models' path delays in Icarus Verilog against ngspice
+playback: venv
+	$(PYTHON) -m lagwear.checks.playback --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --out build/sample
+
+playback-lib: venv
+	$(PYTHON) -m lagwear.checks.playback --cells "$(CELLS)" --corners "$(CORNERS)"
+
 # Refresh the committed samples from a sample build
 samples: sample
-	@for corner in $(SAMPLE_CORNERS); do cp build/sample/$$corner.lib lib/sample/$$corner.lib; done
+	@for corner in $(SAMPLE_CORNERS); do \
+	    cp build/sample/$$corner.lib lib/sample/$$corner.lib; \
+	    mkdir -p lib/sample/verilog/$$corner; \
+	    cp build/sample/verilog/$$corner/*.v lib/sample/verilog/$$corner/; \
+	done
 
 sweep: venv
 	$(LAGWEAR) sweep --spec $(SPEC) --out build/checks
@@ -114,6 +128,7 @@ signoff: lib
 	$(MAKE) --no-print-directory gate-lib
 	$(MAKE) --no-print-directory check-lib
 	$(MAKE) --no-print-directory constraint-sweep-lib
+	$(MAKE) --no-print-directory playback-lib
 	signoff run signoff/lagwear.toml
 
 signoff-sample:
@@ -125,6 +140,7 @@ ci: venv
 	tools/timed sample $(MAKE) --no-print-directory sample
 	tools/timed gate $(MAKE) --no-print-directory gate
 	tools/timed constraint-sweep $(MAKE) --no-print-directory constraint-sweep
+	tools/timed playback $(MAKE) --no-print-directory playback
 	tools/timed sweep $(MAKE) --no-print-directory sweep
 	tools/timed check $(MAKE) --no-print-directory check
 	tools/timed signoff signoff run signoff/sample.toml

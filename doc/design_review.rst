@@ -175,7 +175,11 @@ the table names the row of ``signoff/pending`` that lists the part.
      - Specify blocks per age had no defined netlist to match.
      - low
      - Specify blocks per corner, each from that corner's tables.
-     - Not covered yet. Pending row ``plan:verilog:specify``.
+     - ``lagwear verilog`` writes ``build/verilog/CORNER/CELL.v`` from the
+       corner's own library, and ``make playback`` plays each model of the CI
+       sample back against that corner's netlist at the four CI corners
+       (``lagwear/checks/playback.py``,
+       ``tests/test_playback.py::test_written_model_passes``).
    * - R12
      - A derate ratio means nothing where the fresh delay is negative.
      - low
@@ -549,3 +553,63 @@ The reviewer also found that the initial conditions reproduced runs from time
 zero to 0.001 ps of delay on every cell, including the transparent latch,
 dfbbn_2 with set and reset, and hold cases, and that the 16-halving limit never
 binds.
+
+Review of Part 4
+----------------
+
+The plan of Part 4 (specify blocks, the counter, SDF and timed paths) was given,
+with its requirements, to one reviewer with no part in it, who mapped the
+counter onto the sample libraries and ran OpenSTA and Yosys on it. Its findings
+are P1 to P5. P1, P2 and P4 concern the counter, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 28 32
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - P1
+     - The timed-path gate finds no path at the corners where the sample
+       holds no setup or hold table.
+     - high
+     - Take arrivals from a path report that needs no check, and ask for
+       setup and hold reports only where the library holds the checks.
+     - Not covered yet. Pending row ``plan:gate:timed_paths``.
+   * - P2
+     - OpenSTA's reported worst path is not the path that ngspice can time,
+       and Yosys ``write_spice`` writes no supplies.
+     - high
+     - Propagated clocks, one named count transition and path, and a
+       transistor-level counter written by Lagwear.
+     - Not covered yet. Pending rows ``plan:counter:sdf`` and
+       ``plan:gate:timed_paths``.
+   * - P3
+     - Yosys 0.69 refuses a timing check with a notifier as a syntax error,
+       and warns on real-valued specify parameters.
+     - high
+     - Timing checks without a notifier, and every time an integer in ps
+       under ``timescale 1ps/1ps``.
+     - ``lagwear/templates/cell.v.j2``. Yosys reads every model of every
+       catalogue cell, and every committed sample model, with no warning
+       (``tests/test_verilog.py::test_yosys_reads_each_catalogue_model``,
+       ``tests/test_verilog.py::test_yosys_reads_each_committed_model``), and
+       refuses the form with a notifier
+       (``tests/test_verilog.py::test_yosys_refuses_a_check_with_a_notifier``).
+   * - P4
+     - The counter's SDF writes every reset arc as zero unless
+       ``sta_preset_clear_arcs_enabled`` is set.
+     - medium
+     - Set it before ``write_sdf``, and hand-check one IOPATH of each arc kind
+       and one entry of each timing check kind.
+     - Not covered yet. Pending row ``plan:counter:sdf``.
+   * - P5
+     - Part 4 adds about ten minutes on two cores to CI.
+     - medium
+     - An allowance of 6 minutes on two cores for Part 4's CI stages, and one
+       ngspice process, with one model load, for every playback of a corner.
+     - ``make playback`` runs each corner's playback in one ngspice process,
+       two corners at a time on two cores, and CI prints its stage time. The
+       counter's share is not built yet (``plan:counter:sdf``).

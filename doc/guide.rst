@@ -43,9 +43,10 @@ Set ``PDK_ROOT`` to the folder that holds ``sky130A``. ``make lib`` creates
 the Python environment, extracts each cell, and characterises the cells named
 in the Makefile's ``CELLS`` at the six corners. ``make ci``
 runs the CI stages one after another (the pending list check, the sample
-build, the unseen-point gate, the constraint skew sweep, the Id-Vg shift sweep,
-the own checks, ``signoff run signoff/sample.toml`` and pytest), prints the
-time of each stage and ends with
+build with its Verilog models, the unseen-point gate, the constraint skew
+sweep, the specify playback, the Id-Vg shift sweep, the own checks,
+``signoff run signoff/sample.toml`` and pytest), prints the time of each stage
+and ends with
 the pending list. ``lagwear lib`` prints a line as each deck ends, with the
 cell, the corner, the points run so far out of those to run, the transients and
 the elapsed time, and a summary with the model loads and cache hits.
@@ -64,8 +65,10 @@ Path                                   Contents
 ``build/CORNER/CELL.sp.shifts.tsv``    type, gate net, stress and shift of each transistor
 ``build/liberty/CORNER/CELL.lib``      one-cell library
 ``build/liberty/CORNER.lib``           merged library of the corner
+``build/verilog/CORNER/CELL.v``        Verilog model with the corner's specify block
 ``build/sample/CORNER.lib``            merged library of the CI sample
 ``build/sample/liberty``, ``tables``   the CI sample's one-cell libraries and tables
+``build/sample/verilog``               the CI sample's Verilog models
 ``build/tables/CORNER/CELL.json``      every table and its gate values in full precision
 ``build/checks``                       reports of the shift sweep and the own checks
 ``build/runs``                         decks and ngspice output, one folder a deck
@@ -303,6 +306,84 @@ Rule            Cell and arc                           Table
 ``hold_level``  dlclkp_4 ``GATE.CLK.hold_rising``      rise_constraint at slews 0.01 and 0.01 ns
 ==============  =====================================  ==========================================
 
+Verilog models
+--------------
+
+``lagwear verilog`` writes one Verilog model of each cell at each corner from
+that corner's one-cell library, and ``make lib`` and ``make sample`` run it
+after the merge. A corner names its age, so a model of ``tt_125C_1v80_10y``
+holds the delays of that corner's aged netlist. The module keeps the kit's
+module name and port order, which Lagwear reads from the kit's blackbox
+Verilog. The function comes from the catalogue's ``ff``, ``latch`` or clock
+gate pins, or from the output's ``function`` in a combinational cell, so every
+corner's model has the same function and differs only in its specify block.
+
+Every value of the specify block is the Liberty table value at one stated
+point, interpolated bilinearly as OpenSTA does. The catalogue gives the point
+once for each cell, as ``[specify]`` with ``slew_ns`` and ``load_pf``, and the
+model's header repeats it. The point lies on the kit's delay grid, at the
+third input slew (0.0531 ns) and the fourth load of the cell's output, except
+for dfbbn_2, whose Q_N grid differs from that of Q and so takes an
+interpolated value. Times are whole ps under ``timescale 1ps/1ps``, rounded
+to the nearest ps and kept inside the range of the table's values.
+
+=================================  ===================================================  =============================
+Liberty arc                        Specify entry                                        Value
+=================================  ===================================================  =============================
+combinational                      ``(A +=> Y)``, ``-=>`` or ``=>`` by its sense        ``cell_rise``, ``cell_fall``
+combinational with ``when``        ``if (!B) (A +=> X)``                                ``cell_rise``, ``cell_fall``
+``rising_edge``, ``falling_edge``  ``(posedge CLK => (Q +: D))``, ``-:`` for Q_N        ``cell_rise``, ``cell_fall``
+``clear``, ``preset``              ``(negedge RESET_B => (Q +: 1'b0))``                 the one table of the arc
+setup with hold                    ``$setuphold(posedge CLK, posedge D, setup, hold)``  both slews at the stated slew
+recovery with removal              ``$recrem(posedge RESET_B, posedge CLK, rec, rem)``  both slews at the stated slew
+=================================  ===================================================  =============================
+
+A ``rise_constraint`` gives the check on the constrained pin's rising edge and
+a ``fall_constraint`` the one on its falling edge. Where a setup has no hold, or
+a recovery no removal, the model writes ``$setup``, ``$hold``, ``$recovery`` or
+``$removal`` alone. A table that the corner's library does not hold writes no
+check, and the header lists it. Timing checks carry no notifier, since Yosys
+0.69 refuses a timing check with one as a syntax error.
+
+No cell of the catalogue has a three-state or bidirectional pin, so no model
+has an enable path. Such a pin would also need its capacitance measured with
+its driver off.
+
+signoff reads the models through ``[library] verilog``. Its logic check holds
+their function to the transistors at every corner, and its liberty check holds
+every specify value inside its tables' range. signoff takes one model a cell
+for all corners, so both configurations give it the fresh 25 C models, and the
+playback below covers the specify values of the other corners.
+
+Specify playback
+----------------
+
+``make playback`` runs the CI sample's models at the four CI corners, and
+``make playback-lib`` those of the full build. For each corner, Icarus Verilog
+(``iverilog -gspecify``) runs every model, and ngspice runs the same cells'
+netlists from ``build/CORNER`` in one process with one model load. Both get the
+same input edges. Every delay arc case and each of its side states becomes one
+instance, which applies the case's vectors one after another and its measured
+edge last, each input moving with the ramp of the stated slew, and loads the
+arc's output with the stated load. The testbench changes each input at the
+time when the ngspice ramp crosses its input threshold.
+
+An output edge passes when the model's edge lies within 5% of the ngspice
+delay, or 2 ps, whichever is larger. The ngspice edge is the threshold
+crossing between the two rail bands, 10% of VDD from each rail. Each
+instance must also end with the case's output edge after its measured input
+edge. Before every vector, and at the end, each output's level is sampled, and
+it must lie within 10% of the rail that the model holds. A level that the
+model holds as x, as a flip-flop without reset has before its first clock, is
+not judged. The report goes to ``build/sample/checks/playback.txt`` and lists
+every edge, and the worst error of each cell and corner.
+
+The playback is an accuracy gate, so a miss fails CI and never stands on the
+pending list. Icarus Verilog 13 parses timing checks and does not simulate
+them, so no simulator on the machine plays the checks back. Their values are
+held to the Liberty tables by ``tests/test_verilog.py``, and their simulation
+stands on the pending list as ``lagwear-check:timing_checks:simulation``.
+
 Runs on a Dask cluster
 ----------------------
 
@@ -338,7 +419,8 @@ Key                                                       Meaning
 row whose table no longer misses. ``make gate`` does the same for left-out
 tables. ``lagwear pending`` fails on any row that
 names an accuracy gate (signoff's reference and arcs checks, the kit median
-goal, unseen points or timed paths), because those are never excused.
+goal, unseen points, timed paths or the specify playback), because those are
+never excused.
 
 Signoff verdict
 ---------------

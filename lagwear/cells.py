@@ -130,6 +130,13 @@ class Constraint:
 
 
 @dataclass(frozen=True)
+class SpecifyPoint:
+    """Input slew and output load of every value in the cell's Verilog specify block."""
+    slew_ns: float
+    load_pf: float
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     footprint: str
@@ -140,6 +147,7 @@ class Cell:
     groups: dict
     path: Path
     clock_gating: str = ""
+    specify: SpecifyPoint = None
 
     @property
     def inputs(self):
@@ -193,8 +201,8 @@ def _read_case(table, inputs, where):
     return Case(output, start, steps, sides, edge_pin, edge_level)
 
 
-def evaluate(expression, levels, where="expression"):
-    """Value of a Liberty boolean expression over pin levels, with Liberty's precedence."""
+def parse_expression(expression, where="expression"):
+    """Tree of a Liberty boolean expression, with Liberty's precedence."""
     tokens = [token for token in _TOKEN.findall(expression) if not token.isspace()]
     if "".join(tokens) != "".join(expression.split()):
         raise CatalogueError(f"{where}: cannot read {expression!r}")
@@ -209,54 +217,81 @@ def evaluate(expression, levels, where="expression"):
         return tokens[position - 1]
 
     def either():
-        value = both()
+        tree = both()
         while peek() in ("|", "+"):
             take()
-            other = both()
-            value = value or other
-        return value
+            tree = ("or", tree, both())
+        return tree
 
     def both():
-        value = exclusive()
+        tree = exclusive()
         while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", "^", ")")):
             if peek() in ("&", "*"):
                 take()
-            other = exclusive()
-            value = value and other
-        return value
+            tree = ("and", tree, exclusive())
+        return tree
 
     def exclusive():
-        value = single()
+        tree = single()
         while peek() == "^":
             take()
-            value = value != single()
-        return value
+            tree = ("xor", tree, single())
+        return tree
 
     def single():
         token = take() if peek() is not None else None
         if token == "!":
-            value = not single()
+            tree = ("not", single())
         elif token == "(":
-            value = either()
+            tree = either()
             if take() != ")":
                 raise CatalogueError(f"{where}: unbalanced {expression!r}")
         elif token in ("0", "1"):
-            value = token == "1"
+            tree = ("constant", token == "1")
         elif token is not None and token[0].isalpha():
-            if token not in levels:
-                raise CatalogueError(f"{where}: {token} in {expression!r} has no level")
-            value = bool(levels[token])
+            tree = ("pin", token)
         else:
             raise CatalogueError(f"{where}: cannot read {expression!r}")
         while peek() == "'":
             take()
-            value = not value
-        return value
+            tree = ("not", tree)
+        return tree
 
-    value = either()
+    tree = either()
     if position != len(tokens):
         raise CatalogueError(f"{where}: cannot read {expression!r}")
-    return value
+    return tree
+
+
+def expression_pins(tree):
+    """Names that an expression tree reads, in order of first use."""
+    if tree[0] == "pin":
+        return [tree[1]]
+    if tree[0] == "constant":
+        return []
+    names = []
+    for branch in tree[1:]:
+        names += [name for name in expression_pins(branch) if name not in names]
+    return names
+
+
+def evaluate(expression, levels, where="expression"):
+    """Value of a Liberty boolean expression over pin levels, with Liberty's precedence."""
+
+    def value(tree):
+        kind = tree[0]
+        if kind == "pin":
+            if tree[1] not in levels:
+                raise CatalogueError(f"{where}: {tree[1]} in {expression!r} has no level")
+            return bool(levels[tree[1]])
+        if kind == "constant":
+            return tree[1]
+        if kind == "not":
+            return not value(tree[1])
+        first, second = value(tree[1]), value(tree[2])
+        return {"and": first and second, "or": first or second, "xor": first != second}[kind]
+
+    return value(parse_expression(expression, where))
 
 
 def _read_constraint_case(table, inputs, outputs, pin, related_pin, timing_type, where):
@@ -313,7 +348,7 @@ def load(path):
         raise CatalogueError(f"{path}: {error}") from error
     where = str(path)
     _check_keys(data, {"name", "footprint", "kind", "pin", "arc", "constraint",
-                       "ff", "latch", "statetable", "clock_gating_integrated_cell"}, where)
+                       "ff", "latch", "statetable", "clock_gating_integrated_cell", "specify"}, where)
 
     # Read pins
     pins = []
@@ -413,6 +448,18 @@ def load(path):
             for index, case in enumerate(table.get("case", [])))
         constraints.append(Constraint(pin, related_pin, timing_type, cases))
 
+    # Read the specify point
+    specify = None
+    if "specify" in data:
+        table = data["specify"]
+        specify_where = f"{where}: specify"
+        _check_keys(table, {"slew_ns", "load_pf"}, specify_where)
+        numbers = [_require(table, key, specify_where) for key in ("slew_ns", "load_pf")]
+        if not all(isinstance(number, (int, float)) and not isinstance(number, bool) and number > 0
+                   for number in numbers):
+            raise CatalogueError(f"{specify_where}: slew_ns and load_pf must be positive numbers")
+        specify = SpecifyPoint(float(numbers[0]), float(numbers[1]))
+
     groups = {key: data[key] for key in ("ff", "latch", "statetable") if key in data}
     for kind, group in groups.items():
         if not isinstance(group.get("variables"), list) or len(group["variables"]) != 2:
@@ -423,7 +470,7 @@ def load(path):
         kind=_require(data, "kind", where),
         pins=tuple(pins), arcs=tuple(arcs), constraints=tuple(constraints),
         groups=groups, path=path,
-        clock_gating=data.get("clock_gating_integrated_cell", ""))
+        clock_gating=data.get("clock_gating_integrated_cell", ""), specify=specify)
 
 
 def load_cell(name, folder=CATALOGUE):

@@ -27,6 +27,12 @@ def command_merge(arguments):
     return 0
 
 
+def command_verilog(arguments):
+    from lagwear import verilog
+    verilog.write_models(_words(arguments.cells), _words(arguments.corners), arguments.out)
+    return 0
+
+
 def command_sweep(arguments):
     from lagwear.checks import shift_sweep
     return 0 if shift_sweep.run(arguments.spec, arguments.out) else 1
@@ -68,6 +74,12 @@ def parser():
     merge.add_argument("output")
     merge.add_argument("inputs", nargs="+")
     merge.set_defaults(handler=command_merge)
+
+    models = commands.add_parser("verilog", help="write each cell's Verilog model with a specify block per corner")
+    models.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
+    models.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
+    models.add_argument("--out", default="build", help="folder that holds liberty/ and gets verilog/ (default build)")
+    models.set_defaults(handler=command_verilog)
 
     sweep = commands.add_parser("sweep", help="Id-Vg check of the threshold shift mechanism")
     sweep.add_argument("--spec", default=DEFAULT_SPEC)

@@ -583,3 +583,23 @@ def _read_areas(path):
 def read_areas(path=None) -> dict:
     path = Path(path) if path is not None else kit_lef_path()
     return dict(_read_areas(path))
+
+
+def kit_verilog_path() -> Path:
+    return _pdk_root() / "sky130A/libs.ref" / KIT_LIBRARY / "verilog" / f"{KIT_LIBRARY}__blackbox.v"
+
+
+_MODULE = re.compile(r"^module\s+(\w+)\s*\(([^)]*)\)\s*;", re.MULTILINE)
+
+
+def verilog_ports(name, path=None) -> tuple:
+    """Port order of the kit's Verilog module of one cell, without supplies."""
+    path = Path(path) if path else kit_verilog_path()
+    text = _read_text(path)
+    found = [match for match in _MODULE.finditer(text) if match.group(1) == name]
+    if len(found) != 1:
+        raise KitError(f"{path}: {len(found)} modules named {name}, expected one")
+    ports = tuple(word.strip() for word in found[0].group(2).split(","))
+    if not ports or not all(re.fullmatch(r"[A-Za-z_]\w*", port) for port in ports):
+        raise KitError(f"{path}: cannot read the ports of module {name}")
+    return ports

@@ -25,6 +25,7 @@ def test_plan_and_present_rows_pass(tmp_path, capsys):
     "sample:goals:kit_median_error_tt_025C_1v80_fresh_pct",
     "lagwear-check:unseen_points",
     "lagwear-check:timed_paths",
+    "lagwear-check:playback:sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80_fresh",
 ])
 def test_accuracy_rows_fail(tmp_path, key):
     path = write(tmp_path, f"plan:study:histograms not built yet\n{key} 11% over\n")

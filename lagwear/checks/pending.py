@@ -9,7 +9,7 @@ ACCURACY_PATTERNS = (
     re.compile(r"^[^:]+:reference(:|$)"),
     re.compile(r"^[^:]+:arcs(:|$)"),
     re.compile(r"^[^:]+:goals:kit_median"),
-    re.compile(r"^lagwear-check:(unseen|timed_paths)"),
+    re.compile(r"^lagwear-check:(unseen|timed_paths|playback)"),
 )
 _KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[^\s]+)+$")
 
