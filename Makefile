@@ -16,10 +16,11 @@ CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlcl
 CORNERS := tt_025C_1v80_fresh tt_025C_1v80_1y tt_025C_1v80_10y \
            tt_125C_1v80_fresh tt_125C_1v80_1y tt_125C_1v80_10y
 
-# The CI sample keeps the flip-flop with reset and the clock gate at the four CI
-# corners. It builds their constraint tables at one corner only, since at four
-# corners they would not fit the CI budget.
-SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
+# The CI sample keeps the flip-flop with reset, the clock gate and the gates that
+# the counter maps onto at the four CI corners. It builds the constraint tables at
+# one corner only, since at four corners they would not fit the CI budget.
+SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4 \
+                sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__xor2_1
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
 SAMPLE_CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
 SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh
@@ -29,7 +30,7 @@ CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_
                     sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2
 
 .PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep constraint-sweep-lib \
-        playback playback-lib sweep numerics check test signoff signoff-sample ci clean
+        playback playback-lib timed-paths timed-paths-lib sweep numerics check test signoff signoff-sample ci clean
 
 all: lib
 
@@ -70,6 +71,13 @@ bench: extract
 	rm -rf build/bench
 	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC) \
 	    --constraints "$(CONSTRAINT_CELLS)" --cache build/bench/cache --bench build/bench/bench.txt $(CLUSTER)
+	@for corner in $(CORNERS); do \
+	    $(LAGWEAR) merge build/liberty/$$corner.lib build/liberty/$$corner/*.lib || exit 1; \
+	done
+	$(LAGWEAR) verilog --cells "$(CELLS)" --corners "$(CORNERS)"
+	$(PYTHON) -m lagwear.checks.playback --cells "$(CELLS)" --corners "$(CORNERS)" --bench build/bench/bench.txt
+	$(PYTHON) -m lagwear.checks.timed_paths --corners "$(CORNERS)" --libraries build/liberty \
+	    --bench build/bench/bench.txt
 
 # Unseen-point accuracy gate on the sample and on the full build. A table that the
 # build left out passes only while the pending list names it.
@@ -100,6 +108,13 @@ playback: venv
 playback-lib: venv
 	$(PYTHON) -m lagwear.checks.playback --cells "$(CELLS)" --corners "$(CORNERS)"
 
+# Map the counter, write its SDF and hold OpenSTA's named paths to ngspice
+timed-paths: venv
+	$(PYTHON) -m lagwear.checks.timed_paths --corners "$(SAMPLE_CORNERS)" --out build/sample
+
+timed-paths-lib: venv
+	$(PYTHON) -m lagwear.checks.timed_paths --corners "$(CORNERS)" --libraries build/liberty
+
 # Refresh the committed samples from a sample build
 samples: sample
 	@for corner in $(SAMPLE_CORNERS); do \
@@ -129,6 +144,7 @@ signoff: lib
 	$(MAKE) --no-print-directory check-lib
 	$(MAKE) --no-print-directory constraint-sweep-lib
 	$(MAKE) --no-print-directory playback-lib
+	$(MAKE) --no-print-directory timed-paths-lib
 	signoff run signoff/lagwear.toml
 
 signoff-sample:
@@ -141,6 +157,7 @@ ci: venv
 	tools/timed gate $(MAKE) --no-print-directory gate
 	tools/timed constraint-sweep $(MAKE) --no-print-directory constraint-sweep
 	tools/timed playback $(MAKE) --no-print-directory playback
+	tools/timed timed-paths $(MAKE) --no-print-directory timed-paths
 	tools/timed sweep $(MAKE) --no-print-directory sweep
 	tools/timed check $(MAKE) --no-print-directory check
 	tools/timed signoff signoff run signoff/sample.toml

@@ -560,7 +560,7 @@ Review of Part 4
 The plan of Part 4 (specify blocks, the counter, SDF and timed paths) was given,
 with its requirements, to one reviewer with no part in it, who mapped the
 counter onto the sample libraries and ran OpenSTA and Yosys on it. Its findings
-are P1 to P5. P1, P2 and P4 concern the counter, which is not built yet.
+are P1 to P5.
 
 .. list-table::
    :header-rows: 1
@@ -577,15 +577,28 @@ are P1 to P5. P1, P2 and P4 concern the counter, which is not built yet.
      - high
      - Take arrivals from a path report that needs no check, and ask for
        setup and hold reports only where the library holds the checks.
-     - Not covered yet. Pending row ``plan:gate:timed_paths``.
+     - ``lagwear/sta/counter.tcl`` reads both arrivals from
+       ``report_checks -unconstrained`` and asks for the checks only where
+       ``has_checks`` finds the tables
+       (``tests/test_timed_paths.py::test_has_checks_finds_setup_and_hold_tables``).
+       ``make timed-paths`` runs at the four CI corners, three of which hold no
+       constraint table.
    * - P2
      - OpenSTA's reported worst path is not the path that ngspice can time,
        and Yosys ``write_spice`` writes no supplies.
      - high
      - Propagated clocks, one named count transition and path, and a
        transistor-level counter written by Lagwear.
-     - Not covered yet. Pending rows ``plan:counter:sdf`` and
-       ``plan:gate:timed_paths``.
+     - ``lagwear/sta/counter.tcl`` sets ``set_propagated_clock`` and the ngspice
+       slew on every input, and asks for bit 0's Q rising to bit 3's D rising
+       and to bit 0's D falling. ``lagwear/counter.py`` writes the counter
+       with ports in ``.subckt`` order
+       (``tests/test_counter.py::test_spice_text_names_each_port_in_subckt_order``),
+       and the ngspice run checks that the count stood at 0110
+       (``tests/test_counter.py::test_simulate_fails_a_count_short_of_0110``).
+       The gate passes at one corner in
+       ``tests/test_timed_paths.py::test_gate_passes_on_the_sample_library``
+       and at the four CI corners in ``make timed-paths``.
    * - P3
      - Yosys 0.69 refuses a timing check with a notifier as a syntax error,
        and warns on real-valued specify parameters.
@@ -604,12 +617,18 @@ are P1 to P5. P1, P2 and P4 concern the counter, which is not built yet.
      - medium
      - Set it before ``write_sdf``, and hand-check one IOPATH of each arc kind
        and one entry of each timing check kind.
-     - Not covered yet. Pending row ``plan:counter:sdf``.
+     - ``lagwear/sta/counter.tcl`` sets it first. The hand check interpolates
+       each table at the slews and load that OpenSTA reports
+       (``tests/test_counter.py::test_sdf_iopaths_are_the_liberty_tables_at_the_reported_slew_and_load``,
+       ``tests/test_counter.py::test_sdf_timing_checks_are_the_liberty_tables_at_the_reported_slews``)
+       and misses swapped edges
+       (``tests/test_counter.py::test_hand_check_misses_swapped_sdf_edges``).
    * - P5
      - Part 4 adds about ten minutes on two cores to CI.
      - medium
      - An allowance of 6 minutes on two cores for Part 4's CI stages, and one
        ngspice process, with one model load, for every playback of a corner.
-     - ``make playback`` runs each corner's playback in one ngspice process,
-       two corners at a time on two cores, and CI prints its stage time. The
-       counter's share is not built yet (``plan:counter:sdf``).
+     - ``make playback`` and ``make timed-paths`` run each corner in one
+       ngspice process, two corners at a time on two cores, and CI prints both
+       stage times. The playback and the counter of a corner load the models
+       once each, not once together.

@@ -41,15 +41,15 @@ Normal operation
 
 Set ``PDK_ROOT`` to the folder that holds ``sky130A``. ``make lib`` creates
 the Python environment, extracts each cell, and characterises the cells named
-in the Makefile's ``CELLS`` at the six corners. ``make ci``
-runs the CI stages one after another (the pending list check, the sample
-build with its Verilog models, the unseen-point gate, the constraint skew
-sweep, the specify playback, the Id-Vg shift sweep, the own checks,
+in the Makefile's ``CELLS`` at the six corners. ``make ci`` runs the CI stages
+one after another (the pending list check, the sample build with its Verilog
+models, the unseen-point gate, the constraint skew sweep, the specify playback,
+the counter's timed paths, the Id-Vg shift sweep, the own checks,
 ``signoff run signoff/sample.toml`` and pytest), prints the time of each stage
-and ends with
-the pending list. ``lagwear lib`` prints a line as each deck ends, with the
-cell, the corner, the points run so far out of those to run, the transients and
-the elapsed time, and a summary with the model loads and cache hits.
+and ends with the pending list. ``lagwear lib`` prints a line as each deck
+ends, with the cell, the corner, the points run so far out of those to run, the
+transients and the elapsed time, and a summary with the model loads and cache
+hits.
 
 A known error, such as an unknown corner or cell, a garbled specification,
 catalogue or netlist, a missing extracted netlist or a failed ngspice run,
@@ -66,14 +66,20 @@ Path                                   Contents
 ``build/liberty/CORNER/CELL.lib``      one-cell library
 ``build/liberty/CORNER.lib``           merged library of the corner
 ``build/verilog/CORNER/CELL.v``        Verilog model with the corner's specify block
+``build/counter/CORNER``               the mapped counter, its SDF and its timed paths
 ``build/sample/CORNER.lib``            merged library of the CI sample
 ``build/sample/liberty``, ``tables``   the CI sample's one-cell libraries and tables
 ``build/sample/verilog``               the CI sample's Verilog models
 ``build/tables/CORNER/CELL.json``      every table and its gate values in full precision
 ``build/checks``                       reports of the shift sweep and the own checks
 ``build/runs``                         decks and ngspice output, one folder a deck
+``build/sample/runs``                  the CI sample's decks and ngspice output
 ``build/cache``                        measured values of each point, kept by joblib
 =====================================  =====================================================
+
+Decks run under the ``runs`` folder of the output folder, so the CI sample and
+the full build can run side by side. A build holds its run folder while it
+runs, and a second build over the same folder stops with an error.
 
 All corners are process tt at 1.8 V. A library is named after its corner, for
 example ``lagwear_sky130_fd_sc_hd__tt_125C_1v80_10y``, and its cells keep the
@@ -383,6 +389,61 @@ pending list. Icarus Verilog 13 parses timing checks and does not simulate
 them, so no simulator on the machine plays the checks back. Their values are
 held to the Liberty tables by ``tests/test_verilog.py``, and their simulation
 stands on the pending list as ``lagwear-check:timing_checks:simulation``.
+
+Counter and timed paths
+-----------------------
+
+``designs/counter/counter.v`` is a 4-bit counter with an asynchronous
+active-low reset ``rst_n`` and a count enable. ``make timed-paths`` maps it
+onto each CI corner's sample library, and ``make timed-paths-lib`` onto each
+corner of the full build. Yosys runs ``lagwear/synth/counter.ys.j2`` on the
+corner's merged library alone. ``clockgate -liberty`` turns the enable into
+one dlclkp_4, ``dfflibmap -liberty`` maps the four flip-flops onto dfrtp_4, and
+``abc -liberty`` maps the increment onto inv_1, nand2_1 and xor2_1. ABC runs
+its area mapper ``map`` instead of its default script, since the default
+``&nf`` crashes on a library that has no buffer cell. The mapping fails on a
+cell outside the library, or on any count of clock gates but one and of
+flip-flops but four.
+
+===========================================  ===========================================
+File in ``build/counter/CORNER``             Contents
+===========================================  ===========================================
+``counter.v``, ``counter.json``              the mapped netlist
+``stat.json``                                the mapped cells by type
+``counter.sp``                               the transistor-level counter
+``counter.sdf``                              OpenSTA's SDF, read back after it is written
+``setup_path.json``, ``hold_path.json``      the named paths
+``sta.log``, ``yosys.log``                   tool output
+===========================================  ===========================================
+
+Lagwear writes the transistor-level counter itself, with each instance's ports
+in the order of its cell's ``.subckt`` line and the supplies connected, and the
+ngspice deck includes the very netlists of ``build/CORNER`` that the tables came
+from. Yosys ``write_spice`` cannot serve, since it writes Liberty port order
+and no supplies.
+
+OpenSTA runs ``lagwear/sta/counter.tcl``. It reads the corner's merged library
+and the mapped netlist, creates the clock with a 2.5 ns period, propagates it
+through the clock gate, gives every input the slew of 0.0531 ns that the ngspice
+ramps have and every count output a load of 5 fF, and sets
+``sta_preset_clear_arcs_enabled``, without which OpenSTA writes every reset
+arc into the SDF as zero. It reports the worst setup and hold checks where the
+library holds them, writes the SDF and reads it back. Any OpenSTA warning or
+error fails the step.
+
+The gate times two named paths, not OpenSTA's worst, because the worst
+reported path of a counter need not switch in any count sequence. The count
+transition comes first. Clock edge 7 takes the count from 0110 to 0111, so
+bit 0's Q rises, bit 3's D rises through the carry chain (the setup path), and
+bit 0's own D falls (the hold path). OpenSTA reports each path edge by edge
+(``-rise_through`` bit 0's Q, ``-rise_to`` or ``-fall_to`` the D pin) in a
+report that needs no check, so the arrival exists at every corner. ngspice runs
+the transistor-level counter from reset through seven clock edges at the same
+period, slews and loads, checks that the count stood at 0110, and measures each
+arrival from the clock port's threshold crossing at edge 7 to the D pin's.
+OpenSTA's arrival must lie within 10% of ngspice's at every corner for both
+paths. This is an accuracy gate, so a miss fails CI and never stands on the
+pending list. The report goes to ``build/sample/checks/timed_paths.txt``.
 
 Runs on a Dask cluster
 ----------------------

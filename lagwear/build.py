@@ -453,7 +453,7 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
     out = build if out is None else Path(out)
 
     # Connect first, so that a scheduler that does not answer leaves nothing behind
-    runner = runners.Runner(build, jobs, cache, scheduler)
+    runner = runners.Runner(build, jobs, cache, scheduler, runs=out / "runs")
     try:
         header = kit.read_header()
         cells = prepare_cells(cell_names, corner_names, spec_path, build, header,

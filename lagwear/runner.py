@@ -1,6 +1,7 @@
 """Deck runs"""
 
 import contextlib
+import fcntl
 import math
 import os
 import time
@@ -40,10 +41,24 @@ def connect(address):
         raise RunnerError(f"no Dask scheduler answers at {address}: {' '.join(str(error).split())}") from error
 
 
+def lock_runs(folder):
+    """Hold the run folder for one build, since a second build in it would overwrite its decks."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    handle = open(folder / ".lock", "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        raise RunnerError(f"{folder} is in use by another build; wait for it, or give this one "
+                          f"another --out") from None
+    return handle
+
+
 class Runner:
     """Runs the points that the cache lacks, in decks shared out over the cores or a cluster."""
 
-    def __init__(self, build, jobs=None, cache=None, scheduler=None):
+    def __init__(self, build, jobs=None, cache=None, scheduler=None, runs=None):
         self.build = Path(build)
         self.client = connect(scheduler) if scheduler else None
         if self.client is not None:
@@ -53,6 +68,12 @@ class Runner:
         else:
             cores = usable_cores()
         self.store = ngspice.PointStore(cache or self.build / "cache")
+        self.runs = Path(runs) if runs else self.build / "runs"
+        try:
+            self._lock = lock_runs(self.runs)
+        except RunnerError:
+            self.close()
+            raise
         self.jobs = jobs or cores
         self.transients = 0
         self.model_loads = 0
@@ -64,6 +85,9 @@ class Runner:
         if self.client is not None:
             self.client.close()
             self.client = None
+        if getattr(self, "_lock", None) is not None:
+            self._lock.close()
+            self._lock = None
 
     def point_key(self, conditions, point, template_name):
         memo = (str(conditions.netlist), template_name)
@@ -156,7 +180,7 @@ class Runner:
         """A call for each deck with its text, run folder, title and point names."""
         for index, (conditions, chunk, part) in enumerate(decks):
             title = _title(conditions, part)
-            run_dir = (self.build.resolve() / "runs" / conditions.corner.name
+            run_dir = (self.runs.resolve() / conditions.corner.name
                        / f"{conditions.cell.name}.{part.split('/')[0]}")
             if chunk[0]["kind"] == "constraint":
                 text = constraints.deck_text(conditions, chunk, title)

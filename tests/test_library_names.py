@@ -111,13 +111,19 @@ def test_same_file_listed_twice_is_judged_once(tmp_path):
 def test_size_limit_passes_at_51200_and_fails_at_51201(tmp_path):
     name = f"lagwear_sky130_fd_sc_hd__{FRESH}"
     text = library_text(name, 25.0)
-    at_limit = write(tmp_path / "at" / f"{FRESH}.lib", padded(text, 51200))
-    over = write(tmp_path / "over" / f"{FRESH}.lib", padded(text, 51201))
+    at_limit = write(tmp_path / "at" / FRESH / f"{CELL}.lib", padded(text, 51200))
+    over = write(tmp_path / "over" / FRESH / f"{CELL}.lib", padded(text, 51201))
     assert at_limit.stat().st_size == 51200
     assert over.stat().st_size == 51201
     assert run([at_limit], tmp_path / "at_checks")
     assert not run([over], tmp_path / "over_checks")
     assert "51201 bytes, over the 51200 byte limit" in report(tmp_path / "over_checks")
+
+
+def test_merged_library_has_no_size_limit(tmp_path):
+    name = f"lagwear_sky130_fd_sc_hd__{FRESH}"
+    merged = write(tmp_path / "liberty" / f"{FRESH}.lib", padded(library_text(name, 25.0), 80000))
+    assert run([merged], tmp_path / "checks")
 
 
 def test_wrong_nom_temperature_fails(tmp_path):

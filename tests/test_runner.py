@@ -53,7 +53,10 @@ def grid_points(setting, slews=SLEWS, loads=LOADS):
 
 def run(tmp_path, setting, points):
     runner = runners.Runner(tmp_path / "build", jobs=2)
-    results = runner.run([(setting, points)])
+    try:
+        results = runner.run([(setting, points)])
+    finally:
+        runner.close()
     return runner, [results[point["key"]] for point in points]
 
 
@@ -200,3 +203,18 @@ def test_walk_without_the_point_it_names_is_refused():
     point["prediction"]["keys"] = ["k0"]
     with pytest.raises(ValueError, match="point w0 of a prediction is missing"):
         runners._walks([point], {})
+
+
+# Run folder lock
+
+def test_second_build_over_the_same_run_folder_is_refused(tmp_path):
+    first = runners.Runner(tmp_path / "build", jobs=1)
+    try:
+        with pytest.raises(runners.RunnerError, match="in use by another build"):
+            runners.Runner(tmp_path / "build", jobs=1)
+        other = runners.Runner(tmp_path / "build", jobs=1, runs=tmp_path / "build" / "sample" / "runs")
+        other.close()
+    finally:
+        first.close()
+    again = runners.Runner(tmp_path / "build", jobs=1)
+    again.close()

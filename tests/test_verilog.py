@@ -22,6 +22,8 @@ SAMPLE_LIBERTY = SAMPLE / "tt_025C_1v80_fresh.lib"
 CASES = ROOT / "tests" / "cases" / "verilog"
 CORNER = "tt_025C_1v80_fresh"
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"
+SAMPLE_CELLS = (DFRTP, "sky130_fd_sc_hd__dlclkp_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1",
+                "sky130_fd_sc_hd__xor2_1")
 CATALOGUE = sorted(path.stem for path in cells.CATALOGUE.glob("*.toml"))
 
 # Icarus Verilog 13 prints this once for every timing check it leaves out
@@ -365,11 +367,11 @@ def test_yosys_reads_each_committed_model(path):
     assert returncode == 0 and not problems, output
 
 
-def test_committed_models_cover_both_cells_at_every_sample_corner():
+def test_committed_models_cover_every_sample_cell_at_every_sample_corner():
     corners = [path.stem for path in COMMITTED_LIBERTY]
     assert len(corners) == 4
     assert [path.relative_to(SAMPLE / "verilog").as_posix() for path in COMMITTED_MODELS] == [
-        f"{corner}/{cell}.v" for corner in corners for cell in (DFRTP, "sky130_fd_sc_hd__dlclkp_4")]
+        f"{corner}/{cell}.v" for corner in corners for cell in SAMPLE_CELLS]
 
 
 def test_yosys_refuses_a_check_with_a_notifier():
@@ -384,7 +386,7 @@ def test_liberty_parser_reads_each_committed_library(path):
     library = parse_liberty(path.read_text())
     names = [str(getattr(cell.args[0], "value", cell.args[0])).strip('"') for cell in library.get_groups("cell")]
     print(f"{path.name}: cells {names}")
-    assert names == [DFRTP, "sky130_fd_sc_hd__dlclkp_4"]
+    assert names == list(SAMPLE_CELLS)
 
 
 # Tables and inputs missing

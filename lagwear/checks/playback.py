@@ -483,7 +483,7 @@ def play_corner(cell_names, corner, header, build, out, work, models=None):
     return plan, judge(plan, events, columns), seconds
 
 
-def run(cell_names, corner_names, build="build", out=None, spec_path=DEFAULT_SPEC, report=None):
+def run(cell_names, corner_names, build="build", out=None, spec_path=DEFAULT_SPEC, report=None, bench=None):
     """Play back every cell's model at every corner, write the report, return the verdict."""
     out = Path(build) if out is None else Path(out)
     report = Path(report) if report else out / "checks" / REPORT_NAME
@@ -505,7 +505,9 @@ def run(cell_names, corner_names, build="build", out=None, spec_path=DEFAULT_SPE
     jobs = max(1, min(usable_cores(), len(corners)))
     played = joblib.Parallel(n_jobs=jobs, prefer="threads")(
         joblib.delayed(play_corner)(cell_names, corner, header, build, out, work) for corner in corners)
+    costs = []
     for plan, verdict, seconds in played:
+        costs.append((plan.corner.name, len(plan.instances), seconds))
         plans.append(plan)
         verdicts.append(verdict)
         print(f"playback: {plan.corner.name}: {len(plan.instances)} instances, {len(verdict.edges)} edges, "
@@ -527,7 +529,21 @@ def run(cell_names, corner_names, build="build", out=None, spec_path=DEFAULT_SPE
         print(f"playback: {line}", flush=True)
     print(f"playback: report in {report}", flush=True)
     print(f"playback: {result}", flush=True)
+    if bench:
+        append_bench(bench, "Specify playback", costs)
     return passed
+
+
+def append_bench(path, title, costs):
+    """Add one line a corner to a bench file: one ngspice run and its CPU time."""
+    rows = [("corner", "instances", "transients", "model loads", "CPU s")]
+    rows += [(corner, str(count), "1", "1", f"{seconds:.1f}") for corner, count, seconds in costs]
+    rows.append(("all", str(sum(count for _, count, _ in costs)), str(len(costs)), str(len(costs)),
+                 f"{sum(seconds for _, _, seconds in costs):.1f}"))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("a") as bench:
+        bench.write(f"\n{title}\n\n" + "\n".join(aligned(rows)) + "\n")
 
 
 def _names(text):
@@ -544,10 +560,11 @@ def main(argv=None):
     parser.add_argument("--out", default=None, help="folder that holds verilog/ (default BUILD)")
     parser.add_argument("--spec", default=DEFAULT_SPEC, help="ageing specification")
     parser.add_argument("--report", default=None, help="report file (default OUT/checks/playback.txt)")
+    parser.add_argument("--bench", default=None, help="add the ngspice cost of each corner to this bench file")
     arguments = parser.parse_args(argv)
     try:
         verdict = run(_names(arguments.cells), _names(arguments.corners), arguments.build, arguments.out,
-                      arguments.spec, arguments.report)
+                      arguments.spec, arguments.report, arguments.bench)
     except LagwearError as error:
         print(f"playback: error: {' '.join(str(error).split())}", file=sys.stderr, flush=True)
         return 2
