@@ -631,4 +631,6 @@ are P1 to P5.
      - ``make playback`` and ``make timed-paths`` run each corner in one
        ngspice process, two corners at a time on two cores, and CI prints both
        stage times. The playback and the counter of a corner load the models
-       once each, not once together.
+       once each, not once together. The allowance is not met: in the CI run
+       at 8ef1988 on two cores, with the full build on the other six, Part 4
+       took about 13 minutes (pending row ``plan:ci:part4_time``).

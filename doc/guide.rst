@@ -381,7 +381,16 @@ instance must also end with the case's output edge after its measured input
 edge. Before every vector, and at the end, each output's level is sampled, and
 it must lie within 10% of the rail that the model holds. A level that the
 model holds as x, as a flip-flop without reset has before its first clock, is
-not judged. The report goes to ``build/sample/checks/playback.txt`` and lists
+not judged, and neither is an output edge whose input edge came while the
+model held x.
+
+Where a case has several side states, the table holds the slowest, and so does
+the model's one path. The slowest side's measured edge is held to the bound
+both ways, and each faster side's only in that the model's edge must not come
+early by more than the bound. The report marks such edges as a faster side, so
+that you can see how much a state-independent path overstates them. On the full
+build, dfbbn_2's ``Q.SET_B.preset`` with CLK_N low is about 6.5% faster than
+with CLK_N high (``make playback-lib`` at 8ef1988). The report goes to ``build/sample/checks/playback.txt`` and lists
 every edge, and the worst error of each cell and corner.
 
 The playback is an accuracy gate, so a miss fails CI and never stands on the
@@ -425,7 +434,8 @@ and no supplies.
 OpenSTA runs ``lagwear/sta/counter.tcl``. It reads the corner's merged library
 and the mapped netlist, creates the clock with a 2.5 ns period, propagates it
 through the clock gate, gives every input the slew of 0.0531 ns that the ngspice
-ramps have and every count output a load of 5 fF, and sets
+ramps have and every count output a load of 5 fF, releases the reset 1 ns after
+a clock edge as the ngspice run does, and sets
 ``sta_preset_clear_arcs_enabled``, without which OpenSTA writes every reset
 arc into the SDF as zero. It reports the worst setup and hold checks where the
 library holds them, writes the SDF and reads it back. Any OpenSTA warning or

@@ -28,8 +28,11 @@ BITS = 4
 SLEW_NS = 0.0531329
 LOAD_PF = 0.005
 PERIOD_NS = 2.5
-RESET_RELEASE_NS = 1.0
 FIRST_EDGE_NS = 2.5
+
+# Release the reset 1.5 ns before the first clock edge, where an input delay
+# of 1 ns puts it in OpenSTA's clock
+RESET_RELEASE_NS = 1.0
 
 # Time the seventh clock edge, which takes the count from 0110 to 0111: bit 0
 # rises, so bit 3's D rises through the carry chain and bit 0's own D falls.
@@ -249,6 +252,7 @@ def run_sta(mapped, liberty, folder, has_checks):
     settings = {
         "liberty": Path(liberty).resolve(), "netlist": Path(mapped.netlist).resolve(), "folder": folder,
         "sdf": folder / "counter.sdf", "period_ns": PERIOD_NS, "slew_ns": SLEW_NS, "load_pf": LOAD_PF,
+        "reset_delay_ns": RESET_RELEASE_NS,
         "setup_from": f"{first}/Q", "setup_to": f"{last}/D", "hold_from": f"{first}/Q", "hold_to": f"{first}/D",
         "has_checks": 1 if has_checks else 0,
     }

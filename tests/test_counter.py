@@ -459,7 +459,7 @@ DCALC_VALUE = re.compile(r"\b(input_net_transition|total_output_net_capacitance|
 def report_dcalc(mapped, arcs, folder):
     """Edge blocks of report_dcalc for each arc, in the minimum and maximum analyses."""
     settings = {"liberty": SAMPLE_LIBERTY, "netlist": mapped.netlist.resolve(), "period_ns": counter.PERIOD_NS,
-                "slew_ns": counter.SLEW_NS, "load_pf": counter.LOAD_PF,
+                "slew_ns": counter.SLEW_NS, "load_pf": counter.LOAD_PF, "reset_delay_ns": counter.RESET_RELEASE_NS,
                 "arcs": " ".join(f"{{{source} {sink}}}" for source, sink in arcs)}
     script = "".join(f"set {name} {{{value}}}\n" for name, value in settings.items())
     (folder / "dcalc.tcl").write_text(script + f"source {{{CASES / 'dcalc.tcl'}}}\n")

@@ -302,3 +302,72 @@ def test_missing_vvp_fails(played, tmp_path, monkeypatch):
 def test_missing_model_fails(played, tmp_path):
     with pytest.raises(PlaybackError, match="no model"):
         playback.play_corner([DFRTP], played.corner, played.header, played.folder, tmp_path, tmp_path / "work")
+
+
+# Side states and power-up
+
+def side_plan(count):
+    """Side instances of one case of the made-up buffer, each on its own copy."""
+    plan = hand_plan()
+    first = plan.instances[0]
+    plan.instances = [playback.Instance(f"u{index}", first.cell, first.arc, first.case, index, first.vectors,
+                                        first.moves, first.load_pf, first.netlist, first.ports)
+                      for index in range(count)]
+    return plan
+
+
+def side_data(delays_ps, model_ps):
+    """Model events and ngspice columns on one time scale, one rising edge a side."""
+    columns = [hand_waves(delay / 1000.0) for delay in delays_ps]
+    times = sorted({at for column in columns for at in column["time"]})
+    waves = {"time": times}
+    events = {}
+    for index, column in enumerate(columns):
+        waves[f"v(u{index}_y)"] = [playback.value_at(column["time"], column["v(u0_y)"], at) for at in times]
+        events[(f"u{index}", "Y")] = [(0.0, "0"), (TRIGGER_NS * 1000.0 + model_ps, "1")]
+    return events, waves
+
+
+@pytest.mark.parametrize("delays", [(460.0, 432.0), (432.0, 460.0)])
+@pytest.mark.parametrize("model_ps, passed", [(460.0, True), (437.0, False), (483.5, False)])
+def test_slowest_side_is_held_both_ways_and_a_faster_side_only_against_an_early_model(delays, model_ps, passed):
+    plan = side_plan(2)
+    verdict = playback.judge(plan, *side_data(delays, model_ps))
+    slowest = max(verdict.edges, key=lambda edge: edge.delay_ps)
+    faster = min(verdict.edges, key=lambda edge: edge.delay_ps)
+    print(f"sides {delays}, model {model_ps} ps: slowest error {slowest.error_ps:+.2f}, "
+          f"faster error {faster.error_ps:+.2f}, {'pass' if verdict.passed else 'FAIL'}")
+    assert not slowest.faster_side and faster.faster_side
+    assert verdict.passed is passed
+
+
+def test_faster_side_fails_a_model_that_comes_early():
+    plan = side_plan(2)
+    verdict = playback.judge(plan, *side_data((460.0, 440.0), 418.0))
+    faster = min(verdict.edges, key=lambda edge: edge.delay_ps)
+    print(f"faster side error {faster.error_ps:+.2f} ps against {faster.bound_ps:.2f} ps")
+    assert faster.faster_side and not faster.passed
+
+
+def test_edge_whose_input_came_while_the_model_held_x_is_not_judged():
+    # Rise, fall and rise again, while the model holds x until its first change
+    plan = hand_plan()
+    instance = plan.instances[0]
+    levels = [{"A": 0}, {"A": 1}, {"A": 0}, {"A": 1}]
+    instance.vectors, instance.moves = levels, [dict(level) for level in levels]
+    delay_ns = 0.1
+    crossings = [index * PERIOD_NS + 0.5 * RAMP_NS + delay_ns for index in (1, 2, 3)]
+    times, values = [0.0], [0.0]
+    for at, level in zip(crossings, (VDD, 0.0, VDD)):
+        times += [at - 0.01, at + 0.01]
+        values += [values[-1], level]
+    times.append(4 * PERIOD_NS)
+    values.append(VDD)
+    waves = {"time": [at * 1e-9 for at in times], "v(u0_y)": values}
+    events = {("u0", "Y"): [(0.0, "x"), (crossings[0] * 1000.0, "1"), (crossings[1] * 1000.0, "0"),
+                            (crossings[2] * 1000.0, "1")]}
+    verdict = playback.judge(plan, events, waves)
+    print(f"edges {[(edge.direction, edge.vector) for edge in verdict.edges]}, problems {verdict.problems}")
+    assert verdict.problems == []
+    assert [(edge.direction, edge.vector) for edge in verdict.edges] == [("fall", 2), ("rise", 3)]
+    assert verdict.passed

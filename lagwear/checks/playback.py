@@ -91,6 +91,7 @@ class Edge:
     icarus_ps: float
     ngspice_ps: float
     trigger_ps: float
+    faster_side: bool = False
 
     @property
     def delay_ps(self):
@@ -106,6 +107,8 @@ class Edge:
 
     @property
     def passed(self):
+        if self.faster_side:
+            return self.error_ps >= -self.bound_ps
         return abs(self.error_ps) <= self.bound_ps
 
 
@@ -407,7 +410,8 @@ def judge(plan, events, columns):
             # Time the loaded output's edges
             if pin != instance.arc.pin:
                 continue
-            ours = ngspice_edges(times, values, vdd, rise_level, fall_level)
+            ours = [edge for edge in ngspice_edges(times, values, vdd, rise_level, fall_level)
+                    if _known_before(plan, instance, changes, edge[1])]
             theirs = icarus_edges(changes)
             if [edge[0] for edge in ours] != [edge[0] for edge in theirs]:
                 verdict.problems.append(
@@ -429,7 +433,40 @@ def judge(plan, events, columns):
                     continue
                 verdict.edges.append(Edge(instance.name, pin, direction, index, at_ps, at_ns * 1000.0,
                                           trigger * 1000.0))
+    mark_faster_sides(plan, verdict.edges)
     return verdict
+
+
+def _known_before(plan, instance, changes, at_ns):
+    """True where the model held a known level when the input edge of this output edge came.
+
+    A cell without reset powers up in ngspice at whatever level the operating point
+    gives, and its first clock edge may move it, while the model holds x until then.
+    """
+    trigger = plan.crossing_ns(instance, _vector_of(plan, at_ns))
+    if trigger is None:
+        return True
+    return icarus_level(changes, trigger * 1000.0) in ("0", "1")
+
+
+def mark_faster_sides(plan, edges):
+    """Mark the measured edge of every side state faster than the slowest of its case.
+
+    The table holds the slowest side state, and so does the model's one path. The
+    slowest side's edge is held to the bound both ways, and a faster side's only in
+    that the model's edge must not come early.
+    """
+    names = {instance.name: instance for instance in plan.instances}
+    measured = {}
+    for edge in edges:
+        instance = names[edge.instance]
+        if edge.vector == len(instance.vectors) - 1 and edge.direction == instance.case.output:
+            group = (instance.cell.name, instance.arc.key, instance.case.output)
+            measured.setdefault(group, []).append(edge)
+    for group in measured.values():
+        slowest = max(group, key=lambda edge: edge.delay_ps)
+        for edge in group:
+            edge.faster_side = edge is not slowest
 
 
 def _vector_of(plan, at_ns):
@@ -448,7 +485,8 @@ def report_lines(plan, verdict):
         instance = names[edge.instance]
         rows.append((edge.instance, instance.cell.name, f"{instance.arc.key} side {instance.side + 1}",
                      f"{edge.output} {edge.direction}", str(edge.vector), f"{edge.delay_ps:.1f}",
-                     f"{edge.error_ps:+.2f}", f"{edge.bound_ps:.2f}", "pass" if edge.passed else "FAIL"))
+                     f"{edge.error_ps:+.2f}", f"{edge.bound_ps:.2f}",
+                     ("pass" if edge.passed else "FAIL") + (" (faster side)" if edge.faster_side else "")))
     lines = [f"Corner {plan.corner.name}", ""] + aligned(rows) + [""]
     lines += [f"Problem: {problem}" for problem in verdict.problems]
     return lines
@@ -464,7 +502,8 @@ def worst_lines(plans, verdicts):
             if not edges:
                 rows.append((plan.corner.name, cell_name, "0", "-", "-", "FAIL"))
                 continue
-            worst = max(edges, key=lambda edge: abs(edge.error_ps) / edge.bound_ps)
+            held = [edge for edge in edges if not edge.faster_side] or edges
+            worst = max(held, key=lambda edge: abs(edge.error_ps) / edge.bound_ps)
             rows.append((plan.corner.name, cell_name, str(len(edges)), f"{worst.error_ps:+.2f}",
                          f"{worst.delay_ps:.1f}", "pass" if all(edge.passed for edge in edges) else "FAIL"))
     return aligned(rows)
@@ -494,8 +533,11 @@ def run(cell_names, corner_names, build="build", out=None, spec_path=DEFAULT_SPE
     lines = ["Specify playback: Icarus Verilog runs each model, ngspice the cell's netlist, with the same "
              "input edges",
              f"at the stated slew and load. An output edge passes within {BOUND_FRACTION:.0%} of the ngspice "
-             f"delay or {BOUND_PS:g} ps, whichever is larger.",
-             "Each level is sampled before every vector, and a level that the model holds as x is not judged.",
+             f"delay or {BOUND_PS:g} ps, whichever is larger. Where a case has several side states, the slowest",
+             "side's measured edge is held to the bound both ways, and a faster side's only in that the model's",
+             "edge must not come early, since the table and the model's one path hold the slowest side.",
+             "Each level is sampled before every vector, and a level that the model holds as x is not judged,",
+             "nor is an output edge whose input edge came while the model held x.",
              ""]
     began = time.monotonic()
 

@@ -11,7 +11,8 @@ link_design counter
 create_clock -name clk -period $period_ns [get_ports clk]
 set_propagated_clock [all_clocks]
 set_input_transition $slew_ns [all_inputs]
-set_input_delay 0 -clock clk [get_ports {rst_n enable}]
+set_input_delay $reset_delay_ns -clock clk [get_ports rst_n]
+set_input_delay 0 -clock clk [get_ports enable]
 set_load $load_pf [all_outputs]
 
 # Report the named paths, which need no setup or hold check
