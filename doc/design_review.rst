@@ -634,3 +634,54 @@ are P1 to P5.
        once each, not once together. The allowance is not met: in the CI run
        at 8ef1988 on two cores, with the full build on the other six, Part 4
        took about 13 minutes (pending row ``plan:ci:part4_time``).
+
+Review of the settled delay runs and the model files
+----------------------------------------------------
+
+Two changes cut the cost of the delay decks. Each deck includes only the kit
+files that define the three device types of the cells, and each delay point
+starts from a settled state, as the constraint points do. The plan was given,
+with the requirements, to one reviewer who had no part in it. The reviewer
+emulated the settled route with the project's own macros on dfrtp_4, dfbbn_2,
+dlclkp_4, nand2_1 and xor2_1, at tt_025C_1v80_fresh and tt_125C_1v80_10y,
+compared every value with the route from time zero, and traced the files that
+ngspice opens. Its findings are M1 and M2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 28 32
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - M1
+     - With the clock high under reset, a node of dfrtp_4 floats and drifts by
+       leakage after the last vector, so its value depends on how long each
+       vector is held. A state settled for 1.5 ns at 0.5 fF gave
+       ``Q.RESET_B.clear`` 1.79 ps less than the run from time zero at slew
+       1.5 ns and 0.551 pF at tt_125C_1v80_10y, and the level checks passed.
+     - high
+     - A state keeps the point's own load, settle time and step bound, so it
+       is one state per case, side state and load. It is the run from time
+       zero cut in two.
+     - ``delay_point`` in ``lagwear/characterise.py``;
+       ``tests/test_settled_delays.py`` holds both routes to 0.1 ps on that
+       case at side states 2 and 3, and on clock, reset and clock gate arcs.
+   * - M2
+     - The cache key hashed only the named template, so a change to the
+       settle macros that both deck templates import left cached points in
+       place.
+     - medium
+     - The key holds the text of every template that a deck template imports
+       or includes, and a template named at run time is refused.
+     - ``template_text`` in ``lagwear/deck.py``;
+       ``tests/test_runner.py::test_changed_settle_macros_miss``.
+
+The reviewer also found that the chosen model files give the values of the
+whole ``tt`` section on a dfrtp_4 deck at tt_125C_1v80_10y, 18 values of 18,
+and that ngspice opens exactly the seven model files that the cache digest
+hashes. At small loads the emulated settled route agreed with the run from time
+zero to 0.02 ps of delay and 0.04 ps of transition on every cell it ran. It did
+not run dlxtn_2, edfxtp_1 or sdfxtp_1, and it did not force a failed settle.

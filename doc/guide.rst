@@ -24,14 +24,20 @@ library from them. Neither the study nor the profiles are built yet
 (``plan:ageing:single_type_stress``, ``plan:study:derate``).
 
 Each deck holds points of one cell at one corner and runs as one ``ngspice -b``
-process with one thread, so the device models load once per deck.
-``joblib.Parallel`` runs as many decks at once as ``--jobs`` says, by default
-one a core. On two cores every cell and corner is one deck. With more cores
-than cells and corners, each is split into equal decks of at least 30 points so
-that every core is busy. ``joblib.Memory`` keeps every measured point under
-``build/cache``, keyed by the deck template, the netlist, the model files that
-the ``tt`` section reaches, the ngspice and Lagwear versions and the point
-itself, so a rebuild simulates only what changed. A cache entry that cannot be
+process with one thread, so the device models load once per deck. A deck does
+not read the kit's whole ``tt`` section, whose legacy and RF models take 9 s
+to load. It sets the section's five parameters and includes only the kit files
+that define nfet_01v8, special_nfet_01v8 and pfet_01v8_hvt, the devices of the
+hd cells, which load in 0.2 s (``MODEL_FILES`` in ``lagwear/ngspice.py``). A
+test runs one stage with all three devices both ways and requires the same
+values (``tests/test_ngspice.py``). ``joblib.Parallel`` runs as many decks at
+once as ``--jobs`` says, by default one a core. On two cores every cell and
+corner is one delay deck, with its capacitance points in a deck of their own.
+With more cores than cells and corners, each is split into decks of at least
+30 points so that every core is busy. ``joblib.Memory`` keeps every measured
+point under ``build/cache``, keyed by the deck template, the netlist, the
+model lines and every file that they reach, the ngspice and Lagwear versions
+and the point itself, so a rebuild simulates only what changed. A cache entry that cannot be
 read, or that lacks a measure, is simulated again. Lagwear writes one complete
 Liberty file per cell and corner and then merges the cells of each corner into
 one library.
@@ -151,15 +157,28 @@ the table keeps the largest.
 Delay points
 ------------
 
-Each point is one transient. The set-up steps and side vectors switch with
-sharp edges of 0.02 ns, and each one settles for 1.5 ns plus 7 ns times the
-load's share of the output's max_capacitance. At max_capacitance the output
-slew nears the kit's 1.5 ns max_transition, so the slowest output still comes
-within 10% of its rail. The measured edge then follows the kit's driver
-waveform, a ramp that takes the slew divided by 0.6 for the full swing. The
-window runs for the ramp plus the same settle time after the edge starts. Delay
-is taken from 50% of the input to 50% of the output and transition from 20% to
-80% of the output, all thresholds read from the kit's header.
+Each point is one transient that starts from the state that its case and side
+state leave the cell in. A deck settles each such state once, as the
+constraint decks do. It takes the plain operating point of the first vector and
+runs the set-up steps and side vectors with sharp edges of 0.02 ns, each
+settling for 1.5 ns with every output at 0.5 fF, at the step bound of a 0.5 fF
+point. It keeps the voltage of every net of the cell at the end. Each point of
+that state starts at time zero from those voltages, set as ``.ic`` values
+through ``alterparam`` and ``reset``, with each input at its settled level and
+its own load on the measured output. The measured edge starts 0.1 ns later and
+follows the kit's driver waveform, a ramp that takes the slew divided by 0.6
+for the full swing. The window runs for the ramp plus a settle time of 1.5 ns
+plus 7 ns times the load's share of the output's max_capacitance. At
+max_capacitance the output slew nears the kit's 1.5 ns max_transition, so the
+slowest output still comes within 10% of its rail. Delay is taken from 50% of
+the input to 50% of the output and transition from 20% to 80% of the output,
+all thresholds read from the kit's header.
+
+A run from time zero through the whole sequence, each step settling for the
+point's own settle time, gives the same delay and transition to 0.1 ps on a
+flip-flop's clock edges, its reset and the clock gate at tt_125C_1v80_10y
+(``tests/test_settled_delays.py``). The runner keeps the points of one state
+together in one deck, so that a deck settles few states.
 
 The output must be within 10% of VDD of its starting rail when the edge starts
 and of its final rail at the end of the window, or the build stops and names

@@ -1,7 +1,9 @@
 """Delay, slew and capacitance points"""
 
-from lagwear import deck
-from lagwear.deck import END_MARGIN_NS, SETTLE_NS, STEP_RAMP_NS, Stimulus, seconds
+import joblib
+
+from lagwear import deck, ngspice
+from lagwear.deck import END_MARGIN_NS, LEAD_NS, SETTLE_NS, STEP_RAMP_NS, Stimulus, seconds
 
 TEMPLATE = "delay.sp.j2"
 CAPACITANCE_SLEW_NS = 0.05
@@ -14,27 +16,50 @@ def max_step_ns(load_pf):
     return min(max(fastest / 10.0, 0.002), 0.02)
 
 
-def delay_point(conditions, arc, case, side_index, slew_ns, load_pf):
-    """One transient: the case's sequence, then the measured edge of the related pin."""
+def delay_point(conditions, arc, case, side_index, slew_ns, load_pf, settled=True):
+    """One transient: the case's sequence, then the measured edge of the related pin.
+
+    With settled, the run starts from the state that the case's set-up sequence
+    leaves, which the deck settles once; without, it simulates the sequence from
+    time zero.
+    """
     cell = conditions.cell
     vdd = conditions.vdd
     sequence = (case.start,) + case.steps + case.sides[side_index]
     settle = conditions.settle_ns(arc.pin, load_pf)
-    stimulus = Stimulus(case.start, vdd)
+    where = f"{cell.name} {arc.key}"
 
     # Apply the set-up sequence
+    stimulus = Stimulus(case.start, vdd)
     at = 0.0
     for vector in sequence[1:]:
         at += settle
         for pin, level in vector.items():
             stimulus.move(pin, level, at, STEP_RAMP_NS)
+    at += settle
+    if stimulus.levels[case.edge_pin] == case.edge_level:
+        raise ValueError(f"{where}: the edge does not move {case.edge_pin}")
+    loads = {pin: "0" for pin in cell.outputs}
+    loads[arc.pin] = f"{load_pf * 1e-12:.6e}"
+
+    # Start a settled run from flat inputs at the settled levels. The state keeps the
+    # point's load and settle time, since some cells leave a node floating, such as
+    # dfrtp_4 with the clock high under reset, and its leakage drift over the settle
+    # time moves the delay by up to 1.8 ps at max_capacitance.
+    state = None
+    edge_start = at
+    if settled:
+        state = {"arc": arc.key, "output": case.output, "side": side_index,
+                 "sequence": [" ".join(f"{pin}={level}" for pin, level in vector.items()) for vector in sequence],
+                 "waves": stimulus.pwl(), "levels": dict(stimulus.levels), "settled": seconds(at),
+                 "loads": loads, "max_step": seconds(max_step_ns(load_pf))}
+        state["id"] = "s" + joblib.hash(state)[:12]
+        stimulus = Stimulus(stimulus.levels, vdd)
+        edge_start = LEAD_NS
 
     # Apply the measured edge
-    at += settle
     ramp = conditions.header.driver_waveform.full_swing_ns(slew_ns)
-    edge_start = at
-    if not stimulus.move(case.edge_pin, case.edge_level, edge_start, ramp):
-        raise ValueError(f"{cell.name} {arc.key}: the edge does not move {case.edge_pin}")
+    stimulus.move(case.edge_pin, case.edge_level, edge_start, ramp)
     stop = edge_start + ramp + settle
 
     # Measure the output edge
@@ -56,8 +81,6 @@ def delay_point(conditions, arc, case, side_index, slew_ns, load_pf):
                        f"targ v({output}) val={conditions.level(slew_to):.6f} td={td} {out_word}=1"),
         ("after", f"find v({output}) at={seconds(stop - END_MARGIN_NS)}"),
     ]
-    loads = {pin: "0" for pin in cell.outputs}
-    loads[output] = f"{load_pf * 1e-12:.6e}"
     return {
         "kind": "delay",
         "arc": arc.key,
@@ -65,6 +88,7 @@ def delay_point(conditions, arc, case, side_index, slew_ns, load_pf):
         "side": side_index,
         "slew_ns": slew_ns,
         "load_pf": load_pf,
+        "state": state,
         "pwl": stimulus.pwl(),
         "loads": loads,
         "saved": [f"v({pin})" for pin in cell.inputs] + [f"v({output})"],
@@ -99,6 +123,7 @@ def capacitance_point(conditions, pin_name, slew_ns):
         "kind": "capacitance",
         "pin": pin_name,
         "slew_ns": slew_ns,
+        "state": None,
         "pwl": stimulus.pwl(),
         "loads": {name: "0" for name in cell.outputs},
         "saved": [f"v({name})" for name in cell.inputs] + [f"i(V{pin_name})"],
@@ -110,8 +135,53 @@ def capacitance_point(conditions, pin_name, slew_ns):
     }
 
 
+def _deck_plan(conditions, points):
+    """Per point: the state to settle before it and the state to apply.
+
+    Refuse a deck that mixes settled points with points run from time zero, a state
+    that belongs to another arc, edge or side, a state that two points settle
+    differently, and a point whose inputs do not start where its state left them.
+    """
+    if len({point.get("state") is None for point in points}) > 1:
+        raise ValueError(f"{conditions.cell.name}: one deck cannot hold settled points beside points run from time zero")
+    settled = {}
+    applied = None
+    plan = []
+    for point in points:
+        state = point.get("state")
+        settle = apply = None
+        if state is not None:
+            where = (f"{conditions.cell.name} {point['arc']} {point['output']} side {point['side']} "
+                     f"slew {point['slew_ns']} load {point['load_pf']}")
+            owner = (state["arc"], state["output"], state["side"])
+            if owner != (point["arc"], point["output"], point["side"]):
+                raise ValueError(f"{where}: state {state['id']} belongs to {owner[0]} {owner[1]} side {owner[2]}")
+            if state["id"] in settled and settled[state["id"]] != state:
+                raise ValueError(f"{where}: state {state['id']} was settled with other waves")
+            for pin, text in point["pwl"].items():
+                words = text.split()
+                if len(words) < 2 or abs(float(words[1]) - state["levels"][pin] * conditions.vdd) > 1e-9:
+                    raise ValueError(f"{where}: {pin} starts at {words[1] if len(words) > 1 else '?'} V, "
+                                     f"not where state {state['id']} left it")
+            if state["id"] not in settled:
+                settled[state["id"]] = state
+                settle = state
+                applied = None
+            if applied != state["id"]:
+                apply = applied = state["id"]
+        plan.append({"settle": settle, "apply": apply})
+    return plan, sorted(settled)
+
+
 def render(conditions, points, title):
-    return deck.render(TEMPLATE, conditions, points, title)
+    plan, states = _deck_plan(conditions, points)
+    template = deck.environment().get_template(TEMPLATE)
+    return template.render(
+        title=title, models=ngspice.model_text(), netlist=str(conditions.netlist.resolve()),
+        temperature=conditions.corner.temperature_c, vdd=conditions.vdd,
+        inputs=conditions.cell.inputs, outputs=conditions.cell.outputs,
+        ports=conditions.ports, cell=conditions.cell.name, points=list(zip(points, plan)),
+        nets=deck.state_nets(conditions) if states else [], states=states)
 
 
 def deck_text(conditions, points, title):

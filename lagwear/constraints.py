@@ -10,17 +10,14 @@ from lagwear.deck import seconds
 
 TEMPLATE = "constraint.sp.j2"
 
-# Constraint tables have no load axis, so every output drives the same small load.
-LOAD_PF = 0.0005
+# Constraint tables have no load axis, so every output drives the small load of a settled state.
+LOAD_PF = deck.STATE_LOAD_PF
+LEAD_NS = deck.LEAD_NS
 
 # Keep every skew within the reach either side of the related edge. The sweep's
 # fixed window places the related edge so that the constrained edge at either end
 # of the reach starts after the set-up sequence has settled.
 REACH_NS = 2.0
-
-# Start the earlier edge this long after the settled state, so that the released
-# initial conditions of a run from that state meet no edge at time zero.
-LEAD_NS = 0.1
 
 # First step from a prediction towards the other side of the boundary. One halving
 # of a bracket of 0.98 ps leaves it under the 0.5 ps resolution. An extrapolated
@@ -317,7 +314,7 @@ def render(conditions, points, title):
     plan, states = _deck_plan(conditions, points)
     references = sorted({point["reference"]["id"] for point in points if point["reference"]})
     return deck.environment().get_template(TEMPLATE).render(
-        title=title, models=str(ngspice.model_library()), netlist=str(conditions.netlist.resolve()),
+        title=title, models=ngspice.model_text(), netlist=str(conditions.netlist.resolve()),
         temperature=conditions.corner.temperature_c, vdd=conditions.vdd,
         inputs=conditions.cell.inputs, outputs=conditions.cell.outputs,
         ports=conditions.ports, cell=conditions.cell.name, points=list(zip(points, plan)),

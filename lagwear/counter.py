@@ -215,7 +215,7 @@ def deck_text(mapped, build, corner, header, counter_path):
                        for cell in mapped.cells.values()})
     template = deck.environment().get_template("counter.sp.j2")
     return template.render(
-        title=f"counter at {corner.name}", models=str(ngspice.model_library()), netlists=netlists,
+        title=f"counter at {corner.name}", models=ngspice.model_text(), netlists=netlists,
         counter=str(Path(counter_path).resolve()), temperature=corner.temperature_c, vdd=vdd,
         inputs=inputs, outputs=outputs, load=f"{LOAD_PF * 1e-12:.6e}",
         ports=port_names(mapped.ports) + list(SUPPLIES),
@@ -223,6 +223,16 @@ def deck_text(mapped, build, corner, header, counter_path):
         step=deck.seconds(0.001), stop=deck.seconds(timed + PERIOD_NS), max_step=deck.seconds(max_step_ns(LOAD_PF)),
         measures=[{"name": name, "vector": f"m{index}", "text": text}
                   for index, (name, text) in enumerate(measures)])
+
+
+def count_level(volts, vdd, where):
+    """1 or 0 for an output within the rail band of VDD or ground; a level between fails."""
+    band = deck.RAIL_FRACTION * vdd
+    if abs(volts - vdd) <= band:
+        return 1
+    if abs(volts) <= band:
+        return 0
+    raise CounterError(f"{where}: {volts:.3f} V is more than {band:.3f} V from either rail")
 
 
 def simulate(mapped, build, corner, header, folder):
@@ -236,8 +246,9 @@ def simulate(mapped, build, corner, header, folder):
         if name not in values:
             raise CounterError(f"counter {corner.name}: ngspice printed no {name}")
 
-    # Check that the count stood at 0110 before the timed edge
-    levels = tuple(1 if values[f"count_{bit}_before"] > corner.vdd / 2 else 0 for bit in range(BITS))
+    # Check that the count stood at 0110 before the timed edge, each bit within 10% of a rail
+    levels = tuple(count_level(values[f"count_{bit}_before"], corner.vdd, f"counter {corner.name} count[{bit}]")
+                   for bit in range(BITS))
     if levels != COUNT_BEFORE:
         shown = "".join(str(level) for level in reversed(levels))
         raise CounterError(f"counter {corner.name}: the count stood at {shown} before the timed edge, not 0110")
@@ -280,8 +291,8 @@ def run_sta(mapped, liberty, folder, has_checks):
     return arrivals, slacks
 
 
-def read_slack(path):
-    """Slack in ns of the worst check in an OpenSTA JSON report."""
+def _first_check(path, missing):
+    """The first entry of the checks list of an OpenSTA JSON report."""
     path = Path(path)
     try:
         report = json.loads(path.read_text())
@@ -291,8 +302,13 @@ def read_slack(path):
         raise CounterError(f"{path}: the OpenSTA report does not parse ({error})") from error
     paths = report.get("checks") if isinstance(report, dict) else None
     if not isinstance(paths, list) or not paths or not isinstance(paths[0], dict):
-        raise CounterError(f"{path}: the report holds no check")
-    slack = paths[0].get("slack")
+        raise CounterError(f"{path}: the report holds no {missing}")
+    return paths[0]
+
+
+def read_slack(path):
+    """Slack in ns of the worst check in an OpenSTA JSON report."""
+    slack = _first_check(path, "check").get("slack")
     if isinstance(slack, bool) or not isinstance(slack, (int, float)):
         raise CounterError(f"{path}: the worst check has no slack")
     return slack * 1e9
@@ -300,20 +316,11 @@ def read_slack(path):
 
 def read_arrival(path, endpoint):
     """Arrival in ns at the endpoint pin of the one path in an OpenSTA JSON report."""
-    path = Path(path)
-    try:
-        report = json.loads(path.read_text())
-    except FileNotFoundError as error:
-        raise CounterError(f"{path}: no OpenSTA report") from error
-    except ValueError as error:
-        raise CounterError(f"{path}: the OpenSTA report does not parse ({error})") from error
-    paths = report.get("checks") if isinstance(report, dict) else None
-    if not isinstance(paths, list) or not paths:
-        raise CounterError(f"{path}: the report holds no path")
-    steps = paths[0].get("source_path") if isinstance(paths[0], dict) else None
+    steps = _first_check(path, "path").get("source_path")
     if not isinstance(steps, list) or not all(isinstance(step, dict) for step in steps):
         raise CounterError(f"{path}: the report's path has no list of steps")
     found = [step for step in steps if step.get("pin") == endpoint]
-    if len(found) != 1 or not isinstance(found[0].get("arrival"), (int, float)):
+    if len(found) != 1 or isinstance(found[0].get("arrival"), bool) \
+            or not isinstance(found[0].get("arrival"), (int, float)):
         raise CounterError(f"{path}: the path holds no single arrival at {endpoint}")
     return found[0]["arrival"] * 1e9

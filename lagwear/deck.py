@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
+import jinja2.meta
 
 from lagwear import netlist, ngspice
 
@@ -20,6 +21,12 @@ RAIL_FRACTION = 0.1
 
 # Read the final level a little before the end, where ngspice may not land exactly.
 END_MARGIN_NS = 0.001
+
+# A constraint state holds every output at this small load. The first edge of a run
+# from a settled state starts this long after time zero, so that the released
+# initial conditions meet no edge.
+STATE_LOAD_PF = 0.0005
+LEAD_NS = 0.1
 
 
 @dataclass
@@ -60,7 +67,18 @@ def environment(**options):
 
 
 def template_text(name):
-    return (DECKS / name).read_text()
+    """Text of a deck template and of every template that it imports or includes."""
+    names = [name]
+    for current in names:
+        source = (DECKS / current).read_text()
+        found = jinja2.meta.find_referenced_templates(environment().parse(source))
+        found = list(found)
+        if None in found:
+            raise ValueError(f"{DECKS / current}: a template named at run time cannot be part of the cache key")
+        for other in sorted(found):
+            if other not in names:
+                names.append(other)
+    return "".join(f"** {current}\n{(DECKS / current).read_text()}" for current in names)
 
 
 def seconds(ns):
@@ -88,16 +106,6 @@ class Stimulus:
         for pin, wave in self.waves.items():
             text[pin] = " ".join(f"{seconds(t)} {v:.4f}" for t, v in wave)
         return text
-
-
-def render(template_name, conditions, points, title):
-    """Deck text of one cell and corner from a template."""
-    template = environment().get_template(template_name)
-    return template.render(
-        title=title, models=str(ngspice.model_library()), netlist=str(Path(conditions.netlist).resolve()),
-        temperature=conditions.corner.temperature_c, vdd=conditions.vdd,
-        inputs=conditions.cell.inputs, outputs=conditions.cell.outputs,
-        ports=conditions.ports, cell=conditions.cell.name, points=points)
 
 
 def state_nets(conditions):

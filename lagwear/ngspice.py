@@ -33,6 +33,7 @@ class NgspiceError(LagwearError, RuntimeError):
 
 
 def model_library():
+    """The kit's combined model library, whose tt section the model files below come from."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise NgspiceError("PDK_ROOT is not set")
@@ -40,6 +41,41 @@ def model_library():
     if not path.is_file():
         raise NgspiceError(f"model library not found: {path}")
     return path
+
+
+# Parameters and files of the kit's tt section that define the devices of the hd
+# cells (nfet_01v8, special_nfet_01v8 and pfet_01v8_hvt). Load only these, since
+# the legacy and RF models of the whole section take 9 s to read where these take
+# 0.2 s, and every value comes out the same.
+MODEL_PARAMETERS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
+                    "mismatch_factor=1")
+MODEL_FILES = (
+    "libs.tech/combined/continuous/parameters_fet_tt.spice",
+    "libs.tech/combined/continuous/parameters_res_nom.spice",
+    "libs.tech/combined/continuous/parameters_cap_nom.spice",
+    "libs.tech/combined/continuous/models_global.spice",
+    "libs.tech/combined/continuous/models_fet.spice",
+    "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice",
+    "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice",
+)
+
+
+def model_files():
+    """Paths of the kit's model files that a deck includes, in order."""
+    kit_root = model_library().parents[2]
+    paths = [kit_root / name for name in MODEL_FILES]
+    for path in paths:
+        if not path.is_file():
+            raise NgspiceError(f"model file not found: {path}")
+    return paths
+
+
+def model_text():
+    """Deck lines that load the device models of the cells at process tt."""
+    lines = ["* Device models of the cells, from the kit's tt section"]
+    lines += [f".param {parameter}" for parameter in MODEL_PARAMETERS]
+    lines += [f'.include "{path}"' for path in model_files()]
+    return "\n".join(lines)
 
 
 def spiceinit_text():
@@ -184,14 +220,16 @@ def _reached_files(path, section=None, seen=None):
 _model_digest_memo = {}
 
 
-def model_digest(section="tt"):
-    """Digest of every model file that the section reaches, by content."""
-    library = model_library()
-    key = (str(library), section)
-    if key not in _model_digest_memo:
-        reached = sorted(set(path for path, _ in _reached_files(library, section)), key=str)
-        _model_digest_memo[key] = joblib.hash([(path.name, path.read_bytes()) for path in reached])
-    return _model_digest_memo[key]
+def model_digest():
+    """Digest of the model lines and of every file that they reach, by content."""
+    text = model_text()
+    if text not in _model_digest_memo:
+        seen = []
+        for path in model_files():
+            _reached_files(path, None, seen)
+        reached = sorted(set(path for path, _ in seen), key=str)
+        _model_digest_memo[text] = joblib.hash([text] + [(path.name, path.read_bytes()) for path in reached])
+    return _model_digest_memo[text]
 
 
 def base_key(netlist_text, template_text):

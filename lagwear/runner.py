@@ -118,7 +118,8 @@ class Runner:
                 point["key"] = self.point_key(conditions, point, TEMPLATES[kind])
                 if "id" in point:
                     keys[point["id"]] = point["key"]
-                stored = self.store.get(point["key"], [measure["name"] for measure in point["measures"]])
+                names = [measure["name"] for measure in point["measures"]]
+                stored = self.store.get(point["key"], names if kind == "constraint" else names + ["transients"])
                 if stored is None:
                     pending[kind].append(point)
                 else:
@@ -133,9 +134,14 @@ class Runner:
         size = max(MIN_POINTS_PER_DECK, math.ceil(total / self.jobs))
         decks = []
         for conditions, pending in uncached:
-            count = math.ceil(len(pending["delay"]) / size)
-            for index in range(count):
-                decks.append((conditions, pending["delay"][index::count], f"{index + 1}/{count}"))
+            plain = [point for point in pending["delay"] if point.get("state") is None]
+            settled = sorted((point for point in pending["delay"] if point.get("state") is not None),
+                             key=lambda point: point["state"]["id"])
+            count = math.ceil(len(settled) / size)
+            shares = [settled[index * size:(index + 1) * size] for index in range(count)]
+            shares += [plain] if plain else []
+            for index, share in enumerate(shares):
+                decks.append((conditions, share, f"{index + 1}/{len(shares)}"))
             walks = _walks(pending["constraint"], results)
             count = min(math.ceil(len(pending["constraint"]) / size), len(walks))
             shares = [[] for _ in range(count)]
@@ -210,13 +216,19 @@ def _measured(chunk, values, title):
                 measured["reference"] = reference
             measured_list.append(measured)
         return measured_list
+    measured_list = []
     for point in chunk:
-        for measure in point["measures"]:
-            label = f"{point['name']}.{measure['name']}"
+        measured = {}
+        for name in [measure["name"] for measure in point["measures"]] + ["transients"]:
+            label = f"{point['name']}.{name}"
             if label not in values:
                 raise ngspice.NgspiceError(f"{title}: no value for {label}")
-    return [{measure["name"]: values[f"{point['name']}.{measure['name']}"] for measure in point["measures"]}
-            for point in chunk]
+            measured[name] = values[label]
+        if measured["transients"] not in (1.0, 2.0):
+            raise ngspice.NgspiceError(f"{title}: {point['name']} counts {measured['transients']} transients, "
+                                       f"not 1 or 2")
+        measured_list.append(measured)
+    return measured_list
 
 
 def _name_terms(conditions, point, keys):

@@ -337,6 +337,7 @@ class SurfaceNgspice:
             loads = dict(re.findall(r"^alter CLOAD_(\S+) (\S+)$", block, re.MULTILINE))
             texts = dict(re.findall(r"^meas tran (m\d+) (.*)$", block, re.MULTILINE))
             vectors = dict(re.findall(rf"echo LAGWEAR_VALUE {name}\.(\w+) \$&(m\d+)", block))
+            values[f"{name}.transients"] = 2.0 if "* Settle state" in block else 1.0
             if "delay" not in vectors:
                 values[f"{name}.rise_charge"] = -2.0e-15 * vdd
                 values[f"{name}.fall_charge"] = 2.1e-15 * vdd

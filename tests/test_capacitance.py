@@ -201,12 +201,12 @@ def test_pin_off_its_rail_is_a_problem():
 
 
 def test_deck_holds_sentinels_and_the_held_inputs(tmp_path, monkeypatch):
-    monkeypatch.setattr(ngspice, "model_library", lambda: Path("/models/sky130.lib.spice"))
+    monkeypatch.setattr(ngspice, "model_text", lambda: '.include "/models/fet.spice"')
     netlist = tmp_path / f"{CELL}.sp"
     netlist.write_text(f".subckt {CELL} CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n")
     corner = spec.load(SPEC).corner("tt_025C_1v80_fresh")
     deck = capacitance.render(cells.load_cell(CELL), corner, netlist, "D", 25e3)
-    assert '.lib "/models/sky130.lib.spice" tt' in deck
+    assert '.include "/models/fet.spice"' in deck
     assert ".option scale=1e-6" in deck
     assert ".temp 25.0" in deck
     assert "VRESET_B RESET_B 0 1.8000" in deck

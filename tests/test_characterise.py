@@ -46,7 +46,8 @@ def test_clock_to_q_rise_point():
     arc = setting.cell.arcs[0]
     case = arc.cases[0]
     assert (arc.key, case.output) == ("Q.CLK.rising_edge", "rise")
-    point = characterise.delay_point(setting, arc, case, 0, 0.5, 0.01)
+    point = characterise.delay_point(setting, arc, case, 0, 0.5, 0.01, settled=False)
+    assert point["state"] is None
 
     # Check that RESET_B rises after one settle time and CLK after two
     settle = deck.SETTLE_NS + deck.SETTLE_NS_AT_MAX_LOAD * 0.01 / 0.5
@@ -84,7 +85,7 @@ def test_clock_to_q_rise_point():
 def test_clock_to_q_fall_point_measures_downwards():
     setting = conditions()
     arc = setting.cell.arcs[0]
-    point = characterise.delay_point(setting, arc, arc.cases[1], 0, 0.5, 0.01)
+    point = characterise.delay_point(setting, arc, arc.cases[1], 0, 0.5, 0.01, settled=False)
     measures = {m["name"]: m["text"] for m in point["measures"]}
     assert "trig v(CLK) val=0.900000" in measures["delay"]
     assert measures["delay"].endswith("fall=1") and " rise=1 targ" in measures["delay"]
@@ -94,6 +95,94 @@ def test_clock_to_q_fall_point_measures_downwards():
     # Check that the edge comes after all three set-up steps
     settle = setting.settle_ns("Q", 0.01)
     assert point["pwl"]["CLK"].split()[-4] == f"{4 * settle * 1e-9:.6e}"
+
+
+def test_settled_point_starts_flat_and_its_state_holds_the_sequence():
+    setting = conditions()
+    arc = setting.cell.arcs[0]
+    point = characterise.delay_point(setting, arc, arc.cases[1], 0, 0.5, 0.01)
+    state = point["state"]
+    print(f"state {state['id']}: {state['sequence']}, settled at {state['settled']} s")
+
+    # Check that the state settles each of the four vectors for the point's settle time at its load
+    step = setting.settle_ns("Q", 0.01)
+    assert float(state["settled"]) * 1e9 == pytest.approx(4 * step)
+    assert state["waves"]["CLK"].split()[-4] == f"{3 * step * 1e-9:.6e}"
+    assert state["levels"] == {"RESET_B": 1, "CLK": 0, "D": 0}
+    assert state["loads"] == {"Q": "1.000000e-14"}
+    assert state["max_step"] == point["max_step"]
+
+    # Check that the point holds its inputs flat and starts the edge after the lead
+    ramp = 0.5 / 0.6
+    assert point["pwl"]["RESET_B"] == "0.000000e+00 1.8000"
+    assert point["pwl"]["D"] == "0.000000e+00 0.0000"
+    assert point["pwl"]["CLK"] == (f"0.000000e+00 0.0000 {deck.LEAD_NS * 1e-9:.6e} 0.0000 "
+                                   f"{(deck.LEAD_NS + ramp) * 1e-9:.6e} 1.8000")
+    window = ramp + setting.settle_ns("Q", 0.01)
+    assert point["window_ns"] == pytest.approx(window, rel=1e-12)
+    assert float(point["stop"]) == pytest.approx((deck.LEAD_NS + window) * 1e-9, rel=1e-6)
+    assert point["loads"] == {"Q": "1.000000e-14"}
+
+
+def test_points_of_one_case_side_and_load_share_a_state_and_others_do_not():
+    setting = conditions()
+    arc = setting.cell.arcs[0]
+    first = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.01, 0.001)
+    second = characterise.delay_point(setting, arc, arc.cases[0], 0, 1.5, 0.001)
+    loaded = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.01, 0.4)
+    other = characterise.delay_point(setting, arc, arc.cases[1], 0, 0.01, 0.001)
+    assert first["state"] == second["state"]
+    assert len({first["state"]["id"], loaded["state"]["id"], other["state"]["id"]}) == 3
+
+
+def test_deck_plan_settles_each_state_once_and_applies_it_when_it_changes():
+    setting = conditions()
+    arc = setting.cell.arcs[0]
+    rise = [characterise.delay_point(setting, arc, arc.cases[0], 0, slew, 0.01) for slew in (0.01, 0.5)]
+    fall = characterise.delay_point(setting, arc, arc.cases[1], 0, 0.01, 0.01)
+    plan, states = characterise._deck_plan(setting, rise + [fall, rise[0]])
+    assert [step["settle"] is not None for step in plan] == [True, False, True, False]
+    assert [step["apply"] for step in plan] == [rise[0]["state"]["id"], None, fall["state"]["id"],
+                                               rise[0]["state"]["id"]]
+    assert states == sorted({rise[0]["state"]["id"], fall["state"]["id"]})
+
+
+def test_deck_plan_refuses_a_state_of_another_edge():
+    setting = conditions()
+    arc = setting.cell.arcs[0]
+    point = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.01, 0.01)
+    fall = characterise.delay_point(setting, arc, arc.cases[1], 0, 0.01, 0.01)
+    point["state"] = fall["state"]
+    with pytest.raises(ValueError, match="belongs to Q.CLK.rising_edge fall side 0"):
+        characterise._deck_plan(setting, [point])
+
+
+def test_deck_plan_refuses_a_state_settled_with_other_waves():
+    setting = conditions()
+    arc = setting.cell.arcs[0]
+    first = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.01, 0.01)
+    second = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.5, 0.01)
+    second["state"] = dict(second["state"], settled="9.999999e-09")
+    with pytest.raises(ValueError, match="settled with other waves"):
+        characterise._deck_plan(setting, [first, second])
+
+
+def test_deck_plan_refuses_an_input_that_starts_away_from_its_state():
+    setting = conditions()
+    arc = setting.cell.arcs[0]
+    point = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.01, 0.01)
+    point["pwl"] = dict(point["pwl"], D="0.000000e+00 0.0000")
+    with pytest.raises(ValueError, match="D starts at 0.0000 V, not where state"):
+        characterise._deck_plan(setting, [point])
+
+
+def test_deck_plan_refuses_settled_points_beside_points_from_time_zero():
+    setting = conditions()
+    arc = setting.cell.arcs[0]
+    settled = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.01, 0.01)
+    plain = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.01, 0.01, settled=False)
+    with pytest.raises(ValueError, match="time zero"):
+        characterise._deck_plan(setting, [settled, plain])
 
 
 def test_edge_that_does_not_move_raises():

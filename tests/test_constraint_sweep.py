@@ -472,7 +472,7 @@ def write_netlist(folder, corner, cell):
 
 
 def conditions(tmp_path, monkeypatch, cell=SETUP_CELL, corner=CORNER):
-    monkeypatch.setattr(ngspice, "model_library", lambda: Path("/models/sky130.lib.spice"))
+    monkeypatch.setattr(ngspice, "model_text", lambda: '.include "/models/fet.spice"')
     for name in SPEC_CORNERS:
         for each in PORTS:
             write_netlist(tmp_path, name, each)

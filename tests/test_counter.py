@@ -245,6 +245,24 @@ def test_simulate_fails_a_count_short_of_0110(levels, shown, netlists, tmp_path,
         simulate_with(ngspice_output(counted(levels)), netlists, tmp_path, monkeypatch)
 
 
+@pytest.mark.parametrize("volts", [0.181, 0.9, 1.619])
+def test_simulate_fails_a_count_bit_between_the_rail_bands(volts, netlists, tmp_path, monkeypatch):
+    with pytest.raises(CounterError, match=r"count\[1\]: .* from either rail"):
+        simulate_with(ngspice_output(counted((0, 1, 1, 0), count_1_before=volts)), netlists, tmp_path, monkeypatch)
+
+
+def test_simulate_takes_a_count_bit_just_inside_the_high_band(netlists, tmp_path, monkeypatch):
+    values = counted((0, 1, 1, 0), count_1_before=1.621)
+    arrivals, _, _ = simulate_with(ngspice_output(values), netlists, tmp_path, monkeypatch)
+    assert arrivals["setup"] == pytest.approx(0.95)
+
+
+def test_simulate_reads_a_count_bit_just_inside_the_low_band_as_0(netlists, tmp_path, monkeypatch):
+    values = counted((0, 1, 1, 0), count_1_before=0.179)
+    with pytest.raises(CounterError, match="the count stood at 0100 before the timed edge"):
+        simulate_with(ngspice_output(values), netlists, tmp_path, monkeypatch)
+
+
 # Counter mapped onto the sample library
 
 def test_map_design_fails_without_yosys(tmp_path, monkeypatch):

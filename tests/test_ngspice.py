@@ -103,17 +103,17 @@ def test_missing_include_raises(tmp_path):
 def model_copy(tmp_path, monkeypatch):
     root = tmp_path / "models"
     shutil.copytree(MODELS, root)
-    monkeypatch.setattr(ngspice, "model_library", lambda: root / "top.lib.spice")
+    monkeypatch.setattr(ngspice, "model_files", lambda: [root / "params/tt.spice", root / "other.spice"])
     monkeypatch.setattr(ngspice, "_model_digest_memo", {})
     return root
 
 
 def fresh_digest():
     ngspice._model_digest_memo.clear()
-    return ngspice.model_digest("tt")
+    return ngspice.model_digest()
 
 
-@pytest.mark.parametrize("name", ["params/nested/deep.spice", "params/ff.spice", "top.lib.spice"])
+@pytest.mark.parametrize("name", ["params/nested/deep.spice", "params/tt.spice", "other.spice"])
 def test_digest_follows_reached_content(model_copy, name):
     before = fresh_digest()
     path = model_copy / name
@@ -121,12 +121,29 @@ def test_digest_follows_reached_content(model_copy, name):
     assert fresh_digest() != before
 
 
-@pytest.mark.parametrize("name", ["params/ss.spice", "params/sf.spice"])
+@pytest.mark.parametrize("name", ["params/ss.spice", "top.lib.spice"])
 def test_digest_ignores_unreached_files(model_copy, name):
     before = fresh_digest()
     path = model_copy / name
     path.write_text(path.read_text() + ".param edited = 1\n")
     assert fresh_digest() == before
+
+
+def test_model_text_includes_each_model_file_once_after_the_parameters():
+    lines = ngspice.model_text().splitlines()
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == [f'.include "{path}"' for path in ngspice.model_files()]
+    assert len(set(includes)) == len(ngspice.MODEL_FILES)
+    assert max(lines.index(line) for line in lines if line.startswith(".param")) < lines.index(includes[0])
+
+
+def test_model_files_fail_a_kit_without_them(tmp_path, monkeypatch):
+    library = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("* empty\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(NgspiceError, match="model file not found: .*parameters_fet_tt.spice"):
+        ngspice.model_files()
 
 
 # Point store
@@ -217,3 +234,14 @@ def test_failed_measure_is_left_to_the_sentinel():
     values = ngspice.parse_output("Error: measure  m1  trig(TARG) : out of interval\n"
                                   "LAGWEAR_VALUE p0.value 1.0\nLAGWEAR_DONE\n", "deck")
     assert values == {"p0.value": 1.0}
+
+
+# Model files against the kit's whole tt section
+
+def test_model_files_give_the_values_of_the_whole_tt_section(tmp_path):
+    deck = (CASES / "devices.sp").read_text()
+    whole = ngspice.run_deck(deck.replace("{{ models }}", f'.lib "{ngspice.model_library()}" tt'), tmp_path / "whole")
+    chosen = ngspice.run_deck(deck.replace("{{ models }}", ngspice.model_text()), tmp_path / "chosen")
+    print(f"whole tt section {whole}, model files {chosen}")
+    assert set(whole) == {"fall", "supply", "middle"}
+    assert chosen == whole

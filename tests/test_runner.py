@@ -25,6 +25,9 @@ class FakeNgspice:
         self.decks.append(text)
         values = {}
         for label in labels:
+            if label.endswith(".transients"):
+                values[label] = 1.0
+                continue
             self.counter += 1
             values[label] = float(self.counter) * 1e-12
         return values, points
@@ -47,7 +50,7 @@ def fake(monkeypatch):
 
 def grid_points(setting, slews=SLEWS, loads=LOADS):
     arc = setting.cell.arcs[0]
-    return [characterise.delay_point(setting, arc, arc.cases[0], 0, slew, load)
+    return [characterise.delay_point(setting, arc, arc.cases[0], 0, slew, load, settled=False)
             for slew in slews for load in loads]
 
 
@@ -218,3 +221,45 @@ def test_second_build_over_the_same_run_folder_is_refused(tmp_path):
         first.close()
     again = runners.Runner(tmp_path / "build", jobs=1)
     again.close()
+
+
+def test_template_text_holds_the_imported_settle_macros():
+    text = deck.template_text("delay.sp.j2")
+    assert "** delay.sp.j2\n" in text and "** settle.j2\n" in text
+    assert deck.template_text("delay.sp.j2").count("macro settle(") == 1
+
+
+def test_changed_settle_macros_miss(tmp_path, monkeypatch):
+    folder = tmp_path / "decks"
+    folder.mkdir()
+    for path in deck.DECKS.iterdir():
+        (folder / path.name).write_text(path.read_text())
+    monkeypatch.setattr(deck, "DECKS", folder)
+    before = deck.template_text("constraint.sp.j2")
+    (folder / "settle.j2").write_text((folder / "settle.j2").read_text() + "{# changed #}\n")
+    assert deck.template_text("constraint.sp.j2") != before
+
+
+def test_settled_points_run_in_decks_of_their_own_sorted_by_state(tmp_path, fake):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q\n"
+                       "C1 Q VGND 1f\nC2 inner VGND 1f\n.ends\n")
+    setting = conditions(netlist)
+    arc = setting.cell.arcs[0]
+    settled = [characterise.delay_point(setting, arc, case, 0, slew, load)
+               for case in arc.cases for slew in SLEWS for load in LOADS]
+    plain = [characterise.capacitance_point(setting, pin, 0.05) for pin in ("CLK", "D")]
+    runner = runners.Runner(tmp_path / "build", jobs=1)
+    try:
+        runner.run([(setting, plain + list(reversed(settled)))])
+    finally:
+        runner.close()
+
+    # Check one deck of settled points, each state settled once, and one deck from time zero
+    print(f"{fake.runs} decks of {[text.count('* point ') for text in fake.decks]} points")
+    assert fake.runs == 2
+    with_states = [text for text in fake.decks if "* Settle state" in text]
+    assert len(with_states) == 1
+    ids = re.findall(r"^\* Settle state (\S+)", with_states[0], re.MULTILINE)
+    assert ids == sorted(ids) and len(ids) == len({point["state"]["id"] for point in settled}) == 4
+    assert with_states[0].count("* point ") == len(settled)

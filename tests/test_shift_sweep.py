@@ -155,10 +155,10 @@ def test_output_without_end_fails_every_row(plan_125c):
 # Deck and sources
 
 def test_deck_loads_models_once_and_guards_every_measure(plan_125c):
-    deck = shift_sweep.render_deck(plan_125c, 125.0, "/models/sky130.lib.spice")
+    deck = shift_sweep.render_deck(plan_125c, 125.0, '.include "/models/fet.spice"')
     lines = deck.splitlines()
     assert lines[0] == "* Id-Vg sweeps of the BTI shift mechanism at 125 C"
-    assert [line for line in lines if line.startswith(".lib")] == [".lib /models/sky130.lib.spice tt"]
+    assert [line for line in lines if line.startswith((".lib", ".include"))] == ['.include "/models/fet.spice"']
     assert ".option scale=1e-6" in lines and ".temp 125" in lines
     measures = [index for index, line in enumerate(lines) if line.startswith("meas dc")]
     assert len(measures) == len(plan_125c.probes)

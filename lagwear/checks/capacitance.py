@@ -192,7 +192,7 @@ def render(cell, corner, netlist_path, pin_name, resistance_ohm):
             (fall_at, vdd), (fall_at + STEP_RAMP_NS, 0.0)]
     return deck.environment().get_template(TEMPLATE).render(
         title=f"RC step capacitance of {cell.name} pin {pin_name} at {corner.name}",
-        models=str(ngspice.model_library()), netlist=str(Path(netlist_path).resolve()),
+        models=ngspice.model_text(), netlist=str(Path(netlist_path).resolve()),
         temperature=corner.temperature_c, vdd=vdd, held=held,
         step_pwl=" ".join(f"{seconds(t)} {v:.4f}" for t, v in wave),
         pin=pin_name, ports=subckt_ports(netlist_path, cell.name), cell=cell.name,

@@ -406,7 +406,7 @@ def render(conditions, point, skews_ns, title):
             for number, skew in enumerate(skews_ns)]
     pwl = dict(point["pwl"], **{edge["pin"]: runs[0]["edge_pwl"]})
     return deck.environment().get_template(TEMPLATE).render(
-        title=title, models=str(ngspice.model_library()), netlist=str(Path(conditions.netlist).resolve()),
+        title=title, models=ngspice.model_text(), netlist=str(Path(conditions.netlist).resolve()),
         temperature=conditions.corner.temperature_c, vdd=conditions.vdd,
         inputs=conditions.cell.inputs, outputs=conditions.cell.outputs, pwl=pwl, loads=point["loads"],
         ports=conditions.ports, cell=conditions.cell.name, saved=point["saved"], edge_pin=edge["pin"],

@@ -15,7 +15,7 @@ from lagwear import build as builds
 from lagwear import cells as catalogue
 from lagwear import deck, kit, ngspice, spec, verilog
 from lagwear.characterise import max_step_ns
-from lagwear.checks.report import aligned
+from lagwear.checks.report import aligned, append_bench
 from lagwear.errors import LagwearError
 from lagwear.runner import usable_cores
 
@@ -201,7 +201,7 @@ def deck_text(plan, waves_name):
     step = min(max_step_ns(instance.load_pf) for instance in plan.instances)
     template = deck.environment().get_template("playback.sp.j2")
     return template.render(
-        title=f"specify playback at {corner.name}", models=str(ngspice.model_library()), netlists=netlists,
+        title=f"specify playback at {corner.name}", models=ngspice.model_text(), netlists=netlists,
         temperature=corner.temperature_c, vdd=vdd, instances=entries, saved=saved,
         step=deck.seconds(0.001), stop=deck.seconds(plan.stop_ns), max_step=deck.seconds(step),
         waves=waves_name)
@@ -574,18 +574,6 @@ def run(cell_names, corner_names, build="build", out=None, spec_path=DEFAULT_SPE
     if bench:
         append_bench(bench, "Specify playback", costs)
     return passed
-
-
-def append_bench(path, title, costs):
-    """Add one line a corner to a bench file: one ngspice run and its CPU time."""
-    rows = [("corner", "instances", "transients", "model loads", "CPU s")]
-    rows += [(corner, str(count), "1", "1", f"{seconds:.1f}") for corner, count, seconds in costs]
-    rows.append(("all", str(sum(count for _, count, _ in costs)), str(len(costs)), str(len(costs)),
-                 f"{sum(seconds for _, _, seconds in costs):.1f}"))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("a") as bench:
-        bench.write(f"\n{title}\n\n" + "\n".join(aligned(rows)) + "\n")
 
 
 def _names(text):

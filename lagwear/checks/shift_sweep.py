@@ -208,7 +208,7 @@ def plan_temperature(ageing, temperature_c):
                 specified_v, subckts, tuple(probes))
 
 
-def render_deck(plan, reference_c, library):
+def render_deck(plan, reference_c, models):
     environment = deck.environment(trim_blocks=True, lstrip_blocks=True)
     extrapolation = f", extrapolated above {reference_c:g} C" if plan.extrapolated else ""
     sweeps = []
@@ -230,7 +230,7 @@ def render_deck(plan, reference_c, library):
         })
     return environment.get_template(TEMPLATE).render(
         temperature_c=f"{plan.temperature_c:g}", extrapolation=extrapolation,
-        library=str(library), age_name=plan.age_name,
+        models=models, age_name=plan.age_name,
         subckts=[text for _, text in plan.subckts.values()], sweeps=sweeps, sentinel=SENTINEL)
 
 
@@ -266,7 +266,7 @@ def run_temperature(plan, reference_c, runs_dir):
           f"in {run_dir}", flush=True)
     started = time.monotonic()
     try:
-        deck = render_deck(plan, reference_c, ngspice.model_library())
+        deck = render_deck(plan, reference_c, ngspice.model_text())
         values = ngspice.run_deck(deck, run_dir, deck_name)
     except ngspice.NgspiceError as error:
         print(f"shift sweep: {plan.temperature_c:g} C deck failed: {error}", flush=True)

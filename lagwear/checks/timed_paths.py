@@ -11,8 +11,7 @@ from pathlib import Path
 import joblib
 
 from lagwear import counter, kit, spec
-from lagwear.checks.playback import append_bench
-from lagwear.checks.report import aligned
+from lagwear.checks.report import aligned, append_bench
 from lagwear.errors import LagwearError
 from lagwear.runner import usable_cores
 

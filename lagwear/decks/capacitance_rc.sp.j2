@@ -1,5 +1,5 @@
 * {{ title }}
-.lib "{{ models }}" tt
+{{ models }}
 .option scale=1e-6
 .include "{{ netlist }}"
 .temp {{ temperature }}

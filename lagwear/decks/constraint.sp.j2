@@ -1,5 +1,6 @@
+{% import "settle.j2" as settled -%}
 * {{ title }}
-.lib "{{ models }}" tt
+{{ models }}
 .option scale=1e-6
 .include "{{ netlist }}"
 .option {{ options }}
@@ -20,13 +21,7 @@ CLOAD_{{ pin }} {{ pin }} 0 1e-15
 {% endfor -%}
 XCELL {{ ports | join(' ') }} {{ cell }}
 {% if nets %}
-* Initial conditions of a settled state, set by alterparam before each run from it
-{% for net in nets -%}
-.param {{ net.parameter }}=0
-{% endfor -%}
-{% for net in nets -%}
-.ic {{ net.node }}={ {{- net.parameter -}} }
-{% endfor -%}
+{{ settled.declare(nets) }}
 {% endif %}
 * Vectors made by let belong to the current plot and go with destroy, so the
 * search state lives in the const plot. Each transient's measures are copied
@@ -34,17 +29,7 @@ XCELL {{ ports | join(' ') }} {{ cell }}
 * vector in another plot.
 .control
 set noaskquit
-{% for state in states -%}
-{% set number = loop.index -%}
-let settled{{ number }} = 0
-{% for net in nets -%}
-let st{{ number }}_{{ loop.index }} = -1e30
-{% endfor -%}
-{% endfor -%}
-{% for net in nets -%}
-let op{{ loop.index }} = -1e30
-{% endfor -%}
-let settled_at = -1e30
+{{ settled.vectors(states, nets) }}
 {% for reference in references -%}
 let ref{{ loop.index }} = 0
 {% endfor -%}
@@ -63,72 +48,13 @@ let transients = 0
 {%- if plan.settle %}
 {%- set number = states.index(plan.settle.id) + 1 %}
 
-* Settle state {{ plan.settle.id }} from the plain operating point of its first vector
-{% for pin, wave in plan.settle.waves.items() -%}
-alter @V{{ pin }}[pwl] = [ {{ wave }} ]
-{% endfor -%}
-{% for pin, load in plan.settle.loads.items() -%}
-alter CLOAD_{{ pin }} {{ load }}
-{% endfor -%}
-{% for net in nets -%}
-let op{{ loop.index }} = -1e30
-{% endfor -%}
-let settled_at = -1e30
-save {% for net in nets %}{{ net.node }} {% endfor %}
-op
-{% for net in nets -%}
-let const.op{{ loop.index }} = {{ net.node }}
-{% endfor -%}
-setplot const
-destroy all
-{% for net in nets -%}
-alterparam {{ net.parameter }} = $&op{{ loop.index }}
-{% endfor -%}
-reset
-{% for pin, wave in plan.settle.waves.items() -%}
-alter @V{{ pin }}[pwl] = [ {{ wave }} ]
-{% endfor -%}
-{% for pin, load in plan.settle.loads.items() -%}
-alter CLOAD_{{ pin }} {{ load }}
-{% endfor -%}
-let loads_wrong = 0
-{% for pin, load in plan.settle.loads.items() -%}
-let load = @CLOAD_{{ pin }}[capacitance]
-if abs(load - {{ load }}) > 1e-21
-  let loads_wrong = 1
-end
-{% endfor -%}
-save {% for net in nets %}{{ net.node }} {% endfor %}
-tran {{ tran.step }} {{ plan.settle.settled }}{{ tran.bound }}
-let const.settled_at = time[length(time) - 1]
-{% for net in nets -%}
-let const.st{{ number }}_{{ loop.index }} = {{ net.node }}[length(time) - 1]
-{% endfor -%}
-setplot const
-destroy all
+{{- settled.settle(plan.settle, number, nets, tran.step, tran.bound, point.name ~ ".settle") }}
 let transients = 1
-
-* Refuse a settled run that ended early or left a value unread
-let unread = 0
-{% for net in nets -%}
-if op{{ loop.index }} = -1e30 or st{{ number }}_{{ loop.index }} = -1e30
-  let unread = 1
-end
-{% endfor -%}
-if abs(settled_at - {{ plan.settle.settled }}) > 1e-15 or unread = 1 or loads_wrong = 1
-  echo LAGWEAR_FAIL {{ point.name }}.settle
-else
-  let settled{{ number }} = 1
-end
 {%- endif %}
 {%- if plan.apply %}
 {%- set number = states.index(plan.apply) + 1 %}
 
-* Start from state {{ plan.apply }}
-{% for net in nets -%}
-alterparam {{ net.parameter }} = $&st{{ number }}_{{ loop.index }}
-{% endfor -%}
-reset
+{{- settled.apply(plan.apply, number, nets) }}
 {%- endif %}
 {% for pin, pwl in point.pwl.items() if pin != place.related_pin -%}
 alter @V{{ pin }}[pwl] = [ {{ pwl }} ]
