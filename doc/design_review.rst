@@ -645,7 +645,8 @@ with the requirements, to one reviewer who had no part in it. The reviewer
 emulated the settled route with the project's own macros on dfrtp_4, dfbbn_2,
 dlclkp_4, nand2_1 and xor2_1, at tt_025C_1v80_fresh and tt_125C_1v80_10y,
 compared every value with the route from time zero, and traced the files that
-ngspice opens. Its findings are M1 and M2.
+ngspice opens. Its findings are M1 and M2. The fix of M1 was then given to a
+second reviewer, whose findings are M3 to M5.
 
 .. list-table::
    :header-rows: 1
@@ -663,12 +664,17 @@ ngspice opens. Its findings are M1 and M2.
        ``Q.RESET_B.clear`` 1.79 ps less than the run from time zero at slew
        1.5 ns and 0.551 pF at tt_125C_1v80_10y, and the level checks passed.
      - high
-     - A state keeps the point's own load, settle time and step bound, so it
-       is one state per case, side state and load. It is the run from time
-       zero cut in two.
+     - Every set-up vector holds for the same 1.5 ns, with every output at
+       0.5 fF, whatever the point's load, so one state serves every load of a
+       case and side state. A state per load, with the point's own hold, was
+       built first and cost 2,185 of the CI sample's 3,750 CPU s in delay
+       decks in the CI run at 0ff0ff2, since nearly every probe and gate point
+       has its own load. The hold is part of the stimulus, see M3.
      - ``delay_point`` in ``lagwear/characterise.py``;
-       ``tests/test_settled_delays.py`` holds both routes to 0.1 ps on that
-       case at side states 2 and 3, and on clock, reset and clock gate arcs.
+       ``tests/test_settled_delays.py`` holds the settled route to a run from
+       time zero with the same holds to 0.1 ps on clock, reset and clock gate
+       arcs, and shows how far the floating nodes move against the earlier
+       holds.
    * - M2
      - The cache key hashed only the named template, so a change to the
        settle macros that both deck templates import left cached points in
@@ -679,9 +685,42 @@ ngspice opens. Its findings are M1 and M2.
      - ``template_text`` in ``lagwear/deck.py``;
        ``tests/test_runner.py::test_changed_settle_macros_miss``.
 
-The reviewer also found that the chosen model files give the values of the
+   * - M3
+     - Floating nodes are not confined to dfrtp_4. Against holds of the
+       point's own settle time at max load and 1.5 ns slew at
+       tt_125C_1v80_10y, the set arcs of dfbbn_2 with the clock low move by
+       0.48 to 0.54 ps and the gate arc of dlxtn_2 by 0.53 ps, and a 30 ns
+       hold would move the reset arc of dfrtp_4 by 2.95 ps. A node of dlxtn_2
+       still drifts at 30 ns.
+     - medium
+     - The 1.5 ns hold is stated as part of the stimulus, with the figures
+       that it moves, and the test holds those arcs to their drift.
+     - ``doc/guide.rst`` (delay points);
+       ``tests/test_settled_delays.py::test_floating_node_moves_an_arc_by_at_most_its_drift``
+       on dfrtp_4, dfbbn_2 and dlxtn_2, each within 2 ps.
+   * - M4
+     - A run from time zero that holds each vector 1.5 ns at max load is no
+       reference. Its output is still moving when the edge comes, so dfrtp_4
+       ``Q.CLK`` fall lay 74 ps off and its Q stood 0.2 V from the rail.
+     - high
+     - The test compares the two routes only at loads where the run from
+       time zero reaches its rails, and checks those levels.
+     - ``tests/test_settled_delays.py::test_run_from_time_zero_starts_and_ends_at_its_rails``.
+   * - M5
+     - The hold followed each output's max_capacitance (1.5064 ns on dfrtp_4,
+       1.5455 ns on xor2_1), so the two outputs of dfbbn_2 held one sequence
+       for different times.
+     - low
+     - Every vector holds ``SETTLE_NS``, 1.5 ns.
+     - ``tests/test_characterise.py::test_settled_point_starts_flat_and_its_state_holds_the_sequence``.
+
+The reviewers also found that the chosen model files give the values of the
 whole ``tt`` section on a dfrtp_4 deck at tt_125C_1v80_10y, 18 values of 18,
 and that ngspice opens exactly the seven model files that the cache digest
 hashes. At small loads the emulated settled route agreed with the run from time
 zero to 0.02 ps of delay and 0.04 ps of transition on every cell it ran. It did
-not run dlxtn_2, edfxtp_1 or sdfxtp_1, and it did not force a failed settle.
+not run dlxtn_2, edfxtp_1 or sdfxtp_1, and it did not force a failed settle,
+which ``tests/test_settled_delays.py`` now does. The second reviewer found the
+gates equal to the earlier holds at max load, and dlclkp_4, sdfxtp_1 and the
+reset arc of dfbbn_2 within 0.03 ps. A max-load point that follows a
+small-load point of the same state in one deck gave the value it gives alone.

@@ -34,7 +34,8 @@ values (``tests/test_ngspice.py``). ``joblib.Parallel`` runs as many decks at
 once as ``--jobs`` says, by default one a core. On two cores every cell and
 corner is one delay deck, with its capacitance points in a deck of their own.
 With more cores than cells and corners, each is split into decks of at least
-30 points so that every core is busy. ``joblib.Memory`` keeps every measured
+30 points so that every core is busy. Delay and constraint points are shared
+out apart, since a constraint point runs several transients. ``joblib.Memory`` keeps every measured
 point under ``build/cache``, keyed by the deck template, the netlist, the
 model lines and every file that they reach, the ngspice and Lagwear versions
 and the point itself, so a rebuild simulates only what changed. A cache entry that cannot be
@@ -160,25 +161,32 @@ Delay points
 Each point is one transient that starts from the state that its case and side
 state leave the cell in. A deck settles each such state once, as the
 constraint decks do. It takes the plain operating point of the first vector and
-runs the set-up steps and side vectors with sharp edges of 0.02 ns, each
-settling for 1.5 ns with every output at 0.5 fF, at the step bound of a 0.5 fF
-point. It keeps the voltage of every net of the cell at the end. Each point of
-that state starts at time zero from those voltages, set as ``.ic`` values
-through ``alterparam`` and ``reset``, with each input at its settled level and
-its own load on the measured output. The measured edge starts 0.1 ns later and
-follows the kit's driver waveform, a ramp that takes the slew divided by 0.6
-for the full swing. The window runs for the ramp plus a settle time of 1.5 ns
-plus 7 ns times the load's share of the output's max_capacitance. At
-max_capacitance the output slew nears the kit's 1.5 ns max_transition, so the
-slowest output still comes within 10% of its rail. Delay is taken from 50% of
-the input to 50% of the output and transition from 20% to 80% of the output,
-all thresholds read from the kit's header.
+runs the set-up steps and side vectors with sharp edges of 0.02 ns. Each vector
+holds for 1.5 ns, with every output at 0.5 fF and at the step bound of a 0.5 fF
+point. The deck keeps the voltage of every net of the cell at the end. Each
+point of that state, at any slew and load, starts at time zero from those
+voltages, set as ``.ic`` values through ``alterparam`` and ``reset``, with
+each input at its settled level and its own load on the measured output. The
+measured edge starts 0.1 ns later and follows the kit's driver waveform, a ramp
+that takes the slew divided by 0.6 for the full swing. The window runs for the
+ramp plus the point's settle time, 1.5 ns plus 7 ns times the load's share of
+the output's max_capacitance. At max_capacitance the output slew nears the
+kit's 1.5 ns max_transition, so the slowest output still comes within 10% of
+its rail. Delay is taken from 50% of the input to 50% of the output and
+transition from 20% to 80% of the output, all thresholds read from the kit's
+header.
 
-A run from time zero through the whole sequence, each step settling for the
-point's own settle time, gives the same delay and transition to 0.1 ps on a
-flip-flop's clock edges, its reset and the clock gate at tt_125C_1v80_10y
-(``tests/test_settled_delays.py``). The runner keeps the points of one state
-together in one deck, so that a deck settles few states.
+The 1.5 ns hold of each set-up vector is part of the stimulus, because some
+cells leave a node floating, and it drifts by leakage for as long as the vector
+holds. The hold does not depend on the point's load. Against the earlier runs
+from time zero, which held each vector for the point's own settle time, the
+reset arc of dfrtp_4 with the clock high under reset comes out 1.8 ps faster at
+max_capacitance, and the set arcs of dfbbn_2 and the gate arc of dlxtn_2 move
+by about 0.5 ps (``tests/test_settled_delays.py``). A run from time zero with
+the same holds gives the same delay and transition to 0.1 ps on a flip-flop's
+clock edges, its reset and the clock gate at tt_125C_1v80_10y, at loads where
+the output reaches its rail within the hold. The runner keeps the points of
+one state together in one deck, so that a deck settles few states.
 
 The output must be within 10% of VDD of its starting rail when the edge starts
 and of its final rail at the end of the window, or the build stops and names

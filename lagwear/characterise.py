@@ -20,8 +20,8 @@ def delay_point(conditions, arc, case, side_index, slew_ns, load_pf, settled=Tru
     """One transient: the case's sequence, then the measured edge of the related pin.
 
     With settled, the run starts from the state that the case's set-up sequence
-    leaves, which the deck settles once; without, it simulates the sequence from
-    time zero.
+    leaves at a small load, which the deck settles once; without, it simulates the
+    sequence from time zero at the point's load.
     """
     cell = conditions.cell
     vdd = conditions.vdd
@@ -30,29 +30,31 @@ def delay_point(conditions, arc, case, side_index, slew_ns, load_pf, settled=Tru
     where = f"{cell.name} {arc.key}"
 
     # Apply the set-up sequence
+    hold = SETTLE_NS
     stimulus = Stimulus(case.start, vdd)
     at = 0.0
     for vector in sequence[1:]:
-        at += settle
+        at += hold
         for pin, level in vector.items():
             stimulus.move(pin, level, at, STEP_RAMP_NS)
-    at += settle
+    at += hold
     if stimulus.levels[case.edge_pin] == case.edge_level:
         raise ValueError(f"{where}: the edge does not move {case.edge_pin}")
     loads = {pin: "0" for pin in cell.outputs}
     loads[arc.pin] = f"{load_pf * 1e-12:.6e}"
 
-    # Start a settled run from flat inputs at the settled levels. The state keeps the
-    # point's load and settle time, since some cells leave a node floating, such as
-    # dfrtp_4 with the clock high under reset, and its leakage drift over the settle
-    # time moves the delay by up to 1.8 ps at max_capacitance.
+    # Start a settled run from flat inputs at the settled levels. Every load shares
+    # the state, which holds each vector for the same time, since some cells leave a
+    # node floating, such as dfrtp_4 with the clock high under reset, and a hold
+    # that grew with the load would move its delay by up to 1.8 ps.
     state = None
     edge_start = at
     if settled:
         state = {"arc": arc.key, "output": case.output, "side": side_index,
                  "sequence": [" ".join(f"{pin}={level}" for pin, level in vector.items()) for vector in sequence],
                  "waves": stimulus.pwl(), "levels": dict(stimulus.levels), "settled": seconds(at),
-                 "loads": loads, "max_step": seconds(max_step_ns(load_pf))}
+                 "loads": {pin: f"{deck.STATE_LOAD_PF * 1e-12:.6e}" for pin in cell.outputs},
+                 "max_step": seconds(max_step_ns(deck.STATE_LOAD_PF))}
         state["id"] = "s" + joblib.hash(state)[:12]
         stimulus = Stimulus(stimulus.levels, vdd)
         edge_start = LEAD_NS

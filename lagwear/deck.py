@@ -22,9 +22,9 @@ RAIL_FRACTION = 0.1
 # Read the final level a little before the end, where ngspice may not land exactly.
 END_MARGIN_NS = 0.001
 
-# A constraint state holds every output at this small load. The first edge of a run
-# from a settled state starts this long after time zero, so that the released
-# initial conditions meet no edge.
+# A settled state holds every output at this small load. The first edge of a run
+# from it starts this long after time zero, so that the released initial
+# conditions meet no edge.
 STATE_LOAD_PF = 0.0005
 LEAD_NS = 0.1
 

@@ -128,22 +128,25 @@ class Runner:
             uncached.append((conditions, pending))
 
         # Split each cell and corner into equal decks, so that every core is busy
-        # and a model load serves as many points as it can. A constraint walk stays
-        # whole and in order.
-        total = sum(len(chunk) for _, pending in uncached for chunk in pending.values())
-        size = max(MIN_POINTS_PER_DECK, math.ceil(total / self.jobs))
+        # and a model load serves as many points as it can. Share out delay and
+        # constraint points apart, since a constraint point runs several transients.
+        # A constraint walk stays whole and in order.
+        counts = {kind: sum(len(pending[kind]) for _, pending in uncached) for kind in ("delay", "constraint")}
+        sizes = {kind: max(MIN_POINTS_PER_DECK, math.ceil(count / self.jobs)) for kind, count in counts.items()}
+        total = sum(counts.values())
         decks = []
         for conditions, pending in uncached:
             plain = [point for point in pending["delay"] if point.get("state") is None]
             settled = sorted((point for point in pending["delay"] if point.get("state") is not None),
                              key=lambda point: point["state"]["id"])
+            size = sizes["delay"]
             count = math.ceil(len(settled) / size)
             shares = [settled[index * size:(index + 1) * size] for index in range(count)]
             shares += [plain] if plain else []
             for index, share in enumerate(shares):
                 decks.append((conditions, share, f"{index + 1}/{len(shares)}"))
             walks = _walks(pending["constraint"], results)
-            count = min(math.ceil(len(pending["constraint"]) / size), len(walks))
+            count = min(math.ceil(len(pending["constraint"]) / sizes["constraint"]), len(walks))
             shares = [[] for _ in range(count)]
             for walk in sorted(walks, key=len, reverse=True):
                 min(shares, key=len).extend(walk)

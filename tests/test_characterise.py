@@ -49,15 +49,17 @@ def test_clock_to_q_rise_point():
     point = characterise.delay_point(setting, arc, case, 0, 0.5, 0.01, settled=False)
     assert point["state"] is None
 
-    # Check that RESET_B rises after one settle time and CLK after two
+    # Check that RESET_B rises after one hold of 1.5 ns and CLK after two, whatever the load
     settle = deck.SETTLE_NS + deck.SETTLE_NS_AT_MAX_LOAD * 0.01 / 0.5
     assert settle == pytest.approx(1.64)
+    hold = deck.SETTLE_NS
+    assert hold == pytest.approx(1.5)
     ramp = 0.5 / 0.6
-    edge = 2 * settle
-    reset_end = settle + deck.STEP_RAMP_NS
+    edge = 2 * hold
+    reset_end = hold + deck.STEP_RAMP_NS
     assert edge > reset_end
     assert point["pwl"]["RESET_B"] == (
-        f"0.000000e+00 0.0000 {settle * 1e-9:.6e} 0.0000 {reset_end * 1e-9:.6e} 1.8000")
+        f"0.000000e+00 0.0000 {hold * 1e-9:.6e} 0.0000 {reset_end * 1e-9:.6e} 1.8000")
     assert point["pwl"]["CLK"] == (
         f"0.000000e+00 0.0000 {edge * 1e-9:.6e} 0.0000 {(edge + ramp) * 1e-9:.6e} 1.8000")
     assert point["pwl"]["D"] == "0.000000e+00 1.8000"
@@ -93,8 +95,8 @@ def test_clock_to_q_fall_point_measures_downwards():
     assert "targ v(Q) val=0.360000" in measures["transition"]
 
     # Check that the edge comes after all three set-up steps
-    settle = setting.settle_ns("Q", 0.01)
-    assert point["pwl"]["CLK"].split()[-4] == f"{4 * settle * 1e-9:.6e}"
+    hold = deck.SETTLE_NS
+    assert point["pwl"]["CLK"].split()[-4] == f"{4 * hold * 1e-9:.6e}"
 
 
 def test_settled_point_starts_flat_and_its_state_holds_the_sequence():
@@ -104,13 +106,13 @@ def test_settled_point_starts_flat_and_its_state_holds_the_sequence():
     state = point["state"]
     print(f"state {state['id']}: {state['sequence']}, settled at {state['settled']} s")
 
-    # Check that the state settles each of the four vectors for the point's settle time at its load
-    step = setting.settle_ns("Q", 0.01)
-    assert float(state["settled"]) * 1e9 == pytest.approx(4 * step)
-    assert state["waves"]["CLK"].split()[-4] == f"{3 * step * 1e-9:.6e}"
+    # Check that the state holds each of the four vectors for 1.5 ns, at a load of 0.5 fF
+    hold = deck.SETTLE_NS
+    assert float(state["settled"]) * 1e9 == pytest.approx(4 * hold)
+    assert state["waves"]["CLK"].split()[-4] == f"{3 * hold * 1e-9:.6e}"
     assert state["levels"] == {"RESET_B": 1, "CLK": 0, "D": 0}
-    assert state["loads"] == {"Q": "1.000000e-14"}
-    assert state["max_step"] == point["max_step"]
+    assert state["loads"] == {"Q": f"{deck.STATE_LOAD_PF * 1e-12:.6e}"}
+    assert state["max_step"] == f"{characterise.max_step_ns(deck.STATE_LOAD_PF) * 1e-9:.6e}"
 
     # Check that the point holds its inputs flat and starts the edge after the lead
     ramp = 0.5 / 0.6
@@ -124,15 +126,14 @@ def test_settled_point_starts_flat_and_its_state_holds_the_sequence():
     assert point["loads"] == {"Q": "1.000000e-14"}
 
 
-def test_points_of_one_case_side_and_load_share_a_state_and_others_do_not():
+def test_points_of_one_case_and_side_share_a_state_at_every_load_and_others_do_not():
     setting = conditions()
     arc = setting.cell.arcs[0]
     first = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.01, 0.001)
-    second = characterise.delay_point(setting, arc, arc.cases[0], 0, 1.5, 0.001)
-    loaded = characterise.delay_point(setting, arc, arc.cases[0], 0, 0.01, 0.4)
+    loaded = characterise.delay_point(setting, arc, arc.cases[0], 0, 1.5, 0.4)
     other = characterise.delay_point(setting, arc, arc.cases[1], 0, 0.01, 0.001)
-    assert first["state"] == second["state"]
-    assert len({first["state"]["id"], loaded["state"]["id"], other["state"]["id"]}) == 3
+    assert first["state"] == loaded["state"]
+    assert other["state"]["id"] != first["state"]["id"]
 
 
 def test_deck_plan_settles_each_state_once_and_applies_it_when_it_changes():

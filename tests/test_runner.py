@@ -261,5 +261,32 @@ def test_settled_points_run_in_decks_of_their_own_sorted_by_state(tmp_path, fake
     with_states = [text for text in fake.decks if "* Settle state" in text]
     assert len(with_states) == 1
     ids = re.findall(r"^\* Settle state (\S+)", with_states[0], re.MULTILINE)
-    assert ids == sorted(ids) and len(ids) == len({point["state"]["id"] for point in settled}) == 4
+    assert ids == sorted(ids) and len(ids) == len({point["state"]["id"] for point in settled}) == 2
     assert with_states[0].count("* point ") == len(settled)
+
+
+def test_constraint_points_are_shared_out_apart_from_delay_points(tmp_path, fake):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(".subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q\n"
+                       "C1 Q VGND 1f\nC2 inner VGND 1f\n.ends\n")
+    setting = conditions(netlist)
+    setting.header.violation_delay_degrade_pct = 10.0
+    arc = setting.cell.arcs[0]
+    delays = [characterise.delay_point(setting, arc, case, 0, slew, load) for case in arc.cases
+              for slew in (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 1.5) for load in (0.001, 0.01, 0.1, 0.3)]
+    limits = []
+    for constraint in setting.cell.constraints[:2]:
+        case = constraint.cases[0]
+        for slew in (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 0.7, 1.0, 1.2, 1.5):
+            for other in (0.01, 0.5, 1.5):
+                limits.append(constraints.constraint_point(setting, constraint, case, 0, slew, other))
+    runner = runners.Runner(tmp_path / "build", jobs=2)
+    try:
+        runner.run([(setting, delays + limits)])
+    finally:
+        runner.close()
+
+    # Check that the 60 constraint points of two walks fill two decks beside the delay deck
+    counts = sorted(text.count("* point ") for text in fake.decks if "* Stages: 0 reference" in text)
+    print(f"{fake.runs} decks, constraint decks of {counts} points")
+    assert counts == [30, 30]
