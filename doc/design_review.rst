@@ -102,10 +102,10 @@ the table names the row of ``signoff/pending`` that lists the part.
        Windows are sized per point. ``make ci`` prints each stage's time
        through ``tools/timed``, and a build prints its transients, model loads
        and time. The sample was cut to dfrtp_4 and dlclkp_4, with constraint
-       tables at one corner (K8). ``.ci/run`` on two cores took 2,841 s at
-       16bfda2 while other builds held the other six cores, over the 45
-       minutes at which the budget asks for a smaller sample or a faster
-       engine. Pending row ``plan:ci:two_core_time``.
+       tables at one corner (K8). Each deck now loads only the kit's model
+       files of the cells' three device types, in 0.2 s instead of 9 s, and
+       delay points start from settled states (M1 to M5). ``.ci/run`` on two
+       cores took 2,539 s at eaafee5, inside the 45 minutes of the budget.
    * - R6
      - A pending row under a configuration that does not judge the cell covers
        nothing.
@@ -224,10 +224,9 @@ the table names the row of ``signoff/pending`` that lists the part.
        whose time ``make ci`` prints, and ``make bench`` counts every
        transient per cell and corner. The CI sample builds the constraint
        tables of dfrtp_4 and dlclkp_4 at tt_025C_1v80_fresh, and ``make
-       gate`` judges them (K1). ``.ci/run`` on two cores at 16bfda2 took
-       2,841 s, 2,468 s of it in the sample build, while other builds held the
-       remaining six cores. Pending rows ``plan:constraints:ci_sample`` and
-       ``plan:ci:two_core_time``.
+       gate`` judges them (K1). ``.ci/run`` on two cores at eaafee5 took
+       2,539 s, 1,889 s of it in the sample build, with nothing else running.
+       Pending row ``plan:constraints:ci_sample``.
    * - C3
      - Constraint searches leave out side states, so SCE and DE limits can be
        optimistic. DE falling before CLK has no pass rule for setup.
@@ -516,8 +515,10 @@ the deck. Its findings are E1 to E9.
      - high
      - Measure the sample's cost with the new engine, and keep the corners
        that fit, with the rest listed.
-     - ``plan:constraints:ci_sample`` and ``plan:ci:two_core_time`` with the
-       measured figures.
+     - ``plan:constraints:ci_sample`` with the measured figures. With the
+       constraint tables at one corner, the CI run at eaafee5 took 42.3
+       minutes on two cores (``taskset -c 6,7 .ci/run`` on a clean clone,
+       nothing else running).
    * - E6
      - Points that a refinement adds miss a prediction from the earlier grid
        by 11 ps at the median, so they cost about 9 transients each.
@@ -632,8 +633,9 @@ are P1 to P5.
        ngspice process, two corners at a time on two cores, and CI prints both
        stage times. The playback and the counter of a corner load the models
        once each, not once together. The allowance is not met: in the CI run
-       at 8ef1988 on two cores, with the full build on the other six, Part 4
-       took about 13 minutes (pending row ``plan:ci:part4_time``).
+       at eaafee5 on two cores Part 4 took about 8.1 minutes, most of it the
+       characterisation of the three gates (pending row
+       ``plan:ci:part4_time``).
 
 Review of the settled delay runs and the model files
 ----------------------------------------------------
