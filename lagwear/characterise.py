@@ -146,33 +146,16 @@ def _deck_plan(conditions, points):
     """
     if len({point.get("state") is None for point in points}) > 1:
         raise ValueError(f"{conditions.cell.name}: one deck cannot hold settled points beside points run from time zero")
-    settled = {}
-    applied = None
+    order = deck.StateOrder(conditions)
     plan = []
     for point in points:
-        state = point.get("state")
         settle = apply = None
-        if state is not None:
+        if point.get("state") is not None:
             where = (f"{conditions.cell.name} {point['arc']} {point['output']} side {point['side']} "
                      f"slew {point['slew_ns']} load {point['load_pf']}")
-            owner = (state["arc"], state["output"], state["side"])
-            if owner != (point["arc"], point["output"], point["side"]):
-                raise ValueError(f"{where}: state {state['id']} belongs to {owner[0]} {owner[1]} side {owner[2]}")
-            if state["id"] in settled and settled[state["id"]] != state:
-                raise ValueError(f"{where}: state {state['id']} was settled with other waves")
-            for pin, text in point["pwl"].items():
-                words = text.split()
-                if len(words) < 2 or abs(float(words[1]) - state["levels"][pin] * conditions.vdd) > 1e-9:
-                    raise ValueError(f"{where}: {pin} starts at {words[1] if len(words) > 1 else '?'} V, "
-                                     f"not where state {state['id']} left it")
-            if state["id"] not in settled:
-                settled[state["id"]] = state
-                settle = state
-                applied = None
-            if applied != state["id"]:
-                apply = applied = state["id"]
+            settle, apply = order.step(where, point["state"], ("arc", "output", "side"), point, point["pwl"])
         plan.append({"settle": settle, "apply": apply})
-    return plan, sorted(settled)
+    return plan, order.states
 
 
 def render(conditions, points, title):

@@ -263,8 +263,7 @@ def _deck_plan(conditions, points):
     two points settle differently, and a prediction that names a point not run
     earlier in the deck.
     """
-    settled = {}
-    applied = None
+    order = deck.StateOrder(conditions)
     names = {}
     plan = []
     for name in ("options", "tran"):
@@ -277,26 +276,8 @@ def _deck_plan(conditions, points):
         state = point["state"]
         settle = apply = None
         if state is not None:
-            owner = (state["arc"], state["table"], state["side"])
-            if owner != (point["arc"], point["table"], point["side"]):
-                raise ValueError(f"{where}: state {state['id']} belongs to {owner[0]} {owner[1]} side {owner[2]}")
-            if state["id"] in settled and settled[state["id"]] != state:
-                raise ValueError(f"{where}: state {state['id']} was settled with other waves")
-            for pin, text in point["pwl"].items():
-                words = text.split()
-                if len(words) < 2 or abs(float(words[1]) - state["levels"][pin] * conditions.vdd) > 1e-9:
-                    raise ValueError(f"{where}: {pin} starts at {words[1] if len(words) > 1 else '?'} V, "
-                                     f"not where state {state['id']} left it")
-            edge_start = float(point["edge"]["wave"].split()[1])
-            if abs(edge_start - state["levels"][point["edge"]["pin"]] * conditions.vdd) > 1e-9:
-                raise ValueError(f"{where}: {point['edge']['pin']} does not start where state {state['id']} left it")
-            if state["id"] not in settled:
-                settled[state["id"]] = state
-                settle = state
-                applied = None
-            if applied != state["id"]:
-                apply = state["id"]
-                applied = state["id"]
+            settle, apply = order.step(where, state, ("arc", "table", "side"), point, point["pwl"])
+            order.check_start(where, state, point["edge"]["pin"], point["edge"]["wave"])
         vectors = []
         for (term, weight), key in zip(point["prediction"]["terms"], point["prediction"].get("keys", [])):
             if key not in names:
@@ -306,7 +287,7 @@ def _deck_plan(conditions, points):
             raise ValueError(f"{where}: its prediction terms have no keys")
         names[point.get("key")] = point["name"]
         plan.append({"settle": settle, "apply": apply, "terms": vectors})
-    return plan, sorted(settled)
+    return plan, order.states
 
 
 def render(conditions, points, title):

@@ -70,9 +70,7 @@ def template_text(name):
     """Text of a deck template and of every template that it imports or includes."""
     names = [name]
     for current in names:
-        source = (DECKS / current).read_text()
-        found = jinja2.meta.find_referenced_templates(environment().parse(source))
-        found = list(found)
+        found = list(jinja2.meta.find_referenced_templates(environment().parse((DECKS / current).read_text())))
         if None in found:
             raise ValueError(f"{DECKS / current}: a template named at run time cannot be part of the cache key")
         for other in sorted(found):
@@ -106,6 +104,50 @@ class Stimulus:
         for pin, wave in self.waves.items():
             text[pin] = " ".join(f"{seconds(t)} {v:.4f}" for t, v in wave)
         return text
+
+
+class StateOrder:
+    """The settled states of one deck in the order its points use them.
+
+    Refuse a state that belongs to another owner, a state that two points settle
+    differently, and an input that does not start where its state left it.
+    """
+
+    def __init__(self, conditions):
+        self.conditions = conditions
+        self.settled = {}
+        self.applied = None
+
+    def step(self, where, state, keys, point, pwl):
+        """(state to settle, state id to apply) before a point whose owner the keys name.
+
+        Each is None where nothing is due.
+        """
+        owner = tuple(state[key] for key in keys)
+        if owner != tuple(point[key] for key in keys):
+            raise ValueError(f"{where}: state {state['id']} belongs to {' '.join(str(part) for part in owner[:-1])} "
+                             f"side {owner[-1]}")
+        if state["id"] in self.settled and self.settled[state["id"]] != state:
+            raise ValueError(f"{where}: state {state['id']} was settled with other waves")
+        for pin, text in pwl.items():
+            self.check_start(where, state, pin, text)
+        settle = apply = None
+        if state["id"] not in self.settled:
+            self.settled[state["id"]] = settle = state
+            self.applied = None
+        if self.applied != state["id"]:
+            apply = self.applied = state["id"]
+        return settle, apply
+
+    def check_start(self, where, state, pin, wave):
+        words = wave.split()
+        if len(words) < 2 or abs(float(words[1]) - state["levels"][pin] * self.conditions.vdd) > 1e-9:
+            raise ValueError(f"{where}: {pin} starts at {words[1] if len(words) > 1 else '?'} V, "
+                             f"not where state {state['id']} left it")
+
+    @property
+    def states(self):
+        return sorted(self.settled)
 
 
 def state_nets(conditions):

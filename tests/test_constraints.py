@@ -283,6 +283,17 @@ def test_state_of_another_case_or_side_is_refused():
         constraints._deck_plan(setting, [named(dict(point, state=moved), "p0")])
 
 
+def test_constrained_edge_that_starts_away_from_its_state_is_refused():
+    setting = conditions()
+    constraint, case = arc(setting, "D.CLK.setup_rising", "rise_constraint")
+    point = constraints.constraint_point(setting, constraint, case, 0, 0.01, 0.01)
+    words = point["edge"]["wave"].split()
+    words[1] = "1.8000" if float(words[1]) < 0.9 else "0.0000"
+    moved = dict(point, edge=dict(point["edge"], wave=" ".join(words)))
+    with pytest.raises(ValueError, match=f"{point['edge']['pin']} starts at {words[1]} V, not where state"):
+        constraints._deck_plan(setting, [named(moved, "p0")])
+
+
 def test_state_settled_with_other_waves_is_refused():
     setting = conditions()
     constraint, case = arc(setting, "D.CLK.setup_rising", "rise_constraint")

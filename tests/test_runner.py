@@ -290,3 +290,16 @@ def test_constraint_points_are_shared_out_apart_from_delay_points(tmp_path, fake
     counts = sorted(text.count("* point ") for text in fake.decks if "* Stages: 0 reference" in text)
     print(f"{fake.runs} decks, constraint decks of {counts} points")
     assert counts == [30, 30]
+
+
+@pytest.mark.parametrize("count", [0.0, 3.0, 1.5])
+def test_delay_deck_that_counts_other_than_one_or_two_transients_fails(tmp_path, monkeypatch, setting, count):
+    fake = FakeNgspice()
+
+    def counted(*args, **kwargs):
+        values, _ = fake(*args, **kwargs)
+        return {label: (count if label.endswith(".transients") else value) for label, value in values.items()}, 0.5
+    monkeypatch.setattr(ngspice, "run_deck_timed", counted)
+    monkeypatch.setattr(ngspice, "base_key", lambda netlist, template: f"{netlist}|{template}")
+    with pytest.raises(ngspice.NgspiceError, match=f"counts {count} transients, not 1 or 2"):
+        run(tmp_path, setting, grid_points(setting))
