@@ -18,12 +18,13 @@ CORNERS := tt_025C_1v80_fresh tt_025C_1v80_1y tt_025C_1v80_10y \
 
 # The CI sample keeps the flip-flop with reset, the clock gate and the gates that
 # the counter maps onto at the four CI corners. It builds the constraint tables at
-# one corner only, since at four corners they would not fit the CI budget.
+# the fresh 25 C corner and at the 10-year 125 C corner, the aged corner furthest
+# from the kit, since at all four they would not fit the CI budget.
 SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4 \
                 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__xor2_1
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
 SAMPLE_CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
-SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh
+SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh tt_125C_1v80_10y
 
 # Cells whose setup, hold, recovery and removal tables the full build makes
 CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
@@ -66,11 +67,12 @@ sample: extract
 	done
 	$(LAGWEAR) verilog --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --out build/sample
 
-# Time every cell and corner from an empty cache
+# Time every cell and corner from an empty cache. The build's own cache is emptied
+# and filled again, so that a later make signoff runs no point twice.
 bench: extract
-	rm -rf build/bench
+	rm -rf build/bench build/cache
 	$(LAGWEAR) lib --cells "$(CELLS)" --corners "$(CORNERS)" --spec $(SPEC) \
-	    --constraints "$(CONSTRAINT_CELLS)" --cache build/bench/cache --bench build/bench/bench.txt $(CLUSTER)
+	    --constraints "$(CONSTRAINT_CELLS)" --bench build/bench/bench.txt $(CLUSTER)
 	@for corner in $(CORNERS); do \
 	    $(LAGWEAR) merge build/liberty/$$corner.lib build/liberty/$$corner/*.lib || exit 1; \
 	done

@@ -726,3 +726,114 @@ which ``tests/test_settled_delays.py`` now does. The second reviewer found the
 gates equal to the earlier holds at max load, and dlclkp_4, sdfxtp_1 and the
 reset arc of dfbbn_2 within 0.03 ps. A max-load point that follows a
 small-load point of the same state in one deck gave the value it gives alone.
+
+Review of constraint grid refinement beyond three rounds
+--------------------------------------------------------
+
+Constraint grids now refine up to five rounds, on their gate points as well as
+on their probes. The plan was given, with the requirements, to one reviewer
+who had no part in it. The reviewer ran the plan's grid rules on copies of
+``lagwear/grids.py`` against made-up surfaces, on one core and without
+ngspice, and reasoned about the rest. Its findings are G1 to G8. Where a
+finding says computed, the reviewer's script ran the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 28 32
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - G1
+     - A gate refinement that splits one axis still lets the steering point
+       return to the gate set once its two intervals have been split the same
+       number of times, by a later gate split on a shared grid line, by a
+       probe split, or by two points of one round that take different axes.
+       On a kink surface of the kit grid the point of round 1 was back on the
+       gate set of round 3, and 277 of 894 gate-refined random kink tables
+       ended so (computed).
+     - high
+     - After every refinement of a constraint grid, each steering point on
+       the new gate set adds the middle of the wider of its two intervals,
+       one at a time, until none is left or an axis passes its limit. A table
+       whose final gate set still holds a steering point is left out at every
+       corner.
+     - ``clear_steering`` in ``lagwear/grids.py``;
+       ``tests/test_grids.py::test_clear_steering_moves_every_steering_point_off_the_gate_set``,
+       ``tests/test_constraint_refinement.py::test_a_table_whose_gate_set_holds_a_steering_point_is_left_out_at_every_corner``.
+   * - G2
+     - A steering point and the gate point of a later grid at the same place
+       differ in the last bits (1.1666666666666665 against
+       1.1666666666666667), so an exact match misses them (computed).
+     - medium
+     - Points match within 1 part in 10^5 of each value, far below the
+       spacing that six-digit index values allow.
+     - ``tests/test_grids.py::test_steering_points_match_gate_points_that_differ_in_the_last_bits``.
+   * - G3
+     - A gate miss at one corner refines the shared grid, and a table whose
+       probes then miss at the limit was left out at every corner, even where
+       every error was zero (computed on a step at one corner only).
+     - high
+     - The final probes steered nothing, so they judge each corner on its
+       own, for delay and constraint tables alike. A table is left out only
+       where its final probes or gate points miss.
+     - ``probe_misses`` in ``lagwear/build.py``;
+       ``tests/test_constraint_refinement.py::test_a_table_that_misses_at_one_corner_is_left_out_there_only``,
+       ``tests/test_build.py::test_probe_misses_leave_out_only_the_corners_that_miss``.
+   * - G4
+     - Rounds are bounded but grid size is not. A step in the related slew
+       makes every probe of its column miss, and splitting both axes doubles
+       the constrained axis every round, to 9 x 129 after six rounds
+       (computed).
+     - high
+     - A constraint grid holds at most 15 values on an axis, and a
+       refinement past that is not made. A probe that split only the axes
+       whose estimated error was at least a quarter of the other's was tried
+       on edfxtp_1 at tt_025C_1v80_10y and tt_125C_1v80_10y and dropped. Its
+       enable setup rise grid grew to 13 x 7 with 16 probe misses in round 4,
+       where splitting both axes passed every probe on 8 x 8 in round 3.
+     - ``CONSTRAINT_AXIS_VALUES`` in ``lagwear/grids.py``;
+       ``tests/test_constraint_refinement.py::test_a_refined_grid_over_the_axis_limit_is_refused``.
+   * - G5
+     - Nothing bounded the Liberty file of a cell, which ``liberty.write``
+       refuses over 50 KB only after every simulation. At 17 x 17 the twelve
+       constraint tables of sdfxtp_1 come to within 0.5 KB of the limit with
+       the delay tables on their kit grids.
+     - medium
+     - The axis limit of 15 values keeps every sequential cell under the
+       limit with every constraint table full. sdfxtp_1 and dfbbn_2 then take
+       about 43 KB.
+     - ``tests/test_liberty.py::test_a_cell_with_every_constraint_table_at_the_axis_limit_fits_the_size_limit``.
+   * - G6
+     - The plan only adds points, so it cannot bring the full build from 17.0
+       to 16 CPU hours by itself.
+     - high
+     - Constraint probes run only in the cases and side states that were
+       largest at one of the four grid points around them, as delay probes
+       do. Gate points still
+       run in every case and side state, so the gate is not eased. A side
+       state that peaks inside a cell can then steer no refinement, but the
+       gate still judges it.
+     - ``Cell.constraint_checks`` in ``lagwear/build.py``;
+       ``tests/test_constraint_refinement.py::test_probes_run_only_in_the_walks_largest_around_them``;
+       the cost is measured by ``make bench``.
+   * - G7
+     - A gate point of an unchanged cell can still run again, since its
+       prediction, part of its cache key, draws on grid values beyond its
+       cell (computed, 8 of 24 points). Nothing stale is judged, but a point
+       run again may move by up to the 0.5 ps resolution.
+     - low
+     - Kept. A rerun point is a fresh simulation of the final grid.
+     - not covered by a test.
+   * - G8
+     - A study of two corners undercounts the rounds that a grid shared by
+       six corners needs, and a refinement that adds no interval cannot occur
+       with points strictly inside their intervals, so its test needs a stub.
+     - medium
+     - The round limit comes from the study and is checked by the full
+       build. A refinement asked for with no missed point fails instead of
+       looping.
+     - ``tests/test_grids.py::test_refine_without_a_miss_fails_instead_of_looping``,
+       ``tests/test_grids.py::test_refinements_without_a_miss_fail``.

@@ -216,10 +216,11 @@ A probe point misses when bilinear interpolation of the table lies further
 from the simulated value than 5% of it or 2 ps, whichever is larger. Where a
 probe misses at any corner, the slew and load intervals that hold it gain their
 middles, rounded to six significant digits, and the next round runs. At most
-three rounds refine a grid. A table whose probes still miss after the third is
-left out of the library, named on the build's output with its worst error, and
-listed in ``left_out`` of its JSON file. Points that did not change come from
-the cache, so a round simulates only new points.
+three rounds refine a delay grid. The probes of the final grid steered nothing,
+so they judge each corner on its own. A table whose final probes miss at a
+corner is left out of that corner's library, named on the build's output with
+its worst error, and listed in ``left_out`` of its JSON file. Points that did
+not change come from the cache, so a round simulates only new points.
 
 Where an arc has several side states, a probe or gate point is simulated in the
 side states that were slowest, for delay or for transition, at any of the four
@@ -312,15 +313,78 @@ the delay is timed from the constrained pin, as on a latch's data pin, the
 reference keeps the point's own constrained ramp instead. A table keeps the
 largest value over its cases and side states.
 
-Constraint grids start on the kit's 3 x 3 grid and are refined like delay
-grids, with an absolute bound of 5 ps. Their gate points run once, after the
-last round. ``make lib`` builds the constraint tables of the six sequential
-cells (``CONSTRAINT_CELLS``) at every corner, and ``make gate-lib`` judges them
-with the delay tables. ``make bench`` reports the constraint points of each
-cell and corner with their transients and CPU time per point. The CI sample
-builds the constraint tables of dfrtp_4 and dlclkp_4 at tt_025C_1v80_fresh
-only (``SAMPLE_CONSTRAINT_CORNERS``), since at the four CI corners they would
-not fit the CI budget (``plan:constraints:ci_sample``).
+Constraint grids start on the kit's 3 x 3 grid and are judged with an
+absolute bound of 5 ps. A probe point runs in the cases and side states that
+were largest at one of the four grid points around it, and a gate point runs
+in all of them. A constraint grid refines on its gate points as well as on its
+probes, in the ways that the next table gives.
+
+=======================================  ==================================================
+Event, at any corner                     Refinement
+=======================================  ==================================================
+a probe misses                           the middles of both intervals that hold it
+every probe passes and a gate point      the middle of the one interval that holds it on
+misses                                   the axis of larger estimated error, and the point
+                                         becomes a steering point of the table
+a steering point lies on the gate set    the middle of the wider of its two intervals,
+of the new grid                          until no steering point does
+=======================================  ==================================================
+
+The estimated error of an axis is the second divided difference of the table
+through the three nearest grid values, times a quarter of the interval's width
+squared, taken at the corner of the worst miss. A gate point lies at a third of
+both its intervals, and halving an interval leaves each of its thirds at a
+third of one half, so a gate refinement splits one axis only. Otherwise the
+point that steered the grid would be one of the points that judge it.
+
+The round limit comes from a study of edfxtp_1, whose enable setup table
+missed at every corner of the full build after three rounds. It was built alone
+at tt_025C_1v80_10y and tt_125C_1v80_10y with the earlier rules and the round
+limit raised to eight (``lagwear lib --cells sky130_fd_sc_hd__edfxtp_1
+--constraints sky130_fd_sc_hd__edfxtp_1`` on six cores, at 0d839f2, with each
+round's probe and gate errors written out). The next table gives the worst
+probe error of ``DE.CLK.setup_rising`` in each round, and the worst gate error
+of its final grid.
+
+================  ================  ============  ============  ============  ============
+Table             Corner            kit grid      round 2       round 3       gate
+================  ================  ============  ============  ============  ============
+rise_constraint   tt_025C_1v80_10y  12.3 ps, 3x3  7.3 ps, 5x5   3.4 ps, 8x8   5.9 ps, 8x8
+rise_constraint   tt_125C_1v80_10y  11.5 ps, 3x3  9.2 ps, 5x5   3.8 ps, 8x8   5.7 ps, 8x8
+fall_constraint   tt_025C_1v80_10y  16.4 ps, 3x3  9.5 ps, 5x5   4.3 ps, 7x7   3.9 ps, 9x9
+fall_constraint   tt_125C_1v80_10y  17.2 ps, 3x3  11.4 ps, 5x5  7.3 ps, 7x7   4.5 ps, 9x9
+================  ================  ============  ============  ============  ============
+
+The worst error halves, rather than quarters, with each halving of the
+intervals, as across a bend, and by the third round the errors lie between 2
+and 4 ps over the whole grid. The misses that remain lie where both slews are
+above 1 ns. The probes of both tables passed after at most three refinements
+at these corners, and the gate points of the rise table then missed by 5.9 and
+5.7 ps at slews of 1.33 and 1.33 ns and of 1.17 and 1.42 ns, which only a
+gate refinement reaches. A grid that six corners share refines on the misses
+of all of them, so the limit keeps two rounds above the three that this study
+needed.
+
+A constraint grid refines at most five rounds (``CONSTRAINT_ROUNDS``), probe
+and gate refinements together, and holds at most 15 values on an axis
+(``CONSTRAINT_AXIS_VALUES``). At that size a cell with every constraint table
+full still stays under the 50 KB limit of its Liberty file
+(``tests/test_liberty.py``). A refinement that would pass the axis limit is not
+made, and the table is then judged as if at its round limit. After the last
+round the final probes and the gate set of the final grid judge each corner. A
+table that misses at a corner is left out there, and one whose gate set holds
+a steering point is left out at every corner. The JSON file of each cell and
+corner lists each table's refinements, those on gate points and its steering
+points.
+
+``make lib`` builds the constraint tables of the six sequential cells
+(``CONSTRAINT_CELLS``) at every corner, and ``make gate-lib`` judges them with
+the delay tables. ``make bench`` reports the constraint points of each cell and
+corner with their transients and CPU time per point. The CI sample builds the
+constraint tables of dfrtp_4 and dlclkp_4 at tt_025C_1v80_fresh and at
+tt_125C_1v80_10y, the aged corner furthest from the kit
+(``SAMPLE_CONSTRAINT_CORNERS``). At all four CI corners they would not fit the
+CI budget (``plan:constraints:ci_sample``).
 
 ``make constraint-sweep`` simulates one table value per pass rule again, and
 dfrtp_4's data hold as well, as a row of plain transients at skews 1 ps apart

@@ -1,5 +1,6 @@
 """Library build"""
 
+import itertools
 import json
 import math
 import time
@@ -315,12 +316,32 @@ class Cell:
         self.constraint_rounds = {}
         self.constraint_points = {}
         self.constraint_probes = {}
+        self.gate_rounds = {}
+        self.steering = {}
         if constraints_wanted:
             for constraint in cell.constraints:
                 for case in constraint.cases:
                     key = (constraint.key, case.table)
                     self.constraint_grids[key] = kit_constraint_grid(kit_cell, constraint, case.table)
                     self.constraint_rounds[key] = 0
+
+    def fit_constraint_grid(self, key, grid, steering=None):
+        """Take a refined constraint grid, moved off the points that steered it, if each axis fits.
+
+        A grid that does not fit is refused and the table keeps its grid, as at its round limit.
+        """
+        steering = self.steering.get(key, set()) if steering is None else steering
+        first, second = grids.clear_steering(*grid, sorted(steering))
+        if max(len(first), len(second)) > grids.CONSTRAINT_AXIS_VALUES:
+            print(f"  keep {self.cell.name} {key[0]} {key[1]}: a refined grid of {len(first)} x {len(second)} "
+                  f"holds more than {grids.CONSTRAINT_AXIS_VALUES} values on an axis", flush=True)
+            return False
+        self.constraint_grids[key] = (first, second)
+        return True
+
+    def refinements(self, kind):
+        """Refinement count per table key of one kind, delay or constraint."""
+        return self.rounds if kind == "delay" else self.constraint_rounds
 
     @property
     def one_side(self):
@@ -389,8 +410,12 @@ class Cell:
     def constraints_at(self, conditions):
         return self.constraint_corners is None or conditions.corner.name in self.constraint_corners
 
-    def constraint_checks(self, conditions, grid_points, results, make_set):
-        """Probe or gate points of the constraint grids, each predicted from its case's grid values."""
+    def constraint_checks(self, conditions, grid_points, results, make_set, every_walk=True):
+        """Probe or gate points of the constraint grids, each predicted from its case's grid values.
+
+        Without every_walk a point runs only in the cases and side states that were
+        largest at one of the four grid points around it.
+        """
         if not self.constraints_at(conditions):
             return []
         known = {}
@@ -398,11 +423,30 @@ class Cell:
             walk = (point["arc"], point["case"], point["side"])
             known.setdefault(walk, {})[(point["related_slew_ns"], point["constrained_slew_ns"])] = \
                 results[point["key"]]["value"]
+
+        # Find the walks that are largest at each grid point, keeping every walk of a tie
+        largest = {}
+        for constraint, number, case, side in self.constraint_cases():
+            walk = (constraint.key, number, side)
+            for pair, value in known[walk].items():
+                best = largest.setdefault((constraint.key, case.table), {}).get(pair)
+                if best is None or value > best[0]:
+                    largest[(constraint.key, case.table)][pair] = (value, {walk})
+                elif value == best[0]:
+                    best[1].add(walk)
+
         points = []
         for constraint, number, case, side in self.constraint_cases():
             slews, others = self.constraint_grids[(constraint.key, case.table)]
-            table = _known_table(known[(constraint.key, number, side)])
+            walk = (constraint.key, number, side)
+            table = _known_table(known[walk])
             for slew, other in make_set(slews, others):
+                if not every_walk:
+                    row = min(max(bisect_right(slews, slew) - 1, 0), len(slews) - 2)
+                    column = min(max(bisect_right(others, other) - 1, 0), len(others) - 2)
+                    around = largest[(constraint.key, case.table)]
+                    if not any(walk in around[(s, o)][1] for s in slews[row:row + 2] for o in others[column:column + 2]):
+                        continue
                 predicted = constraints.prediction((), grids.predict(table, slew, other), constraints.NARROW_STEP_NS)
                 point = constraints.constraint_point(conditions, constraint, case, side, slew, other, predicted)
                 point["case"] = number
@@ -458,11 +502,7 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
         header = kit.read_header()
         cells = prepare_cells(cell_names, corner_names, spec_path, build, header,
                               constraint_cells, constraint_corners)
-        results = {}
-        planned, missed = refine_grids(cells, runner, results)
-        simulate_gates(cells, planned, runner, results)
-        left_out = probe_misses(missed)
-        dropped = gate_misses(cells, planned, results, left_out)
+        planned, results, dropped = characterise_grids(cells, runner)
         written = write_outputs(cells, planned, results, dropped, header, kit.read_areas(), out)
     finally:
         runner.close()
@@ -510,14 +550,35 @@ def _each(cells):
             yield entry, conditions, (entry.cell.name, conditions.corner.name)
 
 
-def refine_grids(cells, runner, results):
-    """Simulate the grids and probes, refining each grid until its probes pass, at most ROUNDS times.
+def characterise_grids(cells, runner):
+    """Refine every grid on its probes, then on its gate points, and judge the final grids.
+
+    Return the plan of every cell and corner, the results and the tables to leave out.
+    """
+    results = {}
+    numbers = itertools.count(1)
+    while True:
+        planned, missed = refine_grids(cells, runner, results, numbers)
+        simulate_gates(cells, planned, runner, results)
+        if not refine_on_gates(cells, planned, results, missed):
+            break
+    left_out = probe_misses(missed)
+    return planned, results, gate_misses(cells, planned, results, left_out)
+
+
+def round_limit(kind):
+    return grids.ROUNDS if kind == "delay" else grids.CONSTRAINT_ROUNDS
+
+
+def refine_grids(cells, runner, results, numbers=None):
+    """Simulate the grids and probes, refining each grid until its probes pass or it reaches its round limit.
 
     Return the plan of every cell and corner and the probe misses of the last round.
+    numbers counts the rounds on from those of an earlier call.
     """
-    for round_number in range(grids.ROUNDS + 1):
+    for round_number in numbers or itertools.count(1):
         # Simulate the grids, with the probe points of cells that have one side state
-        print(f"lagwear: round {round_number + 1}, grid points", flush=True)
+        print(f"lagwear: round {round_number}, grid points", flush=True)
         planned = {}
         for entry, conditions, key in _each(cells):
             plan = {"grid": entry.grid_points(conditions), "walks": entry.constraint_walks(conditions, results),
@@ -529,7 +590,7 @@ def refine_grids(cells, runner, results):
                                    for _, conditions, key in _each(cells)]))
 
         # Simulate the other probe points, which start from the grid results
-        print(f"lagwear: round {round_number + 1}, probe points", flush=True)
+        print(f"lagwear: round {round_number}, probe points", flush=True)
         later = []
         for entry, conditions, key in _each(cells):
             plan = planned[key]
@@ -538,24 +599,72 @@ def refine_grids(cells, runner, results):
                 slowest = slowest_values(conditions, plan["grid"], results)
                 plan["probes"] = entry.check_points(conditions, slowest, grids.probe_set)
                 points.extend(plan["probes"])
-            plan["constraint_probes"] = entry.constraint_checks(conditions, plan["walks"], results, grids.probe_set)
+            plan["constraint_probes"] = entry.constraint_checks(conditions, plan["walks"], results, grids.probe_set,
+                                                                every_walk=False)
             later.append((conditions, points + plan["constraint_probes"]))
         results.update(runner.run(later))
         for entry, conditions, key in _each(cells):
             entry.keep_probes(conditions, planned[key]["constraint_probes"], results)
 
-        # Judge the probes and refine where one missed at any corner
+        # Refine where a probe missed at any corner, unless the table is at its limit
         missed = probe_judgements(cells, planned, results)
-        if not missed or round_number == grids.ROUNDS:
-            return planned, missed
+        refined = 0
         for (entry, (kind, arc, part)), found in missed.items():
-            grid_map, rounds = ((entry.grids, entry.rounds) if kind == "delay"
-                                else (entry.constraint_grids, entry.constraint_rounds))
-            grid_map[(arc, part)] = grids.refine(*grid_map[(arc, part)], [point for _, _, point in found])
-            rounds[(arc, part)] += 1
+            if entry.refinements(kind)[(arc, part)] >= round_limit(kind):
+                continue
+            grid_map = entry.grids if kind == "delay" else entry.constraint_grids
+            grid = grids.refine(*grid_map[(arc, part)], [point for _, _, point in found])
+            if kind == "delay":
+                grid_map[(arc, part)] = grid
+            elif not entry.fit_constraint_grid((arc, part), grid):
+                continue
+            entry.refinements(kind)[(arc, part)] += 1
+            refined += 1
             first, second = grid_map[(arc, part)]
             print(f"  refine {entry.cell.name} {arc} {part}: {len(found)} probe misses, "
                   f"grid now {len(first)} x {len(second)}", flush=True)
+        if not refined:
+            return planned, missed
+
+
+def refine_on_gates(cells, planned, results, missed):
+    """Refine each constraint table whose probes pass but whose gate points miss at any corner.
+
+    A table at its round limit is left as it is. Each missed gate point splits one
+    interval, and is kept as a point that steered the table's grid. Return how many
+    tables were refined.
+    """
+    found = {}
+    for entry, conditions, key in _each(cells):
+        plan = planned[key]
+        if not plan["walks"]:
+            continue
+        limits = constraint_tables(plan["walks"], results)
+        for (arc, table), points in judge_constraints(limits, plan["constraint_gates"], results).items():
+            if (entry, ("constraint", arc, table)) in missed:
+                continue
+            for point in points:
+                if point.missed:
+                    found.setdefault((entry, arc, table), []).append((limits[arc][table], point))
+
+    # Split each table once, judging the axis on the corner of its worst miss
+    refined = 0
+    for (entry, arc, table), misses in found.items():
+        if entry.constraint_rounds[(arc, table)] >= grids.CONSTRAINT_ROUNDS:
+            continue
+        limit, _ = max(misses, key=lambda pair: pair[1].ratio)
+        points = [point for _, point in misses]
+        steering = entry.steering.get((arc, table), set()) | {(point.slew, point.load) for point in points}
+        if not entry.fit_constraint_grid((arc, table), grids.refine_on_gates(limit, points), steering):
+            continue
+        entry.constraint_rounds[(arc, table)] += 1
+        entry.gate_rounds[(arc, table)] = entry.gate_rounds.get((arc, table), 0) + 1
+        entry.steering[(arc, table)] = steering
+        refined += 1
+        first, second = entry.constraint_grids[(arc, table)]
+        print(f"  refine {entry.cell.name} {arc} {table}: {len(points)} gate point misses, "
+              f"grid now {len(first)} x {len(second)}", flush=True)
+    return refined
 
 
 def probe_judgements(cells, planned, results):
@@ -590,14 +699,19 @@ def simulate_gates(cells, planned, runner, results):
 
 
 def probe_misses(missed):
-    """Tables whose probes still miss after the last round, per cell, with their worst point."""
+    """Tables whose final probes miss, per (cell, corner), with the worst point there.
+
+    The probes of the final grids steered nothing, so each corner is judged by its own.
+    """
     left_out = {}
     for (entry, key), found in missed.items():
-        name, corner_name, point = max(found, key=lambda item: item[2].ratio)
-        left_out.setdefault(entry.cell.name, {})[key] = (name, corner_name, point)
-        print(f"lagwear: left out {entry.cell.name} {key[1]} {key[2]}: {name} at {corner_name} misses by "
-              f"{point.error * 1000:.2f} ps against {point.bound * 1000:.2f} ps at {point.slew:g} ns, "
-              f"{point.load:g}", flush=True)
+        for corner_name in sorted({corner for _, corner, _ in found}):
+            name, _, point = max((item for item in found if item[1] == corner_name), key=lambda item: item[2].ratio)
+            left_out.setdefault((entry.cell.name, corner_name), {})[key] = (name, corner_name, point)
+            print(f"lagwear: left out {entry.cell.name} {key[1]} {key[2]} at {corner_name}: probe of {name} "
+                  f"misses by {point.error * 1000:.2f} ps against {point.bound * 1000:.2f} ps at "
+                  f"{point.slew:g} ns, {point.load:g}, after {entry.refinements(key[0])[key[1:]]} refinements",
+                  flush=True)
     return left_out
 
 
@@ -605,9 +719,9 @@ def gate_misses(cells, planned, results, left_out):
     """Tables to leave out per (cell, corner): those whose probes missed, and those whose gate points miss there."""
     dropped = {}
     for entry, conditions, key in _each(cells):
-        dropped[key] = list(left_out.get(entry.cell.name, {}))
+        dropped[key] = list(left_out.get(key, {}))
         for kind, arc, part, name, points in gate_judgements(conditions, planned[key], results):
-            if (kind, arc, part) in left_out.get(entry.cell.name, {}):
+            if (kind, arc, part) in left_out.get(key, {}):
                 continue
             point = grids.worst(points)
             if point.missed:
@@ -615,6 +729,17 @@ def gate_misses(cells, planned, results, left_out):
                 print(f"lagwear: left out {entry.cell.name} {arc} {part} at {conditions.corner.name}: "
                       f"gate point of {name} misses by {point.error * 1000:.2f} ps against "
                       f"{point.bound * 1000:.2f} ps at {point.slew:g} ns, {point.load:g}", flush=True)
+                continue
+
+            # Leave out a table whose final gate set holds a point that steered its grid
+            if kind == "constraint":
+                steered = grids.steering_on_gates(*entry.constraint_grids[(arc, part)],
+                                                  sorted(entry.steering.get((arc, part), ())))
+                if steered:
+                    dropped[key].append((kind, arc, part))
+                    print(f"lagwear: left out {entry.cell.name} {arc} {part} at {conditions.corner.name}: "
+                          f"its gate set holds {len(steered)} points that steered its grid, first at "
+                          f"{steered[0][0]:g} and {steered[0][1]:g} ns", flush=True)
     return dropped
 
 
@@ -682,6 +807,10 @@ def table_data(entry, conditions, plan, results, dropped):
         data["constraint_gate"] = limit_gate
         data["constraint_refinements"] = {f"{arc} {table}": count for (arc, table), count
                                           in entry.constraint_rounds.items()}
+        data["constraint_gate_refinements"] = {f"{arc} {table}": count for (arc, table), count
+                                               in entry.gate_rounds.items()}
+        data["constraint_steering"] = {f"{arc} {table}": sorted(points) for (arc, table), points
+                                       in entry.steering.items()}
         data["constraint_steps"] = constraint_steps(
             plan["walks"] + plan["constraint_probes"] + plan["constraint_gates"], results)
     return data, tables, capacitances, limits

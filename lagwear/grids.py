@@ -13,8 +13,13 @@ BOUND_FLOOR_NS = 0.002
 # Accuracy bound of one constraint point, in ns, whatever its value
 CONSTRAINT_BOUND_NS = 0.005
 
-# Refinement rounds after the kit grid
+# Refinement rounds after the kit grid, of delay tables and of constraint tables
 ROUNDS = 3
+CONSTRAINT_ROUNDS = 5
+
+# Most values on one axis of a constraint table, which keeps the Liberty file of a
+# cell with every constraint table at this size under its size limit
+CONSTRAINT_AXIS_VALUES = 15
 
 # Round each inserted index value to 6 significant digits, so that the %.7g index text
 # of the Liberty file reads back exactly the value that was simulated.
@@ -171,8 +176,85 @@ def refine(index_1, index_2, missed_points):
         slews.add(_split(index_1, slew, "slew"))
         loads.add(_split(index_2, load, "load"))
     if not slews:
-        return index_1, index_2
+        raise ValueError("a refinement without a missed point adds no interval")
     return tuple(sorted({*index_1, *slews})), tuple(sorted({*index_2, *loads}))
+
+
+def _interpolation_error(axis, interval, values):
+    """Largest linear-interpolation error over one interval of axis, estimated from the
+    second divided difference of values along it through the three nearest grid values.
+
+    An axis of two values has no curvature to estimate, so its estimate is zero.
+    """
+    if len(axis) < 3:
+        return 0.0
+
+    # Take the nearer outside neighbour of an inner interval
+    if interval == 0:
+        first = 0
+    elif interval == len(axis) - 2:
+        first = interval - 1
+    elif axis[interval] - axis[interval - 1] <= axis[interval + 2] - axis[interval + 1]:
+        first = interval - 1
+    else:
+        first = interval
+    x0, x1, x2 = axis[first:first + 3]
+    f0, f1, f2 = values[first:first + 3]
+    curvature = ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
+    width = axis[interval + 1] - axis[interval]
+    return abs(curvature) * width * width / 4
+
+
+def axis_errors(table: Table, slew, other):
+    """Estimated interpolation errors along index_1 and along index_2 over the cell that holds (slew, other).
+
+    Each axis is judged on both grid lines of the other axis that bound the cell, by
+    the larger estimate.
+    """
+    index_1, index_2 = _axis(table.index_1), _axis(table.index_2)
+    for value, axis, name in ((slew, index_1, "slew"), (other, index_2, "constrained slew")):
+        _split(axis, value, name)
+    row = bisect_right(index_1, slew) - 1
+    column = bisect_right(index_2, other) - 1
+    along_1 = max(_interpolation_error(index_1, row, [line[j] for line in table.values])
+                  for j in (column, column + 1))
+    along_2 = max(_interpolation_error(index_2, column, table.values[i]) for i in (row, row + 1))
+    return along_1, along_2
+
+
+def split_axis(table: Table, slew, other):
+    """The axis, 1 or 2, whose interval around (slew, other) the table interpolates worse; a tie goes to index_1."""
+    along_1, along_2 = axis_errors(table, slew, other)
+    return 1 if along_1 >= along_2 else 2
+
+
+def refine_on_gates(table: Table, missed_points):
+    """New (index_1, index_2) with the middle of one interval for each missed gate point.
+
+    A gate point lies at one third or two thirds of both its intervals, and the middle
+    of an interval puts each of its thirds at a third of one half, so splitting both
+    intervals would bring the point back into the gate set of the new grid. Each
+    point therefore splits only the axis that split_axis picks.
+    """
+    index_1, index_2 = _axis(table.index_1), _axis(table.index_2)
+    slews, others = set(), set()
+    for point in missed_points:
+        slew, other = (point.slew, point.load) if isinstance(point, Point) else point
+        if split_axis(table, slew, other) == 1:
+            slews.add(_split(index_1, slew, "slew"))
+        else:
+            others.add(_split(index_2, other, "constrained slew"))
+    if not slews and not others:
+        raise ValueError("a refinement without a missed point adds no interval")
+    return tuple(sorted({*index_1, *slews})), tuple(sorted({*index_2, *others}))
+
+
+def steering_on_gates(index_1, index_2, steering):
+    """The points of steering that lie on the gate set of the grid, to 1 part in 10^5 of each value."""
+    gate = gate_set(index_1, index_2)
+    return [point for point in steering
+            if any(math.isclose(point[0], slew, rel_tol=1e-5) and math.isclose(point[1], other, rel_tol=1e-5)
+                   for slew, other in gate)]
 
 
 def _lagrange(axis, value):
@@ -216,3 +298,28 @@ def predict(table: Table, slew, load):
     """The value at (slew, load) that prediction_weights give from a table."""
     return sum(weight * table.values[row][column]
                for (row, column), weight in prediction_weights(table.index_1, table.index_2, slew, load).items())
+
+
+def clear_steering(index_1, index_2, steering, most=None):
+    """The grid with the middle of one more interval for each point of steering on its gate set.
+
+    Each middle moves a point off the gate set, but may bring another onto it, so the
+    splits go on one at a time, in the wider of the point's two intervals, until no
+    steering point is on the gate set or an axis holds more than most values,
+    CONSTRAINT_AXIS_VALUES unless given.
+    """
+    most = CONSTRAINT_AXIS_VALUES if most is None else most
+    index_1, index_2 = _axis(index_1), _axis(index_2)
+    while len(index_1) <= most and len(index_2) <= most:
+        found = steering_on_gates(index_1, index_2, steering)
+        if not found:
+            break
+        slew, other = found[0]
+        row = min(bisect_right(index_1, slew) - 1, len(index_1) - 2)
+        column = min(bisect_right(index_2, other) - 1, len(index_2) - 2)
+        if index_1[row + 1] - index_1[row] >= index_2[column + 1] - index_2[column]:
+            index_1 = tuple(sorted({*index_1, _split(index_1, (index_1[row] + index_1[row + 1]) / 2, "slew")}))
+        else:
+            index_2 = tuple(sorted({*index_2, _split(index_2, (index_2[column] + index_2[column + 1]) / 2,
+                                                     "constrained slew")}))
+    return index_1, index_2

@@ -581,10 +581,21 @@ def test_probe_misses_keep_the_worst_point_in_either_order(order, capsys):
     entry = build.Cell(cells.load_cell(INV), kit.read_cell(INV), [], constraints_wanted=False)
     small = grids.Point(0.1, 0.002, 0.100, 0.1055, 0.0055, 0.005)
     large = grids.Point(0.3, 0.004, 0.200, 0.2130, 0.0130, 0.010)
-    found = [("cell_rise", "tt_025C_1v80_fresh", small), ("cell_rise", "tt_125C_1v80_10y", large)][::order]
+    other = grids.Point(0.2, 0.003, 0.150, 0.1560, 0.0060, 0.005)
+    found = [("cell_rise", "tt_125C_1v80_10y", small), ("rise_transition", "tt_125C_1v80_10y", large),
+             ("cell_rise", "tt_025C_1v80_fresh", other)][::order]
     left_out = build.probe_misses({(entry, ("delay", INV_ARC, "rise")): found})
     print(capsys.readouterr().out.strip())
-    assert left_out == {INV: {("delay", INV_ARC, "rise"): ("cell_rise", "tt_125C_1v80_10y", large)}}
+    assert left_out == {
+        (INV, "tt_125C_1v80_10y"): {("delay", INV_ARC, "rise"): ("rise_transition", "tt_125C_1v80_10y", large)},
+        (INV, "tt_025C_1v80_fresh"): {("delay", INV_ARC, "rise"): ("cell_rise", "tt_025C_1v80_fresh", other)}}
+
+
+def test_probe_misses_leave_out_only_the_corners_that_miss():
+    entry = build.Cell(cells.load_cell(INV), kit.read_cell(INV), [], constraints_wanted=False)
+    point = grids.Point(0.1, 0.002, 0.100, 0.1055, 0.0055, 0.005)
+    left_out = build.probe_misses({(entry, ("delay", INV_ARC, "rise")): [("cell_rise", "tt_125C_1v80_10y", point)]})
+    assert list(left_out) == [(INV, "tt_125C_1v80_10y")]
 
 
 @pytest.mark.parametrize("order", [1, -1])

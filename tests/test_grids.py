@@ -260,8 +260,9 @@ def test_refine_takes_missed_records():
         (0.1, 0.2, 0.3, 0.4, 0.8), (0.01, 0.02, 0.03, 0.04, 0.08))
 
 
-def test_refine_without_a_miss_returns_the_grid():
-    assert grids.refine(KIT_SLEWS, KIT_LOADS, []) == (KIT_SLEWS, KIT_LOADS)
+def test_refine_without_a_miss_fails_instead_of_looping():
+    with pytest.raises(ValueError, match="adds no interval"):
+        grids.refine(KIT_SLEWS, KIT_LOADS, [])
 
 
 def test_refine_rounds_to_six_significant_digits():
@@ -355,3 +356,75 @@ def test_prediction_weights_in_the_last_interval_take_the_last_three_values():
     print(weights)
     assert {row for row, _ in weights} == {1, 2, 3}
     assert sum(weights.values()) == pytest.approx(1.0)
+
+
+# Refinement of constraint grids
+
+KIT_CONSTRAINT_AXIS = (0.01, 0.5, 1.5)
+
+
+def constraint_table(surface, index_1=KIT_CONSTRAINT_AXIS, index_2=KIT_CONSTRAINT_AXIS):
+    return Table(index_1, index_2, tuple(tuple(surface(x, y) for y in index_2) for x in index_1))
+
+
+@pytest.mark.parametrize("along_1, along_2, expected", [(0.04, 0.01, 1), (0.01, 0.04, 2), (0.02, 0.02, 1)])
+def test_split_axis_takes_the_larger_curvature_and_index_1_on_a_tie(along_1, along_2, expected):
+    table = constraint_table(lambda x, y: 0.1 + along_1 * x * x + along_2 * y * y)
+    print(f"estimates {grids.axis_errors(table, 1.2, 1.2)}")
+    assert grids.split_axis(table, 1.2, 1.2) == expected
+
+
+def test_an_axis_of_two_values_has_no_curvature_to_estimate():
+    table = constraint_table(lambda x, y: 0.1 + x * x + 0.001 * y * y, index_1=(0.01, 1.5))
+    assert grids.axis_errors(table, 0.7, 1.2)[0] == 0.0
+    assert grids.split_axis(table, 0.7, 1.2) == 2
+
+
+def test_axis_errors_refuse_a_point_on_a_grid_value():
+    with pytest.raises(ValueError, match="lies on a grid value"):
+        grids.axis_errors(constraint_table(lambda x, y: x * y), 0.5, 1.2)
+
+
+def test_a_gate_miss_splits_one_axis_and_leaves_the_gate_set():
+    table = constraint_table(lambda x, y: 0.1 + 0.06 * x * x + 0.01 * y * y)
+    missed = (0.5 + 1.0 / 3, 0.5 + 1.0 / 3)
+    assert missed in grids.gate_set(table.index_1, table.index_2)
+    index_1, index_2 = grids.refine_on_gates(table, [missed])
+    assert (index_1, index_2) == ((0.01, 0.5, 1.0, 1.5), KIT_CONSTRAINT_AXIS)
+    assert grids.steering_on_gates(index_1, index_2, [missed]) == []
+
+
+def test_a_gate_refinement_without_a_miss_fails():
+    table = constraint_table(lambda x, y: x * y)
+    with pytest.raises(ValueError, match="adds no interval"):
+        grids.refine_on_gates(table, [])
+
+
+def test_a_steering_point_comes_back_when_both_its_intervals_split():
+    axis = (0.01, 0.5, 1.0, 1.5)
+    missed = (0.5 + 1.0 / 3, 0.5 + 1.0 / 3)
+    assert grids.steering_on_gates(axis, KIT_CONSTRAINT_AXIS, [missed]) == []
+    assert grids.steering_on_gates(axis, axis, [missed]) == [missed]
+
+
+def test_steering_points_match_gate_points_that_differ_in_the_last_bits():
+    axis = (0.01, 0.5, 1.0, 1.5)
+    assert grids.steering_on_gates(axis, axis, [(1.1666666666666665, 1.1666666666666665)]) != []
+    assert grids.steering_on_gates(axis, axis, [(1.1667, 1.1667)]) == []
+
+
+def test_clear_steering_moves_every_steering_point_off_the_gate_set():
+    axis = (0.01, 0.5, 1.0, 1.5)
+    steering = [(0.5 + 1.0 / 3, 0.5 + 1.0 / 3), (0.01 + 0.49 / 3, 0.01 + 0.49 / 3)]
+    index_1, index_2 = grids.clear_steering(axis, axis, steering)
+    print(f"cleared grid {index_1} x {index_2}")
+    assert grids.steering_on_gates(index_1, index_2, steering) == []
+    assert set(axis) <= set(index_1) and set(axis) <= set(index_2)
+    assert len(index_1) + len(index_2) == 2 * len(axis) + 2
+
+
+def test_clear_steering_stops_past_the_axis_limit():
+    axis = (0.01, 0.5, 1.0, 1.5)
+    steering = [(0.5 + 1.0 / 3, 0.5 + 1.0 / 3)]
+    index_1, index_2 = grids.clear_steering(axis, axis, steering, most=3)
+    assert (index_1, index_2) == (axis, axis)

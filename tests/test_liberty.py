@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
-from lagwear import cells, liberty, spec
+from lagwear import build, cells, grids, kit, liberty, spec
 from lagwear.liberty import LibertyError
 from lagwear.tables import Table
 
@@ -211,3 +211,34 @@ def test_constraint_tables_sit_on_the_constrained_pin():
     assert plain(templates["vio_3x3"]["variable_1"]) == "related_pin_transition"
     assert plain(templates["vio_3x3"]["variable_2"]) == "constrained_pin_transition"
     assert not pins["CLK"].get_groups("timing")
+
+
+# Size at the constraint axis limit
+
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__dfbbn_2", "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__sdfxtp_1",
+                                  "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtn_2", "sky130_fd_sc_hd__dlclkp_4"])
+def test_a_cell_with_every_constraint_table_at_the_axis_limit_fits_the_size_limit(name):
+
+    def axis(count):
+        return tuple(0.01 + 1.49 * step / (count - 1) for step in range(count))
+
+    def rows(first, second):
+        return tuple(tuple(-0.123456 - 0.01 * i - 0.001 * j for j in range(len(second))) for i in range(len(first)))
+
+    # Give the delay tables their kit grids and every constraint table the largest grid
+    cell, kit_cell = cells.load_cell(name), kit.read_cell(name)
+    delay_tables = {}
+    for arc in cell.arcs:
+        first, second = build.kit_grid(kit_cell, arc)
+        for case in arc.cases:
+            for table_name in build.DELAY_NAMES[case.output]:
+                delay_tables.setdefault(arc.key, {})[table_name] = Table(first, second, rows(first, second))
+    largest = axis(grids.CONSTRAINT_AXIS_VALUES)
+    limits = {constraint.key: {case.table: Table(largest, largest, rows(largest, largest))
+                               for case in constraint.cases} for constraint in cell.constraints}
+    text = liberty.render(cell, corner(), stub_header(), 25.0, delay_tables,
+                          {pin: (0.002, 0.002) for pin in cell.inputs}, constraints=limits)
+    size = len(text.encode())
+    print(f"{name}: {size} bytes with {sum(len(tables) for tables in limits.values())} constraint tables "
+          f"of {len(largest)} x {len(largest)}")
+    assert size < liberty.SIZE_LIMIT_BYTES
