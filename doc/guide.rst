@@ -403,6 +403,56 @@ Rule            Cell and arc                           Table
 ``hold_level``  dlclkp_4 ``GATE.CLK.hold_rising``      rise_constraint at slews 0.01 and 0.01 ns
 ==============  =====================================  ==========================================
 
+Reset history
+~~~~~~~~~~~~~
+
+Under reset, stack nodes of both latches of dfrtp_4 float at levels that the
+inputs before the reset left, and they are still apart after 10 ns a vector.
+Its recovery and removal cases therefore enter reset in four side states, from
+power-up, from Q high, from Q high with D moved during the reset, and from Q
+low, and the tables keep the largest. At slews of 0.01 and 0.01 ns at
+tt_025C_1v80_fresh the removal value is 275.88 ps from power-up, 288.09,
+265.14 and 288.58 ps from the other three histories
+(``tests/test_constraints.py::test_removal_takes_the_largest_reset_history``).
+The reset and set cases of dfbbn_2 still enter from power-up only
+(``plan:constraints:dfbbn_2_history``).
+
+Distance from the kit's tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+You will find the setup, hold, recovery and removal tables further from the
+kit's tt_025C_1v80 tables than the delay tables are. The pass rule does not
+cause it. At the kit's own value the extracted dfrtp_4 does not capture D at
+all for setup at slews of 1.5 and 1.5 ns, and edfxtp_1's data setup fall
+pushes its clock-to-Q out by 66%, so no choice of push-out, reference skew,
+output threshold or glitch bound reaches the kit. Varying each of those on
+seven entries of dfrtp_4, dlclkp_4 and edfxtp_1 moved a value by 0 to 12 ps,
+against differences of 32 to 71 ps from the kit.
+
+The distance is mostly a shift of the capture window. The setup and hold of
+one constrained edge, or its recovery and removal, bound a window around the
+related edge. On the kit's 3 x 3 grid the window's width lies within a median
+of 5 to 12 ps of the kit's for dfrtp_4, dlclkp_4 and dfbbn_2, while its centre
+lies a median of 15 ps (dfrtp_4), 29 ps (dlclkp_4) and 41 ps (dfbbn_2) from the
+kit's. Along the clock slew the centre moves against the kit's by as much as
+the flip-flop's clock-to-output delay does, about 30 ps from 0.01 to 1.5 ns on
+dfrtp_4 and edfxtp_1 and 60 to 80 ps on dfbbn_2. The extracted cell reacts to
+a slow clock edge at another time than the cell of the kit's tables, and its
+delays and its constraints carry the same difference. The kit's schematic
+netlist, an RC extraction and the per-device models all kept that trend on
+dfrtp_4, and the kit's Liberty files name neither the netlist nor the load of
+their constraint runs. edfxtp_1's falling data window is also 36 ps wider than
+the kit's, which this study did not explain.
+
+A constraint is the difference of two path delays and often lies near zero,
+so a percentage makes the distance look larger than it is. On dfrtp_4 the
+constraints lie a median 14.3 ps from the kit, and its clock-to-Q delays at
+0.5 fF 15.3 ps, which is 8.3% of the one and 3.7% of the other. Compare
+constraint tables with the kit in ps. The figures of this section come from a
+study at 0d839f2 on the kit grid at tt_025C_1v80_fresh, whose scripts are not
+part of the repository, and the README gives each cell's median from
+``make signoff``.
+
 Verilog models
 --------------
 

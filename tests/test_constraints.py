@@ -610,3 +610,20 @@ def test_settled_route_gives_the_value_from_time_zero(route_values, number):
 @pytest.mark.parametrize("number", [0, 1])
 def test_production_settings_stay_within_half_a_picosecond(route_values, number):
     assert abs(route_values["production"][number] - route_values["zero"][number]) <= constraints.RESOLUTION_NS
+
+
+# Reset history
+
+def test_removal_takes_the_largest_reset_history(tmp_path):
+    setting = dfrtp_conditions(tmp_path)
+    constraint, case = arc(setting, "RESET_B.CLK.removal_rising", "rise_constraint")
+    assert len(case.sides) == 4
+    points = [constraints.constraint_point(setting, constraint, case, side, 0.01, 0.01)
+              for side in range(len(case.sides))]
+    results, _ = constraints.run(setting, points, tmp_path / "history", "history")
+    values = [value for value, _, _ in results]
+    print("dfrtp_4 removal at 0.01 and 0.01 ns by reset history: "
+          + ", ".join(f"side {side} {value * 1000:.2f} ps" for side, value in enumerate(values)))
+
+    # Expect a history other than power-up to raise the removal by 5 ps or more
+    assert max(values[1:]) >= values[0] + 0.005
