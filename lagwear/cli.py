@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from lagwear.errors import LagwearError
+
 DEFAULT_SPEC = "ageing/bti_worst_case.toml"
 
 
@@ -11,10 +13,18 @@ def _words(text):
     return [word for word in text.replace(",", " ").split() if word]
 
 
+def _names(text, option):
+    """The names of an option that must name at least one."""
+    names = _words(text)
+    if not names:
+        raise LagwearError(f"{option} names nothing")
+    return names
+
+
 def command_lib(arguments):
     from lagwear import build
-    build.build_libraries(_words(arguments.cells), _words(arguments.corners), arguments.spec,
-                          arguments.build, arguments.jobs, arguments.cache, arguments.bench,
+    build.build_libraries(_names(arguments.cells, "--cells"), _names(arguments.corners, "--corners"),
+                          arguments.spec, arguments.build, arguments.jobs, arguments.cache, arguments.bench,
                           None if arguments.constraints is None else _words(arguments.constraints),
                           None if arguments.constraint_corners is None else _words(arguments.constraint_corners),
                           arguments.out, arguments.scheduler)
@@ -29,7 +39,7 @@ def command_merge(arguments):
 
 def command_verilog(arguments):
     from lagwear import verilog
-    verilog.write_models(_words(arguments.cells), _words(arguments.corners), arguments.out)
+    verilog.write_models(_names(arguments.cells, "--cells"), _names(arguments.corners, "--corners"), arguments.out)
     return 0
 
 
@@ -40,8 +50,8 @@ def command_sweep(arguments):
 
 def command_check(arguments):
     from lagwear.checks import ageing_order
-    return 0 if ageing_order.run(Path(arguments.build), _words(arguments.cells),
-                                 _words(arguments.corners), pending_path=arguments.pending) else 1
+    return 0 if ageing_order.run(Path(arguments.build), _names(arguments.cells, "--cells"),
+                                 _names(arguments.corners, "--corners"), pending_path=arguments.pending) else 1
 
 
 def command_pending(arguments):
@@ -100,7 +110,6 @@ def parser():
 
 
 def main(argv=None):
-    from lagwear.errors import LagwearError
     arguments = parser().parse_args(argv)
 
     # Report a known error in one line; anything else keeps its traceback

@@ -16,7 +16,10 @@ class MergeError(LagwearError, RuntimeError):
 
 def _split(path):
     """Return the library name, header lines without templates, templates and the cell text."""
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MergeError(f"{path}: cannot read it ({error.__class__.__name__})") from error
     library = _LIBRARY.search(text)
     cell = _CELL.search(text)
     end = text.rstrip().rfind("}")

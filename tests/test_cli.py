@@ -117,3 +117,41 @@ def test_status_and_line_from_the_command(tmp_path):
     assert result.returncode == 2
     assert result.stderr.count("\n") == 1 and "Traceback" not in result.stderr
     assert result.stderr.startswith("lagwear: error: ")
+
+
+# Empty names and missing inputs
+
+@pytest.mark.parametrize("cells, corners, option", [
+    ("", "tt_025C_1v80_fresh", "--cells"),
+    (" , ", "tt_025C_1v80_fresh", "--cells"),
+    (DFRTP, "", "--corners"),
+])
+def test_lib_that_names_nothing_fails_before_writing(tmp_path, capsys, cells, corners, option):
+    assert lib(tmp_path, cells=cells, corners=corners) == 2
+    assert f"{option} names nothing" in one_error_line(capsys)
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("arguments", [["verilog", "--cells", "", "--corners", "tt_025C_1v80_fresh"],
+                                       ["check", "--cells", DFRTP, "--corners", ""]])
+def test_other_commands_that_name_nothing_fail(tmp_path, capsys, arguments):
+    assert cli.main(arguments + ["--build" if arguments[0] == "check" else "--out", str(tmp_path / "out")]) == 2
+    one_error_line(capsys)
+    assert not (tmp_path / "out").exists()
+
+
+def test_merge_of_a_missing_library_fails_before_writing(tmp_path, capsys):
+    output = tmp_path / "merged" / "tt_025C_1v80_fresh.lib"
+    assert cli.main(["merge", str(output), str(tmp_path / "missing.lib")]) == 2
+    line = one_error_line(capsys)
+    assert "missing.lib: cannot read it" in line
+    assert not output.parent.exists()
+
+
+def test_merge_command_exits_two_in_a_new_process(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "lagwear.cli", "merge", str(tmp_path / "out.lib"),
+                           str(tmp_path / "missing.lib")], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(f"exit {done.returncode}, stderr {done.stderr!r}")
+    assert done.returncode == 2
+    assert done.stderr.startswith("lagwear: error: ") and done.stderr.count("\n") == 1
+    assert not (tmp_path / "out.lib").exists()

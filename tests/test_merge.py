@@ -117,3 +117,12 @@ def test_two_cell_input_raises(tmp_path):
 def test_no_inputs_raises(tmp_path):
     with pytest.raises(MergeError, match="no libraries"):
         merge.merge_libraries([], tmp_path / "merged.lib")
+
+
+def test_unreadable_inputs_raise(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_bytes(b"library (\xff\xfe) {\n")
+    for path in (tmp_path / "missing.lib", garbled):
+        with pytest.raises(MergeError, match=f"{path.name}: cannot read it"):
+            merge.merge_libraries([path], tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()

@@ -21,6 +21,7 @@ On a fresh machine you need two commands.
 | sky130A in `$PDK_ROOT` | device models (`libs.tech/combined`), the kit's Liberty header and grids, LEF areas, cell layouts |
 | `signoff` | extraction of the cell layouts, and the project's sign-off |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | plays back the models' path delays |
+| Verilator 5.046 | a test that shows it ignores the models' timing checks, as Icarus Verilog does |
 | Yosys 0.69 | maps the counter, and tests that read every model with `read_verilog -specify` |
 | OpenSTA 3.1 (`sta`) | the counter's SDF and named-path arrivals |
 | Python 3.11 | the `lagwear` package and its tests |
