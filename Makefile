@@ -26,12 +26,16 @@ SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C
 SAMPLE_CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
 SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh tt_125C_1v80_10y
 
+# Cell whose datasheet from the CI sample is committed
+DATASHEET_SAMPLE := sky130_fd_sc_hd__dfrtp_4
+
 # Cells whose setup, hold, recovery and removal tables the full build makes
 CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_4 \
                     sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2
 
 .PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep constraint-sweep-lib \
-        playback playback-lib timed-paths timed-paths-lib sweep numerics check test signoff signoff-sample ci clean
+        playback playback-lib timed-paths timed-paths-lib datasheet datasheet-sample sweep numerics check test \
+        signoff signoff-sample ci clean
 
 all: lib
 
@@ -80,6 +84,8 @@ bench: extract
 	$(PYTHON) -m lagwear.checks.playback --cells "$(CELLS)" --corners "$(CORNERS)" --bench build/bench/bench.txt
 	$(PYTHON) -m lagwear.checks.timed_paths --corners "$(CORNERS)" --libraries build/liberty \
 	    --bench build/bench/bench.txt
+	$(LAGWEAR) datasheet --cells "$(CELLS)" --corners "$(CORNERS)" --study-temperature 130 \
+	    --bench build/bench/bench.txt
 
 # Unseen-point accuracy gate on the sample and on the full build. A table that the
 # build left out passes only while the pending list names it.
@@ -117,13 +123,26 @@ timed-paths: venv
 timed-paths-lib: venv
 	$(PYTHON) -m lagwear.checks.timed_paths --corners "$(CORNERS)" --libraries build/liberty
 
+# Datasheets with degradation maps and curves, the full build's with the 130 C study pair
+datasheet: venv
+	$(LAGWEAR) datasheet --cells "$(CELLS)" --corners "$(CORNERS)" --study-temperature 130
+	$(PYTHON) -m lagwear.checks.extrapolation build/datasheet build/study build/tables build/liberty
+
+datasheet-sample: venv
+	$(LAGWEAR) datasheet --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --tables build/sample
+	$(PYTHON) -m lagwear.checks.extrapolation build/sample/datasheet build/sample/tables build/sample/liberty
+
 # Refresh the committed samples from a sample build
-samples: sample
+samples: sample datasheet-sample
 	@for corner in $(SAMPLE_CORNERS); do \
 	    cp build/sample/$$corner.lib lib/sample/$$corner.lib; \
 	    mkdir -p lib/sample/verilog/$$corner; \
 	    cp build/sample/verilog/$$corner/*.v lib/sample/verilog/$$corner/; \
 	done
+	rm -rf doc/datasheet
+	mkdir -p doc/datasheet
+	cp build/sample/datasheet/$(DATASHEET_SAMPLE).md doc/datasheet/
+	cp -r build/sample/datasheet/$(DATASHEET_SAMPLE) doc/datasheet/
 
 sweep: venv
 	$(LAGWEAR) sweep --spec $(SPEC) --out build/checks
@@ -142,6 +161,7 @@ test: venv
 	$(VENV)/bin/pytest -q
 
 signoff: lib
+	$(MAKE) --no-print-directory datasheet
 	$(MAKE) --no-print-directory gate-lib
 	$(MAKE) --no-print-directory check-lib
 	$(MAKE) --no-print-directory constraint-sweep-lib
@@ -160,6 +180,7 @@ ci: venv
 	tools/timed constraint-sweep $(MAKE) --no-print-directory constraint-sweep
 	tools/timed playback $(MAKE) --no-print-directory playback
 	tools/timed timed-paths $(MAKE) --no-print-directory timed-paths
+	tools/timed datasheet $(MAKE) --no-print-directory datasheet-sample
 	tools/timed sweep $(MAKE) --no-print-directory sweep
 	tools/timed check $(MAKE) --no-print-directory check
 	tools/timed signoff signoff run signoff/sample.toml

@@ -596,6 +596,62 @@ OpenSTA's arrival must lie within 10% of ngspice's at every corner for both
 paths. This is an accuracy gate, so a miss fails CI and never stands on the
 pending list. The report goes to ``build/sample/checks/timed_paths.txt``.
 
+Datasheets
+----------
+
+``lagwear datasheet`` writes ``OUT/datasheet/CELL.md`` for each cell, with its
+PNG figures in ``OUT/datasheet/CELL/``, from the table files of a build. Read
+it before you choose an aged view. ``make datasheet`` writes the full build's
+datasheets and ``make datasheet-sample`` those of the CI sample, and
+``doc/datasheet/`` holds the datasheet of dfrtp_4 from the CI sample, which
+``make samples`` refreshes and signoff's ``[[rebuilt]]`` check holds to a
+fresh sample build.
+
+=============================  ==================================================================
+Section                        Content
+=============================  ==================================================================
+header                         the cell, its function, the corners and ages of the build, the
+                               command, and the last commit that changed the sources
+Pins                           direction, related clock and capacitance at each corner
+Arcs                           timing type, sense and ``when`` of each arc, and the point of the
+                               Verilog specify values
+Delay degradation              aged minus fresh in ps for each delay table, at each temperature
+                               and age of the build, and in percent of the aged delay
+Transition degradation         aged minus fresh in ps for each transition table
+Constraint degradation         aged minus fresh in ps for each setup, hold, recovery and removal
+                               table, where the build holds it fresh and aged
+Degradation versus time        direct runs of three grid points of each delay table
+=============================  ==================================================================
+
+Each map is drawn on the table's own grid, with every grid point marked and its
+value printed where the cell of the map is wide enough. All maps of one figure
+share one signed colour scale from minus to plus the largest magnitude, white
+at zero, with zero marked on the scale and as a line where the values cross it,
+so that a point that speeds up with age shows blue. The percent view is blank
+where the aged delay is not above zero. A table that the build left out is not
+drawn, and the datasheet gives the pending list's reason for it. A table that
+the build did not make at a corner, such as the sample's constraint tables at
+tt_025C_1v80_10y, is named as not built there.
+
+The curves take the smallest, a middle and the largest slew and load of each
+delay table's grid and run them directly at 1 day, 1 week, 1 month, 3 months,
+1 year, 3 years and 10 years, at 25 C and 125 C, through the same decks and
+cache as the tables. At every age that the build holds, each curve point must
+equal its table entry within 0.1 ps, or the command stops. The cost of the
+curves goes into ``make bench``.
+
+With ``--study-temperature 130`` (``make datasheet``) the command also runs the
+delay and transition tables at tt_130C_1v80_fresh and tt_130C_1v80_10y on the
+fresh grids, with no refinement, no constraint tables and no Liberty file,
+writes them under ``OUT/study/``, and shows them beside 125 C. 130 C lies above
+the 125 C of the ageing data, so every file, caption and table line that holds
+a 130 C figure says "extrapolated above 125 C".
+``python -m lagwear.checks.extrapolation FOLDER ...`` reads every text output
+under the folders and fails where one names a temperature above 125 C without
+that flag, or where it cannot read one. It judges a figure by the datasheet
+line that shows it. The Liberty writer refuses a corner above 125 C without
+the flag.
+
 Runs on a Dask cluster
 ----------------------
 

@@ -43,6 +43,20 @@ def command_verilog(arguments):
     return 0
 
 
+def command_datasheet(arguments):
+    from lagwear import datasheet
+    command = " ".join(["lagwear datasheet", "--cells", f"'{arguments.cells}'", "--corners", f"'{arguments.corners}'"]
+                       + (["--tables", arguments.tables] if arguments.tables else [])
+                       + (["--out", arguments.out] if arguments.out else [])
+                       + (["--study-temperature", f"{arguments.study_temperature:g}"]
+                          if arguments.study_temperature is not None else []))
+    datasheet.write_datasheets(_names(arguments.cells, "--cells"), _names(arguments.corners, "--corners"),
+                               arguments.build, arguments.spec, arguments.out, arguments.pending, command,
+                               arguments.jobs, arguments.cache, arguments.bench, arguments.tables,
+                               arguments.study_temperature)
+    return 0
+
+
 def command_sweep(arguments):
     from lagwear.checks import shift_sweep
     return 0 if shift_sweep.run(arguments.spec, arguments.out) else 1
@@ -90,6 +104,22 @@ def parser():
     models.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
     models.add_argument("--out", default="build", help="folder that holds liberty/ and gets verilog/ (default build)")
     models.set_defaults(handler=command_verilog)
+
+    sheet = commands.add_parser("datasheet", help="write each cell's datasheet with its degradation maps")
+    sheet.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
+    sheet.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
+    sheet.add_argument("--build", default="build", help="build folder with the extracted netlists (default build)")
+    sheet.add_argument("--tables", default=None, help="folder that holds tables/ (default: BUILD)")
+    sheet.add_argument("--out", default=None, help="folder for the datasheets (default: TABLES/datasheet)")
+    sheet.add_argument("--spec", default=DEFAULT_SPEC, help="ageing specification")
+    sheet.add_argument("--pending", default="signoff/pending", help="pending list that gives left-out errors")
+    sheet.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs of the curves (default: cores)")
+    sheet.add_argument("--cache", default=None, help="cache folder (default: BUILD/cache)")
+    sheet.add_argument("--bench", default=None, help="add the curve runs' cost to this bench file")
+    sheet.add_argument("--study-temperature", type=float, default=None,
+                       help="also run delay and transition tables, fresh and at 10 years, at this temperature in C, "
+                            "flagged where it lies above 125 C, with no Liberty file")
+    sheet.set_defaults(handler=command_datasheet)
 
     sweep = commands.add_parser("sweep", help="Id-Vg check of the threshold shift mechanism")
     sweep.add_argument("--spec", default=DEFAULT_SPEC)

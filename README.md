@@ -11,7 +11,7 @@ On a fresh machine you need two commands.
 | Build the libraries (every cell, six corners) | `make lib` |
 | Run the tests (CI sample, signoff, own checks, pytest) | `make ci` |
 
-`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib`, the merged `build/liberty/CORNER.lib` and a Verilog model with a specify block per cell and corner, `build/verilog/CORNER/CELL.v`. The constraint tables take most of the time, see the build's cost below. `make ci` builds the CI sample afresh (dfrtp_4, dlclkp_4 and the counter's gates inv_1, nand2_1 and xor2_1 at the four CI corners, the constraint tables at tt_025C_1v80_fresh and tt_125C_1v80_10y), writes their Verilog models, runs the unseen-point accuracy gate, the constraint skew sweep, the specify playback against ngspice, the counter's timed-path gate (Yosys mapping, OpenSTA SDF and named paths against ngspice), the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
+`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib`, the merged `build/liberty/CORNER.lib` and a Verilog model with a specify block per cell and corner, `build/verilog/CORNER/CELL.v`. The constraint tables take most of the time, see the build's cost below. `make ci` builds the CI sample afresh (dfrtp_4, dlclkp_4 and the counter's gates inv_1, nand2_1 and xor2_1 at the four CI corners, the constraint tables at tt_025C_1v80_fresh and tt_125C_1v80_10y), writes their Verilog models, runs the unseen-point accuracy gate, the constraint skew sweep, the specify playback against ngspice, the counter's timed-path gate (Yosys mapping, OpenSTA SDF and named paths against ngspice), the sample's datasheets with their degradation curves and the extrapolation flag check, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
 
 ## Tools you need
 
@@ -58,10 +58,12 @@ Without `--scheduler` the decks run on local threads, one a usable core. A sched
 | `make timed-paths` | maps the counter onto each CI corner's sample library, writes its SDF with OpenSTA and holds two named paths to ngspice |
 | `make timed-paths-lib` | the same on the full build |
 | `make bench` | builds everything from an empty cache and reports transients, model loads and CPU time per cell and corner, and the ngspice cost of the playback and the counter per corner |
+| `make datasheet` | writes each cell's datasheet with degradation maps and curves, and the 130 C study pair, into `build/datasheet` |
+| `make datasheet-sample` | writes the CI sample's datasheets into `build/sample/datasheet` |
 | `make sweep` | runs the Id-Vg check of the shift mechanism |
 | `make numerics` | compares constraint values at the production settings with a reference run at a 1 ps step bound, over the points listed in `lagwear/checks/constraint_numerics.toml`, and writes `doc/constraint_numerics.md` |
 | `make check` | runs the ageing order, library name and capacitance checks on the sample |
-| `make signoff` | builds everything, runs the gate, the ageing order checks, the constraint sweep, the playback and the timed paths on it and then `signoff run signoff/lagwear.toml` |
+| `make signoff` | builds everything, writes the datasheets, runs the gate, the ageing order checks, the constraint sweep, the playback and the timed paths on it and then `signoff run signoff/lagwear.toml` |
 | `make test` | runs pytest |
 
 Results are cached per table point under `build/cache` by joblib, so a second build runs only what changed. `doc/guide.rst` is the user guide, `doc/ageing.rst` describes the ageing model, and `doc/design_review.rst` lists the design review findings with what covers each.
