@@ -178,7 +178,9 @@ A number sets both device types, and an inline table sets each::
     D = 0.5
     RESET_B = {pmos = 0.1, nmos = 0.9}
 
-An input that the file does not name takes ``stress.default``.
+An input that the file does not name takes ``stress.default``. A transistor
+whose gate is on an internal net takes ``stress.internal``, which is 1 for
+both device types unless you set it, as in the study profiles below.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +220,9 @@ An input that the file does not name takes ``stress.default``.
      - at least one
    * - ``stress.default``
      - fraction from 0 to 1, or ``{pmos = ..., nmos = ...}``
+     - no, 1.0
+   * - ``stress.internal``
+     - fraction from 0 to 1, or ``{pmos = ..., nmos = ...}``, for gates on internal nets
      - no, 1.0
    * - ``stress.CELL.PIN``
      - fraction from 0 to 1, or ``{pmos = ..., nmos = ...}``

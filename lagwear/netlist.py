@@ -217,8 +217,7 @@ def cell_stress(spec, cell, input_pins):
     def stress_of(device_type, gate_net):
         if gate_net in inputs:
             return getattr(spec.stress_of(cell, gate_net), device_type)
-        # Take a gate on an internal net as fully stressed
-        return 1.0
+        return getattr(spec.internal_stress, device_type)
 
     return stress_of
 

@@ -66,6 +66,7 @@ class AgeingSpec:
     default_stress: Stress
     stress: dict = field(hash=False)
     corners: tuple
+    internal_stress: Stress = Stress(DEFAULT_STRESS_FRACTION, DEFAULT_STRESS_FRACTION)
 
     def stress_of(self, cell, pin):
         """Stress of one input pin, or the default where the spec names none."""
@@ -187,9 +188,12 @@ def load(path):
     default_stress = Stress(DEFAULT_STRESS_FRACTION, DEFAULT_STRESS_FRACTION)
     if "default" in stress_table:
         default_stress = reader.stress(stress_table["default"], "stress.default")
+    internal_stress = Stress(DEFAULT_STRESS_FRACTION, DEFAULT_STRESS_FRACTION)
+    if "internal" in stress_table:
+        internal_stress = reader.stress(stress_table["internal"], "stress.internal")
     stress = {}
     for cell, pins in stress_table.items():
-        if cell == "default":
+        if cell in ("default", "internal"):
             continue
         cell_key = f"stress.{cell}"
         if not isinstance(pins, dict):
@@ -211,7 +215,7 @@ def load(path):
         for age_name, years in age_years.items())
 
     return AgeingSpec(path=path, exponent=exponent, default_stress=default_stress,
-                      stress=stress, corners=corners, **constants)
+                      stress=stress, corners=corners, internal_stress=internal_stress, **constants)
 
 
 class _Reader:

@@ -229,3 +229,23 @@ def test_input_pin_must_be_a_port(tmp_path):
     with pytest.raises(NetlistError, match="SET_B"):
         netlist.write_cell_netlist(FIXTURE, tmp_path / "x.sp", CELL,
                                    ageing.corner("tt_025C_1v80_10y"), ageing, ("D", "SET_B"))
+
+
+# Study profiles
+
+@pytest.mark.parametrize("profile, input_pmos, internal_pmos, input_nmos, internal_nmos", [
+    ("profile_pmos_only.toml", 0.16, 0.16, 0.0, 0.0),
+    ("profile_nmos_only.toml", 0.0, 0.0, 0.11, 0.11),
+    ("profile_inputs_nmos_only.toml", 0.0, 0.16, 0.11, 0.11),
+])
+def test_profile_shifts_follow_the_gate_net(tmp_path, profile, input_pmos, internal_pmos, input_nmos, internal_nmos):
+    _, _, out_path, shifts = write(tmp_path, "tt_125C_1v80_10y", REPO / "ageing" / profile)
+    found = {}
+    for shift in shifts:
+        kind = "input" if shift.transistor.gate in INPUTS else "internal"
+        found.setdefault((shift.transistor.device_type, kind), set()).add(round(shift.shift_v, 6))
+    print(f"{profile}: {found}")
+    expected = {("pmos", "input"): input_pmos, ("pmos", "internal"): internal_pmos,
+                ("nmos", "input"): input_nmos, ("nmos", "internal"): internal_nmos}
+    for key, values in found.items():
+        assert values == {expected[key]}, key

@@ -201,3 +201,30 @@ def test_directory_as_spec_file_raises():
 
 def test_spec_error_is_a_value_error():
     assert issubclass(SpecError, ValueError)
+
+
+# Internal nets and the study profiles
+
+def test_internal_stress_defaults_to_full_on_both_device_types():
+    assert spec.load(SHIPPED).internal_stress == Stress(1.0, 1.0)
+
+
+@pytest.mark.parametrize("name, inputs, internal", [
+    ("profile_pmos_only.toml", Stress(1.0, 0.0), Stress(1.0, 0.0)),
+    ("profile_nmos_only.toml", Stress(0.0, 1.0), Stress(0.0, 1.0)),
+    ("profile_inputs_nmos_only.toml", Stress(0.0, 1.0), Stress(1.0, 1.0)),
+])
+def test_study_profiles_load(name, inputs, internal):
+    profile = spec.load(REPO / "ageing" / name)
+    assert profile.stress_of(DFRTP, "D") == inputs
+    assert profile.internal_stress == internal
+    assert [corner.name for corner in profile.corners] == [
+        "tt_025C_1v80_fresh", "tt_025C_1v80_10y", "tt_125C_1v80_fresh", "tt_125C_1v80_10y"]
+
+
+def test_internal_stress_out_of_range_names_its_key(tmp_path):
+    text = SHIPPED.read_text().replace("default = 1.0", "default = 1.0\ninternal = {pmos = 1.5, nmos = 0.0}")
+    path = tmp_path / "internal.toml"
+    path.write_text(text)
+    with pytest.raises(SpecError, match="stress.internal.pmos"):
+        spec.load(path)
