@@ -34,7 +34,7 @@ CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtn_2 sky130_fd_
                     sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfbbn_2
 
 .PHONY: all venv extract lib sample samples bench gate gate-lib check-lib constraint-sweep constraint-sweep-lib \
-        playback playback-lib timed-paths timed-paths-lib datasheet datasheet-sample sweep numerics check test \
+        playback playback-lib timed-paths timed-paths-lib datasheet datasheet-sample study sweep numerics check test \
         signoff signoff-sample ci clean
 
 all: lib
@@ -131,6 +131,11 @@ datasheet: venv
 datasheet-sample: venv
 	$(LAGWEAR) datasheet --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --tables build/sample
 	$(PYTHON) -m lagwear.checks.extrapolation build/sample/datasheet build/sample/tables build/sample/liberty
+
+# Flat-derate study of the full build, with the study profiles, into doc/study.md
+study: venv
+	$(LAGWEAR) study --cells "$(CELLS)" --corners "$(CORNERS)"
+	$(PYTHON) -m lagwear.checks.extrapolation doc/study.md doc/study build/study
 
 # Refresh the committed samples from a sample build
 samples: sample datasheet-sample

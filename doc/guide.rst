@@ -652,6 +652,38 @@ that flag, or where it cannot read one. It judges a figure by the datasheet
 line that shows it. The Liberty writer refuses a corner above 125 C without
 the flag.
 
+Flat-derate study
+-----------------
+
+``make study`` runs ``lagwear study`` on the full build and writes
+``doc/study.md`` with its histograms in ``doc/study/``. It asks whether one flat
+ageing derate per cell is enough. For each cell it pairs every delay table
+point of a fresh corner with the same point of an aged one, at 25 C and 125 C
+after 1 and 10 years, and at 130 C after 10 years (flagged as extrapolated).
+A derate d is scored at every point as d x fresh - aged in ps. The report gives
+the minimax derate, which has the least worst error, with that error in ps and
+in percent of the aged delay, and the safe derate, the least that leaves no
+point short, with its largest overestimate. A point whose fresh delay is at or
+below zero while its aged delay is above zero is named as one that no
+multiplicative derate covers. The fit is repeated on the points whose fresh
+delay reaches 5 ps and 20 ps, to show whether a cell's answer depends on the
+floor.
+
+The study also runs the three study profiles of ``ageing/profile_*.toml`` at 10
+years, 25 C and 125 C, on the fresh grids and with no Liberty file, and gives
+each profile's derate and its difference from the stated profile. A profile
+sets ``stress.default`` for the inputs and ``stress.internal`` for internal
+nets.
+
+=====================  ==================  ===================
+Profile                pMOS fraction       nMOS fraction
+=====================  ==================  ===================
+``pmos_only``          1 on every gate     0
+``nmos_only``          0                   1 on every gate
+``inputs_nmos_only``   0 on inputs, 1 on   1 on every gate
+                       internal nets
+=====================  ==================  ===================
+
 Runs on a Dask cluster
 ----------------------
 

@@ -57,6 +57,15 @@ def command_datasheet(arguments):
     return 0
 
 
+def command_study(arguments):
+    from lagwear import study
+    command = f"lagwear study --cells '{arguments.cells}' --corners '{arguments.corners}' --build {arguments.build}"
+    study.run_study(_names(arguments.cells, "--cells"), _names(arguments.corners, "--corners"), arguments.build,
+                    arguments.spec, None, Path(arguments.report), Path(arguments.figures), arguments.jobs,
+                    arguments.cache, arguments.bench, command)
+    return 0
+
+
 def command_sweep(arguments):
     from lagwear.checks import shift_sweep
     return 0 if shift_sweep.run(arguments.spec, arguments.out) else 1
@@ -120,6 +129,18 @@ def parser():
                        help="also run delay and transition tables, fresh and at 10 years, at this temperature in C, "
                             "flagged where it lies above 125 C, with no Liberty file")
     sheet.set_defaults(handler=command_datasheet)
+
+    derate = commands.add_parser("study", help="flat-derate study of a full build, with the study profiles")
+    derate.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
+    derate.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
+    derate.add_argument("--build", default="build", help="build folder with tables/ (default build)")
+    derate.add_argument("--spec", default=DEFAULT_SPEC, help="ageing specification of the stated profile")
+    derate.add_argument("--report", default="doc/study.md", help="report to write (default doc/study.md)")
+    derate.add_argument("--figures", default="doc/study", help="folder of its figures (default doc/study)")
+    derate.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    derate.add_argument("--cache", default=None, help="cache folder (default: BUILD/cache)")
+    derate.add_argument("--bench", default=None, help="add the study runs' cost to this bench file")
+    derate.set_defaults(handler=command_study)
 
     sweep = commands.add_parser("sweep", help="Id-Vg check of the threshold shift mechanism")
     sweep.add_argument("--spec", default=DEFAULT_SPEC)

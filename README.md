@@ -60,6 +60,7 @@ Without `--scheduler` the decks run on local threads, one a usable core. A sched
 | `make bench` | builds everything from an empty cache and reports transients, model loads and CPU time per cell and corner, and the ngspice cost of the playback and the counter per corner |
 | `make datasheet` | writes each cell's datasheet with degradation maps and curves, and the 130 C study pair, into `build/datasheet` |
 | `make datasheet-sample` | writes the CI sample's datasheets into `build/sample/datasheet` |
+| `make study` | runs the flat-derate study with the study profiles on the full build and writes `doc/study.md` |
 | `make sweep` | runs the Id-Vg check of the shift mechanism |
 | `make numerics` | compares constraint values at the production settings with a reference run at a 1 ps step bound, over the points listed in `lagwear/checks/constraint_numerics.toml`, and writes `doc/constraint_numerics.md` |
 | `make check` | runs the ageing order, library name and capacitance checks on the sample |
