@@ -18,13 +18,13 @@ CORNERS := tt_025C_1v80_fresh tt_025C_1v80_1y tt_025C_1v80_10y \
 
 # The CI sample keeps the flip-flop with reset, the clock gate and the gates that
 # the counter maps onto at the four CI corners. It builds the constraint tables at
-# the fresh 25 C corner and at the 10-year 125 C corner, the aged corner furthest
-# from the kit, since at all four they would not fit the CI budget.
+# the fresh 25 C corner only, since with the reset histories of dfrtp_4 a second
+# corner would not fit the CI budget.
 SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4 \
                 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__xor2_1
 SAMPLE_CORNERS := tt_025C_1v80_fresh tt_025C_1v80_10y tt_125C_1v80_fresh tt_125C_1v80_10y
 SAMPLE_CONSTRAINT_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlclkp_4
-SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh tt_125C_1v80_10y
+SAMPLE_CONSTRAINT_CORNERS := tt_025C_1v80_fresh
 
 # Cell whose datasheet from the CI sample is committed
 DATASHEET_SAMPLE := sky130_fd_sc_hd__dfrtp_4

@@ -381,10 +381,9 @@ points.
 (``CONSTRAINT_CELLS``) at every corner, and ``make gate-lib`` judges them with
 the delay tables. ``make bench`` reports the constraint points of each cell and
 corner with their transients and CPU time per point. The CI sample builds the
-constraint tables of dfrtp_4 and dlclkp_4 at tt_025C_1v80_fresh and at
-tt_125C_1v80_10y, the aged corner furthest from the kit
-(``SAMPLE_CONSTRAINT_CORNERS``). At all four CI corners they would not fit the
-CI budget (``plan:constraints:ci_sample``).
+constraint tables of dfrtp_4 and dlclkp_4 at tt_025C_1v80_fresh only
+(``SAMPLE_CONSTRAINT_CORNERS``). With the reset histories of dfrtp_4 a second
+corner would not fit the CI budget (``plan:constraints:ci_sample``).
 
 ``make constraint-sweep`` simulates one table value per pass rule again, and
 dfrtp_4's data hold as well, as a row of plain transients at skews 1 ps apart
@@ -631,7 +630,7 @@ so that a point that speeds up with age shows blue. The percent view is blank
 where the aged delay is not above zero. A table that the build left out is not
 drawn, and the datasheet gives the pending list's reason for it. A table that
 the build did not make at a corner, such as the sample's constraint tables at
-tt_025C_1v80_10y, is named as not built there.
+its aged corners, is named as not built there.
 
 The curves take the smallest, a middle and the largest slew and load of each
 delay table's grid and run them directly at 1 day, 1 week, 1 month, 3 months,

@@ -11,7 +11,7 @@ On a fresh machine you need two commands.
 | Build the libraries (every cell, six corners) | `make lib` |
 | Run the tests (CI sample, signoff, own checks, pytest) | `make ci` |
 
-`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib`, the merged `build/liberty/CORNER.lib` and a Verilog model with a specify block per cell and corner, `build/verilog/CORNER/CELL.v`. The constraint tables take most of the time, see the build's cost below. `make ci` builds the CI sample afresh (dfrtp_4, dlclkp_4 and the counter's gates inv_1, nand2_1 and xor2_1 at the four CI corners, the constraint tables at tt_025C_1v80_fresh and tt_125C_1v80_10y), writes their Verilog models, runs the unseen-point accuracy gate, the constraint skew sweep, the specify playback against ngspice, the counter's timed-path gate (Yosys mapping, OpenSTA SDF and named paths against ngspice), the sample's datasheets with their degradation curves and the extrapolation flag check, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
+`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib`, the merged `build/liberty/CORNER.lib` and a Verilog model with a specify block per cell and corner, `build/verilog/CORNER/CELL.v`. The constraint tables take most of the time, see the build's cost below. `make ci` builds the CI sample afresh (dfrtp_4, dlclkp_4 and the counter's gates inv_1, nand2_1 and xor2_1 at the four CI corners, the constraint tables at tt_025C_1v80_fresh), writes their Verilog models, runs the unseen-point accuracy gate, the constraint skew sweep, the specify playback against ngspice, the counter's timed-path gate (Yosys mapping, OpenSTA SDF and named paths against ngspice), the sample's datasheets with their degradation curves and the extrapolation flag check, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
 
 ## Tools you need
 
@@ -46,7 +46,7 @@ Without `--scheduler` the decks run on local threads, one a usable core. A sched
 
 | Target | What it does |
 |---|---|
-| `make sample` | characterises the CI sample at the four CI corners, with constraint tables at tt_025C_1v80_fresh and tt_125C_1v80_10y, into `build/sample` |
+| `make sample` | characterises the CI sample at the four CI corners, with constraint tables at tt_025C_1v80_fresh, into `build/sample` |
 | `make samples` | copies the sample libraries and Verilog models to `lib/sample/` |
 | `make gate` | compares the sample's tables with direct runs at points off every grid |
 | `make gate-lib` | the same on the full build, constraint tables included |
