@@ -451,7 +451,9 @@ def write_datasheet(cell_name, corner_names, build, spec_path, out, pending_path
     sheet.add("| Item | Value |", "|---|---|", f"| Kind | {cell.kind} |")
     for line in _function_lines(cell):
         sheet.add(f"| Function | {line} |")
-    sheet.add(f"| Corners | {', '.join(_label(built.corner) for built in builts)} |", "")
+    corners = ", ".join(built.corner.name + (f" ({EXTRAPOLATED})" if built.corner.extrapolated else "")
+                        for built in builts)
+    sheet.add(f"| Corners | {corners} |", "")
 
     # Pins
     sheet.add("## Pins", "", "| Pin | Direction | Related clock | " +
