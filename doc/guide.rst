@@ -683,6 +683,14 @@ Profile                pMOS fraction       nMOS fraction
                        internal nets
 =====================  ==================  ===================
 
+The report ends with the counter's named paths at 125 C after 10 years, timed
+on one netlist that Yosys maps on the fresh 125 C library, since it maps the
+fresh and the aged libraries onto different cells. OpenSTA times the netlist
+with the aged library, with the fresh library alone, and with the fresh
+library and each instance's cell delays scaled by its cell's minimax and safe
+derates (``set_timing_derate``). ngspice runs the aged transistor netlist of
+the same netlist, and each arrival is given with its error against ngspice.
+
 Runs on a Dask cluster
 ----------------------
 

@@ -1,6 +1,7 @@
 """Clock-gated counter: mapping, transistor netlist, STA and ngspice"""
 
 import json
+import math
 import re
 import subprocess
 from dataclasses import dataclass
@@ -255,8 +256,23 @@ def simulate(mapped, build, corner, header, folder):
     return {"setup": values["setup_arrival"] * 1e9, "hold": values["hold_arrival"] * 1e9}, seconds
 
 
-def run_sta(mapped, liberty, folder, has_checks):
-    """Run OpenSTA on the mapped counter; any warning or error fails."""
+def derate_text(mapped, derates):
+    """OpenSTA commands that scale the cell delays of each instance by its cell's derate."""
+    lines = []
+    for instance, cell in sorted(mapped.cells.items()):
+        if cell["type"] not in derates:
+            raise CounterError(f"{mapped.netlist}: no derate for {instance}, a {cell['type']}")
+        derate = derates[cell["type"]]
+        if not (isinstance(derate, (int, float)) and math.isfinite(derate) and derate > 0):
+            raise CounterError(f"the derate of {cell['type']} is {derate!r}, not a positive number")
+        for side in ("-early", "-late"):
+            lines.append(f"set_timing_derate -cell_delay {side} {derate:.6f} [get_cells {{{instance}}}]")
+    return "\n".join(lines) + "\n"
+
+
+def run_sta(mapped, liberty, folder, has_checks, derates=None):
+    """Run OpenSTA on the mapped counter, with each instance's delays scaled by its cell's derate where
+    derates names one per cell type; any warning or error fails."""
     folder = Path(folder).resolve()
     first = mapped.register(0)
     last = mapped.register(BITS - 1)
@@ -266,7 +282,10 @@ def run_sta(mapped, liberty, folder, has_checks):
         "reset_delay_ns": RESET_RELEASE_NS,
         "setup_from": f"{first}/Q", "setup_to": f"{last}/D", "hold_from": f"{first}/Q", "hold_to": f"{first}/D",
         "has_checks": 1 if has_checks else 0,
+        "derate_script": folder / "derates.tcl" if derates else "",
     }
+    if derates:
+        (folder / "derates.tcl").write_text(derate_text(mapped, derates))
     script = "".join(f"set {name} {{{value}}}\n" for name, value in settings.items())
     script += f"source {{{STA_SCRIPT}}}\n"
     (folder / "sta.tcl").write_text(script)

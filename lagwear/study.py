@@ -15,7 +15,7 @@ import numpy  # noqa: E402
 
 from lagwear import build as builder  # noqa: E402
 from lagwear import cells as catalogue  # noqa: E402
-from lagwear import datasheet, kit, spec  # noqa: E402
+from lagwear import counter, datasheet, kit, spec  # noqa: E402
 from lagwear import runner as runners  # noqa: E402
 from lagwear.errors import LagwearError  # noqa: E402
 
@@ -182,6 +182,36 @@ def simulate_profile(cell, fresh_built, profile, profile_path, build, out, runne
     return found
 
 
+def path_consequence(libraries, build, ageing, derates, out, temperature_c=125.0):
+    """Arrivals in ns of the counter's named paths at 10 years, on one netlist mapped on the fresh library.
+
+    Return {run: {"setup": ns, "hold": ns}} for OpenSTA with the aged library, with
+    the fresh library alone, and with the fresh library and each flat derate of
+    derates ({label: {cell: d}}), and for ngspice on the aged transistor netlist.
+    """
+    process, vdd = ageing.corners[0].process, ageing.corners[0].vdd
+    fresh = ageing.corner(spec.corner_name(process, temperature_c, vdd, "fresh"))
+    aged = ageing.corner(spec.corner_name(process, temperature_c, vdd, "10y"))
+    fresh_library, aged_library = Path(libraries) / f"{fresh.name}.lib", Path(libraries) / f"{aged.name}.lib"
+    for library in (fresh_library, aged_library):
+        if not library.is_file():
+            raise StudyError(f"{library}: no merged library")
+    folder = Path(out) / "paths"
+    mapped = counter.map_design(fresh_library, folder / "mapped")
+    runs = {}
+
+    # Time the one netlist with each library and derate
+    timings = [("OpenSTA, aged library", aged_library, None), ("OpenSTA, fresh library", fresh_library, None)]
+    timings += [(f"OpenSTA, fresh library x {label} derates", fresh_library, cell_derates)
+                for label, cell_derates in derates.items()]
+    for number, (label, library, cell_derates) in enumerate(timings):
+        place = folder / f"sta{number}"
+        place.mkdir(parents=True, exist_ok=True)
+        runs[label], _ = counter.run_sta(mapped, library, place, False, cell_derates)
+    runs["ngspice, aged transistors"], _ = counter.simulate(mapped, build, aged, kit.read_header(), folder / "ngspice")
+    return mapped, runs
+
+
 def histogram_figure(title, sets, unit, path):
     """Overlaid histograms, one per (label, values)."""
     plot, axes = plt.subplots(figsize=(4.6, 2.8), layout="constrained")
@@ -266,10 +296,18 @@ def run_study(cell_names, corner_names, build="build", spec_path="ageing/bti_wor
             errors = [(result.minimax * fresh - aged) * 1000 for fresh, aged in hot_points.pairs()]
             histogram_figure(f"{cell_name}, 125 C, 10y: error of the best flat derate {result.minimax:.3f}",
                              [("all points", errors)], "d x fresh - aged, ps", figures / f"{cell_name}.error.png")
+        # Path-level consequence on the counter's cells at 125 C after 10 years
+        headline = {row[0]: row[4] for row in rows if row[1] == "125 C" and row[2] == "10y"}
+        missing = [name for name in counter.CELLS if name not in headline]
+        if missing:
+            raise StudyError(f"the path study needs the counter's cells, and {', '.join(missing)} is not studied")
+        derates = {"minimax": {name: headline[name].minimax for name in counter.CELLS},
+                   "safe": {name: headline[name].safe for name in counter.CELLS}}
+        _, paths = path_consequence(build / "liberty", build, ageing, derates, out)
     finally:
         runner.close()
 
-    text = render_report(rows, profile_rows, floor_rows, uncovered_lines, build, figures, report, command)
+    text = render_report(rows, profile_rows, floor_rows, uncovered_lines, build, figures, report, command, paths)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text)
     print(f"lagwear: wrote {report} and {len(list(figures.glob('*.png')))} figures; {runner.transients} "
@@ -279,7 +317,18 @@ def run_study(cell_names, corner_names, build="build", spec_path="ageing/bti_wor
     return report
 
 
-def render_report(rows, profile_rows, floor_rows, uncovered_lines, build, figures, report, command):
+def path_lines(paths):
+    """The path table: each run's arrivals and their errors against ngspice."""
+    reference = paths["ngspice, aged transistors"]
+    lines = ["| Run | Setup path, ns | Error | Hold path, ns | Error |", "|---|---|---|---|---|"]
+    for label, arrivals in paths.items():
+        errors = [(arrivals[path] - reference[path]) / reference[path] * 100 for path in ("setup", "hold")]
+        lines.append(f"| {label} | {arrivals['setup']:.4f} | {errors[0]:+.1f}% | {arrivals['hold']:.4f} | "
+                     f"{errors[1]:+.1f}% |")
+    return lines
+
+
+def render_report(rows, profile_rows, floor_rows, uncovered_lines, build, figures, report, command, paths):
     """The text of doc/study.md."""
     relative = Path(os.path.relpath(figures, report.parent))
     lines = ["# Flat-derate study", "",
@@ -329,6 +378,12 @@ def render_report(rows, profile_rows, floor_rows, uncovered_lines, build, figure
     for cell_name, profile, temperature, points, result, low, high, faster in profile_rows:
         lines.append(f"| {cell_name} | {profile} | {temperature:g} C | {_ratio(result.minimax)} | "
                      f"{_ps(result.worst_ns)} | {low * 1000:+.1f} to {high * 1000:+.1f} | {faster} |")
+
+    # Paths
+    lines += ["", "## The counter's named paths at 125 C after 10 years", "",
+              f"The counter is mapped once on the fresh 125 C library, and its setup path (count 0110 to 0111 into "
+              f"bit 3's D) and hold path (bit 0) are timed on that one netlist. Each flat derate scales the cell "
+              f"delays of every instance by its cell's derate.", ""] + path_lines(paths)
 
     # Figures
     lines += ["", "## Histograms at 125 C after 10 years", ""]

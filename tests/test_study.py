@@ -88,6 +88,9 @@ DFRTP = "sky130_fd_sc_hd__dfrtp_4"
 def test_study_of_made_up_tables_writes_its_report(tmp_path, monkeypatch):
     from test_datasheet import DelayRunner, write_build
     monkeypatch.setattr(study.runners, "Runner", lambda *arguments, **options: DelayRunner())
+    monkeypatch.setattr(study, "path_consequence", lambda *arguments: (None, {
+        "OpenSTA, aged library": {"setup": 1.1, "hold": 0.55}, "ngspice, aged transistors": {"setup": 1.0, "hold": 0.5}}))
+    monkeypatch.setattr(study.counter, "CELLS", (DFRTP,))
     build = tmp_path / "build"
     for fresh, aged, offset in ((CORNERS[0], CORNERS[1], 0.01), (CORNERS[2], CORNERS[3], 0.02)):
         monkeypatch.setattr("test_datasheet.FRESH", fresh)
@@ -104,6 +107,7 @@ def test_study_of_made_up_tables_writes_its_report(tmp_path, monkeypatch):
     assert f"130 C ({study.datasheet.EXTRAPOLATED})" in text
     assert "| sky130_fd_sc_hd__dfrtp_4 | pmos_only | 125 C |" in text
     assert (tmp_path / "doc" / "study" / f"{DFRTP}.ratio.png").is_file()
+    assert "| OpenSTA, aged library | 1.1000 | +10.0% |" in text
     assert "(study/sky130_fd_sc_hd__dfrtp_4.ratio.png)" in text
     from lagwear.checks import extrapolation
     assert extrapolation.main([str(tmp_path / "doc")]) == 0
@@ -115,3 +119,53 @@ def test_a_missing_table_file_fails_in_one_line(tmp_path, capsys):
                      "--report", str(tmp_path / "study.md"), "--figures", str(tmp_path / "study")]) == 2
     lines = capsys.readouterr().err.splitlines()
     assert len(lines) == 1 and "no table file" in lines[0]
+
+
+# Path-level consequence
+
+FRESH_SAMPLE = ROOT / "lib" / "sample" / "tt_125C_1v80_fresh.lib"
+
+
+def stage_delays(path):
+    """(cell, delay ns) of each step of the one path of an OpenSTA JSON report, the launch first."""
+    steps = json.loads(path.read_text())["checks"][0]["source_path"]
+    found = [(steps[0]["cell"], steps[0]["arrival"] * 1e9)]
+    for before, step in zip(steps, steps[1:]):
+        found.append((step["cell"], (step["arrival"] - before["arrival"]) * 1e9))
+    return found
+
+
+def test_a_derated_arrival_is_the_stage_delays_times_their_derates(tmp_path):
+    from lagwear import counter
+    mapped = counter.map_design(FRESH_SAMPLE, tmp_path / "mapped")
+    for name in ("plain", "derated"):
+        (tmp_path / name).mkdir()
+    plain, _ = counter.run_sta(mapped, FRESH_SAMPLE, tmp_path / "plain", False)
+
+    # Give the launch cells one derate, since the report sums their delays in its first step
+    derates = {counter.CLOCK_GATE: 1.3, counter.FLIP_FLOP: 1.3, "sky130_fd_sc_hd__inv_1": 1.2,
+               "sky130_fd_sc_hd__nand2_1": 1.1, "sky130_fd_sc_hd__xor2_1": 1.4}
+    derated, _ = counter.run_sta(mapped, FRESH_SAMPLE, tmp_path / "derated", False, derates)
+    for path in ("setup", "hold"):
+        expected = sum(delay * derates[cell] for cell, delay in stage_delays(tmp_path / "plain" / f"{path}_path.json"))
+        print(f"{path}: plain {plain[path]:.4f} ns, derated {derated[path]:.4f} ns, by hand {expected:.4f} ns")
+        assert derated[path] == pytest.approx(expected, abs=2e-4)
+        assert derated[path] > plain[path] * 1.1
+
+
+def test_a_derate_for_every_instance_is_needed():
+    from lagwear import counter
+    mapped = counter.Mapped(Path("x"), Path("counter.v"), {"_1_": {"type": "sky130_fd_sc_hd__inv_1"}}, {}, {})
+    with pytest.raises(counter.CounterError, match="no derate for _1_"):
+        counter.derate_text(mapped, {})
+    with pytest.raises(counter.CounterError, match="not a positive number"):
+        counter.derate_text(mapped, {"sky130_fd_sc_hd__inv_1": math.nan})
+    assert counter.derate_text(mapped, {"sky130_fd_sc_hd__inv_1": 1.25}).count("1.250000 [get_cells {_1_}]") == 2
+
+
+def test_path_table_gives_each_run_against_ngspice():
+    paths = {"OpenSTA, aged library": {"setup": 1.1, "hold": 0.55},
+             "ngspice, aged transistors": {"setup": 1.0, "hold": 0.5}}
+    lines = study.path_lines(paths)
+    assert lines[2] == "| OpenSTA, aged library | 1.1000 | +10.0% | 0.5500 | +10.0% |"
+    assert lines[3] == "| ngspice, aged transistors | 1.0000 | +0.0% | 0.5000 | +0.0% |"

@@ -15,6 +15,11 @@ set_input_delay $reset_delay_ns -clock clk [get_ports rst_n]
 set_input_delay 0 -clock clk [get_ports enable]
 set_load $load_pf [all_outputs]
 
+# Scale each instance's cell delays by its cell's flat derate, where the study gives one
+if {$derate_script ne ""} {
+    source $derate_script
+}
+
 # Report the named paths, which need no setup or hold check
 report_checks -unconstrained -path_delay max -rise_through [get_pins $setup_from] \
     -rise_to [get_pins $setup_to] -format json -digits 6 > $folder/setup_path.json
