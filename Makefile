@@ -86,6 +86,8 @@ bench: extract
 	    --bench build/bench/bench.txt
 	$(LAGWEAR) datasheet --cells "$(CELLS)" --corners "$(CORNERS)" --study-temperature 130 \
 	    --bench build/bench/bench.txt
+	$(LAGWEAR) study --cells "$(CELLS)" --corners "$(CORNERS)" --report build/bench/study.md \
+	    --figures build/bench/study --bench build/bench/bench.txt
 
 # Unseen-point accuracy gate on the sample and on the full build. A table that the
 # build left out passes only while the pending list names it.

@@ -556,8 +556,8 @@ def write_datasheets(cell_names, corner_names, build="build", spec_path="ageing/
     return written
 
 
-def write_bench(path, runner):
-    """Add the curve runs' transients, model loads and CPU time per cell and corner to a bench file."""
+def write_bench(path, runner, title="Datasheet curves and study corners"):
+    """Add a runner's transients, model loads and CPU time per cell and corner to a bench file."""
     rows = [("cell", "corner", "transients", "model loads", "CPU s")]
     total = [0, 0, 0.0]
     for (cell_name, corner_name), usage in sorted(runner.usage.items()):
@@ -568,4 +568,4 @@ def write_bench(path, runner):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("a") as handle:
-        handle.write("\nDatasheet curves\n\n" + "\n".join(aligned(rows)) + "\n")
+        handle.write(f"\n{title}\n\n" + "\n".join(aligned(rows)) + "\n")

@@ -313,7 +313,7 @@ def run_study(cell_names, corner_names, build="build", spec_path="ageing/bti_wor
     print(f"lagwear: wrote {report} and {len(list(figures.glob('*.png')))} figures; {runner.transients} "
           f"transients and {runner.model_loads} model loads run", flush=True)
     if bench:
-        datasheet.write_bench(bench, runner)
+        datasheet.write_bench(bench, runner, "Study profiles and the 130 C pair")
     return report
 
 

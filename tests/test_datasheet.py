@@ -316,3 +316,16 @@ def test_a_curve_point_equals_its_own_direct_run(tmp_path):
           f"{again['p0.delay'] * 1e12:.3f} ps, fresh {fresh * 1000:.3f} ps")
     assert abs(curve - again["p0.delay"] * 1e9) <= 0.0001
     assert curve > fresh
+
+
+def test_bench_rows_add_up(tmp_path):
+    runner = SimpleRunner()
+    runner.usage = {("inv", "b"): (10, 2, 1.5, 0, 0, 0.0), ("inv", "a"): (4, 1, 0.5, 0, 0, 0.0)}
+    path = tmp_path / "bench.txt"
+    path.write_text("Earlier table\n")
+    datasheet.write_bench(path, runner, "Curves")
+    lines = path.read_text().splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "Earlier table" and "Curves" in lines
+    assert lines[-3].split() == ["inv", "a", "4", "1", "0.5"]
+    assert lines[-1].split() == ["all", "14", "3", "2.0"]
