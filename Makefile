@@ -131,7 +131,8 @@ datasheet: venv
 	$(PYTHON) -m lagwear.checks.extrapolation build/datasheet build/study build/tables build/liberty
 
 datasheet-sample: venv
-	$(LAGWEAR) datasheet --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --tables build/sample
+	$(LAGWEAR) datasheet --cells "$(SAMPLE_CELLS)" --corners "$(SAMPLE_CORNERS)" --tables build/sample \
+	    --scope sample
 	$(PYTHON) -m lagwear.checks.extrapolation build/sample/datasheet build/sample/tables build/sample/liberty
 
 # Flat-derate study of the full build, with the study profiles, into doc/study.md
@@ -140,7 +141,8 @@ study: venv
 	$(PYTHON) -m lagwear.checks.extrapolation doc/study.md doc/study build/study
 
 # Refresh the committed samples from a sample build
-samples: sample datasheet-sample
+samples: sample
+	$(MAKE) --no-print-directory datasheet-sample
 	@for corner in $(SAMPLE_CORNERS); do \
 	    cp build/sample/$$corner.lib lib/sample/$$corner.lib; \
 	    mkdir -p lib/sample/verilog/$$corner; \

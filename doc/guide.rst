@@ -339,12 +339,13 @@ point that steered the grid would be one of the points that judge it.
 
 The round limit comes from a study of edfxtp_1, whose enable setup table
 missed at every corner of the full build after three rounds. It was built alone
-at tt_025C_1v80_10y and tt_125C_1v80_10y with the earlier rules and the round
-limit raised to eight (``lagwear lib --cells sky130_fd_sc_hd__edfxtp_1
---constraints sky130_fd_sc_hd__edfxtp_1`` on six cores, at 0d839f2, with each
-round's probe and gate errors written out). The next table gives the worst
-probe error of ``DE.CLK.setup_rising`` in each round, and the worst gate error
-of its final grid.
+at tt_025C_1v80_10y and tt_125C_1v80_10y with the earlier rules, by
+``lagwear lib --cells sky130_fd_sc_hd__edfxtp_1 --corners "tt_025C_1v80_10y
+tt_125C_1v80_10y" --constraints sky130_fd_sc_hd__edfxtp_1 --jobs 6`` on a copy
+of 0d839f2 patched to raise the round limit to eight and to write each round's
+probe and gate errors. The patch is not part of the repository. The next table
+gives the worst probe error of ``DE.CLK.setup_rising`` in each round, and the
+worst gate error of its final grid.
 
 ================  ================  ============  ============  ============  ============
 Table             Corner            kit grid      round 2       round 3       gate
@@ -356,12 +357,12 @@ fall_constraint   tt_125C_1v80_10y  17.2 ps, 3x3  11.4 ps, 5x5  7.3 ps, 7x7   4.
 ================  ================  ============  ============  ============  ============
 
 The worst error halves, rather than quarters, with each halving of the
-intervals, as across a bend, and by the third round the errors lie between 2
-and 4 ps over the whole grid. The misses that remain lie where both slews are
-above 1 ns. The probes of both tables passed after at most three refinements
-at these corners, and the gate points of the rise table then missed by 5.9 and
-5.7 ps at slews of 1.33 and 1.33 ns and of 1.17 and 1.42 ns, which only a
-gate refinement reaches. A grid that six corners share refines on the misses
+intervals, as across a bend. In the third round the rise table's probes lie
+within 3.8 ps, and the fall table misses only at tt_125C_1v80_10y, by 7.3 ps at
+slews of 0.3775 and 0.625 ns. The probes of both tables passed after at most
+three refinements at these corners, and the gate points of the rise table then
+missed by 5.9 and 5.7 ps where both slews are above 1 ns, at 1.33 and 1.33 ns
+and at 1.17 and 1.42 ns, which only a gate refinement reaches. A grid that six corners share refines on the misses
 of all of them, so the limit keeps two rounds above the three that this study
 needed.
 
@@ -598,8 +599,9 @@ pending list. The report goes to ``build/sample/checks/timed_paths.txt``.
 Datasheets
 ----------
 
-``lagwear datasheet`` writes ``OUT/datasheet/CELL.md`` for each cell, with its
-PNG figures in ``OUT/datasheet/CELL/``, from the table files of a build. Read
+``lagwear datasheet`` writes ``CELL.md`` for each cell, with its PNG figures in
+``CELL/`` beside it, into ``datasheet/`` of the tables folder or into the
+folder that ``--out`` names, from the table files of a build. Read
 it before you choose an aged view. ``make datasheet`` writes the full build's
 datasheets and ``make datasheet-sample`` those of the CI sample, and
 ``doc/datasheet/`` holds the datasheet of dfrtp_4 from the CI sample, which
@@ -628,7 +630,8 @@ share one signed colour scale from minus to plus the largest magnitude, white
 at zero, with zero marked on the scale and as a line where the values cross it,
 so that a point that speeds up with age shows blue. The percent view is blank
 where the aged delay is not above zero. A table that the build left out is not
-drawn, and the datasheet gives the pending list's reason for it. A table that
+drawn, and the datasheet gives the reason of the pending row that names it,
+in the scope that ``--scope`` gives (``sample`` for the CI sample). A table that
 the build did not make at a corner, such as the sample's constraint tables at
 its aged corners, is named as not built there.
 
@@ -642,7 +645,8 @@ curves goes into ``make bench``.
 With ``--study-temperature 130`` (``make datasheet``) the command also runs the
 delay and transition tables at tt_130C_1v80_fresh and tt_130C_1v80_10y on the
 fresh grids, with no refinement, no constraint tables and no Liberty file,
-writes them under ``OUT/study/``, and shows them beside 125 C. 130 C lies above
+writes them under ``study/`` of the tables folder, and shows them beside
+125 C. 130 C lies above
 the 125 C of the ageing data, so every file, caption and table line that holds
 a 130 C figure says "extrapolated above 125 C".
 ``python -m lagwear.checks.extrapolation FOLDER ...`` reads every text output

@@ -47,13 +47,14 @@ def command_datasheet(arguments):
     from lagwear import datasheet
     command = " ".join(["lagwear datasheet", "--cells", f"'{arguments.cells}'", "--corners", f"'{arguments.corners}'"]
                        + (["--tables", arguments.tables] if arguments.tables else [])
+                       + (["--scope", arguments.scope] if arguments.scope != "lib" else [])
                        + (["--out", arguments.out] if arguments.out else [])
                        + (["--study-temperature", f"{arguments.study_temperature:g}"]
                           if arguments.study_temperature is not None else []))
     datasheet.write_datasheets(_names(arguments.cells, "--cells"), _names(arguments.corners, "--corners"),
                                arguments.build, arguments.spec, arguments.out, arguments.pending, command,
                                arguments.jobs, arguments.cache, arguments.bench, arguments.tables,
-                               arguments.study_temperature)
+                               arguments.study_temperature, arguments.scope)
     return 0
 
 
@@ -122,6 +123,8 @@ def parser():
     sheet.add_argument("--out", default=None, help="folder for the datasheets (default: TABLES/datasheet)")
     sheet.add_argument("--spec", default=DEFAULT_SPEC, help="ageing specification")
     sheet.add_argument("--pending", default="signoff/pending", help="pending list that gives left-out errors")
+    sheet.add_argument("--scope", default="lib", choices=("lib", "sample"),
+                       help="scope of the pending rows of left-out tables (default lib)")
     sheet.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs of the curves (default: cores)")
     sheet.add_argument("--cache", default=None, help="cache folder (default: BUILD/cache)")
     sheet.add_argument("--bench", default=None, help="add the curve runs' cost to this bench file")

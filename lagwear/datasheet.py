@@ -19,7 +19,7 @@ from lagwear import cells as catalogue  # noqa: E402
 from lagwear import kit, spec  # noqa: E402
 from lagwear import runner as runners  # noqa: E402
 from lagwear.checks.report import aligned  # noqa: E402
-from lagwear.checks import pending  # noqa: E402
+from lagwear.checks import pending, unseen  # noqa: E402
 from lagwear.errors import LagwearError  # noqa: E402
 from lagwear.tables import Table  # noqa: E402
 
@@ -38,6 +38,9 @@ CURVE_AGES = (("1d", 1 / 365.25), ("1w", 7 / 365.25), ("1mo", 1 / 12), ("3mo", 0
 
 # Largest difference between a curve point and its library table entry, in ns
 CURVE_MATCH_NS = 0.0001
+
+# Paths whose last change names the sources of a datasheet
+SOURCE_PATHS = ("lagwear", "cells", "ageing", "pyproject.toml")
 
 
 class DatasheetError(LagwearError, RuntimeError):
@@ -105,7 +108,7 @@ def _edges(values):
     return 10 ** numpy.concatenate(([first], middles, [last]))
 
 
-def heat_map(axes, index_1, index_2, values, limit, unit, other_name):
+def heat_map(axes, index_1, index_2, values, limit, first_name, other_name):
     """Draw one map on a signed scale from -limit to limit, with every grid point marked."""
     index_1, index_2 = numpy.asarray(index_1), numpy.asarray(index_2)
     mesh = axes.pcolormesh(_edges(index_2), _edges(index_1), numpy.ma.masked_invalid(values),
@@ -130,11 +133,11 @@ def heat_map(axes, index_1, index_2, values, limit, unit, other_name):
                 text = "n/a" if not math.isfinite(value) else f"{value:.0f}" if abs(value) >= 10 else f"{value:.1f}"
                 axes.text(load, slew, text, ha="center", va="center", fontsize=6)
     axes.set_xlabel(other_name)
-    axes.set_ylabel("input slew, ns")
+    axes.set_ylabel(first_name)
     return mesh
 
 
-def figure(maps, title, unit, other_name, path):
+def figure(maps, title, unit, other_name, path, first_name="input slew, ns"):
     """One figure of maps, each (label, index_1, index_2, values), on one signed colour scale."""
     finite = [numpy.abs(values[numpy.isfinite(values)]) for _, _, _, values in maps]
     limit = max((float(values.max()) for values in finite if values.size), default=0.0)
@@ -143,7 +146,7 @@ def figure(maps, title, unit, other_name, path):
     plot, axes = plt.subplots(1, columns, figsize=(3.4 * columns + 1.0, 3.1), squeeze=False, layout="constrained")
     meshes = []
     for place, (label, index_1, index_2, values) in zip(axes[0], maps):
-        meshes.append(heat_map(place, index_1, index_2, values, limit, unit, other_name))
+        meshes.append(heat_map(place, index_1, index_2, values, limit, first_name, other_name))
         place.set_title(label, fontsize=8)
     bar = plot.colorbar(meshes[0], ax=axes[0].tolist(), shrink=0.9)
     bar.set_label(unit)
@@ -155,20 +158,20 @@ def figure(maps, title, unit, other_name, path):
     return meshes
 
 
-# Paths whose last change names the sources of a datasheet
-SOURCE_PATHS = ("lagwear", "cells", "ageing", "pyproject.toml")
-
-
 def source_commit():
-    """The last commit that changed the sources, so that a later commit of other files makes the same text;
-    'unknown' outside a work tree."""
+    """The last commit that changed the sources, so that a later commit of other files makes the same text,
+    marked where the sources hold uncommitted changes; 'unknown' outside a work tree."""
     root = Path(__file__).resolve().parent.parent
     try:
         done = subprocess.run(["git", "log", "-1", "--format=%h", "--abbrev=12", "--", *SOURCE_PATHS], cwd=root,
                               capture_output=True, text=True, timeout=30)
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCE_PATHS], cwd=root,
+                                 capture_output=True, text=True, timeout=30)
     except OSError:
         return "unknown"
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown"
+    if done.returncode != 0 or not done.stdout.strip():
+        return "unknown"
+    return done.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
 def _pairs(corners):
@@ -192,17 +195,31 @@ def _label(corner):
     return f"{text} ({EXTRAPOLATED})" if corner.extrapolated else text
 
 
-def _left_out_note(built, key, pending_rows, cell_name):
+def _part(table):
+    """The part by which the build leaves a table out: its output edge, or the constraint table's name."""
+    return table if table.endswith("_constraint") else table.replace("cell_", "").split("_")[0]
+
+
+def _left_out_note(built, key, pending_rows, cell_name, scope):
     """Why a table is missing at a corner: the pending row of a table that the build left out, else that it
     was not built there."""
     arc, table = key
-    part = table if table.endswith("_constraint") else table.replace("cell_", "").split("_")[0]
-    if f"{arc} {part}" not in built.data.get("left_out", []):
+    if f"{arc} {_part(table)}" not in built.data.get("left_out", []):
         return f"not built at {built.corner.name}"
+    wanted = unseen.left_out_key(scope, cell_name, built.corner.name, arc, _part(table))
     for row_key, reason in pending_rows:
-        if row_key.endswith(f"{cell_name}/{built.corner.name}/{arc}/{table}") and ":left_out:" in row_key:
+        if row_key == wanted:
             return reason
-    return f"left out by the build at {built.corner.name}, and no pending row names it"
+    return f"left out by the build at {built.corner.name}, and no pending row {wanted} names it"
+
+
+def _left_out_keys(built, names):
+    """(arc, table) of each table of names that the build's table file lists as left out."""
+    found = set()
+    for entry in built.data.get("left_out", []):
+        arc, _, part = entry.rpartition(" ")
+        found.update((arc, name) for name in names if _part(name) == part)
+    return found
 
 
 def _tables(built, group):
@@ -212,11 +229,12 @@ def _tables(built, group):
 class Sheet:
     """The datasheet of one cell, written section by section."""
 
-    def __init__(self, cell, builts, out, pending_rows):
+    def __init__(self, cell, builts, out, pending_rows, scope):
         self.cell = cell
         self.builts = builts
         self.folder = out / cell.name
         self.pending_rows = pending_rows
+        self.scope = scope
         self.lines = []
         self.figures = []
 
@@ -230,7 +248,8 @@ class Sheet:
         for fresh, aged in _pairs([built.corner for built in self.builts]):
             fresh_tables[fresh.name] = _tables(self._built(fresh), group)
         keys = sorted({key for tables in fresh_tables.values() for key in tables if key[1] in names}
-                      | {key for built in self.builts for key in _tables(built, group) if key[1] in names})
+                      | {key for built in self.builts for key in _tables(built, group) if key[1] in names}
+                      | {key for built in self.builts for key in _left_out_keys(built, names)})
         if not keys:
             self.add("The build holds no such table.", "")
             return
@@ -243,7 +262,7 @@ class Sheet:
                     if fresh_record is None or aged_record is None:
                         lost = fresh if fresh_record is None else aged
                         missing.append((_label(aged), _left_out_note(self._built(lost), (arc, name),
-                                                                     self.pending_rows, self.cell.name)))
+                                                                     self.pending_rows, self.cell.name, self.scope)))
                         continue
                     where = f"{self.cell.name} {arc} {name} {aged.name}"
                     fresh_table = table_of(fresh_record, where)
@@ -275,7 +294,8 @@ class Sheet:
 
     def _draw(self, maps, title, unit, other_name, file_name, caption):
         path = self.folder / file_name
-        figure(maps, title, unit, other_name, path)
+        first_name = "related pin slew, ns" if other_name.startswith("constrained") else "input slew, ns"
+        figure(maps, title, unit, other_name, path, first_name)
         self.figures.append(path)
         labels = "; ".join(label for label, _, _, _ in maps)
         self.add(f"![{caption}, at {labels}]({self.cell.name}/{file_name})", "")
@@ -428,7 +448,7 @@ def _function_lines(cell):
 
 
 def write_datasheet(cell_name, corner_names, build, spec_path, out, pending_path, command, runner, tables,
-                    study_c=None):
+                    study_c=None, scope="lib"):
     """Write OUT/CELL.md and its figures from the table files of one cell, its curve runs and, with study_c,
     its delay and transition tables at that temperature; return the markdown path."""
     ageing = spec.load(spec_path)
@@ -442,7 +462,7 @@ def write_datasheet(cell_name, corner_names, build, spec_path, out, pending_path
         builts += simulate_study(cell, fresh[0], study_corners(ageing, study_c), build, tables, runner, ageing)
     pending_rows = pending.read_rows(pending_path) if pending_path else []
     out = Path(out)
-    sheet = Sheet(cell, builts, out, pending_rows)
+    sheet = Sheet(cell, builts, out, pending_rows, scope)
 
     # Header
     sheet.add(f"# {cell.name}", "",
@@ -496,8 +516,10 @@ def write_datasheet(cell_name, corner_names, build, spec_path, out, pending_path
     sheet.add("## Degradation versus time", "",
               f"Each curve is a direct run at ages from {CURVE_AGES[0][0]} to {CURVE_AGES[-1][0]} of one grid point "
               f"of the delay table, the smallest, a middle and the largest slew and load, less the fresh run at "
-              f"the same temperature. At every age that the build holds, the {checked} runs equal the table "
-              f"entries within {CURVE_MATCH_NS * 1000:g} ps.", "")
+              f"the same temperature. At every age that the build holds, a curve point runs the library's own "
+              f"deck and netlist, so it comes from the cache, and the {checked} such points equal their table "
+              f"entries within {CURVE_MATCH_NS * 1000:g} ps. A curve corner aged by another time would miss them.",
+              "")
     for arc, case, name, pairs in plan:
         lines, rows = [], [["slew, ns", "load, pF", "temperature"] + [age for age, _ in CURVE_AGES]]
         for temperature in temperatures:
@@ -532,7 +554,7 @@ def write_datasheet(cell_name, corner_names, build, spec_path, out, pending_path
 
 def write_datasheets(cell_names, corner_names, build="build", spec_path="ageing/bti_worst_case.toml",
                      out=None, pending_path="signoff/pending", command="lagwear datasheet", jobs=None, cache=None,
-                     bench=None, tables=None, study_c=None):
+                     bench=None, tables=None, study_c=None, scope="lib"):
     """Write the datasheet of every cell; return their paths.
 
     The table files lie under tables, which defaults to the build folder, and the
@@ -544,7 +566,7 @@ def write_datasheets(cell_names, corner_names, build="build", spec_path="ageing/
     runner = runners.Runner(build, jobs, cache, runs=Path(build) / "datasheet_runs")
     try:
         written = [write_datasheet(name, corner_names, build, spec_path, out, pending_path, command, runner, tables,
-                                   study_c) for name in cell_names]
+                                   study_c, scope) for name in cell_names]
     except pending.PendingError as error:
         raise DatasheetError(str(error)) from error
     finally:

@@ -59,7 +59,7 @@ def minimax_derate(pairs):
     """The derate d that minimises the largest |d x fresh - aged| over the pairs, and that error.
 
     The largest error is convex in d, so a golden-section search between the
-    smallest and largest ratio of the pairs finds its least value.
+    least and greatest ratio of aged over fresh finds its least value.
     """
     if not pairs:
         raise StudyError("no delay point to fit a derate to")
@@ -67,9 +67,13 @@ def minimax_derate(pairs):
     aged = numpy.array([pair[1] for pair in pairs], dtype=float)
     if not (numpy.all(numpy.isfinite(fresh)) and numpy.all(numpy.isfinite(aged))):
         raise StudyError("a delay point is not a finite number")
-    ratios = aged[fresh > 0] / fresh[fresh > 0]
-    low, high = (float(ratios.min()), float(ratios.max())) if ratios.size else (0.0, 2.0)
-    low, high = min(low, 0.0), max(high, low + 1e-9)
+
+    # Search between the least and greatest ratio, since every error grows beyond the roots of all points
+    ratios = aged[fresh != 0] / fresh[fresh != 0]
+    if not ratios.size:
+        raise StudyError("every delay point has a fresh delay of zero, so no derate scales it")
+    low, high = float(ratios.min()), float(ratios.max())
+    high = max(high, low + 1e-9)
     golden = (math.sqrt(5) - 1) / 2
     left, right = high - golden * (high - low), low + golden * (high - low)
     for _ in range(SEARCH_STEPS):
@@ -217,7 +221,8 @@ def histogram_figure(title, sets, unit, path):
     plot, axes = plt.subplots(figsize=(4.6, 2.8), layout="constrained")
     for label, values in sets:
         if len(values):
-            axes.hist(values, bins=HISTOGRAM_BINS, histtype="step", label=label)
+            counts, edges = histogram(values)
+            axes.stairs(counts, edges, label=label)
     axes.set_xlabel(unit)
     axes.set_ylabel("table points")
     axes.set_title(title, fontsize=9)
@@ -281,7 +286,11 @@ def run_study(cell_names, corner_names, build="build", spec_path="ageing/bti_wor
                                                   "fresh")
                     points = delay_points(builts[fresh_name].data, tables[name])
                     reference = stated[(temperature, "10y")].values
-                    differences = [aged - reference[key][1] for key, (_, aged) in points.values.items()]
+                    shared = [key for key in points.values if key in reference]
+                    for arc, table in sorted({key[:2] for key in points.values if key not in reference}):
+                        uncovered_lines.append(f"{cell_name} {profile} at {temperature:g} C: {arc} {table} is not "
+                                               f"compared, since the stated library left it out")
+                    differences = [points.values[key][1] - reference[key][1] for key in shared]
                     faster = sum(1 for fresh, aged in points.values.values() if aged < fresh)
                     profile_rows.append((cell_name, profile, temperature, points, fit(points.pairs()),
                                          min(differences), max(differences), faster))
@@ -361,7 +370,7 @@ def render_report(rows, profile_rows, floor_rows, uncovered_lines, build, figure
         lines.append(f"| {cell_name} | {temperature} | {age} | {result.points} | {_ratio(result.minimax)} | "
                      f"{_ps(result.worst_ns)} | {result.worst_percent:.1f} | {_ratio(result.safe)} | "
                      f"{_ps(result.safe_over_ns)} | {len(result.uncovered)} |")
-    lines += ["", "### Points that no multiplicative derate covers", ""]
+    lines += ["", "### Points that no multiplicative derate covers, and tables not compared", ""]
     lines += [f"- {line}" for line in uncovered_lines] or ["None."]
 
     # Floors

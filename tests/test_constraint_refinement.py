@@ -158,7 +158,8 @@ def test_a_refined_grid_over_the_axis_limit_is_refused(monkeypatch, capsys):
     assert ("constraint", *TABLE) in dropped[(DFRTP, FRESH)]
 
 
-def test_probes_run_only_in_the_walks_largest_around_them():
+@pytest.mark.parametrize("raised_walk", [0, -1])
+def test_probes_run_only_in_the_walks_largest_around_them(raised_walk):
     settings = [dataclasses.replace(corner_conditions(FRESH), cell=cells.load_cell(EDFXTP))]
     entry = build.Cell(settings[0].cell, kit.read_cell(EDFXTP), settings)
     runner = SurfaceRunner({})
@@ -169,7 +170,7 @@ def test_probes_run_only_in_the_walks_largest_around_them():
     walks = sorted({(point["case"], point["side"]) for point in grid_points
                     if (point["arc"], point["table"]) == ENABLE})
     assert len(walks) == 2
-    raised = walks[-1]
+    raised = walks[raised_walk]
     for point in grid_points:
         if (point["arc"], point["table"], point["case"], point["side"]) == (*ENABLE, *raised):
             first = (point["related_slew_ns"], point["constrained_slew_ns"]) == (0.01, 0.01)
@@ -191,3 +192,30 @@ def test_probes_run_only_in_the_walks_largest_around_them():
 
     # Check that gate points still run in every walk
     assert len([point for point in gates if (point["arc"], point["table"]) == ENABLE]) == 8 * len(walks)
+
+
+def bent_bump(curve_1, curve_2, height):
+    """A plane bent along one axis, with a narrow bump on a gate point that no probe sees."""
+    def surface(related, constrained):
+        bump = math.exp(-((related - GATE_POINT[0]) / 0.01) ** 2 - ((constrained - GATE_POINT[1]) / 0.01) ** 2)
+        return (plane(related, constrained) + curve_1 * related * related + curve_2 * constrained * constrained
+                + height * bump)
+    return surface
+
+
+@pytest.mark.parametrize("order, split", [(1, 1), (-1, 2)])
+def test_a_gate_refinement_judges_the_axis_at_the_corner_of_the_worst_miss(order, split):
+    heights = (0.02, 0.01)[::order]
+    surfaces = {(FRESH, *TABLE): bent_bump(0.005, 0.0, heights[0]), (AGED, *TABLE): bent_bump(0.0, 0.005, heights[1])}
+    entry, _, _, dropped = characterise(surfaces)
+    first, second = entry.constraint_grids[TABLE]
+    print(f"heights {heights}: grid {first} x {second}")
+    assert entry.gate_rounds == {TABLE: 1}
+    assert (len(first), len(second)) == ((4, 3) if split == 1 else (3, 4))
+
+
+def test_a_gate_miss_at_the_round_limit_leaves_the_table_out(monkeypatch):
+    monkeypatch.setattr(grids, "CONSTRAINT_ROUNDS", 0)
+    entry, _, _, dropped = characterise({(AGED, *TABLE): gate_bump})
+    assert entry.gate_rounds == {} and entry.constraint_rounds[TABLE] == 0
+    assert dropped == {(DFRTP, FRESH): [], (DFRTP, AGED): [("constraint", *TABLE)]}

@@ -148,11 +148,30 @@ def test_datasheet_of_a_build(tmp_path, capsys, table_curves):
 def test_a_left_out_table_is_named_with_its_listed_error(tmp_path, table_curves):
     build = write_build(tmp_path / "build", left_out=True)
     rows = tmp_path / "pending"
-    rows.write_text(f"lagwear-check:left_out:lib:{DFRTP}/{AGED}/{CLOCK}/cell_fall misses by 5.5 ps in a test\n")
-    datasheet.write_datasheets([DFRTP], [FRESH, AGED], build, SPEC, pending_path=rows)
+    rows.write_text(f"lagwear-check:left_out:sample:{DFRTP}/{AGED}/{CLOCK}/fall misses by 5.5 ps in a test\n")
+    datasheet.write_datasheets([DFRTP], [FRESH, AGED], build, SPEC, pending_path=rows, scope="sample")
     text = (build / "datasheet" / f"{DFRTP}.md").read_text()
     assert "Not drawn at 25 C, 10y: misses by 5.5 ps in a test" in text
     assert not (build / "datasheet" / DFRTP / f"{CLOCK}.cell_fall.png").exists()
+
+    # Check that a row of the other scope gives no reason
+    datasheet.write_datasheets([DFRTP], [FRESH, AGED], build, SPEC, pending_path=rows, scope="lib")
+    text = (build / "datasheet" / f"{DFRTP}.md").read_text()
+    assert f"no pending row lagwear-check:left_out:lib:{DFRTP}/{AGED}/{CLOCK}/fall names it" in text
+
+
+def test_a_table_left_out_wherever_it_was_built_still_has_its_section(tmp_path, table_curves):
+    build = write_build(tmp_path / "build")
+    for corner in (FRESH, AGED):
+        path = build / "tables" / corner / f"{DFRTP}.json"
+        data = json.loads(path.read_text())
+        data["constraints"] = {}
+        data["left_out"] = ["D.CLK.setup_rising rise_constraint"]
+        path.write_text(json.dumps(data))
+    datasheet.write_datasheets([DFRTP], [FRESH, AGED], build, SPEC, pending_path=None)
+    text = (build / "datasheet" / f"{DFRTP}.md").read_text()
+    assert "### D.CLK.setup_rising rise_constraint" in text
+    assert "Not drawn at 25 C, 10y: left out by the build at tt_025C_1v80_fresh" in text
 
 
 @pytest.mark.parametrize("damage, message", [

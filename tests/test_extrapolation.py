@@ -80,3 +80,15 @@ def test_liberty_refuses_a_corner_above_125_c_without_the_flag():
     text = liberty.render(cells.load_cell("sky130_fd_sc_hd__dfrtp_4"), flagged, stub_header(), 25.0, delays(),
                           CAPACITANCES)
     assert FLAG in text.splitlines()[0]
+
+
+def test_a_figure_must_be_linked_from_its_own_folder_by_a_line_that_names_its_temperature(tmp_path, capsys):
+    for cell in ("a", "b"):
+        (tmp_path / cell).mkdir()
+        (tmp_path / cell / "X.png").write_bytes(b"\x89PNG")
+    (tmp_path / "a.md").write_text("![map](a/X.png)\n")
+    assert extrapolation.main([str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert "shows a/X.png without naming its temperature" in out
+    assert f"{tmp_path / 'b' / 'X.png'}: shown by no datasheet line" in out

@@ -169,3 +169,18 @@ def test_path_table_gives_each_run_against_ngspice():
     lines = study.path_lines(paths)
     assert lines[2] == "| OpenSTA, aged library | 1.1000 | +10.0% | 0.5500 | +10.0% |"
     assert lines[3] == "| ngspice, aged transistors | 1.0000 | +0.0% | 0.5000 | +0.0% |"
+
+
+
+@pytest.mark.parametrize("pairs, derate, worst", [
+    ([(1.0, 1.1), (-1.0, -1.5)], 1.3, 0.2),
+    ([(1.0, 1.0), (-1.0, 5.0)], -2.0, 3.0),
+])
+def test_the_minimax_search_covers_negative_fresh_delays(pairs, derate, worst):
+    found, error = study.minimax_derate(pairs)
+    assert found == pytest.approx(derate, abs=1e-9) and error == pytest.approx(worst, abs=1e-9)
+
+
+def test_a_fit_of_fresh_delays_of_zero_fails():
+    with pytest.raises(study.StudyError, match="fresh delay of zero"):
+        study.minimax_derate([(0.0, 0.1)])

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "lib" / "sample"
 SAMPLE_LIBERTY = SAMPLE / "tt_025C_1v80_fresh.lib"
 CASES = ROOT / "tests" / "cases" / "verilog"
+EVERY_TABLE = CASES / "sample_every_table.lib"
 CORNER = "tt_025C_1v80_fresh"
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"
 SAMPLE_CELLS = (DFRTP, "sky130_fd_sc_hd__dlclkp_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1",
@@ -412,13 +413,13 @@ def pair_limits(model, task, first, second):
                                    "$recovery(posedge RESET_B, posedge CLK, {recovery});"]),
 ])
 def test_missing_constraint_table_writes_no_check(tmp_path, pin, timing_type, kept):
-    whole = sample_model()
+    whole = sample_model(EVERY_TABLE)
     limits = {}
     limits["posedge"], limits["posedge_hold"] = pair_limits(whole, "$setuphold", "posedge CLK", "posedge D")
     limits["negedge"], limits["negedge_hold"] = pair_limits(whole, "$setuphold", "posedge CLK", "negedge D")
     limits["recovery"], limits["removal"] = pair_limits(whole, "$recrem", "posedge RESET_B", "posedge CLK")
 
-    text = SAMPLE_LIBERTY.read_text()
+    text = EVERY_TABLE.read_text()
     path = tmp_path / f"no_{timing_type}.lib"
     path.write_text(cut(text, timing_group(uncommented(text), DFRTP, pin, "CLK", timing_type)))
     model = sample_model(path)
@@ -448,7 +449,7 @@ def test_missing_constraint_table_writes_no_check(tmp_path, pin, timing_type, ke
 
 
 def test_missing_delay_arc_writes_no_path(tmp_path):
-    text = SAMPLE_LIBERTY.read_text()
+    text = EVERY_TABLE.read_text()
     clear = timing_group(uncommented(text), DFRTP, "Q", "RESET_B", "clear")
     path = tmp_path / "no_clear.lib"
     path.write_text(cut(text, clear))
@@ -462,8 +463,16 @@ def test_missing_delay_arc_writes_no_path(tmp_path):
     assert "No check" not in header
 
 
-def test_whole_sample_writes_every_path_and_check():
+def test_sample_model_names_the_removal_table_that_the_sample_leaves_out():
     model = sample_model()
+    header = model[:model.index("`timescale")]
+    assert "No check for these constraint tables, which this corner's library does not hold:" in header
+    assert "//     RESET_B.CLK.removal_rising rise_constraint\n" in header
+    assert "$recovery(posedge RESET_B, posedge CLK," in model and "$recrem" not in model
+
+
+def test_a_library_with_every_table_writes_every_path_and_check():
+    model = sample_model(EVERY_TABLE)
     assert "No path" not in model and "No check" not in model
     assert len(re.findall(r"^\s*\(.*\) = .*;$", model, re.M)) == 2
     assert len(re.findall(r"^\s*\$\w+\(", model, re.M)) == 3

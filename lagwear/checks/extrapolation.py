@@ -8,7 +8,7 @@ from pathlib import Path
 FLAG = "extrapolated above 125 C"
 LIMIT_C = 125.0
 
-# Text outputs that are read whole; a datasheet is judged line by line
+# Text outputs that are read whole, and the datasheets, which are judged line by line
 TEXT_SUFFIXES = {".json", ".lib", ".v", ".sdf", ".txt", ".csv", ".sp"}
 LINE_SUFFIXES = {".md"}
 FIGURE_SUFFIXES = {".png"}
@@ -45,6 +45,26 @@ def check_file(path):
     return problems
 
 
+LINK = re.compile(r"!\[[^\]]*\]\(([^)]+)\)")
+TEMPERATURE = re.compile(r"(?<![\w.])-?\d+(?:\.\d+)? ?C(?![\w])")
+
+
+def figure_problems(read, figures):
+    """Judge each figure by the datasheet line that links it, which must name a temperature, so that the line
+    check holds the flag of a hot figure."""
+    shown, problems = set(), []
+    for path in read:
+        if path.suffix not in LINE_SUFFIXES:
+            continue
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+            for target in LINK.findall(line):
+                shown.add((path.parent / target).resolve())
+                if not TEMPERATURE.search(line):
+                    problems.append(f"{path}:{number}: shows {target} without naming its temperature")
+    problems += [f"{figure}: shown by no datasheet line" for figure in figures if figure.resolve() not in shown]
+    return problems
+
+
 def outputs(folders):
     """Every file under the folders, as (files to read, figures that their captions stand for)."""
     read, figures = [], []
@@ -77,10 +97,7 @@ def main(argv=None):
         print(f"extrapolation: no output to read under {', '.join(arguments.folders)}")
         return 1
     problems = [problem for path in read for problem in check_file(path)]
-
-    # Judge each figure by the datasheet line that shows it, which must name its corners
-    shown = "\n".join(path.read_text(errors="replace") for path in read if path.suffix in LINE_SUFFIXES)
-    problems += [f"{figure}: shown by no datasheet line" for figure in figures if figure.name not in shown]
+    problems += figure_problems(read, figures)
     for problem in problems:
         print(f"extrapolation: {problem}")
     print(f"extrapolation: {len(read)} outputs read, {len(figures)} figures judged by their captions, "
