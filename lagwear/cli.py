@@ -60,10 +60,12 @@ def command_datasheet(arguments):
 
 def command_study(arguments):
     from lagwear import study
-    command = f"lagwear study --cells '{arguments.cells}' --corners '{arguments.corners}' --build {arguments.build}"
+    command = " ".join([f"lagwear study --cells '{arguments.cells}' --corners '{arguments.corners}'"]
+                       + [f"--{name} {value}" for name, value in (("tables", arguments.tables),
+                                                                  ("libraries", arguments.libraries)) if value])
     study.run_study(_names(arguments.cells, "--cells"), _names(arguments.corners, "--corners"), arguments.build,
                     arguments.spec, None, Path(arguments.report), Path(arguments.figures), arguments.jobs,
-                    arguments.cache, arguments.bench, command)
+                    arguments.cache, arguments.bench, command, arguments.tables, arguments.libraries)
     return 0
 
 
@@ -136,7 +138,9 @@ def parser():
     derate = commands.add_parser("study", help="flat-derate study of a full build, with the study profiles")
     derate.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
     derate.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
-    derate.add_argument("--build", default="build", help="build folder with tables/ (default build)")
+    derate.add_argument("--build", default="build", help="build folder with the extracted netlists (default build)")
+    derate.add_argument("--tables", default=None, help="folder that holds tables/ (default: BUILD)")
+    derate.add_argument("--libraries", default=None, help="folder of the merged libraries (default: BUILD/liberty)")
     derate.add_argument("--spec", default=DEFAULT_SPEC, help="ageing specification of the stated profile")
     derate.add_argument("--report", default="doc/study.md", help="report to write (default doc/study.md)")
     derate.add_argument("--figures", default="doc/study", help="folder of its figures (default doc/study)")

@@ -242,19 +242,25 @@ def _ratio(value):
 
 def run_study(cell_names, corner_names, build="build", spec_path="ageing/bti_worst_case.toml", out=None,
               report=Path("doc/study.md"), figures=Path("doc/study"), jobs=None, cache=None, bench=None,
-              command="lagwear study"):
+              command="lagwear study", tables=None, libraries=None):
     """Fit flat derates to every cell's delay tables for the stated profile, the 130 C pair and the study
-    profiles, and write the report; return its path."""
+    profiles, and write the report; return its path.
+
+    The table files lie under tables and the merged libraries in libraries, which
+    default to the build folder and its liberty/ folder.
+    """
     ageing = spec.load(spec_path)
     build = Path(build)
-    out = build / "study" if out is None else Path(out)
+    tables = build if tables is None else Path(tables)
+    libraries = build / "liberty" if libraries is None else Path(libraries)
+    out = tables / "study" if out is None else Path(out)
     report, figures = Path(report), Path(figures)
     runner = runners.Runner(build, jobs, cache, runs=build / "study_runs")
     rows, profile_rows, floor_rows, uncovered_lines = [], [], [], []
     try:
         for cell_name in cell_names:
             cell = catalogue.load_cell(cell_name)
-            builts = {name: datasheet.read_tables(build, ageing.corner(name), cell_name) for name in corner_names}
+            builts = {name: datasheet.read_tables(tables, ageing.corner(name), cell_name) for name in corner_names}
             pairs = [(fresh, aged) for fresh, aged_list in datasheet._pairs([b.corner for b in builts.values()])
                      for aged in aged_list]
             fresh_25 = builts[pairs[0][0].name]
@@ -264,7 +270,7 @@ def run_study(cell_names, corner_names, build="build", spec_path="ageing/bti_wor
             stated = {(aged.temperature_c, aged.age_name): delay_points(builts[fresh.name].data,
                                                                          builts[aged.name].data)
                       for fresh, aged in pairs}
-            hot = datasheet.simulate_study(cell, fresh_25, datasheet.study_corners(ageing, STUDY_C), build, build,
+            hot = datasheet.simulate_study(cell, fresh_25, datasheet.study_corners(ageing, STUDY_C), build, tables,
                                            runner, ageing)
             stated[(STUDY_C, "10y")] = delay_points(hot[0].data, hot[1].data)
             for (temperature, age), points in sorted(stated.items()):
@@ -312,11 +318,11 @@ def run_study(cell_names, corner_names, build="build", spec_path="ageing/bti_wor
             raise StudyError(f"the path study needs the counter's cells, and {', '.join(missing)} is not studied")
         derates = {"minimax": {name: headline[name].minimax for name in counter.CELLS},
                    "safe": {name: headline[name].safe for name in counter.CELLS}}
-        _, paths = path_consequence(build / "liberty", build, ageing, derates, out)
+        _, paths = path_consequence(libraries, build, ageing, derates, out)
     finally:
         runner.close()
 
-    text = render_report(rows, profile_rows, floor_rows, uncovered_lines, build, figures, report, command, paths)
+    text = render_report(rows, profile_rows, floor_rows, uncovered_lines, tables, figures, report, command, paths)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text)
     print(f"lagwear: wrote {report} and {len(list(figures.glob('*.png')))} figures; {runner.transients} "
