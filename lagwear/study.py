@@ -285,12 +285,12 @@ def run_study(cell_names, corner_names, build="build", spec_path="ageing/bti_wor
 
             # Study profiles at 10 years against the stated profile
             for profile, path in PROFILES.items():
-                tables = simulate_profile(cell, fresh_25, profile, path, build, out, runner)
+                profile_tables = simulate_profile(cell, fresh_25, profile, path, build, out, runner)
                 for temperature in sorted({corner.temperature_c for corner in ageing.corners}):
                     name = spec.corner_name(ageing.corners[0].process, temperature, ageing.corners[0].vdd, "10y")
                     fresh_name = spec.corner_name(ageing.corners[0].process, temperature, ageing.corners[0].vdd,
                                                   "fresh")
-                    points = delay_points(builts[fresh_name].data, tables[name])
+                    points = delay_points(builts[fresh_name].data, profile_tables[name])
                     reference = stated[(temperature, "10y")].values
                     shared = [key for key in points.values if key in reference]
                     for arc, table in sorted({key[:2] for key in points.values if key not in reference}):

@@ -83,14 +83,23 @@ def test_delay_points_pair_fresh_and_aged_on_one_grid():
 
 CORNERS = ("tt_025C_1v80_fresh", "tt_025C_1v80_10y", "tt_125C_1v80_fresh", "tt_125C_1v80_10y")
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def inverter_record(corner):
+    aged = 0.002 if corner.endswith("10y") else 0.0
+    slews, loads = (0.01, 0.5, 1.5), (0.0005, 0.01, 0.1)
+    return {"index_1": list(slews), "index_2": list(loads),
+            "values": [[0.02 + 0.1 * slew + load + aged for load in loads] for slew in slews]}
 
 
 def test_study_of_made_up_tables_writes_its_report(tmp_path, monkeypatch):
+    from test_build import INVERTER
     from test_datasheet import DelayRunner, write_build
     monkeypatch.setattr(study.runners, "Runner", lambda *arguments, **options: DelayRunner())
     monkeypatch.setattr(study, "path_consequence", lambda *arguments: (None, {
         "OpenSTA, aged library": {"setup": 1.1, "hold": 0.55}, "ngspice, aged transistors": {"setup": 1.0, "hold": 0.5}}))
-    monkeypatch.setattr(study.counter, "CELLS", (DFRTP,))
+    monkeypatch.setattr(study.counter, "CELLS", (DFRTP, INV))
     build = tmp_path / "build"
     for fresh, aged, offset in ((CORNERS[0], CORNERS[1], 0.01), (CORNERS[2], CORNERS[3], 0.02)):
         monkeypatch.setattr("test_datasheet.FRESH", fresh)
@@ -99,13 +108,21 @@ def test_study_of_made_up_tables_writes_its_report(tmp_path, monkeypatch):
     (build / "extracted").mkdir()
     (build / "extracted" / f"{DFRTP}.spice").write_text(
         (ROOT / "tests" / "fixtures" / "dfrtp_4_extracted_piece.spice").read_text())
-    report = study.run_study([DFRTP], CORNERS, build, ROOT / "ageing" / "bti_worst_case.toml",
+
+    # Add a second cell, since each cell's pass must leave the next its own tables
+    (build / "extracted" / f"{INV}.spice").write_text(INVERTER)
+    for corner in CORNERS:
+        data = {"delays": {"Y.A.combinational": {"cell_rise": inverter_record(corner), "cell_fall": inverter_record(corner)}},
+                "left_out": []}
+        (build / "tables" / corner / f"{INV}.json").write_text(json.dumps(data))
+    report = study.run_study([DFRTP, INV], CORNERS, build, ROOT / "ageing" / "bti_worst_case.toml",
                              report=tmp_path / "doc" / "study.md", figures=tmp_path / "doc" / "study")
     text = report.read_text()
     print(text[:1500])
     assert "## Answer" in text and "| sky130_fd_sc_hd__dfrtp_4 | 125 C | 10y |" in text
     assert f"130 C ({study.datasheet.EXTRAPOLATED})" in text
     assert "| sky130_fd_sc_hd__dfrtp_4 | pmos_only | 125 C |" in text
+    assert "| sky130_fd_sc_hd__inv_1 | pmos_only | 125 C |" in text
     assert (tmp_path / "doc" / "study" / f"{DFRTP}.ratio.png").is_file()
     assert "| OpenSTA, aged library | 1.1000 | +10.0% |" in text
     assert "(study/sky130_fd_sc_hd__dfrtp_4.ratio.png)" in text
