@@ -43,6 +43,9 @@ COUNT_BEFORE = (0, 1, 1, 0)
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 _WARNING = re.compile(r"^(Warning|Error)\b", re.IGNORECASE)
 
+# A flat derate above 2 is study data, so OpenSTA's note of it is not a failure
+_LARGE_DERATE = re.compile(r"^Warning 469: \S+ line \d+, derating factor greater than 2\.0\.$")
+
 
 class CounterError(LagwearError, RuntimeError):
     pass
@@ -298,7 +301,8 @@ def run_sta(mapped, liberty, folder, has_checks, derates=None):
         raise CounterError("sta (OpenSTA) is not installed") from error
     output = result.stdout + result.stderr
     (folder / "sta.log").write_text(output)
-    flagged = [line for line in output.splitlines() if _WARNING.match(line.strip())]
+    flagged = [line for line in output.splitlines() if _WARNING.match(line.strip())
+               and not (derates and _LARGE_DERATE.match(line.strip()))]
     if result.returncode != 0 or flagged or "LAGWEAR_DONE" not in output:
         shown = flagged[0] if flagged else f"exit {result.returncode}, no end line"
         raise CounterError(f"OpenSTA: {shown.strip()} (log in {folder / 'sta.log'})")

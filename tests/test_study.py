@@ -159,14 +159,15 @@ def test_a_derated_arrival_is_the_stage_delays_times_their_derates(tmp_path):
         (tmp_path / name).mkdir()
     plain, _ = counter.run_sta(mapped, FRESH_SAMPLE, tmp_path / "plain", False)
 
-    # Give the launch cells one derate, since the report sums their delays in its first step
+    # Give the launch cells one derate, since the report sums their delays in its first step. The report
+    # rounds each arrival to 0.1 ps, and the 2.4 derate, above OpenSTA's warning level of 2, magnifies it.
     derates = {counter.CLOCK_GATE: 1.3, counter.FLIP_FLOP: 1.3, "sky130_fd_sc_hd__inv_1": 1.2,
-               "sky130_fd_sc_hd__nand2_1": 1.1, "sky130_fd_sc_hd__xor2_1": 1.4}
+               "sky130_fd_sc_hd__nand2_1": 1.1, "sky130_fd_sc_hd__xor2_1": 2.4}
     derated, _ = counter.run_sta(mapped, FRESH_SAMPLE, tmp_path / "derated", False, derates)
     for path in ("setup", "hold"):
         expected = sum(delay * derates[cell] for cell, delay in stage_delays(tmp_path / "plain" / f"{path}_path.json"))
         print(f"{path}: plain {plain[path]:.4f} ns, derated {derated[path]:.4f} ns, by hand {expected:.4f} ns")
-        assert derated[path] == pytest.approx(expected, abs=2e-4)
+        assert derated[path] == pytest.approx(expected, abs=5e-4)
         assert derated[path] > plain[path] * 1.1
 
 
