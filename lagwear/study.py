@@ -212,6 +212,7 @@ def path_consequence(libraries, build, ageing, derates, out, temperature_c=125.0
         place = folder / f"sta{number}"
         place.mkdir(parents=True, exist_ok=True)
         runs[label], _ = counter.run_sta(mapped, library, place, False, cell_derates)
+    (folder / "ngspice").mkdir(parents=True, exist_ok=True)
     runs["ngspice, aged transistors"], _ = counter.simulate(mapped, build, aged, kit.read_header(), folder / "ngspice")
     return mapped, runs
 
