@@ -85,13 +85,17 @@ def command_pending(arguments):
     return pending.main([arguments.path])
 
 
+def _cells_and_corners(command):
+    command.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
+    command.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="lagwear", description="Fresh and BTI-aged timing views of sky130 cells.")
     commands = top.add_subparsers(dest="command", required=True)
 
     lib = commands.add_parser("lib", help="characterise cells and write one Liberty file per cell and corner")
-    lib.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
-    lib.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
+    _cells_and_corners(lib)
     lib.add_argument("--spec", default=DEFAULT_SPEC, help="ageing specification")
     lib.add_argument("--build", default="build", help="build folder")
     lib.add_argument("--out", default=None, help="folder for the tables and Liberty files (default: BUILD)")
@@ -112,14 +116,12 @@ def parser():
     merge.set_defaults(handler=command_merge)
 
     models = commands.add_parser("verilog", help="write each cell's Verilog model with a specify block per corner")
-    models.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
-    models.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
+    _cells_and_corners(models)
     models.add_argument("--out", default="build", help="folder that holds liberty/ and gets verilog/ (default build)")
     models.set_defaults(handler=command_verilog)
 
     sheet = commands.add_parser("datasheet", help="write each cell's datasheet with its degradation maps")
-    sheet.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
-    sheet.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
+    _cells_and_corners(sheet)
     sheet.add_argument("--build", default="build", help="build folder with the extracted netlists (default build)")
     sheet.add_argument("--tables", default=None, help="folder that holds tables/ (default: BUILD)")
     sheet.add_argument("--out", default=None, help="folder for the datasheets (default: TABLES/datasheet)")
@@ -136,8 +138,7 @@ def parser():
     sheet.set_defaults(handler=command_datasheet)
 
     derate = commands.add_parser("study", help="flat-derate study of a full build, with the study profiles")
-    derate.add_argument("--cells", required=True, help="cell names, separated by spaces or commas")
-    derate.add_argument("--corners", required=True, help="corner names, separated by spaces or commas")
+    _cells_and_corners(derate)
     derate.add_argument("--build", default="build", help="build folder with the extracted netlists (default build)")
     derate.add_argument("--tables", default=None, help="folder that holds tables/ (default: BUILD)")
     derate.add_argument("--libraries", default=None, help="folder of the merged libraries (default: BUILD/liberty)")
@@ -155,8 +156,7 @@ def parser():
     sweep.set_defaults(handler=command_sweep)
 
     check = commands.add_parser("check", help="aged-no-faster and temperature-order checks on built tables")
-    check.add_argument("--cells", required=True)
-    check.add_argument("--corners", required=True)
+    _cells_and_corners(check)
     check.add_argument("--build", default="build")
     check.add_argument("--pending", default=None, help="pending list whose rows excuse named misses")
     check.set_defaults(handler=command_check)

@@ -140,7 +140,12 @@ def heat_map(axes, index_1, index_2, values, limit, first_name, other_name):
 def figure(maps, title, unit, other_name, path, first_name="input slew, ns"):
     """One figure of maps, each (label, index_1, index_2, values), on one signed colour scale."""
     finite = [numpy.abs(values[numpy.isfinite(values)]) for _, _, _, values in maps]
-    limit = max((float(values.max()) for values in finite if values.size), default=0.0)
+    finite = [values for values in finite if values.size]
+    if not finite:
+        raise DatasheetError(f"{title}: no finite value to draw")
+
+    # Give maps that are zero everywhere a scale of 1, since a scale needs a width
+    limit = max(float(values.max()) for values in finite)
     limit = limit if limit > 0 else 1.0
     columns = len(maps)
     plot, axes = plt.subplots(1, columns, figsize=(3.4 * columns + 1.0, 3.1), squeeze=False, layout="constrained")
@@ -400,15 +405,14 @@ def study_corners(ageing, temperature_c):
     return [curve_corner(ageing, temperature_c, "fresh", 0.0), curve_corner(ageing, temperature_c, "10y", 10.0)]
 
 
-def simulate_study(cell, fresh_built, corners, build, tables, runner, ageing):
-    """Delay and transition tables at each study corner on the grids of the fresh table file, written as
-    table files under TABLES/study; return their Built records."""
+def grid_tables(cell, fresh_built, corners, ageing, build, runner, netlist_of):
+    """Delay and transition tables at each corner on the delay grids of the fresh table file, with no
+    refinement, as table data per corner name. netlist_of gives each corner's netlist path."""
     kit_cell, header = kit.read_cell(cell.name), kit.read_header()
     source = builder.extracted_path(build, cell.name)
     jobs = []
     for corner in corners:
-        conditions = builder.cell_conditions(source, builder.cell_netlist_path(build, corner.name, cell.name),
-                                             cell, kit_cell, corner, ageing, header)
+        conditions = builder.cell_conditions(source, netlist_of(corner), cell, kit_cell, corner, ageing, header)
         points = []
         for arc in cell.arcs:
             for case in arc.cases:
@@ -420,13 +424,24 @@ def simulate_study(cell, fresh_built, corners, build, tables, runner, ageing):
                                                    [(slew, load) for slew in grid.index_1 for load in grid.index_2]))
         jobs.append((conditions, points))
     results = runner.run(jobs)
-    builts = []
+    found = {}
     for corner, (conditions, points) in zip(corners, jobs):
         assembled, _ = builder.assemble(conditions, points, results)
-        data = {"delays": {arc: {name: {"index_1": list(value.index_1), "index_2": list(value.index_2),
-                                        "values": [list(row) for row in value.values]}
-                                 for name, value in named.items()} for arc, named in assembled.items()},
-                "extrapolated": EXTRAPOLATED, "left_out": []}
+        found[corner.name] = {"delays": {arc: {name: {"index_1": list(value.index_1), "index_2": list(value.index_2),
+                                                      "values": [list(row) for row in value.values]}
+                                               for name, value in named.items()}
+                                         for arc, named in assembled.items()}}
+    return found
+
+
+def simulate_study(cell, fresh_built, corners, build, tables, runner, ageing):
+    """Delay and transition tables at each study corner on the grids of the fresh table file, written as
+    table files under TABLES/study; return their Built records."""
+    found = grid_tables(cell, fresh_built, corners, ageing, build, runner,
+                        lambda corner: builder.cell_netlist_path(build, corner.name, cell.name))
+    builts = []
+    for corner in corners:
+        data = {**found[corner.name], "extrapolated": EXTRAPOLATED, "left_out": []}
         path = Path(tables) / "study" / corner.name / f"{cell.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(data, indent=1))

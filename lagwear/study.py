@@ -13,7 +13,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
-from lagwear import build as builder  # noqa: E402
 from lagwear import cells as catalogue  # noqa: E402
 from lagwear import counter, datasheet, kit, spec  # noqa: E402
 from lagwear import runner as runners  # noqa: E402
@@ -155,34 +154,13 @@ def simulate_profile(cell, fresh_built, profile, profile_path, build, out, runne
     """Delay and transition tables of a profile at its aged corners on the fresh grids; return table data
     per corner name."""
     ageing = spec.load(profile_path)
-    kit_cell, header = kit.read_cell(cell.name), kit.read_header()
-    source = builder.extracted_path(build, cell.name)
     corners = [corner for corner in ageing.corners if corner.age_years > 0]
-    jobs = []
-    for corner in corners:
-        target = Path(out) / "profiles" / profile / corner.name / f"{cell.name}.sp"
-        conditions = builder.cell_conditions(source, target, cell, kit_cell, corner, ageing, header)
-        points = []
-        for arc in cell.arcs:
-            for case in arc.cases:
-                record = fresh_built.data["delays"].get(arc.key, {}).get(f"cell_{case.output}")
-                if record is None:
-                    continue
-                grid = datasheet.table_of(record, f"{cell.name} {arc.key} {case.output}")
-                points.extend(builder.table_points(conditions, arc, case,
-                                                   [(slew, load) for slew in grid.index_1 for load in grid.index_2]))
-        jobs.append((conditions, points))
-    results = runner.run(jobs)
-    found = {}
-    for corner, (conditions, points) in zip(corners, jobs):
-        assembled, _ = builder.assemble(conditions, points, results)
-        data = {"profile": profile, "delays": {
-            arc: {name: {"index_1": list(value.index_1), "index_2": list(value.index_2),
-                         "values": [list(row) for row in value.values]} for name, value in named.items()}
-            for arc, named in assembled.items()}}
-        path = Path(out) / "profiles" / profile / corner.name / f"{cell.name}.json"
-        path.write_text(json.dumps(data, indent=1))
-        found[corner.name] = data
+    folder = Path(out) / "profiles" / profile
+    found = datasheet.grid_tables(cell, fresh_built, corners, ageing, build, runner,
+                                  lambda corner: folder / corner.name / f"{cell.name}.sp")
+    for name, data in found.items():
+        data["profile"] = profile
+        (folder / name / f"{cell.name}.json").write_text(json.dumps(data, indent=1))
     return found
 
 

@@ -348,3 +348,16 @@ def test_bench_rows_add_up(tmp_path):
     assert lines[0] == "Earlier table" and "Curves" in lines
     assert lines[-3].split() == ["inv", "a", "4", "1", "0.5"]
     assert lines[-1].split() == ["all", "14", "3", "2.0"]
+
+
+def test_a_figure_without_a_finite_value_fails(tmp_path):
+    blank = numpy.full((2, 2), numpy.nan)
+    with pytest.raises(datasheet.DatasheetError, match="no finite value to draw"):
+        datasheet.figure([("a", (0.01, 1.5), (0.001, 0.01), blank)], "blank", "%", "output load, pF",
+                         tmp_path / "blank.png")
+
+
+def test_a_figure_of_zeros_gets_a_scale_of_one(tmp_path):
+    meshes = datasheet.figure([("a", (0.01, 1.5), (0.001, 0.01), numpy.zeros((2, 2)))], "zero", "ps",
+                              "output load, pF", tmp_path / "zero.png")
+    assert (meshes[0].norm.vmin, meshes[0].norm.vmax) == (-1.0, 1.0)

@@ -18,7 +18,7 @@ def test_flat_derate_of_four_table_values_against_a_hand_fit():
     result = study.fit(pairs)
     print(f"minimax {result.minimax:.6f}, worst {result.worst_ns * 1000:.4f} ps, safe {result.safe:.6f}")
 
-    # By hand the worst errors balance between 300 and 400 ps: d x 0.3 - 0.333 = -(d x 0.4 - 0.46)
+    # Expect the worst errors to balance between 300 and 400 ps: d x 0.3 - 0.333 = -(d x 0.4 - 0.46)
     hand = (0.333 + 0.46) / (0.3 + 0.4)
     assert result.minimax == pytest.approx(hand, abs=1e-9)
     assert result.worst_ns == pytest.approx(hand * 0.3 - 0.333, abs=1e-12)
@@ -166,7 +166,8 @@ def test_a_derated_arrival_is_the_stage_delays_times_their_derates(tmp_path):
     derated, _ = counter.run_sta(mapped, FRESH_SAMPLE, tmp_path / "derated", False, derates)
     for path in ("setup", "hold"):
         expected = sum(delay * derates[cell] for cell, delay in stage_delays(tmp_path / "plain" / f"{path}_path.json"))
-        print(f"{path}: plain {plain[path]:.4f} ns, derated {derated[path]:.4f} ns, by hand {expected:.4f} ns")
+        print(f"{path}: plain {plain[path]:.4f} ns, derated {derated[path]:.4f} ns, "
+              f"from the stage delays {expected:.4f} ns")
         assert derated[path] == pytest.approx(expected, abs=5e-4)
         assert derated[path] > plain[path] * 1.1
 
