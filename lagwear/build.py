@@ -496,12 +496,12 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
     build = Path(build)
     out = build if out is None else Path(out)
 
-    # Connect first, so that a scheduler that does not answer leaves nothing behind
+    # Judge the inputs, then connect, so that a bad name or a scheduler that does not answer leaves nothing behind
+    inputs = judge_inputs(cell_names, corner_names, spec_path, build, constraint_cells, constraint_corners)
     runner = runners.Runner(build, jobs, cache, scheduler, runs=out / "runs")
     try:
         header = kit.read_header()
-        cells = prepare_cells(cell_names, corner_names, spec_path, build, header,
-                              constraint_cells, constraint_corners)
+        cells = prepare_cells(inputs, build, header, constraint_cells, constraint_corners)
         planned, results, dropped = characterise_grids(cells, runner)
         written = write_outputs(cells, planned, results, dropped, header, kit.read_areas(), out)
     finally:
@@ -516,11 +516,12 @@ def build_libraries(cell_names, corner_names, spec_path, build="build", jobs=Non
     return written
 
 
-def prepare_cells(cell_names, corner_names, spec_path, build, header, constraint_cells, constraint_corners):
-    """Judge the corners and cells, then write each cell's netlist at every corner."""
-    ageing = spec.load(spec_path)
+def judge_inputs(cell_names, corner_names, spec_path, build, constraint_cells, constraint_corners):
+    """Read the specification, corners, cells and extracted netlists, and judge the constraint names.
 
-    # Judge the corners and cells before any netlist is read
+    Nothing is written, so a bad input leaves the build folder as it was.
+    """
+    ageing = spec.load(spec_path)
     corners = [ageing.corner(name) for name in corner_names]
     entries = [(catalogue.load_cell(name), kit.read_cell(name)) for name in cell_names]
     for name in constraint_cells or ():
@@ -530,6 +531,12 @@ def prepare_cells(cell_names, corner_names, spec_path, build, header, constraint
         if name not in corner_names:
             raise BuildError(f"constraint corner {name} is not one of the corners built")
     sources = [extracted_path(build, name) for name in cell_names]
+    return ageing, corners, entries, sources
+
+
+def prepare_cells(inputs, build, header, constraint_cells, constraint_corners):
+    """Write each judged cell's netlist at every corner."""
+    ageing, corners, entries, sources = inputs
 
     # Write the netlists
     cells = []

@@ -25,8 +25,9 @@ def command_lib(arguments):
     from lagwear import build
     build.build_libraries(_names(arguments.cells, "--cells"), _names(arguments.corners, "--corners"),
                           arguments.spec, arguments.build, arguments.jobs, arguments.cache, arguments.bench,
-                          None if arguments.constraints is None else _words(arguments.constraints),
-                          None if arguments.constraint_corners is None else _words(arguments.constraint_corners),
+                          None if arguments.constraints is None else _names(arguments.constraints, "--constraints"),
+                          None if arguments.constraint_corners is None
+                          else _names(arguments.constraint_corners, "--constraint-corners"),
                           arguments.out, arguments.scheduler)
     return 0
 

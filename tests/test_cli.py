@@ -132,6 +132,27 @@ def test_lib_that_names_nothing_fails_before_writing(tmp_path, capsys, cells, co
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.parametrize("option", ["--constraints", "--constraint-corners"])
+def test_constraint_option_that_names_nothing_fails_before_writing(tmp_path, capsys, option):
+    arguments = ["lib", "--cells", DFRTP, "--corners", "tt_025C_1v80_fresh", "--spec", SPEC,
+                 "--build", str(tmp_path / "build"), "--jobs", "1", option, " "]
+    assert cli.main(arguments) == 2
+    assert f"{option} names nothing" in one_error_line(capsys)
+    assert not (tmp_path / "build").exists()
+
+
+def test_lib_with_a_missing_specification_fails_before_writing(tmp_path, capsys):
+    assert lib(tmp_path, spec=str(tmp_path / "missing.toml")) == 2
+    assert "missing.toml" in one_error_line(capsys)
+    assert not (tmp_path / "build").exists()
+
+
+def test_lib_without_an_extracted_netlist_fails_before_writing(tmp_path, capsys):
+    assert lib(tmp_path) == 2
+    assert "no extracted netlist" in one_error_line(capsys)
+    assert sorted(path.name for path in tmp_path.iterdir()) == []
+
+
 @pytest.mark.parametrize("arguments", [["verilog", "--cells", "", "--corners", "tt_025C_1v80_fresh"],
                                        ["check", "--cells", DFRTP, "--corners", ""]])
 def test_other_commands_that_name_nothing_fail(tmp_path, capsys, arguments):
