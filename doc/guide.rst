@@ -414,8 +414,35 @@ low, and the tables keep the largest. At slews of 0.01 and 0.01 ns at
 tt_025C_1v80_fresh the removal value is 275.88 ps from power-up, 288.09,
 265.14 and 288.58 ps from the other three histories
 (``tests/test_constraints.py::test_removal_takes_the_largest_reset_history``).
-The reset and set cases of dfbbn_2 still enter from power-up only
-(``plan:constraints:dfbbn_2_history``).
+The recovery and removal cases of dfbbn_2 enter reset or set in four side
+states too, in this order. They start from power-up, from Q at the level of the
+start's D (high before reset, low before set), from that level with D moved
+during the reset or set, and from Q at the other level. The values below are at
+tt_025C_1v80_fresh, in ps.
+
+====================================  ============  ========  ========  ========  ========
+Case                                  Slews (ns)    Power-up  Q as D    D moved   Other Q
+====================================  ============  ========  ========  ========  ========
+``RESET_B.CLK_N.recovery_falling``    0.01, 0.01       49.32     42.49     42.49     42.00
+``RESET_B.CLK_N.recovery_falling``    1.5, 1.5       -304.19   -308.10   -308.59   -310.54
+``RESET_B.CLK_N.removal_falling``     0.01, 0.01      100.10    103.52    103.52    103.52
+``RESET_B.CLK_N.removal_falling``     1.5, 1.5        427.74    430.67    430.18    431.16
+``SET_B.CLK_N.recovery_falling``      0.01, 0.01      -70.31    -74.21    -74.70    -74.21
+``SET_B.CLK_N.recovery_falling``      1.5, 1.5       -396.48   -404.29   -404.29   -403.80
+``SET_B.CLK_N.removal_falling``       0.01, 0.01       74.22     78.13     78.62     77.64
+``SET_B.CLK_N.removal_falling``       1.5, 1.5        409.67    417.97    418.46    417.49
+====================================  ============  ========  ========  ========  ========
+
+The three later histories lie within 2.5 ps of each other and 2.4 to 8.8 ps from
+power-up, so after the first release the removal rises and the recovery falls.
+Since the tables keep the largest, the removal takes a later history and the
+recovery stays at power-up at these points. A fifth history that enters reset
+from Q high by set, or set from Q low by reset, gave the values of Q as D at
+every point above, so the cases leave it out. The table comes from an
+uncommitted script that passed these histories to ``lagwear.constraints`` on
+commit 1cef7d9 and ran one point per history. The set removal at 1.5 and 1.5 ns
+is held by
+``tests/test_constraints.py::test_set_removal_rises_in_every_later_set_history``.
 
 Distance from the kit's tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

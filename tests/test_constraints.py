@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "constraints"
 SPEC = ROOT / "ageing" / "bti_worst_case.toml"
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"
+DFBBN = "sky130_fd_sc_hd__dfbbn_2"
 CORNER = "tt_025C_1v80_fresh"
 THRESHOLDS = {
     "input_threshold_pct_rise": 0.5, "input_threshold_pct_fall": 0.5,
@@ -560,11 +561,15 @@ def test_point_whose_state_was_not_settled_fails(tmp_path, monkeypatch):
 
 # Extracted flip-flop
 
-def dfrtp_conditions(folder):
+def extracted_conditions(folder, name):
     ageing = spec.load(SPEC)
-    return build.cell_conditions(build.extracted_path(ROOT / "build", DFRTP), folder / f"{DFRTP}.sp",
-                                 cells.load_cell(DFRTP), kit.read_cell(DFRTP), ageing.corner(CORNER),
+    return build.cell_conditions(build.extracted_path(ROOT / "build", name), folder / f"{name}.sp",
+                                 cells.load_cell(name), kit.read_cell(name), ageing.corner(CORNER),
                                  ageing, kit.read_header())
+
+
+def dfrtp_conditions(folder):
+    return extracted_conditions(folder, DFRTP)
 
 
 ROUTE_CASES = [("D.CLK.setup_rising", "rise_constraint"), ("RESET_B.CLK.removal_rising", "rise_constraint")]
@@ -627,3 +632,18 @@ def test_removal_takes_the_largest_reset_history(tmp_path):
 
     # Expect a history other than power-up to raise the removal by 5 ps or more
     assert max(values[1:]) >= values[0] + 0.005
+
+
+def test_set_removal_rises_in_every_later_set_history(tmp_path):
+    setting = extracted_conditions(tmp_path, DFBBN)
+    constraint, case = arc(setting, "SET_B.CLK_N.removal_falling", "rise_constraint")
+    assert len(case.sides) == 4
+    points = [constraints.constraint_point(setting, constraint, case, side, 1.5, 1.5)
+              for side in range(len(case.sides))]
+    results, _ = constraints.run(setting, points, tmp_path / "history", "history")
+    values = [value for value, _, _ in results]
+    print("dfbbn_2 set removal at 1.5 and 1.5 ns by set history: "
+          + ", ".join(f"side {side} {value * 1000:.2f} ps" for side, value in enumerate(values)))
+
+    # Expect each history after the first release to raise the removal by 6 to 12 ps
+    assert all(0.006 <= value - values[0] <= 0.012 for value in values[1:])
