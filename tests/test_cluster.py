@@ -61,6 +61,13 @@ def test_cluster_tables_equal_local_tables(tmp_path, monkeypatch):
 
 def test_silent_scheduler_fails_in_one_line_and_writes_no_cache(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(runners, "CONNECT_SECONDS", 2)
+
+    # Give the build its extracted netlist, which is judged before the scheduler is asked
+    extracted = tmp_path / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    source = build.extracted_path(ROOT / "build", INV)
+    (extracted / source.name).write_text(source.read_text())
+
     status = cli.main(["lib", "--cells", INV, "--corners", CORNER, "--build", str(tmp_path / "build"),
                        "--cache", str(tmp_path / "cache"), "--scheduler", "tcp://127.0.0.1:9"])
     error = capsys.readouterr().err
@@ -68,7 +75,7 @@ def test_silent_scheduler_fails_in_one_line_and_writes_no_cache(tmp_path, monkey
     assert status == 2
     assert error.count("\n") == 1 and error.startswith("lagwear: error: no Dask scheduler answers at tcp://127.0.0.1:9")
     assert not (tmp_path / "cache").exists()
-    assert not (tmp_path / "build").exists()
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["extracted"]
 
 
 def test_scheduler_without_the_cluster_extra_is_refused(monkeypatch):
