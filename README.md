@@ -11,7 +11,7 @@ On a fresh machine you need two commands.
 | Build the libraries (every cell, six corners) | `make lib` |
 | Run the tests (CI sample, signoff, own checks, pytest) | `make ci` |
 
-`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib`, the merged `build/liberty/CORNER.lib` and a Verilog model with a specify block per cell and corner, `build/verilog/CORNER/CELL.v`. The constraint tables take most of the time, see the build's cost below. `make ci` builds the CI sample afresh (dfrtp_4, dlclkp_4 and the counter's gates inv_1, nand2_1 and xor2_1 at the four CI corners, the constraint tables at tt_025C_1v80_fresh), writes their Verilog models, runs the unseen-point accuracy gate, the constraint skew sweep, the specify playback against ngspice, the counter's timed-path gate (Yosys mapping, OpenSTA SDF and named paths against ngspice), the sample's datasheets with their degradation curves and the extrapolation flag check, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
+`make lib` creates a Python environment in `build/venv`, extracts each cell with `signoff extract`, characterises its delay, transition and capacitance tables and the setup, hold, recovery and removal tables of the six sequential cells, and writes `build/liberty/CORNER/CELL.lib`, the merged `build/liberty/CORNER.lib` and a Verilog model with a specify block per cell and corner, `build/verilog/CORNER/CELL.v`. The constraint tables take most of the time (see Build cost). `make ci` builds the CI sample afresh (dfrtp_4, dlclkp_4 and the counter's gates inv_1, nand2_1 and xor2_1 at the four CI corners, the constraint tables at tt_025C_1v80_fresh), writes their Verilog models, runs the unseen-point accuracy gate, the constraint skew sweep, the specify playback against ngspice, the counter's timed-path gate (Yosys mapping, OpenSTA SDF and named paths against ngspice), the sample's datasheets with their degradation curves and the extrapolation flag check, the Id-Vg shift sweep, the own checks (ageing order, library names, a second simulation of one pin capacitance), `signoff run signoff/sample.toml` and pytest, and prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs first and then runs `make ci`.
 
 ## Tools you need
 
@@ -27,6 +27,10 @@ On a fresh machine you need two commands.
 | Python 3.11 | the `lagwear` package and its tests |
 
 `signoff` is the project's sign-off. It reads every library in OpenSTA and Yosys, compares the fresh 25 C tables with the kit and simulates the tables again. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Build cost
+
+`make bench` builds every cell at every corner from an empty cache and writes `build/bench/bench.txt` with the transients, model loads and CPU time of each cell and corner, followed by the cost of the playback, the timed paths, the datasheet curves with the 130 C pair, and the study. No run of `make bench` on the current grids has finished yet, so this guide gives no totals, and `plan:build:cost` in `signoff/pending` holds what has been measured. In the stopped run of 6e98495 that the row describes, the constraint tables took 90% of the CPU time.
 
 ## Runs on a Dask cluster
 
