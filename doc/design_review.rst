@@ -837,3 +837,131 @@ finding says computed, the reviewer's script ran the case.
        looping.
      - ``tests/test_grids.py::test_refine_without_a_miss_fails_instead_of_looping``,
        ``tests/test_grids.py::test_refinements_without_a_miss_fail``.
+
+Review of the minimum pulse width plan
+--------------------------------------
+
+The plan for minimum pulse width tables (finding C6) was given, with the
+requirements, to one reviewer who had no part in it, before any of it was
+built. The plan gives each clock, gate, set and reset pin that the kit gives a
+``min_pulse_width`` group a 1-D table over the pin's own transition, found by
+the constraint bisection on the time between the pulse's two 50% crossings,
+refined and gated as the constraint tables are, written in Liberty with the
+pin as its own ``related_pin`` and left out of the Verilog models. The
+reviewer ran dfrtp_4 and dlclkp_4 at tt_025C_1v80_fresh in ngspice from time
+zero (reltol 3e-6, 20 ps step bound), with a pulse narrower than its ramps
+taken as the triangle of the two ramps, and read Liberty files with OpenSTA
+3.1 and Yosys 0.69. Its findings are M1 to M13. None is covered yet, because
+the part is not built (``plan:constraints:min_pulse_width``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the design
+   * - M1
+     - A ``hold_level`` rule over a window from the trailing edge fails good
+       pulses at slow slews. dfrtp_4's RESET_B pulse at 1.5 ns leaves Q low
+       from 1.5 ns wide but passes only from 2.3 ns, which is past the 2 ns
+       reach, and dlclkp_4's blocking CLK low pulse passes only from 2.0 ns
+       where 1.0 ns gates GCLK correctly. signoff's pulse 30% short of 2.0
+       or 2.3 ns then still works.
+     - high
+     - Judge reset, set, latch gate and clock gate pulses by the delay from
+       the leading edge, pushed out by at most 10% against a wide pulse, and
+       by the output level at the end of the run.
+   * - M2
+     - One start state per table misses the worst output edge. dfrtp_4's CLK
+       low pulse at 0.01 ns needs 0.195 ns for Q rising and more than
+       0.225 ns for Q falling, and its RESET_B pulse needs 0.35 ns with CLK
+       low against 0.31 ns with CLK high.
+     - high
+     - Run each clock pulse for both data levels and each set or reset pulse
+       in the side states of its clear or preset arc, and keep the largest,
+       with tests of unequal values in both orders.
+   * - M3
+     - The deck alters the related and the constrained edge as two sources,
+       which for a pulse are one, so only the leading edge survives. Putting
+       both edges in one PWL at slow slews gives time points that go
+       backwards, and ngspice 45 then simulates a full-swing pulse of
+       another width with only a warning (``non-increasing PWL time
+       points``) that the parser does not treat as an error.
+     - high
+     - Build one PWL per pulse, the triangle of the two ramps where the
+       width is under the full-swing ramp time. Treat the warning as fatal.
+       Test the corner times just under and just over that width.
+   * - M4
+     - The sample's pulse tables add about 1 to 1.3 minutes on two cores to
+       a CI run already over its 45-minute budget (estimated, not timed).
+     - high
+     - Time it, and name in the plan which part of CI gives way.
+   * - M5
+     - The push-out trigger is chosen by pin name, so for a pulse it is
+       always the trailing edge. A CLK high pulse on dfrtp_4 then times CLK
+       falling to Q rising, about -1.63 ns, and the reference run fails.
+     - medium
+     - Name the trigger as the leading or the trailing edge.
+   * - M6
+     - Rules written for a rising clock do not fit dfbbn_2's CLK_N, whose
+       falling edge captures. With edfxtp_1's DE low, Q holds at every
+       width, so the search has no boundary.
+     - medium
+     - Write the rules by active and inactive clock phase, and give
+       edfxtp_1 DE high and sdfxtp_1 SCE low and high as side states.
+   * - M7
+     - The skew reach allows negative widths, which reverse the PWL corners,
+       and a 2 ns reference pulse at a 1.5 ns slew is a triangle at 90% of
+       VDD.
+     - medium
+     - Clamp the width at zero, reach to the full-swing ramp time plus 2 ns,
+       and take the reference from a full-swing pulse.
+   * - M8
+     - The grid, gate, prediction, table and Liberty template code is 2-D
+       throughout (``grids._axis`` refuses an axis of one value, ``Table``
+       needs ``index_2``).
+     - medium
+     - Add a 1-D path with linear interpolation, probes at midpoints and gate
+       points at thirds, with its own tests, under the same 5 ps bound.
+   * - M9
+     - signoff's own pulse shape under the ramp time is not documented. At
+       1.5 ns every limit measured lies under the 2.5 ns ramp, so every one
+       is a runt pulse.
+     - medium
+     - State in the guide that a pulse is the triangle of the library's
+       ramps, and name it in ``[models] differs`` if signoff's differs.
+   * - M10
+     - A push-out bound on one side accepts a clock-to-Q that is too fast.
+       dfrtp_4's low pulse at 1.5 ns gives Q 15 to 18% early at 0.905 to
+       0.95 ns wide.
+     - low
+     - Name it in the guide as a known weakness, or judge it apart at the
+       table value, and keep it out of the search.
+   * - M11
+     - The skew sweep runs only at 0.01 ns slews, where no pulse is a
+       triangle.
+     - low
+     - Add one pulse sweep at a 1.5 ns slew.
+   * - M12
+     - Yosys 0.69 refuses ``$width`` with three arguments ("Unsupported
+       specify rule type") and with two (a syntax error).
+     - low
+     - Quote both in the guide where the models leave ``$width`` out.
+   * - M13
+     - The size check of the Liberty writer does not count pulse groups,
+       about 0.5 KB each at 15 values and 2 KB for dfbbn_2's four.
+     - low
+     - Count them where the writer checks the 50 KB limit.
+
+The reviewer also found the following sound. OpenSTA 3.1 and Yosys 0.69 read a
+``min_pulse_width`` group with ``related_pin`` equal to the pin and a 1-D
+``related_pin_transition`` template with no message, and OpenSTA takes the
+high pulse from ``rise_constraint`` and the low pulse from
+``fall_constraint``. Values that are not raised to the ramp time are right,
+since at 0.7 x 2.5 ns both of dfrtp_4's clock pulses still work. dfrtp_4's
+high pulse is limited by the slave latch (Q falls back below 0.186 ns at
+0.01 ns), its boundary in width was clean in scans 1 to 5 ps apart at 0.01,
+0.5 and 1.5 ns, three histories moved it by about 1 ps, and a pulse 30% short
+of the limit failed in every case tried.
