@@ -22,6 +22,10 @@ _FAIL_LINE = re.compile(rf"^{FAIL_TOKEN}\s*(\S*)")
 # ngspice drops an element line it cannot read with this warning and still exits 0.
 _IGNORED_LINE = re.compile(r"^Warning: .* ignored!?$")
 
+# ngspice runs a PWL source whose time points go back with this warning, and the
+# wave that it then simulates is not the one the deck asked for.
+_PWL_ORDER = re.compile(r"^Warning\s*:.*non-increasing PWL time points")
+
 # A control statement that fails, such as a let from a vector that the current plot
 # lacks, prints one of these and the deck goes on with the old value. A failed meas
 # prints its own error, which the deck's sentinel judges.
@@ -92,6 +96,8 @@ def parse_output(text, deck_name):
         line = line.strip()
         if _IGNORED_LINE.match(line):
             raise NgspiceError(f"{deck_name}: ngspice ignored a line: {line}")
+        if _PWL_ORDER.match(line):
+            raise NgspiceError(f"{deck_name}: a PWL source goes back in time: {line}")
         if _CONTROL_ERROR.match(line):
             raise NgspiceError(f"{deck_name}: a control statement failed: {line}")
         if line.startswith(FAIL_TOKEN):

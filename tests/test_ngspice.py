@@ -69,6 +69,13 @@ def test_ignored_element_warning_raises():
         ngspice.parse_output(text, "deck")
 
 
+def test_backwards_pwl_warning_raises():
+    text = ("Warning : voltage source va has non-increasing PWL time points.\n"
+            "LAGWEAR_VALUE p0.peak 1\nLAGWEAR_DONE\n")
+    with pytest.raises(NgspiceError, match="goes back in time"):
+        ngspice.parse_output(text, "deck")
+
+
 # Model reach and digest
 
 def resolved(*names):
@@ -218,6 +225,11 @@ def test_run_deck_syntax_error_raises(tmp_path):
 def test_run_deck_ignored_element_raises(tmp_path):
     with pytest.raises(NgspiceError, match="ignored a line"):
         run_case("ignored_element.sp", tmp_path)
+
+
+def test_run_deck_backwards_pwl_raises(tmp_path):
+    with pytest.raises(NgspiceError, match="goes back in time"):
+        run_case("backwards_pwl.sp", tmp_path)
 
 
 @pytest.mark.parametrize("line", [
