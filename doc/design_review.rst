@@ -965,3 +965,134 @@ high pulse is limited by the slave latch (Q falls back below 0.186 ns at
 0.01 ns), its boundary in width was clean in scans 1 to 5 ps apart at 0.01,
 0.5 and 1.5 ns, three histories moved it by about 1 ps, and a pulse 30% short
 of the limit failed in every case tried.
+
+Review of the power plan
+------------------------
+
+The plan for internal power and leakage power groups was given, with the
+requirements, to one reviewer who had no part in it, before any of it was
+built. The plan measures each leakage state after a set-up sequence as the
+average supply current of a flat transient, measures the energy drawn from
+VPWR and VPB in every delay point and in input edges that move no output,
+subtracts the load's full CV\ :sup:`2` where the output rises, and keeps the
+tables on the kit's grids. The reviewer ran about 80 s of small ngspice runs
+of inv_1, nand2_1, dfrtp_4 and dfbbn_2 at tt_025C_1v80_fresh, among them a
+delay deck rendered by the project's code with two supply-current integrals
+added, and read the kit's tt_025C_1v80 library. Its findings are W1 to W14.
+None is covered yet, because the part is not built
+(``plan:power:internal_and_leakage``). Energies are at a 0.01 ns slew and a
+0.5 fF load unless a finding says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the design
+   * - W1
+     - A flat transient cannot measure leakage. inv_1 with Y low draws
+       0.00595 nW at its operating point, while after an edge in the same
+       run the average over 20 to 40 ns is 0.057 nW and over 30 to 40 ns
+       -0.112 nW.
+     - high
+     - Take each state's leakage from a DC operating point with the settled
+       values as node sets, then check the output levels of its ``when`` and
+       that the stored nodes held.
+   * - W2
+     - ngspice's default gmin of 1e-12 S hides the low-leakage states at
+       25 C. nand2_1 with both inputs low gives 0.00333 nW at gmin 1e-12 and
+       0.0000210 nW at 1e-15, against the kit's 0.0000301 nW.
+     - high
+     - Name the gmin of the leakage runs (1e-15 or lower), with a test that a
+       further tenfold drop moves no state by more than 1%.
+   * - W3
+     - The state of a data input's own power is open. dfrtp_4's D rise plus
+       fall is 5.58 fJ with CLK high, as in the kit, and 32.4 fJ with CLK low.
+     - high
+     - Name each input pin's power state in the catalogue, apart from its
+       capacitance state.
+   * - W4
+     - Some input pins' rise and fall energies nearly cancel, so the 1.35
+       factor on their sum judges numerical detail. dfrtp_4's RESET_B gives
+       -5.864 and 5.872 fJ, a sum of 0.008 fJ that is 0.032 fJ with a window
+       8 ns longer.
+     - high
+     - Give rise and fall one window end, measure these sums before the
+       build, and list each that misses with its measured error.
+   * - W5
+     - The plan adds about 1.5 to 3 minutes on two cores to a CI run already
+       over its budget (estimated, not measured).
+     - high
+     - Measure it with ``make bench`` first, take leakage from operating
+       points in the existing deck, and state what CI gives up.
+   * - W6
+     - The energy's side state is not named. dfrtp_4's RESET_B to Q fall
+       takes 45.9, 46.5, 61.6 and 61.4 fJ in its four side states, whose
+       delays differ by 0.3 ps.
+     - medium
+     - Take the largest energy over the side states that the ``when``
+       allows, with a test of unequal values in both orders.
+   * - W7
+     - The kit's output tables differ from the plan's. They carry plus half
+       CV\ :sup:`2` on rise and minus half on fall, and subtract the related
+       input pin's own power (nand2_1 A to Y rise 9.34 fJ in all against the
+       kit's 3.73 fJ).
+     - medium
+     - Keep the total from the supplies, which is what signoff judges, split
+       the load's CV\ :sup:`2` in halves as the kit does, and say in the guide
+       that the related pin's power is not subtracted.
+   * - W8
+     - Four decimals lose power and leakage values. 0.0000210 nW prints as
+       0.0000, which signoff's factor fails outright.
+     - medium
+     - Write power and leakage with five significant digits, with a test of
+       a value under 5e-5 and a negative one.
+   * - W9
+     - dfbbn_2's power groups add about 13 KB, which may take its file over
+       50 KB (estimated from the other files).
+     - medium
+     - Size dfbbn_2 with its power groups at its densest grids before
+       building, and state what gives way.
+   * - W10
+     - Leakage times the window is below 0.1 fJ against energies of at least
+       50 fJ, yet subtracting it in the deck ties delay points to leakage
+       runs.
+     - low
+     - Subtract it in Python after both are known.
+   * - W11
+     - Some cases have no rule. inv_1 A and xor2_1's inputs have no edge
+       that leaves the output still, the clear arc has no rising table (the
+       kit writes a scalar 0), and the kit has power groups for set released
+       under reset, an arc that Lagwear does not have.
+     - low
+     - Write each case down as no group, a scalar 0 or a pending row.
+   * - W12
+     - Power templates need ``power_lut_template`` with
+       ``input_transition_time`` and ``total_output_net_capacitance``, which
+       the writer's ``lu_table_template`` names do not give.
+     - low
+     - Write the kit's power templates from its header.
+   * - W13
+     - A hand check of an inverter's energy against CV\ :sup:`2` cannot see
+       the internal share, which is 1.2% at the largest load.
+     - low
+     - Test the slope of energy over load against V\ :sup:`2` within 0.2%,
+       and the integral against a run with a ten times smaller step bound.
+   * - W14
+     - Editing ``settle.j2`` would run every constraint point again, since
+       the constraint deck imports it.
+     - low
+     - Give leakage a template of its own.
+
+The reviewer also found the following sound. Energy in pJ as V\ :sup:`2`
+times pF and leakage in nW follow the kit's units, and VPWR with VPB is the
+right set of supplies (VPB carries 2.9 of 45.9 fJ on RESET_B to Q). In the
+settled delay deck, with both supply currents saved, the integrals match runs
+from time zero within 0.02 fJ, and the deck's stop misses at most 0.16 fJ.
+The kit's input-pin power is the raw supply energy. dfbbn_2 with set and reset
+both low holds Q high and Q_N low in either order, as the kit's
+``clear_preset_var1`` and ``clear_preset_var2`` say. Every kit leakage state
+of dlclkp_4, dlxtn_2, edfxtp_1 and sdfxtp_1 can be reached by the plan's
+order, by reading.
