@@ -619,31 +619,29 @@ def test_production_settings_stay_within_half_a_picosecond(route_values, number)
 
 # Reset history
 
-def test_removal_takes_the_largest_reset_history(tmp_path):
-    setting = dfrtp_conditions(tmp_path)
-    constraint, case = arc(setting, "RESET_B.CLK.removal_rising", "rise_constraint")
+def values_by_history(folder, name, key, slew_ns):
+    """One removal point of the cell's four histories at equal slews, in ns."""
+    setting = extracted_conditions(folder, name)
+    constraint, case = arc(setting, key, "rise_constraint")
     assert len(case.sides) == 4
-    points = [constraints.constraint_point(setting, constraint, case, side, 0.01, 0.01)
+    points = [constraints.constraint_point(setting, constraint, case, side, slew_ns, slew_ns)
               for side in range(len(case.sides))]
-    results, _ = constraints.run(setting, points, tmp_path / "history", "history")
+    results, _ = constraints.run(setting, points, folder / "history", "history")
     values = [value for value, _, _ in results]
-    print("dfrtp_4 removal at 0.01 and 0.01 ns by reset history: "
+    print(f"{name} {key} at {slew_ns} and {slew_ns} ns by history: "
           + ", ".join(f"side {side} {value * 1000:.2f} ps" for side, value in enumerate(values)))
+    return values
+
+
+def test_removal_takes_the_largest_reset_history(tmp_path):
+    values = values_by_history(tmp_path, DFRTP, "RESET_B.CLK.removal_rising", 0.01)
 
     # Expect a history other than power-up to raise the removal by 5 ps or more
     assert max(values[1:]) >= values[0] + 0.005
 
 
 def test_set_removal_rises_in_every_later_set_history(tmp_path):
-    setting = extracted_conditions(tmp_path, DFBBN)
-    constraint, case = arc(setting, "SET_B.CLK_N.removal_falling", "rise_constraint")
-    assert len(case.sides) == 4
-    points = [constraints.constraint_point(setting, constraint, case, side, 1.5, 1.5)
-              for side in range(len(case.sides))]
-    results, _ = constraints.run(setting, points, tmp_path / "history", "history")
-    values = [value for value, _, _ in results]
-    print("dfbbn_2 set removal at 1.5 and 1.5 ns by set history: "
-          + ", ".join(f"side {side} {value * 1000:.2f} ps" for side, value in enumerate(values)))
+    values = values_by_history(tmp_path, DFBBN, "SET_B.CLK_N.removal_falling", 1.5)
 
     # Expect each history after the first release to raise the removal by 6 to 12 ps
     assert all(0.006 <= value - values[0] <= 0.012 for value in values[1:])
