@@ -408,40 +408,59 @@ Reset history
 
 Under reset, stack nodes of both latches of dfrtp_4 float at levels that the
 inputs before the reset left, and they are still apart after 10 ns a vector.
-Its recovery and removal cases therefore enter reset in four side states, from
-power-up, from Q high, from Q high with D moved during the reset, and from Q
-low, and the tables keep the largest. At slews of 0.01 and 0.01 ns at
-tt_025C_1v80_fresh the removal value is 275.88 ps from power-up, 288.09,
-265.14 and 288.58 ps from the other three histories
-(``tests/test_constraints.py::test_removal_takes_the_largest_reset_history``).
-The recovery and removal cases of dfbbn_2 enter reset or set in four side
-states too, in this order. They start from power-up, from Q at the level of the
+The recovery and removal cases therefore enter reset in five side states. They
+start from power-up, from Q high, from Q high with D moved during the reset,
+from Q low, and from Q low with D raised during the reset. The tables keep the
+largest value. With a fast RESET_B edge the recovery takes the last history,
+and with a slow one the five histories lie within 0.5 ps. The removal takes the
+history from Q high or from Q low, which lie within 0.5 ps of each other. The
+values below are at tt_025C_1v80_fresh, in ps.
+
+=====================================  ============  ========  ========  ========  ========  ==========
+Case                                   Slews (ns)    Power-up  Q high    D moved   Q low     D raised
+=====================================  ============  ========  ========  ========  ========  ==========
+``RESET_B.CLK.recovery_rising``        0.01, 0.01     -206.54   -207.51   -199.21   -212.40     -183.10
+``RESET_B.CLK.recovery_rising``        1.5, 0.01      -448.24   -451.66   -439.45   -455.56     -415.52
+``RESET_B.CLK.recovery_rising``        0.01, 1.5       351.57    352.06    352.06    351.57      351.57
+``RESET_B.CLK.removal_rising``         0.01, 0.01      275.88    288.09    265.14    288.58      219.24
+``RESET_B.CLK.removal_rising``         1.5, 1.5        899.42    918.95    881.84    918.95      792.97
+=====================================  ============  ========  ========  ========  ========  ==========
+
+The first slew is the clock's and the second the reset's.
+``tests/test_sample_points.py::test_recovery_holds_after_data_rises_in_reset``
+holds the sample's recovery table to a run from the last history, and
+``tests/test_constraints.py::test_removal_takes_the_largest_reset_history``
+holds the removal to the rise after the first release.
+
+The recovery and removal cases of dfbbn_2 enter reset or set in five side
+states, in this order. They start from power-up, from Q at the level of the
 start's D (high before reset, low before set), from that level with D moved
-during the reset or set, and from Q at the other level. The values below are at
-tt_025C_1v80_fresh, in ps.
+during the reset or set, from Q at the other level, and from that other level
+with D moved during the reset or set.
 
-====================================  ============  ========  ========  ========  ========
-Case                                  Slews (ns)    Power-up  Q as D    D moved   Other Q
-====================================  ============  ========  ========  ========  ========
-``RESET_B.CLK_N.recovery_falling``    0.01, 0.01       49.32     42.49     42.49     42.00
-``RESET_B.CLK_N.recovery_falling``    1.5, 1.5       -304.19   -308.10   -308.59   -310.54
-``RESET_B.CLK_N.removal_falling``     0.01, 0.01      100.10    103.52    103.52    103.52
-``RESET_B.CLK_N.removal_falling``     1.5, 1.5        427.74    430.67    430.18    431.16
-``SET_B.CLK_N.recovery_falling``      0.01, 0.01      -70.31    -74.21    -74.70    -74.21
-``SET_B.CLK_N.recovery_falling``      1.5, 1.5       -396.48   -404.29   -404.29   -403.80
-``SET_B.CLK_N.removal_falling``       0.01, 0.01       74.22     78.13     78.62     77.64
-``SET_B.CLK_N.removal_falling``       1.5, 1.5        409.67    417.97    418.46    417.49
-====================================  ============  ========  ========  ========  ========
+====================================  ============  ========  ========  ========  ========  =========
+Case                                  Slews (ns)    Power-up  Q as D    D moved   Other Q   Other Q,
+                                                                                            D moved
+====================================  ============  ========  ========  ========  ========  =========
+``RESET_B.CLK_N.recovery_falling``    0.01, 0.01       49.32     42.49     42.49     42.00      58.11
+``RESET_B.CLK_N.recovery_falling``    1.5, 1.5       -304.19   -308.10   -308.59   -310.54    -294.92
+``RESET_B.CLK_N.removal_falling``     0.01, 0.01      100.10    103.52    103.52    103.52     101.57
+``RESET_B.CLK_N.removal_falling``     1.5, 1.5        427.74    430.67    430.18    431.16     432.13
+``SET_B.CLK_N.recovery_falling``      0.01, 0.01      -70.31    -74.21    -74.70    -74.21     -72.26
+``SET_B.CLK_N.recovery_falling``      1.5, 1.5       -396.48   -404.29   -404.29   -403.80    -398.92
+``SET_B.CLK_N.removal_falling``       0.01, 0.01       74.22     78.13     78.62     77.64      77.15
+``SET_B.CLK_N.removal_falling``       1.5, 1.5        409.67    417.97    418.46    417.49     415.04
+====================================  ============  ========  ========  ========  ========  =========
 
-The three later histories lie within 2.5 ps of each other and 2.4 to 8.8 ps from
-power-up, so after the first release the removal rises and the recovery falls.
-Since the tables keep the largest, the removal takes a later history and the
-recovery stays at power-up at these points. A fifth history that enters reset
-from Q high by set, or set from Q low by reset, gave the values of Q as D at
-every point above, so the cases leave it out. The table comes from an
-uncommitted script that passed these histories to ``lagwear.constraints`` on
-commit 1cef7d9 and ran one point per history. The set removal at 1.5 and 1.5 ns
-is held by
+The reset recovery of dfbbn_2 takes the last history, 8.3 to 10.3 ps above the
+others at these points and at slews of 1.5 and 0.01 ns and of 0.01 and 1.5 ns.
+At the set pin the last history stays below the largest of the other four at
+every point above. A further history that enters reset from Q high by set, or
+set from Q low by reset, gave the values of Q as D in every row above, so the
+cases leave it out. Both tables come from one run per
+point and history of ``lagwear.constraints`` with the catalogue as it stands,
+from a script outside the repository. The set removal at 1.5 and 1.5 ns is held
+by
 ``tests/test_constraints.py::test_set_removal_rises_in_every_later_set_history``.
 
 Distance from the kit's tables

@@ -620,10 +620,10 @@ def test_production_settings_stay_within_half_a_picosecond(route_values, number)
 # Reset history
 
 def values_by_history(folder, name, key, slew_ns):
-    """One removal point of the cell's four histories at equal slews, in ns."""
+    """One removal point of each of the cell's five histories at equal slews, in ns."""
     setting = extracted_conditions(folder, name)
     constraint, case = arc(setting, key, "rise_constraint")
-    assert len(case.sides) == 4
+    assert len(case.sides) == 5
     points = [constraints.constraint_point(setting, constraint, case, side, slew_ns, slew_ns)
               for side in range(len(case.sides))]
     results, _ = constraints.run(setting, points, folder / "history", "history")
@@ -643,5 +643,7 @@ def test_removal_takes_the_largest_reset_history(tmp_path):
 def test_set_removal_rises_in_every_later_set_history(tmp_path):
     values = values_by_history(tmp_path, DFBBN, "SET_B.CLK_N.removal_falling", 1.5)
 
-    # Expect each history after the first release to raise the removal by 6 to 12 ps
-    assert all(0.006 <= value - values[0] <= 0.012 for value in values[1:])
+    # Expect each history after the first release to raise the removal by 6 to 12 ps,
+    # and the one that lowers D in set from Q high by 4 to 8 ps
+    assert all(0.006 <= value - values[0] <= 0.012 for value in values[1:4])
+    assert 0.004 <= values[4] - values[0] <= 0.008

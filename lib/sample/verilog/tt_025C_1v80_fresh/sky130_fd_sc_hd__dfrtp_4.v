@@ -44,7 +44,7 @@ module sky130_fd_sc_hd__dfrtp_4 (Q, CLK, D, RESET_B);
         (negedge RESET_B => (Q +: 1'b0)) = 349;
         $setuphold(posedge CLK, posedge D, 71, -42);
         $setuphold(posedge CLK, negedge D, 115, -36);
-        $recovery(posedge RESET_B, posedge CLK, -208);
+        $recovery(posedge RESET_B, posedge CLK, -196);
     endspecify
 
 endmodule

@@ -1,0 +1,69 @@
+"""Sample tables against direct runs from histories in use"""
+
+import dataclasses
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from lagwear import build, cells, constraints, grids, kit, spec
+from lagwear.tables import Table
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "ageing" / "bti_worst_case.toml"
+SAMPLE = ROOT / "lib" / "sample"
+DFRTP = "sky130_fd_sc_hd__dfrtp_4"
+
+
+def word(value):
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def sample_table(corner_name, cell_name, pin_name, related_pin, timing_type, table_name):
+    """One table of the committed sample library at a corner."""
+    library = parse_liberty((SAMPLE / f"{corner_name}.lib").read_text())
+    cell = next(group for group in library.get_groups("cell") if word(group.args[0]) == cell_name)
+    pin = next(group for group in cell.get_groups("pin") if word(group.args[0]) == pin_name)
+    found = [group for group in pin.get_groups("timing")
+             if word(group.get("related_pin")) == related_pin and word(group.get("timing_type")) == timing_type]
+    assert len(found) == 1, f"{cell_name} {pin_name} from {related_pin} {timing_type}: {len(found)} timing groups"
+    table = found[0].get_group(table_name)
+    index_1, index_2 = ([float(x) for x in table.get_array(name)[0]] for name in ("index_1", "index_2"))
+    rows = [[float(x) for x in row] for row in table.get_array("values")]
+    return Table(tuple(index_1), tuple(index_2), tuple(tuple(row) for row in rows))
+
+
+def conditions(folder, cell_name, corner_name):
+    ageing = spec.load(SPEC)
+    return build.cell_conditions(build.extracted_path(ROOT / "build", cell_name), folder / f"{cell_name}.sp",
+                                 cells.load_cell(cell_name), kit.read_cell(cell_name), ageing.corner(corner_name),
+                                 ageing, kit.read_header())
+
+
+def history(text):
+    return tuple(cells.parse_vector(vector, "history") for vector in text)
+
+
+# Reset with D raised while Q is low
+
+RAISED_IN_RESET = history(["RESET_B=1", "D=0", "CLK=1", "CLK=0", "RESET_B=0", "D=1"])
+
+
+def test_recovery_holds_after_data_rises_in_reset(tmp_path):
+    corner = "tt_025C_1v80_fresh"
+    setting = conditions(tmp_path, DFRTP, corner)
+    constraint = next(item for item in setting.cell.constraints if item.key == "RESET_B.CLK.recovery_rising")
+    case = next(item for item in constraint.cases if item.table == "rise_constraint")
+    case = dataclasses.replace(case, sides=(RAISED_IN_RESET,))
+
+    # Bisect the recovery from the history at both slews of 0.01 ns
+    point = constraints.constraint_point(setting, constraint, case, 0, 0.01, 0.01)
+    (value, _, _), = constraints.run(setting, [point], tmp_path / "recovery", "recovery")[0]
+
+    # Hold the sample table to the run
+    table = sample_table(corner, DFRTP, "RESET_B", "CLK", "recovery_rising", "rise_constraint")
+    tabled = table.at(0.01, 0.01)
+    error = abs(tabled - value)
+    print(f"dfrtp_4 RESET_B.CLK.recovery_rising at 0.01 and 0.01 ns after D rose in reset: "
+          f"run {value * 1000:.2f} ps, table {tabled * 1000:.2f} ps, error {error * 1000:.2f} ps "
+          f"against {grids.bound_ns(value) * 1000:.2f} ps")
+    assert error <= grids.bound_ns(value)
