@@ -196,6 +196,26 @@ transition, so the two values of one point may come from different side
 states. Pin capacitance is the charge drawn over an edge of 0.05 ns slew divided
 by VDD, for a rising and a falling edge.
 
+A gate can remember its last input edge too. With both inputs of xor2_1 high,
+the node between the pMOS of its NOR stage floats, and the level that an input
+edge leaves there lasts for microseconds. Each case of xor2_1 therefore runs in
+two side states, from the DC state and 1.6 ns after the related pin made its
+opposite edge. The table below gives ``X.B.combinational`` when A at
+tt_025C_1v80_fresh, a slew of 0.988 ns and a load of 0.76 fF, in ps.
+
+==========================  ========  ===============
+State before the B edge     Delay     Rise transition
+==========================  ========  ===============
+DC state                      349.90           158.74
+B rose 1.6 ns before          337.54           168.52
+B rose 3.1 ns before          338.76           167.49
+==========================  ========  ===============
+
+The table therefore keeps the delay of the DC state and the transition after
+the edge.
+``tests/test_sample_points.py::test_xor_rise_transition_holds_after_the_input_rose``
+holds the sample table to the run 3.1 ns after B rose.
+
 Grids and the accuracy gate
 ---------------------------
 

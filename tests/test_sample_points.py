@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from lagwear import build, cells, constraints, grids, kit, spec
+from lagwear import build, cells, characterise, constraints, grids, kit, ngspice, spec
 from lagwear.tables import Table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,13 +18,14 @@ def word(value):
     return str(getattr(value, "value", value)).strip('"')
 
 
-def sample_table(corner_name, cell_name, pin_name, related_pin, timing_type, table_name):
+def sample_table(corner_name, cell_name, pin_name, related_pin, timing_type, table_name, when=None):
     """One table of the committed sample library at a corner."""
     library = parse_liberty((SAMPLE / f"{corner_name}.lib").read_text())
     cell = next(group for group in library.get_groups("cell") if word(group.args[0]) == cell_name)
     pin = next(group for group in cell.get_groups("pin") if word(group.args[0]) == pin_name)
     found = [group for group in pin.get_groups("timing")
-             if word(group.get("related_pin")) == related_pin and word(group.get("timing_type")) == timing_type]
+             if word(group.get("related_pin")) == related_pin and word(group.get("timing_type")) == timing_type
+             and (when is None or word(group.get("when")) == when)]
     assert len(found) == 1, f"{cell_name} {pin_name} from {related_pin} {timing_type}: {len(found)} timing groups"
     table = found[0].get_group(table_name)
     index_1, index_2 = ([float(x) for x in table.get_array(name)[0]] for name in ("index_1", "index_2"))
@@ -67,3 +68,31 @@ def test_recovery_holds_after_data_rises_in_reset(tmp_path):
           f"run {value * 1000:.2f} ps, table {tabled * 1000:.2f} ps, error {error * 1000:.2f} ps "
           f"against {grids.bound_ns(value) * 1000:.2f} ps")
     assert error <= grids.bound_ns(value)
+
+
+# XOR input toggled before the edge
+
+XOR = "sky130_fd_sc_hd__xor2_1"
+
+
+def test_xor_rise_transition_holds_after_the_input_rose(tmp_path):
+    corner = "tt_025C_1v80_fresh"
+    setting = conditions(tmp_path, XOR, corner)
+    arc = next(item for item in setting.cell.arcs if item.key == "X.B.combinational.A")
+    case = next(item for item in arc.cases if item.output == "rise")
+
+    # Raise B from A=1 B=0, and hold A once more, so that B rises 3.1 ns before the edge
+    case = dataclasses.replace(case, start={"A": 1, "B": 0}, steps=(), sides=(history(["B=1", "A=1"]),))
+    point = characterise.delay_point(setting, arc, case, 0, 0.988, 0.00076)
+    values = ngspice.run_deck(characterise.deck_text(setting, [point], "toggled"), tmp_path / "toggled", "deck",
+                              label="xor2_1 toggled")
+    transition = values["p0.transition"] * 1e9
+
+    # Hold the sample table to the run
+    table = sample_table(corner, XOR, "X", "B", "combinational", "rise_transition", when="A")
+    tabled = table.at(0.988, 0.00076)
+    error = abs(tabled - transition)
+    print(f"xor2_1 X.B.combinational when A rise_transition at 0.988 ns and 0.76 fF after B rose: "
+          f"run {transition * 1000:.2f} ps, table {tabled * 1000:.2f} ps, error {error * 1000:.2f} ps "
+          f"against {grids.bound_ns(transition) * 1000:.2f} ps")
+    assert error <= grids.bound_ns(transition)
