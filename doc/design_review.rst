@@ -1096,3 +1096,73 @@ both low holds Q high and Q_N low in either order, as the kit's
 ``clear_preset_var1`` and ``clear_preset_var2`` say. Every kit leakage state
 of dlclkp_4, dlxtn_2, edfxtp_1 and sdfxtp_1 can be reached by the plan's
 order, by reading.
+
+Review of the side-change refinement plan
+-----------------------------------------
+
+Where the slowest side state of a delay table changes inside a grid cell, the
+kept table bends there, and the probe at the middle of the cell can lie off the
+bend. The plan estimates each side-change cell's interpolation error from
+quadratic predictions of each side state and lets an estimated miss refine the
+grid, never leave a table out. One reviewer who had no part in it was given the
+requirements and the plan, which at that time split every flagged cell at its
+middles. The reviewer ran dfrtp_4's ``Q.RESET_B.clear`` at the four CI corners
+and xor2_1's ``X.B.combinational`` when A at tt_025C_1v80_fresh on the kit grid
+and on lattices at eighths of chosen cells, and no other cell or arc. Its
+findings are S1 to S5. After the review the refinement draws one slew line and
+one load line a round through the worst estimate of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - #
+     - Finding
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - S1
+     - The estimate flags cells that hold. In the clear arc's
+       ``fall_transition`` at slews 0.650743 to 1.5 ns and loads below
+       5.165 fF, 28 to 63 of 98 lattice points per corner are estimated
+       misses (worst 1.75 of the bound) while runs give at most 0.75. The
+       quadratic prediction lies up to 7.3 ps from the run there.
+     - high
+     - One pair of lines a round per table instead of a split of every
+       flagged cell, which took the grid to 8 x 8 instead of 8 x 10.
+     - Not covered. The estimate still flags these cells, and the worst
+       estimate of the CI sample lies in one of them.
+   * - S2
+     - The estimate finds the bend cell for the wrong reason. In the cell at
+       slews 0.650743 to 1.5 ns and loads 5.165 to 16.6 fF the worst run lies
+       at 0.9692 ns and 15.17 fF (1.12 of the bound at tt_025C_1v80_10y),
+       where the estimate gives 0.81. Its worst estimate lies at 6.594 fF,
+       where the run gives 0.65.
+     - medium
+     - None yet.
+     - Not covered. The line at 0.969214 ns passes through the bend, and
+       ``tests/test_sample_points.py::test_clear_fall_transition_holds_where_the_largest_side_changes``
+       holds the known point, but a bend that the estimate misses stays
+       unrefined.
+   * - S3
+     - A split driven by a false estimate can move a table towards the
+       bound. After a split at the middle slew 1.07537 ns, the point
+       0.8631 ns and 0.638 fF went from 0.58 to 0.93 of the bound.
+     - medium
+     - Lines through the worst estimate rather than the middles.
+     - Not covered in general. The CI sample no longer has the line at
+       1.07537 ns.
+   * - S4
+     - Only exact ties keep two side states at a corner, so differences under
+       0.01 ps make side-change cells (2 of 19 in the clear arc's
+       ``fall_transition`` at tt_125C_1v80_fresh).
+     - low
+     - None. Their estimates are 0.84 and 0.70 of the bound.
+     - ``tests/test_grids.py::test_a_tie_at_a_corner_keeps_both_sides``
+       holds the exact rule.
+   * - S5
+     - An estimate round uses one of the three rounds that probe misses also
+       need.
+     - low
+     - None. The limit stays one count.
+     - Not covered.

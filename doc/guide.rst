@@ -247,6 +247,31 @@ side states that were slowest, for delay or for transition, at any of the four
 grid points around it. A side state that is slowest at none of the four is not
 simulated there.
 
+Where the four corners of a grid cell keep different side states, the kept
+table bends inside the cell where the slowest side state changes, and the probe
+at the middle can lie off the bend. A corner keeps every side state that ties
+for its value. In such a cell the build also estimates the table's error
+without simulating. It predicts each side state from its own grid values,
+quadratic in each axis through the three nearest grid values, on a lattice at
+eighths of both intervals, and holds the largest prediction against the
+interpolation of the kept table under the same bound. Where the estimate
+misses, the grid gains a slew line and a load line through the worst estimated
+point of the table over all cells and corners, rounded to six significant
+digits, so that the table can bend there. One pair of lines a round is enough
+for a bend that crosses several cells, since each line runs through all of
+them. Such a round counts against the same limit of three. The estimate only
+steers the grid. At the round limit it changes nothing, and only simulated
+probes and gate points leave a table out.
+
+In the CI sample the estimate refines one table, the ``fall_transition`` of
+dfrtp_4's ``Q.RESET_B.clear``, once, with lines at 0.969214 ns and 0.638378 fF.
+At tt_025C_1v80_10y, 0.988 ns and 9.26 fF its largest side state gives
+84.10 ps, against 88.42 ps on the kit grid and 85.40 ps on the refined grid
+(``tests/test_sample_points.py::test_clear_fall_transition_holds_where_the_largest_side_changes``).
+The estimate is a weak guide. Its quadratic predictions across wide cells can
+lie a whole bound from the runs, so it flags cells that hold and can miss the
+worst point of a bend. ``doc/design_review.rst`` lists the cases.
+
 The gate points of the final grid are stored with each table in
 ``build/tables/CORNER/CELL.json``. The build compares them with the tables
 under the same bound, and a table that misses at a corner is left out of that

@@ -109,6 +109,31 @@ def slowest_values(conditions, points, results):
     return slowest
 
 
+def side_tables(points, results):
+    """Per (arc, output) and table name: each side state's grid values as a Table, in ns."""
+    found = {}
+    for point in points:
+        if point["kind"] != "delay":
+            continue
+        values = results[point["key"]]
+        delay_name, transition_name = DELAY_NAMES[point["output"]]
+        for name, table_name in (("delay", delay_name), ("transition", transition_name)):
+            by_side = found.setdefault((point["arc"], point["output"], table_name), {})
+            by_side.setdefault(point["side"], {})[(point["slew_ns"], point["load_pf"])] = values[name] * 1e9
+    tables = {}
+    for key, by_side in found.items():
+        slews = sorted({slew for values in by_side.values() for slew, _ in values})
+        loads = sorted({load for values in by_side.values() for _, load in values})
+        for side, values in by_side.items():
+            missing = [pair for pair in ((s, c) for s in slews for c in loads) if pair not in values]
+            if missing:
+                raise ValueError(f"{key[0]} {key[1]} side {side}: no grid value at slew {missing[0][0]:g} ns, "
+                                 f"load {missing[0][1]:g} pF")
+            rows = tuple(tuple(values[(s, c)] for c in loads) for s in slews)
+            tables.setdefault(key, {})[side] = Table(tuple(slews), tuple(loads), rows)
+    return tables
+
+
 def assemble(conditions, points, results):
     """Tables per arc, keeping the slowest side state, and pin capacitances."""
     vdd = conditions.vdd
@@ -613,25 +638,58 @@ def refine_grids(cells, runner, results, numbers=None):
         for entry, conditions, key in _each(cells):
             entry.keep_probes(conditions, planned[key]["constraint_probes"], results)
 
-        # Refine where a probe missed at any corner, unless the table is at its limit
+        # Refine where a probe or a side-change estimate missed at any corner
         missed = probe_judgements(cells, planned, results)
-        refined = 0
-        for (entry, (kind, arc, part)), found in missed.items():
-            if entry.refinements(kind)[(arc, part)] >= round_limit(kind):
-                continue
-            grid_map = entry.grids if kind == "delay" else entry.constraint_grids
-            grid = grids.refine(*grid_map[(arc, part)], [point for _, _, point in found])
-            if kind == "delay":
-                grid_map[(arc, part)] = grid
-            elif not entry.fit_constraint_grid((arc, part), grid):
-                continue
-            entry.refinements(kind)[(arc, part)] += 1
-            refined += 1
-            first, second = grid_map[(arc, part)]
-            print(f"  refine {entry.cell.name} {arc} {part}: {len(found)} probe misses, "
-                  f"grid now {len(first)} x {len(second)}", flush=True)
-        if not refined:
+        estimated = side_change_judgements(cells, planned, results)
+        if not refine_on_probes(missed, estimated):
             return planned, missed
+
+
+def refine_on_probes(missed, estimated):
+    """Refine each table with a probe miss or a side-change estimate miss, unless it is at its round limit.
+
+    An estimate only steers the grid. A table at its limit keeps its grid, and the
+    estimate leaves nothing out, since only simulated probes and gate points judge a
+    table. Return how many tables were refined.
+    """
+    refined = 0
+    for entry, (kind, arc, part) in sorted({*missed, *estimated}, key=_table_order):
+        found = missed.get((entry, (kind, arc, part)), [])
+        guessed = estimated.get((entry, (kind, arc, part)), [])
+        if entry.refinements(kind)[(arc, part)] >= round_limit(kind):
+            if guessed:
+                print(f"  keep {entry.cell.name} {arc} {part}: {len(guessed)} side-change estimate misses "
+                      f"at the round limit", flush=True)
+            continue
+        grid_map = entry.grids if kind == "delay" else entry.constraint_grids
+        grid = grid_map[(arc, part)]
+        if found:
+            grid = grids.refine(*grid, [point for _, _, point in found])
+
+        # Draw one line a round, through the worst bend, since it also straightens the
+        # bend in the cells that it crosses
+        if guessed:
+            _, _, worst = max(guessed, key=lambda item: item[2].ratio)
+            grid = grids.refine_at_bends(*grid, [worst])
+        if kind == "delay":
+            grid_map[(arc, part)] = grid
+        elif not entry.fit_constraint_grid((arc, part), grid):
+            continue
+        entry.refinements(kind)[(arc, part)] += 1
+        refined += 1
+        first, second = grid_map[(arc, part)]
+        estimates = ""
+        if guessed:
+            estimates = (f", {len(guessed)} side-change estimate misses, worst {worst.error * 1000:.2f} ps against "
+                         f"{worst.bound * 1000:.2f} ps at {worst.slew:g} ns, {worst.load:g}")
+        print(f"  refine {entry.cell.name} {arc} {part}: {len(found)} probe misses{estimates}, "
+              f"grid now {len(first)} x {len(second)}", flush=True)
+    return refined
+
+
+def _table_order(item):
+    entry, (kind, arc, part) = item
+    return entry.cell.name, kind, arc, part
 
 
 def refine_on_gates(cells, planned, results, missed):
@@ -691,6 +749,21 @@ def probe_judgements(cells, planned, results):
                 if point.missed:
                     missed.setdefault((entry, (kind, arc, part)), []).append((name, conditions.corner.name, point))
     return missed
+
+
+def side_change_judgements(cells, planned, results):
+    """Estimated misses of the delay tables of multi-side cells, per (cell entry, ("delay", arc, output)),
+    as (table name, corner name, Estimate)."""
+    estimated = {}
+    for entry, conditions, key in _each(cells):
+        if entry.one_side:
+            continue
+        for (arc, output, name), by_side in side_tables(planned[key]["grid"], results).items():
+            for estimate in grids.side_change_estimates(by_side):
+                if estimate.missed:
+                    estimated.setdefault((entry, ("delay", arc, output)), []).append(
+                        (name, conditions.corner.name, estimate))
+    return estimated
 
 
 def simulate_gates(cells, planned, runner, results):

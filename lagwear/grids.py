@@ -13,6 +13,9 @@ BOUND_FLOOR_NS = 0.002
 # Accuracy bound of one constraint point, in ns, whatever its value
 CONSTRAINT_BOUND_NS = 0.005
 
+# Interior lattice of a side-change cell, in steps of each of its intervals
+SIDE_LATTICE_STEPS = 8
+
 # Refinement rounds after the kit grid, of delay tables and of constraint tables
 ROUNDS = 3
 CONSTRAINT_ROUNDS = 5
@@ -180,6 +183,32 @@ def refine(index_1, index_2, missed_points):
     return tuple(sorted({*index_1, *slews})), tuple(sorted({*index_2, *loads}))
 
 
+def _inserted(axis, value, name):
+    """value rounded as an index value, which must lie inside the axis."""
+    if not _is_number(value):
+        raise ValueError(f"{name} {value!r} is not a finite number")
+    rounded = float(f"{value:.{INDEX_DIGITS}g}")
+    if not axis[0] < rounded < axis[-1]:
+        raise ValueError(f"{name} {value:g} lies outside the grid, {axis[0]:g} to {axis[-1]:g}")
+    return rounded
+
+
+def refine_at_bends(index_1, index_2, estimates):
+    """New (index_1, index_2) with the slew and load of each side-change estimate inserted.
+
+    A grid line through the point where the slowest side state changes lets the
+    table bend there, which a split at the middle of the cell would leave inside a
+    smaller cell. A value that is already on its axis, such as the middle of a cell
+    that a probe miss split, is not inserted twice.
+    """
+    index_1, index_2 = _axis(index_1), _axis(index_2)
+    if not estimates:
+        raise ValueError("a refinement without an estimate adds no grid line")
+    slews = {_inserted(index_1, estimate.slew, "slew") for estimate in estimates}
+    loads = {_inserted(index_2, estimate.load, "load") for estimate in estimates}
+    return tuple(sorted({*index_1, *slews})), tuple(sorted({*index_2, *loads}))
+
+
 def _interpolation_error(axis, interval, values):
     """Largest linear-interpolation error over one interval of axis, estimated from the
     second divided difference of values along it through the three nearest grid values.
@@ -298,6 +327,83 @@ def predict(table: Table, slew, load):
     """The value at (slew, load) that prediction_weights give from a table."""
     return sum(weight * table.values[row][column]
                for (row, column), weight in prediction_weights(table.index_1, table.index_2, slew, load).items())
+
+
+@dataclass(frozen=True)
+class Estimate:
+    """The largest side state's predicted value at one lattice point against the kept table's interpolation, in ns."""
+    slew: float
+    load: float
+    predicted: float
+    interpolated: float
+    error: float
+    bound: float
+
+    @property
+    def ratio(self):
+        return self.error / self.bound
+
+    @property
+    def missed(self):
+        return self.error > self.bound
+
+
+def kept_table(side_tables):
+    """The table that keeps the largest side state's value at every grid point."""
+    tables = list(side_tables.values())
+    if not tables:
+        raise ValueError("no side state table to keep from")
+    first = tables[0]
+    for table in tables[1:]:
+        if table.index_1 != first.index_1 or table.index_2 != first.index_2:
+            raise ValueError("side state tables lie on different grids")
+    values = tuple(tuple(max(table.values[row][column] for table in tables) for column in range(len(first.index_2)))
+                   for row in range(len(first.index_1)))
+    return Table(first.index_1, first.index_2, values)
+
+
+def side_change_cells(side_tables):
+    """(row, column) of every grid cell whose four corners keep no common side state.
+
+    A corner keeps every side state that ties for its largest value.
+    """
+    kept = kept_table(side_tables)
+    cells = []
+    for row in range(len(kept.index_1) - 1):
+        for column in range(len(kept.index_2) - 1):
+            common = set(side_tables)
+            for i in (row, row + 1):
+                for j in (column, column + 1):
+                    common &= {side for side, table in side_tables.items()
+                               if table.values[i][j] == kept.values[i][j]}
+            if not common:
+                cells.append((row, column))
+    return cells
+
+
+def side_change_estimates(side_tables, bound=bound_ns, steps=SIDE_LATTICE_STEPS):
+    """The worst Estimate of each side-change cell, over the cell's interior lattice.
+
+    Each side state's value is predicted from its own grid values by predict(), and
+    the largest prediction is held against the bilinear interpolation of the table
+    that keeps the largest value at each grid point.
+    """
+    kept = kept_table(side_tables)
+    worst_of_cells = []
+    for row, column in side_change_cells(side_tables):
+        low_1, high_1 = kept.index_1[row], kept.index_1[row + 1]
+        low_2, high_2 = kept.index_2[column], kept.index_2[column + 1]
+        estimates = []
+        for i in range(1, steps):
+            for j in range(1, steps):
+                slew = low_1 + (high_1 - low_1) * i / steps
+                load = low_2 + (high_2 - low_2) * j / steps
+                predicted = max(predict(table, slew, load) for table in side_tables.values())
+                interpolated = kept.at(slew, load)
+                estimates.append(Estimate(slew, load, predicted, interpolated, abs(interpolated - predicted),
+                                          bound(predicted)))
+        worst_of_cells.append(worst(estimates))
+    return worst_of_cells
 
 
 def clear_steering(index_1, index_2, steering, most=None):

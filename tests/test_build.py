@@ -646,3 +646,87 @@ def test_refined_prediction_takes_a_probe_and_corrects_by_its_line():
     assert build._refined_prediction(earlier, probed, 0.255, 0.01) == pytest.approx(
         grids.predict(earlier, 0.255, 0.01) + misses[0])
     assert build._refined_prediction(earlier, probed, 1.0, 0.5) == pytest.approx(grids.predict(earlier, 1.0, 0.5))
+
+
+# Side-change estimate in the refinement
+
+def side_points(values, skip=None):
+    """Grid points of the clear arc's fall edge in two side states, with results from values[side][(slew, load)]."""
+    points, results = [], {}
+    for side, grid in values.items():
+        for (slew, load), value in grid.items():
+            if (side, slew, load) == skip:
+                continue
+            key = f"{side}-{slew}-{load}"
+            points.append(delay_point(side, slew, load, key))
+            results[key] = measured(value, 2 * value)
+    return points, results
+
+
+def crossing_values():
+    first = {(slew, load): 0.1 - 0.02 * row for row, slew in enumerate(SLEWS[:2]) for load in LOADS[:2]}
+    second = {(slew, load): 0.08 + 0.02 * row for row, slew in enumerate(SLEWS[:2]) for load in LOADS[:2]}
+    return {0: first, 1: second}
+
+
+def test_side_tables_hold_each_side_and_both_tables():
+    points, results = side_points(crossing_values())
+    tables = build.side_tables(points, results)
+    assert set(tables) == {(RESET, "fall", "cell_fall"), (RESET, "fall", "fall_transition")}
+    delays = tables[(RESET, "fall", "cell_fall")]
+    assert delays[0].index_1 == SLEWS[:2] and delays[0].index_2 == LOADS[:2]
+    assert [row for row in delays[0].values] == [pytest.approx(row) for row in ((0.1, 0.1), (0.08, 0.08))]
+    assert [row for row in delays[1].values] == [pytest.approx(row) for row in ((0.08, 0.08), (0.1, 0.1))]
+    transitions = tables[(RESET, "fall", "fall_transition")][1].values
+    assert [row for row in transitions] == [pytest.approx(row) for row in ((0.16, 0.16), (0.2, 0.2))]
+
+
+def test_side_tables_refuse_a_missing_grid_value():
+    points, results = side_points(crossing_values(), skip=(1, SLEWS[1], LOADS[0]))
+    with pytest.raises(ValueError, match="side 1: no grid value at slew 0.1 ns"):
+        build.side_tables(points, results)
+
+
+class RefinedCell:
+    """The parts of a build cell entry that the refinement uses, with one delay table."""
+
+    def __init__(self, rounds):
+        self.cell = SimpleNamespace(name="cell")
+        self.grids = {(RESET, "fall"): (SLEWS, LOADS)}
+        self.rounds = {(RESET, "fall"): rounds}
+
+    def refinements(self, kind):
+        assert kind == "delay"
+        return self.rounds
+
+
+def estimated(entry):
+    estimate = grids.Estimate(0.2, 0.02, 0.1, 0.11, 0.01, 0.005)
+    return {(entry, ("delay", RESET, "fall")): [("cell_fall", CORNER, estimate)]}
+
+
+def test_side_change_estimate_refines_a_table_with_rounds_left():
+    entry = RefinedCell(0)
+    assert build.refine_on_probes({}, estimated(entry)) == 1
+    assert entry.grids[(RESET, "fall")] == ((0.01, 0.1, 0.2, 0.5), (0.001, 0.01, 0.02, 0.05))
+    assert entry.rounds[(RESET, "fall")] == 1
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_side_change_refinement_draws_the_worst_bend_only(order):
+    entry = RefinedCell(0)
+    worse = grids.Estimate(0.3, 0.04, 0.1, 0.12, 0.02, 0.005)
+    milder = grids.Estimate(0.2, 0.02, 0.1, 0.11, 0.01, 0.005)
+    found = [("cell_fall", CORNER, worse), ("fall_transition", "tt_125C_1v80_10y", milder)]
+    if order == "reverse":
+        found.reverse()
+    assert build.refine_on_probes({}, {(entry, ("delay", RESET, "fall")): found}) == 1
+    assert entry.grids[(RESET, "fall")] == ((0.01, 0.1, 0.3, 0.5), (0.001, 0.01, 0.04, 0.05))
+
+
+def test_side_change_estimate_at_the_round_limit_changes_nothing():
+    entry = RefinedCell(grids.ROUNDS)
+    missed = {}
+    assert build.refine_on_probes(missed, estimated(entry)) == 0
+    assert entry.grids[(RESET, "fall")] == (SLEWS, LOADS) and entry.rounds[(RESET, "fall")] == grids.ROUNDS
+    assert build.probe_misses(missed) == {}

@@ -428,3 +428,88 @@ def test_clear_steering_stops_past_the_axis_limit():
     steering = [(0.5 + 1.0 / 3, 0.5 + 1.0 / 3)]
     index_1, index_2 = grids.clear_steering(axis, axis, steering, most=3)
     assert (index_1, index_2) == (axis, axis)
+
+
+# Side-change estimate
+
+CROSS_SLEWS = (0.1, 0.5)
+CROSS_LOADS = (0.001, 0.005)
+
+
+def crossing(depth_ns):
+    """Two side states on a 2 x 2 grid, each largest at one slew. Both are linear, so the
+    largest of their predictions lies depth_ns under the kept table at the middle slew."""
+    first = Table(CROSS_SLEWS, CROSS_LOADS, ((0.1, 0.1), (0.1 - 2 * depth_ns, 0.1 - 2 * depth_ns)))
+    second = Table(CROSS_SLEWS, CROSS_LOADS, ((0.1 - 2 * depth_ns, 0.1 - 2 * depth_ns), (0.1, 0.1)))
+    return first, second
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+@pytest.mark.parametrize("depth, missed", [(0.00476, False), (0.00477, True)])
+def test_side_change_estimate_just_inside_and_just_past_the_bound(order, depth, missed):
+    first, second = crossing(depth)
+    sides = {0: first, 1: second} if order == "forward" else {0: second, 1: first}
+    estimate, = grids.side_change_estimates(sides)
+    print(f"{order}: depth {depth * 1000:.2f} ps, error {estimate.error * 1000:.4f} ps "
+          f"against {estimate.bound * 1000:.4f} ps at slew {estimate.slew:g} ns")
+    assert estimate.slew == pytest.approx(0.3)
+    assert estimate.error == pytest.approx(depth)
+    assert estimate.missed is missed
+
+
+def test_cell_whose_corners_keep_one_side_has_no_estimate():
+    lower = Table(SLEWS, LOADS, tuple(tuple(value - 0.01 for value in row) for row in TABLE.values))
+    assert grids.side_change_cells({0: TABLE, 1: lower}) == []
+    assert grids.side_change_estimates({0: lower, 1: TABLE}) == []
+
+
+def test_a_tie_at_a_corner_keeps_both_sides():
+    first = Table(CROSS_SLEWS, CROSS_LOADS, ((0.1, 0.1), (0.09, 0.09)))
+    tied = Table(CROSS_SLEWS, CROSS_LOADS, ((0.1, 0.1), (0.1, 0.1)))
+    just_under = Table(CROSS_SLEWS, CROSS_LOADS, ((0.0999999, 0.1), (0.1, 0.1)))
+    assert grids.side_change_cells({0: first, 1: tied}) == []
+    assert grids.side_change_cells({0: first, 1: just_under}) == [(0, 0)]
+
+
+def test_only_the_cell_where_the_largest_side_changes_is_named():
+    # Let the second side lead only at the last slew and load, so only cell (1, 1) changes
+    second = Table(SLEWS, LOADS, tuple(
+        tuple(value + (0.5 if (row, column) == (2, 2) else -0.5) for column, value in enumerate(values))
+        for row, values in enumerate(TABLE.values)))
+    assert grids.side_change_cells({0: TABLE, 1: second}) == [(1, 1)]
+    estimate, = grids.side_change_estimates({0: TABLE, 1: second})
+    assert SLEWS[1] < estimate.slew < SLEWS[2] and LOADS[1] < estimate.load < LOADS[2]
+
+
+def test_side_tables_on_other_grids_or_none_are_refused():
+    with pytest.raises(ValueError, match="different grids"):
+        grids.kept_table({0: TABLE, 1: crossing(0.001)[0]})
+    with pytest.raises(ValueError, match="no side state"):
+        grids.kept_table({})
+
+
+def bend(slew, load):
+    return grids.Estimate(slew, load, 0.1, 0.11, 0.01, 0.005)
+
+
+def test_refine_at_bends_inserts_each_estimate_rounded():
+    index_1, index_2 = grids.refine_at_bends(AXIS_SLEWS, AXIS_LOADS, [bend(0.123456789, 0.07), bend(0.7, 0.015)])
+    assert index_1 == (0.1, 0.123457, 0.2, 0.4, 0.7, 0.8)
+    assert index_2 == (0.01, 0.015, 0.02, 0.04, 0.07, 0.08)
+
+
+def test_refine_at_bends_keeps_a_value_already_on_the_axis():
+    assert grids.refine_at_bends(AXIS_SLEWS, AXIS_LOADS, [bend(0.2, 0.03)]) == (AXIS_SLEWS, (0.01, 0.02, 0.03, 0.04, 0.08))
+
+
+@pytest.mark.parametrize("slew, load, problem", [
+    (0.9, 0.03, "slew 0.9 lies outside"), (0.3, 0.005, "load 0.005 lies outside"),
+    (float("nan"), 0.03, "not a finite number")])
+def test_refine_at_bends_refuses_a_point_off_the_grid(slew, load, problem):
+    with pytest.raises(ValueError, match=problem):
+        grids.refine_at_bends(AXIS_SLEWS, AXIS_LOADS, [bend(slew, load)])
+
+
+def test_refine_at_bends_without_an_estimate_fails():
+    with pytest.raises(ValueError, match="without an estimate"):
+        grids.refine_at_bends(AXIS_SLEWS, AXIS_LOADS, [])

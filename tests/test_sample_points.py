@@ -96,3 +96,28 @@ def test_xor_rise_transition_holds_after_the_input_rose(tmp_path):
           f"run {transition * 1000:.2f} ps, table {tabled * 1000:.2f} ps, error {error * 1000:.2f} ps "
           f"against {grids.bound_ns(transition) * 1000:.2f} ps")
     assert error <= grids.bound_ns(transition)
+
+
+# Reset to output where the largest side state changes
+
+def test_clear_fall_transition_holds_where_the_largest_side_changes(tmp_path):
+    corner = "tt_025C_1v80_10y"
+    setting = conditions(tmp_path, DFRTP, corner)
+    arc = next(item for item in setting.cell.arcs if item.key == "Q.RESET_B.clear")
+    case, = arc.cases
+
+    # Run every side state at the point
+    points = [characterise.delay_point(setting, arc, case, side, 0.988, 0.00926) for side in range(len(case.sides))]
+    values = ngspice.run_deck(characterise.deck_text(setting, points, "clear"), tmp_path / "clear", "deck",
+                              label="dfrtp_4 clear")
+    transitions = [values[f"p{side}.transition"] * 1e9 for side in range(len(case.sides))]
+    largest = max(transitions)
+
+    # Hold the sample table to the largest
+    table = sample_table(corner, DFRTP, "Q", "RESET_B", "clear", "fall_transition")
+    tabled = table.at(0.988, 0.00926)
+    error = abs(tabled - largest)
+    print(f"dfrtp_4 Q.RESET_B.clear fall_transition at 0.988 ns and 9.26 fF at {corner}: side states "
+          + ", ".join(f"{value * 1000:.2f}" for value in transitions)
+          + f" ps, table {tabled * 1000:.2f} ps, error {error * 1000:.2f} ps against {grids.bound_ns(largest) * 1000:.2f} ps")
+    assert error <= grids.bound_ns(largest)
