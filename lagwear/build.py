@@ -666,8 +666,8 @@ def refine_on_probes(missed, estimated):
         if found:
             grid = grids.refine(*grid, [point for _, _, point in found])
 
-        # Draw one line a round, through the worst bend, since it also straightens the
-        # bend in the cells that it crosses
+        # Draw one slew line and one load line a round, through the worst bend, since
+        # each line also straightens the bend in the cells that it crosses
         if guessed:
             _, _, worst = max(guessed, key=lambda item: item[2].ratio)
             grid = grids.refine_at_bends(*grid, [worst])

@@ -1,4 +1,4 @@
-"""Sample tables against direct runs from histories in use"""
+"""Sample tables against direct runs at chosen points and histories"""
 
 import dataclasses
 from pathlib import Path
