@@ -263,10 +263,11 @@ them. Such a round counts against the same limit of three. The estimate only
 steers the grid. At the round limit it changes nothing, and only simulated
 probes and gate points leave a table out.
 
-In the CI sample the estimate refines one table, the ``fall_transition`` of
-dfrtp_4's ``Q.RESET_B.clear``, once, with lines at 0.969214 ns and 0.638378 fF.
-At tt_025C_1v80_10y, 0.988 ns and 9.26 fF its largest side state gives
-84.10 ps, against 88.42 ps on the kit grid and 85.40 ps on the refined grid
+In the CI sample the estimate refines one grid once, that of the falling edge
+of dfrtp_4's ``Q.RESET_B.clear``, with lines at 0.969214 ns and 0.638378 fF,
+from estimates of its ``fall_transition``. At tt_025C_1v80_10y, 0.988 ns and
+9.26 fF the largest side state gives a fall transition of 84.10 ps, against
+88.42 ps on the kit grid and 85.40 ps on the refined grid
 (``tests/test_sample_points.py::test_clear_fall_transition_holds_where_the_largest_side_changes``).
 The estimate is a weak guide. Its quadratic predictions across wide cells can
 lie a whole bound from the runs, so it flags cells that hold and can miss the
@@ -502,10 +503,9 @@ others at these points and at slews of 1.5 and 0.01 ns and of 0.01 and 1.5 ns.
 At the set pin the last history stays below the largest of the other four at
 every point above. A further history that enters reset from Q high by set, or
 set from Q low by reset, gave the values of Q as D in every row above, so the
-cases leave it out. Both tables come from one run per
-point and history of ``lagwear.constraints`` with the catalogue as it stands,
-from a script outside the repository. The set removal at 1.5 and 1.5 ns is held
-by
+cases leave it out. Both tables come from one run per point and history of
+``lagwear.constraints`` with the catalogue as it stands, from a script outside
+the repository. The set removal at 1.5 and 1.5 ns is held by
 ``tests/test_constraints.py::test_set_removal_rises_in_every_later_set_history``.
 
 Distance from the kit's tables
