@@ -97,15 +97,8 @@ def constraint_bound_ns(simulated_ns):
     return CONSTRAINT_BOUND_NS
 
 
-@dataclass(frozen=True)
-class Point:
-    """One simulated point against the table's interpolation, in ns."""
-    slew: float
-    load: float
-    simulated: float
-    interpolated: float
-    error: float
-    bound: float
+class Margin:
+    """The error of one point against its bound."""
 
     @property
     def ratio(self):
@@ -114,6 +107,17 @@ class Point:
     @property
     def missed(self):
         return self.error > self.bound
+
+
+@dataclass(frozen=True)
+class Point(Margin):
+    """One simulated point against the table's interpolation, in ns."""
+    slew: float
+    load: float
+    simulated: float
+    interpolated: float
+    error: float
+    bound: float
 
 
 def compare(table: Table, measured, bound=bound_ns):
@@ -330,7 +334,7 @@ def predict(table: Table, slew, load):
 
 
 @dataclass(frozen=True)
-class Estimate:
+class Estimate(Margin):
     """The largest side state's predicted value at one lattice point against the kept table's interpolation, in ns."""
     slew: float
     load: float
@@ -338,14 +342,6 @@ class Estimate:
     interpolated: float
     error: float
     bound: float
-
-    @property
-    def ratio(self):
-        return self.error / self.bound
-
-    @property
-    def missed(self):
-        return self.error > self.bound
 
 
 def kept_table(side_tables):

@@ -44,6 +44,14 @@ def history(text):
     return tuple(cells.parse_vector(vector, "history") for vector in text)
 
 
+def hold_to_bound(label, tabled, simulated):
+    """Report a table value against its run, in ns, and hold it to the bound."""
+    error = abs(tabled - simulated)
+    print(f"{label}: run {simulated * 1000:.2f} ps, table {tabled * 1000:.2f} ps, error {error * 1000:.2f} ps "
+          f"against {grids.bound_ns(simulated) * 1000:.2f} ps")
+    assert error <= grids.bound_ns(simulated)
+
+
 # Reset with D raised while Q is low
 
 RAISED_IN_RESET = history(["RESET_B=1", "D=0", "CLK=1", "CLK=0", "RESET_B=0", "D=1"])
@@ -62,12 +70,8 @@ def test_recovery_holds_after_data_rises_in_reset(tmp_path):
 
     # Hold the sample table to the run
     table = sample_table(corner, DFRTP, "RESET_B", "CLK", "recovery_rising", "rise_constraint")
-    tabled = table.at(0.01, 0.01)
-    error = abs(tabled - value)
-    print(f"dfrtp_4 RESET_B.CLK.recovery_rising at 0.01 and 0.01 ns after D rose in reset: "
-          f"run {value * 1000:.2f} ps, table {tabled * 1000:.2f} ps, error {error * 1000:.2f} ps "
-          f"against {grids.bound_ns(value) * 1000:.2f} ps")
-    assert error <= grids.bound_ns(value)
+    hold_to_bound("dfrtp_4 RESET_B.CLK.recovery_rising at 0.01 and 0.01 ns after D rose in reset",
+                  table.at(0.01, 0.01), value)
 
 
 # XOR input toggled before the edge
@@ -90,12 +94,8 @@ def test_xor_rise_transition_holds_after_the_input_rose(tmp_path):
 
     # Hold the sample table to the run
     table = sample_table(corner, XOR, "X", "B", "combinational", "rise_transition", when="A")
-    tabled = table.at(0.988, 0.00076)
-    error = abs(tabled - transition)
-    print(f"xor2_1 X.B.combinational when A rise_transition at 0.988 ns and 0.76 fF after B rose: "
-          f"run {transition * 1000:.2f} ps, table {tabled * 1000:.2f} ps, error {error * 1000:.2f} ps "
-          f"against {grids.bound_ns(transition) * 1000:.2f} ps")
-    assert error <= grids.bound_ns(transition)
+    hold_to_bound("xor2_1 X.B.combinational when A rise_transition at 0.988 ns and 0.76 fF after B rose",
+                  table.at(0.988, 0.00076), transition)
 
 
 # Reset to output where the largest side state changes
@@ -115,9 +115,6 @@ def test_clear_fall_transition_holds_where_the_largest_side_changes(tmp_path):
 
     # Hold the sample table to the largest
     table = sample_table(corner, DFRTP, "Q", "RESET_B", "clear", "fall_transition")
-    tabled = table.at(0.988, 0.00926)
-    error = abs(tabled - largest)
-    print(f"dfrtp_4 Q.RESET_B.clear fall_transition at 0.988 ns and 9.26 fF at {corner}: side states "
-          + ", ".join(f"{value * 1000:.2f}" for value in transitions)
-          + f" ps, table {tabled * 1000:.2f} ps, error {error * 1000:.2f} ps against {grids.bound_ns(largest) * 1000:.2f} ps")
-    assert error <= grids.bound_ns(largest)
+    print("dfrtp_4 clear side states " + ", ".join(f"{value * 1000:.2f}" for value in transitions) + " ps")
+    hold_to_bound(f"dfrtp_4 Q.RESET_B.clear fall_transition at 0.988 ns and 9.26 fF at {corner}, largest side state",
+                  table.at(0.988, 0.00926), largest)
